@@ -1,0 +1,32 @@
+SHELL := /bin/bash
+BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS ?= $(shell nproc)
+
+.PHONY: setup build test signoff check demo clean
+
+setup:
+	bash tools/setup.sh
+
+build: $(BUILD)/cosim/calibrator_cosim.vvp
+
+$(BUILD)/cosim/calibrator_cosim.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/calibrator.sv rtl/calibrator_cosim.sv
+
+test: build
+	tclsh tests/all.tcl
+	bash tests/calibrator.sh $(BUILD)/tests
+
+signoff: build
+	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done
+
+check:
+	bash tools/check.sh
+
+demo: build
+	signoff sim signoff/tanseed.toml top --corner tt | tee $(BUILD)/demo.log
+	tclsh tools/trace.tcl $(BUILD)/demo.log
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,9 @@
+package require Tcl 8.6
+
+apply {{home} {
+    foreach part {pick wrdata cycles orbit mapfit trim} {
+        source [file join $home $part.tcl]
+    }
+}} [file dirname [file normalize [info script]]]
+
+package provide tanseed::measure 1.0

@@ -1,0 +1,30 @@
+namespace eval ::tanseed::measure {
+    namespace export trim_choose
+
+    # runs maps each code to {widths {...} rate_mhz R}. The code with the largest
+    # product of exponent and rate wins. A code whose widths can't be fitted keeps
+    # its error in the table and is never chosen.
+    proc trim_choose {runs} {
+        set table {}
+        set codes {}
+        set products {}
+        dict for {code run} $runs {
+            set rate [dict get $run rate_mhz]
+            if {[catch {
+                set fit [fit_map [return_map [dict get $run widths]]]
+                set exponent [dict get [lyapunov $fit] exponent]
+            } message]} {
+                dict set table $code [dict create error $message rate_mhz $rate]
+                continue
+            }
+            set product [expr {$exponent * $rate}]
+            dict set table $code [dict create lyapunov $exponent rate_mhz $rate product $product]
+            lappend codes $code
+            lappend products $product
+        }
+        if {![llength $codes]} {
+            error "trim_choose: no code gave a usable map fit"
+        }
+        dict create code [lindex $codes [lindex [pick max $products] 0]] table $table
+    }
+}

@@ -1,0 +1,94 @@
+* chaos multivibrator: timing capacitor C1 with schmitt trigger, sawtooth on C2, state on C3
+
+.subckt multivibrator B C OSC_H EN_H EN_HB VBN VBNI VBNC VDDA VSS
+
+* timing capacitor C1 on node T, discharged by Mpw from the state node C
+xc1 T VSS cap_cmim w=8u l=8u
+xc1b T VSS cap_cmim w=8u l=8u
+* Mpw: long channel keeps the square law, pulses near 100 ns at a 1.1 V state
+xmpw T C VSS VSS sg13_hv_nmos w=2.5u l=4u
+
+* schmitt trigger on T: hysteresis is the map's dV, long devices limit crowbar current during the slow ramp
+xsp1 SP T VDDA VDDA sg13_hv_pmos w=0.6u l=3u
+xsp2 Y T SP VDDA sg13_hv_pmos w=0.6u l=3u
+xsp3 SP Y VSS VDDA sg13_hv_pmos w=0.6u l=1u
+xsn1 Y T SN VSS sg13_hv_nmos w=0.6u l=3u
+xsn2 SN T VSS VSS sg13_hv_nmos w=0.6u l=3u
+xsn3 SN Y VDDA VSS sg13_hv_nmos w=0.6u l=1u
+
+* charge phase: G low charges C1 back over the upper threshold, R resets the sawtooth
+xgp1 G Y VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xgp2 G EN_H VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xgn1 G Y GN VSS sg13_hv_nmos w=1u l=0.5u
+xgn2 GN EN_H VSS VSS sg13_hv_nmos w=1u l=0.5u
+* charger: 0.5 pF over 1.2 V in about 2 ns against Mpw
+xmch T G VDDA VDDA sg13_hv_pmos w=6u l=0.5u
+xrp R G VDDA VDDA sg13_hv_pmos w=4u l=0.5u
+xrn R G VSS VSS sg13_hv_nmos w=2u l=0.5u
+* fast reset of C2: about 1 mA from 2.6 V
+xmr B R VSS VSS sg13_hv_nmos w=10u l=0.5u
+
+* oscillator output, high during the discharge pulse
+xop OSC_H R VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xon OSC_H R VSS VSS sg13_hv_nmos w=0.5u l=0.5u
+
+* sawtooth source I: 4 x 5 uA from a wide local mirror, low saturation voltage keeps B linear to 2.6 V at 3.0 V
+xmin PD VBN VSS VSS sg13_hv_nmos w=2u l=2u
+xpd PD PD VDDA VDDA sg13_hv_pmos w=16u l=2u
+xpi1 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
+xpi2 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
+xpi3 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
+xpi4 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
+
+* C2: ten matched units
+xc2_1 B VSS cap_cmim w=8u l=8u
+xc2_2 B VSS cap_cmim w=8u l=8u
+xc2_3 B VSS cap_cmim w=8u l=8u
+xc2_4 B VSS cap_cmim w=8u l=8u
+xc2_5 B VSS cap_cmim w=8u l=8u
+xc2_6 B VSS cap_cmim w=8u l=8u
+xc2_7 B VSS cap_cmim w=8u l=8u
+xc2_8 B VSS cap_cmim w=8u l=8u
+xc2_9 B VSS cap_cmim w=8u l=8u
+xc2_10 B VSS cap_cmim w=8u l=8u
+
+* Mc: wide and short, so the follower turns on sharply and the map's minimum stays narrow
+xmc VDDA B C VSS sg13_hv_nmos w=10u l=0.5u
+
+* C3: twelve matched units
+xc3_1 C VSS cap_cmim w=8u l=8u
+xc3_2 C VSS cap_cmim w=8u l=8u
+xc3_3 C VSS cap_cmim w=8u l=8u
+xc3_4 C VSS cap_cmim w=8u l=8u
+xc3_5 C VSS cap_cmim w=8u l=8u
+xc3_6 C VSS cap_cmim w=8u l=8u
+xc3_7 C VSS cap_cmim w=8u l=8u
+xc3_8 C VSS cap_cmim w=8u l=8u
+xc3_9 C VSS cap_cmim w=8u l=8u
+xc3_10 C VSS cap_cmim w=8u l=8u
+xc3_11 C VSS cap_cmim w=8u l=8u
+xc3_12 C VSS cap_cmim w=8u l=8u
+
+* Md: cascoded sink of I_bias, a copy of the bias block's trimmed diode
+xmd MD VBNI VSS VSS sg13_hv_nmos w=1u l=8u
+xmdc C VBNC MD VSS sg13_hv_nmos w=1u l=2u
+
+* disable: hold C1, C2 and C3 discharged
+xdt T EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xdb B EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xdc C EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
+
+* wire loads
+xw_t T VSS cparasitic c=4f
+xw_b B VSS cparasitic c=10f
+xw_c C VSS cparasitic c=6f
+xw_y Y VSS cparasitic c=2f
+xw_g G VSS cparasitic c=3f
+xw_r R VSS cparasitic c=3f
+xw_sp SP VSS cparasitic c=1f
+xw_sn SN VSS cparasitic c=1f
+xw_gn GN VSS cparasitic c=0.5f
+xw_pd PD VSS cparasitic c=2f
+xw_md MD VSS cparasitic c=1f
+xw_osc OSC_H VSS cparasitic c=2f
+.ends multivibrator

@@ -1,0 +1,52 @@
+source [file join [file dirname [file normalize [info script]]] setup.tcl]
+
+test orbit-1 {return map pairs} {
+    return_map {1 2 3 4}
+} {{1 2} {2 3} {3 4}}
+
+test orbit-2 {period-2 logistic record fits exactly} {
+    set record [lrange [logistic 3.2 0.1 300] 100 end]
+    set fit [periodic_fit $record]
+    list [expr {[dict get $fit fit] < 1e-9}] [dict get $fit period] [period_of $record 1e-6]
+} {1 2 2}
+
+test orbit-3 {chaotic logistic record fits badly} {
+    set fit [periodic_fit [lrange [logistic 4.0 0.3 300] 100 end]]
+    list [expr {[dict get $fit fit] > 0.1}] [period_of [lrange [logistic 4.0 0.3 300] 100 end] 0.01]
+} {1 {}}
+
+test orbit-4 {figure in mV on a drifting period-2 record} {
+    set vc {}
+    for {set cycle 0} {$cycle < 200} {incr cycle} {
+        lappend vc [expr {1.5 + 0.01 * ($cycle % 2) + 1e-5 * $cycle}]
+    }
+    set fit [periodic_fit $vc]
+    list [near [periodic_fit_mv $vc] 0.02 1e-9] [dict get $fit period] \
+        [period_of $vc 3e-5] [period_of $vc 1e-5]
+} {1 2 2 {}}
+
+test orbit-5 {best window found at the start and at the end} {
+    set chaotic [lrange [logistic 4.0 0.3 200] 40 end]
+    set settled [lrepeat 20 0.4 0.7]
+    set early [periodic_fit [concat $settled $chaotic]]
+    set late [periodic_fit [concat $chaotic $settled]]
+    list [dict get $early fit] [dict get $early start] [dict get $late fit] [dict get $late start] \
+        [dict get $early period] [dict get $late period]
+} {0.0 0 0.0 160 2 2}
+
+test orbit-6 {differences stay inside their window} {
+    # only the first window is settled, and a difference reaching past it
+    # would see the chaotic part
+    set fit [periodic_fit [concat [lrepeat 16 0.4 0.7] [lrange [logistic 4.0 0.3 80] 40 end]]]
+    list [dict get $fit fit] [dict get $fit start] [dict get $fit period]
+} {0.0 0 2}
+
+test orbit-7 {smallest period is reported} {
+    period_of [lrepeat 60 0.1 0.2 0.3 0.4] 1e-9
+} 4
+
+test orbit-8 {record shorter than a window} -body {
+    periodic_fit [lrepeat 31 1.0]
+} -returnCodes error -match glob -result {31 values, a window needs 32}
+
+cleanupTests

@@ -1,0 +1,37 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+# scratch files stay out of the working tree
+configure -tmpdir [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] tanseed-measure]
+
+set here [file dirname [file normalize [info script]]]
+set cases [file join $here cases]
+lappend auto_path [file join [file dirname $here] measure]
+package require tanseed::measure
+namespace import ::tanseed::measure::*
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+proc all_near {values expected tolerance} {
+    if {[llength $values] != [llength $expected]} {
+        return 0
+    }
+    foreach value $values want $expected {
+        if {![near $value $want $tolerance]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+proc logistic {r start count} {
+    set x $start
+    set sequence {}
+    for {set index 0} {$index < $count} {incr index} {
+        lappend sequence $x
+        set x [expr {$r * $x * (1 - $x)}]
+    }
+    return $sequence
+}
