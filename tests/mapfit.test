@@ -86,4 +86,16 @@ test mapfit-11 {fixed point} -body {
     fit_map [return_map [lrepeat 20 0.5]]
 } -returnCodes error -match glob -result {*same point}
 
+test mapfit-12 {transistor map: Md branch rises above the switch point, follower branch falls below} {
+    set path [file join $cases transistor_map_tt.txt]
+    set fit [fit_map [read_pairs $path]]
+    list [llength [read_pairs $path]] [dict get $fit falling] [dict get $fit rising] \
+        [check_orientation_file $path]
+} {199 lower upper {}}
+
+test mapfit-13 {transistor map: positive exponent} {
+    set fit [fit_map [read_pairs [file join $cases transistor_map_tt.txt]]]
+    expr {[dict get [lyapunov $fit] exponent] > 0}
+} 1
+
 cleanupTests

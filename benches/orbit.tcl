@@ -1,0 +1,287 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+package require tanseed::measure
+namespace import ::tanseed::measure::*
+
+proc fail {message} {
+    puts stderr "orbit: $message"
+    exit 1
+}
+
+foreach name {HEADER NETLIST DIR CORNER VDD TEMP VDIG} {
+    if {![info exists env(SIGNOFF_$name)]} {
+        fail "SIGNOFF_$name is not set"
+    }
+}
+set folder [file normalize $env(SIGNOFF_DIR)]
+set vdd $env(SIGNOFF_VDD)
+set vdig $env(SIGNOFF_VDIG)
+set temp $env(SIGNOFF_TEMP)
+
+# production trim conditions
+set trim_vdd 3.3
+set trim_vdig 1.2
+set trim_temp 27
+
+# cycles dropped after the set state, and cycles kept
+set trim_skip 2
+set trim_cycles 27
+set record_skip 3
+set record_cycles 200
+
+# deck
+set stdcell [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+set deck [file join $folder orbit.sp]
+set channel [open $deck w]
+puts $channel [string map [list @corner $env(SIGNOFF_CORNER) @header [file normalize $env(SIGNOFF_HEADER)] \
+    @netlist [file normalize $env(SIGNOFF_NETLIST)] @stdcell $stdcell] {* orbit at @corner
+.include "@header"
+.include "@netlist"
+.include "@stdcell"
+.param t0=0 t1=0 t2=1
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+
+iref 0 iref 10u
+rref iref 0 10meg
+
+* each trim pin sees 10 k to its rail and 1 G to the other one, which alterparam can swap
+rt0h trim0 vdda {t0 ? 10k : 1g}
+rt0l trim0 0 {t0 ? 1g : 10k}
+rt1h trim1 vdda {t1 ? 10k : 1g}
+rt1l trim1 0 {t1 ? 1g : 10k}
+rt2h trim2 vdda {t2 ? 10k : 1g}
+rt2l trim2 0 {t2 ? 1g : 10k}
+
+* EN is high at the operating point, so the bias has settled at time zero
+ven en_src 0 {vdig}
+ren en_src en_in 1k
+xben en en_in vddd 0 sg13g2_buf_1
+xlen en en_h en_hb vdda vddd 0 level_up
+
+xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
+xmv b c osc_h en_h en_hb vbn vbni vbnc vdda 0 multivibrator
+xlosc osc_h osc vdda vddd 0 level_down
+xbosc osc_out osc vddd 0 sg13g2_buf_1
+
+* sampler follower as the load on B
+xfb 0 b vfb vfb sg13_hv_pmos w=8u l=1u
+xib1 vfb vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xib2 vfb vbp vdda vdda sg13_hv_pmos w=4u l=2u
+
+xw_b b 0 cparasitic c=10f
+xw_en en 0 cparasitic c=5f
+xw_osc osc_out 0 cparasitic c=5f
+cpin osc_out 0 1p
+
+* set state: C1 charged, C2 reset, C3 inside the attractor
+.ic v(xmv.t)={vdd} v(b)=0 v(c)=1.15
+.end}]
+close $channel
+
+# one ngspice session, so every run keeps the same mismatch draw
+set log [open [file join $folder ngspice.log] w]
+cd $folder
+set session [open |[list ngspice -p $deck 2>@1] r+]
+fconfigure $session -buffering line
+
+set error_pattern {^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|Timestep too small|no such command|is not a valid .* line, ignored|^Undefined parameter|Unable to open input file|^Too (few|many) parameters for subcircuit}
+
+# send commands and return what ngspice printed up to the marker
+proc send {commands} {
+    global session log error_pattern
+    puts $session "$commands\necho @@ready"
+    set lines {}
+    while {[gets $session line] >= 0} {
+        puts $log $line
+        if {$line eq "@@ready"} {
+            foreach line $lines {
+                if {[regexp $error_pattern $line]} {
+                    set kind [expr {[string match "*Timestep too small*" $line] ? "TIMESTEP" : "FAILED"}]
+                    return -code error -errorcode [list NGSPICE $kind] "ngspice: [string trim $line]"
+                }
+            }
+            return $lines
+        }
+        lappend lines $line
+    }
+    return -code error -errorcode {NGSPICE ENDED} "ngspice ended early"
+}
+
+proc printed {lines name} {
+    foreach line $lines {
+        if {[string first "$name = " $line] == 0} {
+            return [lindex $line 2]
+        }
+    }
+    error "ngspice printed no value for $name"
+}
+
+# ngspice must report the temperature and supply that were asked for
+proc check_conditions {lines temp vdd vdig} {
+    set temps [lmap line $lines {
+        if {![regexp {Doing analysis at TEMP = (\S+)} $line -> value]} continue
+        set value
+    }]
+    if {![llength $temps]} {
+        error "no analysis temperature in the log"
+    }
+    foreach value $temps {
+        if {abs($value - $temp) > 1e-6} {
+            error "ran at $value C instead of $temp C"
+        }
+    }
+    set lines [send "print @vdda\[dc\] @vddd\[dc\]"]
+    foreach {source level} [list vdda $vdd vddd $vdig] {
+        set value [printed $lines @$source\[dc\]]
+        if {abs($value - $level) > 1e-9} {
+            error "$source is $value V instead of $level V"
+        }
+    }
+}
+
+proc set_code {code} {
+    send [join [list \
+        "alterparam t0=[expr {$code & 1}]" \
+        "alterparam t1=[expr {($code >> 1) & 1}]" \
+        "alterparam t2=[expr {($code >> 2) & 1}]"] \n]
+}
+
+# The run pauses at half the expected time, and the cycle rate seen so far
+# sets the next pause, so that the transient ends one cycle past the edges needed.
+proc run_cycles {step setup node level edges rate_mhz file nodes} {
+    set vectors [join [lmap name $nodes {string cat v( $name )}]]
+    set limit [expr {4.0 * $edges / ($rate_mhz * 1e6)}]
+    set stop [expr {0.5 * $edges / ($rate_mhz * 1e6)}]
+    send "$setup\ndelete all\nsave $vectors\nstop when time > $stop"
+    set lines [send "tran $step $limit"]
+    while 1 {
+        send "wrdata $file $vectors"
+        set record [read_wrdata $file $nodes]
+        set rises [crossings [dict get $record time] [dict get $record $node] $level rise]
+        set count [llength $rises]
+        if {$count >= $edges} {
+            return [list $lines $record]
+        }
+        if {$stop >= $limit} {
+            error "$count cycles in [format %.2f [expr {$limit * 1e6}]] us, $edges needed"
+        }
+        if {$count >= 3} {
+            set period [expr {([lindex $rises end] - [lindex $rises 0]) / ($count - 1)}]
+            set stop [expr {[lindex $rises end] + ($edges - $count + 0.5) * $period}]
+        } else {
+            set stop [expr {2 * $stop}]
+        }
+        set stop [expr {min($stop, $limit)}]
+        lappend lines {*}[send "delete all\nstop when time > $stop\nresume"]
+    }
+}
+
+# The Schmitt trigger's flip now and then stops a run on 'timestep too small'.
+# Such a run is repeated once from its set state with a finer step, and the
+# repeat is noted on stderr.
+proc run_repeated {args} {
+    set file [lindex $args end-1]
+    foreach step {5n 2n} {
+        try {
+            return [run_cycles $step {*}$args]
+        } trap {NGSPICE TIMESTEP} {message} {
+            puts stderr "orbit: $file with a $step step: $message"
+        }
+    }
+    error "$file: $message with every step"
+}
+
+try {
+    send "set wr_singlescale\nset wr_vecnames"
+
+    # trim rule at 3.3 V and 27 C on the pulse widths at OSC
+    set runs {}
+    set rate_guess 11.0
+    for {set code 0} {$code < 8} {incr code} {
+        send "alterparam vdd=$trim_vdd\nalterparam vdig=$trim_vdig"
+        set_code $code
+        lassign [run_repeated "reset\noption temp=$trim_temp" osc [expr {$trim_vdig / 2}] \
+            [expr {$trim_skip + $trim_cycles + 1}] $rate_guess trim_$code.txt {osc}] lines record
+        check_conditions $lines $trim_temp $trim_vdd $trim_vdig
+        set times [dict get $record time]
+        set osc [dict get $record osc]
+        set starts [lrange [crossings $times $osc [expr {$trim_vdig / 2}] rise] $trim_skip end]
+        set widths [lrange [pulse_widths $times $osc [expr {$trim_vdig / 2}] rise] $trim_skip end]
+        set rate [cycle_rate_mhz $starts]
+        dict set runs $code [dict create widths $widths rate_mhz $rate]
+        set rate_guess $rate
+    }
+    set choice [trim_choose $runs]
+    set code [dict get $choice code]
+    set table [open [file join $folder trim.txt] w]
+    puts $table "code lyapunov rate_mhz product"
+    dict for {entry row} [dict get $choice table] {
+        if {[dict exists $row error]} {
+            puts $table "$entry - [dict get $row rate_mhz] - ;# [dict get $row error]"
+        } else {
+            puts $table "$entry [dict get $row lyapunov] [dict get $row rate_mhz] [dict get $row product]"
+        }
+    }
+    close $table
+
+    # record at the corner's own supply and temperature
+    # The record starts from the set state and drops its first cycles instead of
+    # waiting 3 us after EN. The bias is settled at the operating point and v_c
+    # starts inside the attractor, so no start-up descent is recorded.
+    send "alterparam vdd=$vdd\nalterparam vdig=$vdig"
+    set_code $code
+    lassign [run_repeated reset osc_h [expr {$vdd / 2}] [expr {$record_skip + $record_cycles + 1}] \
+        [dict get $runs $code rate_mhz] record.txt {osc_h c b}] lines record
+    check_conditions $lines $temp $vdd $vdig
+
+    puts $session quit
+    while {[gets $session line] >= 0} {
+        puts $log $line
+    }
+    close $session
+} on error {message} {
+    fail "$message, see [file join $folder ngspice.log]"
+}
+close $log
+
+# figures
+try {
+    set times [dict get $record time]
+    set starts [lrange [crossings $times [dict get $record osc_h] [expr {$vdd / 2}] rise] \
+        $record_skip [expr {$record_skip + $record_cycles}]]
+    set vc [values_at $times [dict get $record c] [lrange $starts 0 end-1]]
+    set pairs [return_map $vc]
+    set fit [fit_map $pairs]
+    if {[dict get $fit a] eq ""} {
+        error "the v_c map fits one polynomial, so it has no switch point"
+    }
+    set b_peak [lindex [pick max [peaks $times [dict get $record b] $starts]] 1]
+    set figures [list \
+        periodic_fit_mv [format %.3f [periodic_fit_mv $vc]] \
+        lyapunov [format %.4f [dict get [lyapunov $fit] exponent]] \
+        cycle_rate_mhz [format %.4f [cycle_rate_mhz $starts]] \
+        trim_code $code \
+        b_peak_v [format %.4f $b_peak] \
+        b_headroom_v [format %.4f [expr {$vdd - $b_peak}]] \
+        switch_point_v [format %.4f [dict get $fit a]] \
+        orientation_ok [expr {[check_orientation $fit] eq ""}]]
+} on error {message} {
+    fail $message
+}
+
+# the first line names the run and holds no number, so read_pairs skips it
+set source "# vc_n vc_n+1 recorded by the orbit bench at corner $env(SIGNOFF_CORNER)"
+if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
+    append source ", mismatch seed=$env(SIGNOFF_SEED)"
+}
+set channel [open [file join $folder return_map.txt] w]
+puts $channel $source
+foreach pair $pairs {
+    puts $channel [format "%.6f %.6f" {*}$pair]
+}
+close $channel
+
+foreach {name value} $figures {
+    puts "$name = $value"
+}

@@ -1,0 +1,88 @@
+* tanseed rails: multivibrator node excursions beyond VDDA and VSS, 4 us from enable
+.param vdd=3.3 vdig=1.2
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/multivibrator.spice
+.include spice/bias.spice
+.include spice/level_up.spice
+.include spice/level_down.spice
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+
+iref 0 iref 10u
+rref iref 0 10meg
+
+* trim code 4
+rt0 trim0 0 10k
+rt1 trim1 0 10k
+rt2 trim2 vdda 10k
+
+* EN rises at 200 ns through a kit buffer at VDDD
+ven en_src 0 pwl 0 0 200n 0 201n {vdig}
+ren en_src en_in 1k
+xben en en_in vddd 0 sg13g2_buf_1
+xlen en en_h en_hb vdda vddd 0 level_up
+
+xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
+xmv b c osc_h en_h en_hb vbn vbni vbnc vdda 0 multivibrator
+xlosc osc_h osc vdda vddd 0 level_down
+xbosc osc_out osc vddd 0 sg13g2_buf_1
+
+* sampler follower as the load on B
+xfb 0 b vfb vfb sg13_hv_pmos w=8u l=1u
+xib1 vfb vbp vdda vdda sg13_hv_pmos w=4u l=2u
+xib2 vfb vbp vdda vdda sg13_hv_pmos w=4u l=2u
+
+xw_b b 0 cparasitic c=10f
+xw_en en 0 cparasitic c=5f
+xw_osc osc_out 0 cparasitic c=5f
+cpin osc_out 0 1p
+
+.tran 1n 4.2u
+
+.meas tran vdda_level min v(vdda)
+
+* highest and lowest level of every node of the block
+.meas tran hi_t max v(xmv.t)
+.meas tran lo_t min v(xmv.t)
+.meas tran hi_b max v(b)
+.meas tran lo_b min v(b)
+.meas tran hi_c max v(c)
+.meas tran lo_c min v(c)
+.meas tran hi_y max v(xmv.y)
+.meas tran lo_y min v(xmv.y)
+.meas tran hi_g max v(xmv.g)
+.meas tran lo_g min v(xmv.g)
+.meas tran hi_r max v(xmv.r)
+.meas tran lo_r min v(xmv.r)
+.meas tran hi_sp max v(xmv.sp)
+.meas tran lo_sp min v(xmv.sp)
+.meas tran hi_sn max v(xmv.sn)
+.meas tran lo_sn min v(xmv.sn)
+.meas tran hi_gn max v(xmv.gn)
+.meas tran lo_gn min v(xmv.gn)
+.meas tran hi_pd max v(xmv.pd)
+.meas tran lo_pd min v(xmv.pd)
+.meas tran hi_md max v(xmv.md)
+.meas tran lo_md min v(xmv.md)
+.meas tran hi_osc_h max v(osc_h)
+.meas tran lo_osc_h min v(osc_h)
+.meas tran hi_en_h max v(en_h)
+.meas tran lo_en_h min v(en_h)
+.meas tran hi_en_hb max v(en_hb)
+.meas tran lo_en_hb min v(en_hb)
+.meas tran hi_vbn max v(vbn)
+.meas tran lo_vbn min v(vbn)
+.meas tran hi_vbni max v(vbni)
+.meas tran lo_vbni min v(vbni)
+.meas tran hi_vbnc max v(vbnc)
+.meas tran lo_vbnc min v(vbnc)
+
+* a node that stays inside the rails has no excursion, so both figures stop at zero
+.meas tran over_vdda_mv param='1000 * max(0, max(max(max(max(hi_t, hi_b), max(hi_c, hi_y)), max(max(hi_g, hi_r), max(hi_sp, hi_sn))), max(max(max(hi_gn, hi_pd), max(hi_md, hi_osc_h)), max(max(hi_en_h, hi_en_hb), max(max(hi_vbn, hi_vbni), hi_vbnc)))) - vdda_level)'
+.meas tran under_vss_mv param='-1000 * min(0, min(min(min(min(lo_t, lo_b), min(lo_c, lo_y)), min(min(lo_g, lo_r), min(lo_sp, lo_sn))), min(min(min(lo_gn, lo_pd), min(lo_md, lo_osc_h)), min(min(lo_en_h, lo_en_hb), min(min(lo_vbn, lo_vbni), lo_vbnc)))))'
+.end

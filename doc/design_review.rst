@@ -1,0 +1,105 @@
+Design review
+=============
+
+The plan was reviewed twice by reading and hand calculation before circuits were drawn. The table keeps each failing case that held, its severity, the fix, and the test or run that covers it. A case marked not yet covered names the part that will bring its test.
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The held sample floats on about 13 fF during the decision, so StrongARM kickback of a few fC moves it by 5 to 10 DAC steps.
+     - major
+     - PHI2 ties the bottom plates to a hold node before CLKC, and a replica Cs with its own switches sits on the DAC side.
+     - kickback bench (kickback, pedestal and trip error) at every corner; top at tt
+   * - 2
+     - A floating plate of C1 in the classic multivibrator is kicked to VDDA + 0.65 V and below ground every cycle.
+     - major
+     - C1 is grounded and bounded by an hv Schmitt trigger.
+     - rails bench: largest excursion of every multivibrator node beyond VDDA and VSS
+   * - 3
+     - The model's branches read the wrong way round, which drives v_c below threshold and stops the model.
+     - major
+     - The Md branch holds above the switch point a, the follower branch below it.
+     - map fit orientation test on a recorded transistor return map (tests/mapfit.test); orbit prints orientation_ok
+   * - 4
+     - B peaks within 0.4 V of VDDA at 3.0 V and 0 C once Mc's body effect is counted.
+     - minor
+     - Slope ratio floor of 30, body effect in the B budget.
+     - orbit prints b_peak_v and b_headroom_v at every corner
+   * - 5
+     - Records and trim runs start in the descent of v_c after enable and score low.
+     - minor
+     - Records start at least 3 us after EN, and the calibrator waits eight clocks after EN.
+     - orbit bench record start; calibrator test (counting start)
+   * - 6
+     - A trim searched again at every corner is not what a trimmed part does, and the rule used v_c, which is on no pin.
+     - major
+     - The rule runs at the corner's process with 3.3 V and 27 C on pulse widths at OSC, and the record keeps that code at the corner's supply and temperature.
+     - orbit bench
+   * - 7
+     - With EN dropped after DONE, constant bits are flagged valid.
+     - major
+     - EN is synchronised, DONE falls with EN, counting starts eight clocks after EN.
+     - calibrator test case with EN dropped after DONE
+   * - 8
+     - LONG and TRIM read live give a decision that disagrees with the reference.
+     - minor
+     - LONG is captured at reset release, and a TRIM change needs a reset.
+     - calibrator test case with LONG changed during a step
+   * - 9
+     - The search result sits half a step high and a search against a wall raises DONE with no flag.
+     - minor
+     - RANGE flags a search that ended at code 0 or 15; the half-step bias is measured by the model.
+     - calibrator test cases with the median beyond code 15 and below code 0; the bias waits for the model
+   * - 10
+     - The sign-off run would take 41 to 55 minutes.
+     - major
+     - Short runs from set states for the trim rule, the model fault aimed at a tt-only row, block 1's configuration on the startup bench.
+     - CPU times measured per bench and recorded in the README
+   * - 11
+     - The top run at slow could pass the per-run time-out with gear and reltol 1e-4.
+     - major
+     - The top run is timed at slow with its final options and its minutes set from that.
+     - measured CPU times in the README
+   * - 12
+     - Two cycles per bit at 4 MHz carry less than one bit.
+     - minor
+     - The trim rule maximises exponent times rate, with a 6 MHz and 0.35 per cycle target at slow.
+     - orbit figures at slow against the targets
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - EN taken low during or after calibration leaves DONE high on repeated bits, and EN low during the first step leaves the search five codes off.
+     - major
+     - The calibrator is held in its reset state while EN is low and repeats the eight-clock wait and the whole search after every rise of EN. DONE is also gated directly by the EN pin.
+     - calibrator test cases with EN dropped after DONE and during step 1
+   * - B
+     - No run drives level_up from 1.08 V logic into a 3.6 V analog supply at slow and cold, where the pull-down is weakest against the PMOS.
+     - major
+     - Two crossings are added: slow, 0 C, VDDA 3.6 V, VDDD 1.08 V, and fast, 85 C, VDDA 3.0 V, VDDD 1.08 V.
+     - periphery bench rows at both crossings
+   * - C
+     - Comparator offset is never simulated, so the DAC window passes whatever the offset is.
+     - major
+     - A fixed-seed mismatch run of the sampler and comparator, and a calibration of the model at plus and minus three sigma of offset at each corner.
+     - kickback bench under mismatch at tt; the model part is not yet covered and comes with the model
