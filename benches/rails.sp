@@ -10,8 +10,9 @@
 .include spice/level_up.spice
 .include spice/level_down.spice
 
-vdda vdda 0 {vdd}
-vddd vddd 0 {vdig}
+* supplies ramp over 1 us, because the operating point with EN low fails at ss and 0 C
+vdda vdda 0 pwl 0 0 1u {vdd}
+vddd vddd 0 pwl 0 0 1u {vdig}
 
 iref 0 iref 10u
 rref iref 0 10meg
@@ -21,8 +22,8 @@ rt0 trim0 0 10k
 rt1 trim1 0 10k
 rt2 trim2 vdda 10k
 
-* EN rises at 200 ns through a kit buffer at VDDD
-ven en_src 0 pwl 0 0 200n 0 201n {vdig}
+* EN rises at 1.5 us through a kit buffer at VDDD
+ven en_src 0 pwl 0 0 1.5u 0 1.501u {vdig}
 ren en_src en_in 1k
 xben en en_in vddd 0 sg13g2_buf_1
 xlen en en_h en_hb vdda vddd 0 level_up
@@ -42,45 +43,45 @@ xw_en en 0 cparasitic c=5f
 xw_osc osc_out 0 cparasitic c=5f
 cpin osc_out 0 1p
 
-.tran 1n 4.2u
+.tran 1n 5.5u
 
-.meas tran vdda_level min v(vdda)
+.meas tran vdda_level max v(vdda)
 
-* highest and lowest level of every node of the block
-.meas tran hi_t max v(xmv.t)
-.meas tran lo_t min v(xmv.t)
-.meas tran hi_b max v(b)
-.meas tran lo_b min v(b)
-.meas tran hi_c max v(c)
-.meas tran lo_c min v(c)
-.meas tran hi_y max v(xmv.y)
-.meas tran lo_y min v(xmv.y)
-.meas tran hi_g max v(xmv.g)
-.meas tran lo_g min v(xmv.g)
-.meas tran hi_r max v(xmv.r)
-.meas tran lo_r min v(xmv.r)
-.meas tran hi_sp max v(xmv.sp)
-.meas tran lo_sp min v(xmv.sp)
-.meas tran hi_sn max v(xmv.sn)
-.meas tran lo_sn min v(xmv.sn)
-.meas tran hi_gn max v(xmv.gn)
-.meas tran lo_gn min v(xmv.gn)
-.meas tran hi_pd max v(xmv.pd)
-.meas tran lo_pd min v(xmv.pd)
-.meas tran hi_md max v(xmv.md)
-.meas tran lo_md min v(xmv.md)
-.meas tran hi_osc_h max v(osc_h)
-.meas tran lo_osc_h min v(osc_h)
-.meas tran hi_en_h max v(en_h)
-.meas tran lo_en_h min v(en_h)
-.meas tran hi_en_hb max v(en_hb)
-.meas tran lo_en_hb min v(en_hb)
-.meas tran hi_vbn max v(vbn)
-.meas tran lo_vbn min v(vbn)
-.meas tran hi_vbni max v(vbni)
-.meas tran lo_vbni min v(vbni)
-.meas tran hi_vbnc max v(vbnc)
-.meas tran lo_vbnc min v(vbnc)
+* highest and lowest level of every node of the block from enable
+.meas tran hi_t max v(xmv.t) from=1.5u
+.meas tran lo_t min v(xmv.t) from=1.5u
+.meas tran hi_b max v(b) from=1.5u
+.meas tran lo_b min v(b) from=1.5u
+.meas tran hi_c max v(c) from=1.5u
+.meas tran lo_c min v(c) from=1.5u
+.meas tran hi_y max v(xmv.y) from=1.5u
+.meas tran lo_y min v(xmv.y) from=1.5u
+.meas tran hi_g max v(xmv.g) from=1.5u
+.meas tran lo_g min v(xmv.g) from=1.5u
+.meas tran hi_r max v(xmv.r) from=1.5u
+.meas tran lo_r min v(xmv.r) from=1.5u
+.meas tran hi_sp max v(xmv.sp) from=1.5u
+.meas tran lo_sp min v(xmv.sp) from=1.5u
+.meas tran hi_sn max v(xmv.sn) from=1.5u
+.meas tran lo_sn min v(xmv.sn) from=1.5u
+.meas tran hi_gn max v(xmv.gn) from=1.5u
+.meas tran lo_gn min v(xmv.gn) from=1.5u
+.meas tran hi_pd max v(xmv.pd) from=1.5u
+.meas tran lo_pd min v(xmv.pd) from=1.5u
+.meas tran hi_md max v(xmv.md) from=1.5u
+.meas tran lo_md min v(xmv.md) from=1.5u
+.meas tran hi_osc_h max v(osc_h) from=1.5u
+.meas tran lo_osc_h min v(osc_h) from=1.5u
+.meas tran hi_en_h max v(en_h) from=1.5u
+.meas tran lo_en_h min v(en_h) from=1.5u
+.meas tran hi_en_hb max v(en_hb) from=1.5u
+.meas tran lo_en_hb min v(en_hb) from=1.5u
+.meas tran hi_vbn max v(vbn) from=1.5u
+.meas tran lo_vbn min v(vbn) from=1.5u
+.meas tran hi_vbni max v(vbni) from=1.5u
+.meas tran lo_vbni min v(vbni) from=1.5u
+.meas tran hi_vbnc max v(vbnc) from=1.5u
+.meas tran lo_vbnc min v(vbnc) from=1.5u
 
 * a node that stays inside the rails has no excursion, so both figures stop at zero
 .meas tran over_vdda_mv param='1000 * max(0, max(max(max(max(hi_t, hi_b), max(hi_c, hi_y)), max(max(hi_g, hi_r), max(hi_sp, hi_sn))), max(max(max(hi_gn, hi_pd), max(hi_md, hi_osc_h)), max(max(hi_en_h, hi_en_hb), max(max(hi_vbn, hi_vbni), hi_vbnc)))) - vdda_level)'

@@ -17,6 +17,7 @@ vddd vddd 0 pwl 0 0 10u {vdig}
 * bench reference current with its source resistance
 iref 0 iref 10u
 rref iref 0 10meg
+cref iref 0 1p
 
 * trim code 4 on pins, from the supply through 10 k
 rt0 trim0 0 10k

@@ -14,6 +14,7 @@ vddd vddd 0 pwl 0 0 1u {vdig}
 * bench reference current with its source resistance
 iref 0 iref 10u
 rref iref 0 10meg
+cref iref 0 1p
 
 * trim code 4 on pins
 rt0 trim0 0 10k

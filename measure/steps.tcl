@@ -1,4 +1,5 @@
 namespace eval ::tanseed::measure {
+    namespace export levels bus_at audit_steps bits_after_done
 
     # logic level of each value against half the logic supply
     proc levels {values supply} {

@@ -64,6 +64,12 @@ xnc3 NC2 VBNC NC3 VSS sg13_hv_nmos w=1u l=8u
 xnc4 NC3 VBNC VSS VSS sg13_hv_nmos w=1u l=8u
 xncoff VBNC EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
+* bias line decoupling: keeps switching kickback from the sampler, DAC and multivibrator off the mirror gates
+xcdn VBN VSS cap_cmim w=10u l=10u
+xcdp VBP VDDA cap_cmim w=10u l=10u
+xcdi VBNI VSS cap_cmim w=8u l=8u
+xcdc VBNC VSS cap_cmim w=8u l=8u
+
 * wire loads
 xw_iref IREF VSS cparasitic c=5f
 xw_vbn VBN VSS cparasitic c=10f

@@ -8,7 +8,7 @@ xc1b T VSS cap_cmim w=8u l=8u
 * Mpw: long channel keeps the square law, pulses near 100 ns at a 1.1 V state
 xmpw T C VSS VSS sg13_hv_nmos w=2.5u l=4u
 
-* schmitt trigger on T: hysteresis is the map's dV, long devices limit crowbar current during the slow ramp
+* schmitt trigger on T: long devices limit crowbar current during the slow ramp
 xsp1 SP T VDDA VDDA sg13_hv_pmos w=0.6u l=3u
 xsp2 Y T SP VDDA sg13_hv_pmos w=0.6u l=3u
 xsp3 SP Y VSS VDDA sg13_hv_pmos w=0.6u l=1u
@@ -16,12 +16,12 @@ xsn1 Y T SN VSS sg13_hv_nmos w=0.6u l=3u
 xsn2 SN T VSS VSS sg13_hv_nmos w=0.6u l=3u
 xsn3 SN Y VDDA VSS sg13_hv_nmos w=0.6u l=1u
 
-* charge phase: G low charges C1 back over the upper threshold, R resets the sawtooth
+* charge phase: G low recharges C1, R resets the sawtooth
 xgp1 G Y VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xgp2 G EN_H VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xgn1 G Y GN VSS sg13_hv_nmos w=1u l=0.5u
 xgn2 GN EN_H VSS VSS sg13_hv_nmos w=1u l=0.5u
-* charger: 0.5 pF over 1.2 V in about 2 ns against Mpw
+* charger: C1 reaches VDDA within the 2 ns charge phase, far above Mpw's current
 xmch T G VDDA VDDA sg13_hv_pmos w=6u l=0.5u
 xrp R G VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 xrn R G VSS VSS sg13_hv_nmos w=2u l=0.5u

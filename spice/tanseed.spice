@@ -4,9 +4,11 @@
 + CODE0 CODE1 CODE2 CODE3 LOG_STROBE LOG_COUNT0 LOG_COUNT1 LOG_COUNT2 LOG_COUNT3 LOG_COUNT4
 + LOG_COUNT5 LOG_COUNT6 LOG_COUNT7 LOG_COUNT8 LOG_COUNT9 LOG_COUNT10 OSC
 
-* level shifters into VDDA
-xlclk CLK CLK_H CLK_HB VDDA VDDD VSS level_up
-xlen EN EN_H EN_HB VDDA VDDD VSS level_up
+* level shifters into VDDA, behind their own buffers so that their kickback stays off the logic's pins
+xbclkl CLK_L CLK VDDD VSS sg13g2_buf_1
+xbenl EN_L EN VDDD VSS sg13g2_buf_1
+xlclk CLK_L CLK_H CLK_HB VDDA VDDD VSS level_up
+xlen EN_L EN_H EN_HB VDDA VDDD VSS level_up
 xlc0 CODE0 C0_H C0_HB VDDA VDDD VSS level_up
 xlc1 CODE1 C1_H C1_HB VDDA VDDD VSS level_up
 xlc2 CODE2 C2_H C2_HB VDDA VDDD VSS level_up
@@ -34,7 +36,7 @@ adac [dbit ddone drange dc3 dc2 dc1 dc0 dstb dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn
 + LOG_COUNT4 LOG_COUNT3 LOG_COUNT2 LOG_COUNT1 LOG_COUNT0] tanseed_to_analog
 .model tanseed_calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator_cosim.vvp"] delay=10p
 * bridge delays set here, since XSPICE defaults to 1 ns
-.model tanseed_to_logic adc_bridge in_low={0.45*vdig} in_high={0.55*vdig} rise_delay=10p fall_delay=10p
+.model tanseed_to_logic adc_bridge in_low={0.4*vdig} in_high={0.6*vdig} rise_delay=10p fall_delay=10p
 .model tanseed_to_analog dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} input_load=1f t_rise=500p t_fall=500p
 
 * the code reaches its level shifters through kit buffers at VDDD
@@ -44,6 +46,8 @@ xbc2 CODE2 C2_D VDDD VSS sg13g2_buf_1
 xbc3 CODE3 C3_D VDDD VSS sg13g2_buf_1
 
 * wire loads between blocks
+xw_clkl CLK_L VSS cparasitic c=3f
+xw_enl EN_L VSS cparasitic c=3f
 xw_clkh CLK_H VSS cparasitic c=5f
 xw_clkhb CLK_HB VSS cparasitic c=2f
 xw_enh EN_H VSS cparasitic c=15f

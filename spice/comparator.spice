@@ -1,0 +1,62 @@
+* comparator: StrongARM latch with an SR latch that holds DEC between decisions
+
+.subckt comparator INP INM CLKC DEC VDDA VSS
+
+* input pair: 4 um2 each for offset, 6.5 mV sigma at tt over 16 mismatch seeds
+xin1 XP INP T VSS sg13_hv_nmos w=4u l=1u
+xin2 XM INM T VSS sg13_hv_nmos w=4u l=1u
+xtail T CLKC VSS VSS sg13_hv_nmos w=2u l=0.45u
+
+* regenerative pairs
+xln1 OP OM XP VSS sg13_hv_nmos w=1u l=0.45u
+xln2 OM OP XM VSS sg13_hv_nmos w=1u l=0.45u
+xlp1 OP OM VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xlp2 OM OP VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+
+* reset while CLKC is low
+xrp1 OP CLKC VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u
+xrp2 OM CLKC VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u
+xrp3 XP CLKC VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u
+xrp4 XM CLKC VDDA VDDA sg13_hv_pmos w=0.5u l=0.45u
+
+* output inverters: OP falls when INP is above INM
+xsn1 SET OP VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xsp1 SET OP VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xsn2 RST OM VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xsp2 RST OM VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+
+* nor SR latch: Q = nor(RST, QB), QB = nor(SET, Q)
+xqn1 Q RST VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xqn2 Q QB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xqp1 QS RST VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xqp2 Q QB QS VDDA sg13_hv_pmos w=1u l=0.45u
+xbn1 QB SET VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xbn2 QB Q VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xbp1 BS SET VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xbp2 QB Q BS VDDA sg13_hv_pmos w=1u l=0.45u
+
+* output buffer on QB, a matching dummy on Q keeps the latch balanced
+xon DEC QB VSS VSS sg13_hv_nmos w=1u l=0.45u
+xop DEC QB VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+xdn QD Q VSS VSS sg13_hv_nmos w=1u l=0.45u
+xdp QD Q VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+
+* wire loads
+xw_inp INP VSS cparasitic c=5f
+xw_inm INM VSS cparasitic c=5f
+xw_clkc CLKC VSS cparasitic c=5f
+xw_t T VSS cparasitic c=2f
+xw_xp XP VSS cparasitic c=2f
+xw_xm XM VSS cparasitic c=2f
+xw_op OP VSS cparasitic c=3f
+xw_om OM VSS cparasitic c=3f
+xw_set SET VSS cparasitic c=2f
+xw_rst RST VSS cparasitic c=2f
+xw_q Q VSS cparasitic c=2f
+xw_qb QB VSS cparasitic c=2f
+xw_qs QS VSS cparasitic c=0.5f
+xw_bs BS VSS cparasitic c=0.5f
+xw_qd QD VSS cparasitic c=1f
+xw_dec DEC VSS cparasitic c=5f
+
+.ends comparator
