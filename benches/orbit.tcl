@@ -79,7 +79,7 @@ cpin osc_out 0 1p
 .end}]
 close $channel
 
-# one ngspice session, so every run keeps the same mismatch draw
+# every run shares one ngspice session and with it one mismatch draw
 set log [open [file join $folder ngspice.log] w]
 cd $folder
 set session [open |[list ngspice -p $deck 2>@1] r+]
@@ -148,7 +148,7 @@ proc set_code {code} {
 }
 
 # The run pauses at half the expected time, and the cycle rate seen so far
-# sets the next pause, so that the transient ends one cycle past the edges needed.
+# sets the next pause, which ends the transient half a cycle after the last edge needed.
 proc run_cycles {step setup node level edges rate_mhz file nodes} {
     set vectors [join [lmap name $nodes {string cat v( $name )}]]
     set limit [expr {4.0 * $edges / ($rate_mhz * 1e6)}]
@@ -271,7 +271,7 @@ try {
     fail $message
 }
 
-# the first line names the run and holds no number, so read_pairs skips it
+# read_pairs takes a first line without numbers as a header, which here names the run
 set source "# vc_n vc_n+1 recorded by the orbit bench at corner $env(SIGNOFF_CORNER)"
 if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
     append source ", mismatch seed=$env(SIGNOFF_SEED)"

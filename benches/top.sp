@@ -68,9 +68,10 @@ cosc osc 0 50f
 .control
 * trtol stays at the analog default: XSPICE would cut it to 1 for the bridges and triple the run
 set xtrtol=7
-* reltol 1e-3 halves the time points of this long run (the block benches keep 1e-4), and 10 Gohm shunts
-* give the latch and switch nodes a dc path, without which one tt run stopped at 5 us on a collapsed step
-option reltol=1e-3 rshunt=1e10
+* reltol 1e-3 halves the time points of this long run (the block benches keep 1e-4). With the
+* default sparse solver, gear or trap, tt runs stopped on a collapsed step at node iref; KLU's
+* pivoting runs through, and the 10 Gohm shunts give switch and latch nodes a dc path
+option reltol=1e-3 rshunt=1e10 method=trap klu
 save v(clk) v(rst_n) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3)
 + v(log_count0) v(log_count1) v(log_count2) v(log_count3) v(log_count4) v(log_count5)
 + v(log_count6) v(log_count7) v(log_count8) v(log_count9) v(log_count10) v(range) i(vdda)

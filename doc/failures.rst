@@ -12,3 +12,13 @@ Schmitt trigger delay sets the timing swing
 -------------------------------------------
 
 The charger pulls C1 to VDDA before the Schmitt trigger and NAND can turn it off, and the slow end of the ramp carries C1 about 0.5 V below the lower threshold before the charge phase starts. C1 therefore swings nearly rail to rail (0.26 to 3.31 V in a hand run at tt) rather than over the hysteresis alone. This is accepted: the swing tracks the supply and the map keeps its form, and the orbit bench measures the result at every corner. No plate leaves the rails, which the rails bench reports.
+
+Top run stopped on a collapsed time step
+----------------------------------------
+
+The whole-circuit run stopped with 'timestep too small' between 3 and 23 us at tt and fast, under gear and trap, at reltol 1e-4 and 1e-3, with and without the d_cosim calibrator, and with ngspice naming node iref or no node at all. Extra gmin, larger bridge delays and heavier comparator nodes moved the stop but did not remove it. Pass switches that sat at zero drain-source voltage on the bias lines were replaced by clamps on the diode nodes, and the bias lines were decoupled, which is sound design but did not cure it either. A run with tighter pivoting (pivrel 1e-2) and a run with the KLU solver both passed the point where the same deck had stopped, so the cause is pivot selection in the sparse solver on a matrix whose conductances span more than twelve decades (the kit's 55 mOhm MIM series resistors against gmin). The top bench now uses KLU.
+
+Clock glitch on the logic's clock pin
+-------------------------------------
+
+In the first whole-circuit run at slow, each search step took 9 or 10 clocks instead of 17 and LOG_STROBE never rose. The CLK level shifter's input pair kicked the shared CLK net back through its gate-drain capacitance, and the co-simulated logic counted two clock edges for each real one. CLK and EN now reach their level shifters through their own kit buffers, and the bridge into the logic has a 0.4 to 0.6 VDDD input band.

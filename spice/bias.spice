@@ -2,19 +2,22 @@
 
 .subckt bias IREF EN_H EN_HB TRIM0 TRIM1 TRIM2 VBP VBN VBNI VBNC VDDA VSS
 
-* IREF diode: two 5 uA units
+* IREF diode: two 5 uA units, its gate is VBN
 xnr1 IREF IREF VSS VSS sg13_hv_nmos w=2u l=2u
 xnr2 IREF IREF VSS VSS sg13_hv_nmos w=2u l=2u
+* rppd link: keeps the port apart from the diode and, with the decoupling, filters kickback
+xrvbn IREF VBN VSS rppd w=0.5u l=2u
 
-* VBN: pass switch to the consumers, clamped low while disabled
-xnpass VBN EN_H IREF VSS sg13_hv_nmos w=1u l=0.5u
-xnoff VBN EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
+* disable: the reference current is shunted to ground, which turns every mirror off.
+* Clamps on the diode nodes replace pass switches, since a switch held at zero drain-source
+* voltage under kickback stopped long transient runs on the MOS model.
+xnoff IREF EN_HB VSS VSS sg13_hv_nmos w=2u l=0.5u
 
-* VBP: one 5 uA unit into the pmos unit diode, pulled to VDDA while disabled
-xnp PREF VBN VSS VSS sg13_hv_nmos w=2u l=2u
-xpp PREF PREF VDDA VDDA sg13_hv_pmos w=4u l=2u
-xppass VBP EN_HB PREF VDDA sg13_hv_pmos w=1u l=0.5u
+* VBP: one 5 uA unit into the pmos unit diode, clamped to VDDA while disabled
+xnp VBP VBN VSS VSS sg13_hv_nmos w=2u l=2u
+xpp VBP VBP VDDA VDDA sg13_hv_pmos w=4u l=2u
 xpoff VBP EN_H VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+xpboff PB EN_H VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 
 * 1 uA into the trim reference diode, 16 legs of 62.5 nA share its gate
 xnb PB VBN VSS VSS sg13_hv_nmos w=2u l=10u
@@ -46,8 +49,8 @@ xti2n TB2 TRIM2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * VBNI: I_bias diode, same size as Md
 xnbi IBS IBS VSS VSS sg13_hv_nmos w=1u l=8u
-xnbipass VBNI EN_H IBS VSS sg13_hv_nmos w=1u l=0.5u
-xnbioff VBNI EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
+xrvbni IBS VBNI VSS rppd w=0.5u l=2u
+xnbioff IBS EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 
 * VBNC: eight legs (0.5 uA) into a 1/32 composite diode, so Md keeps about 0.4 V across it
 xpc1 VBNC PB VDDA VDDA sg13_hv_pmos w=1u l=4u
@@ -74,7 +77,6 @@ xcdc VBNC VSS cap_cmim w=8u l=8u
 xw_iref IREF VSS cparasitic c=5f
 xw_vbn VBN VSS cparasitic c=10f
 xw_vbp VBP VSS cparasitic c=10f
-xw_pref PREF VSS cparasitic c=2f
 xw_pb PB VSS cparasitic c=6f
 xw_ibs IBS VSS cparasitic c=3f
 xw_vbni VBNI VSS cparasitic c=5f
