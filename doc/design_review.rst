@@ -19,12 +19,12 @@ Plan review
      - The held sample floats on about 13 fF during the decision, so StrongARM kickback of a few fC moves it by 5 to 10 DAC steps.
      - major
      - PHI2 ties the bottom plates to a hold node before CLKC, and a replica Cs with its own switches sits on the DAC side.
-     - kickback bench (kickback, pedestal and trip error) at every corner; top at tt
+     - kickback bench (kickback, pedestal and trip error), run with signoff sim at tt, slow, fast and both crossings; no row judges it yet, so the sign-off run skips it
    * - 2
      - A floating plate of C1 in the classic multivibrator is kicked to VDDA + 0.65 V and below ground every cycle.
      - major
      - C1 is grounded and bounded by an hv Schmitt trigger.
-     - rails bench: largest excursion of every multivibrator node beyond VDDA and VSS
+     - rails bench: largest excursion of every multivibrator node beyond VDDA and VSS, run with signoff sim; no row judges it yet
    * - 3
      - The model's branches read the wrong way round, which drives v_c below threshold and stops the model.
      - major
@@ -97,7 +97,7 @@ Second review
      - No run drives level_up from 1.08 V logic into a 3.6 V analog supply at slow and cold, where the pull-down is weakest against the PMOS.
      - major
      - Two crossings are added: slow, 0 C, VDDA 3.6 V, VDDD 1.08 V, and fast, 85 C, VDDA 3.0 V, VDDD 1.08 V.
-     - periphery bench rows at both crossings
+     - rows level_up_slow_high_vdda, level_up_slow_high_vdda_rise and level_up_fast_low_vdda on the periphery bench, met in the sign-off run (at most 1.55 ns against 3 ns)
    * - C
      - Comparator offset is never simulated, so the DAC window passes whatever the offset is.
      - major

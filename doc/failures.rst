@@ -16,9 +16,11 @@ The charger pulls C1 to VDDA before the Schmitt trigger and NAND can turn it off
 Top run stopped on a collapsed time step
 ----------------------------------------
 
-The whole-circuit run stopped with 'timestep too small' between 3 and 23 us at tt and fast, under gear and trap, at reltol 1e-4 and 1e-3, with and without the d_cosim calibrator, and with ngspice naming node iref or no node at all. Extra gmin, larger bridge delays and heavier comparator nodes moved the stop but did not remove it. Pass switches that sat at zero drain-source voltage on the bias lines were replaced by clamps on the diode nodes, and the bias lines were decoupled, which is sound design but did not cure it either. A run with tighter pivoting (pivrel 1e-2) and a run with the KLU solver both passed the point where the same deck had stopped, so the cause is pivot selection in the sparse solver on a matrix whose conductances span more than twelve decades (the kit's 55 mOhm MIM series resistors against gmin). The top bench now uses KLU.
+The whole-circuit run stopped with 'timestep too small' between 3 and 23 us at tt and fast, under gear and trap, at reltol 1e-4 and 1e-3, with and without the d_cosim calibrator, and with ngspice naming node iref or no node at all. Extra gmin, larger bridge delays and heavier comparator nodes moved the stop but did not remove it. Pass switches that sat at zero drain-source voltage on the bias lines were replaced by clamps on the diode nodes, and the bias lines were decoupled, which is sound design but did not cure it either. A run with tighter pivoting (pivrel 1e-2) and a run with the KLU solver both passed the point where the same deck had stopped, and the top bench now uses KLU with trap, but the sign-off run at tt then stopped at 14.8 us and the fast run also stopped early. The slow run finished. The cause is not found. Because ngspice names the first free node of the matrix (iref) whenever Newton fails anywhere, that name carries no information. The next step is to run the whole circuit with one block of the signal chain at a time replaced by its isolated bench's drive, which the isolated benches never showed failing.
 
 Clock glitch on the logic's clock pin
 -------------------------------------
 
 In the first whole-circuit run at slow, each search step took 9 or 10 clocks instead of 17 and LOG_STROBE never rose. The CLK level shifter's input pair kicked the shared CLK net back through its gate-drain capacitance, and the co-simulated logic counted two clock edges for each real one. CLK and EN now reach their level shifters through their own kit buffers, and the bridge into the logic has a 0.4 to 0.6 VDDD input band.
+
+The fix above did not cure the extra edges. In the sign-off run at slow, which finished, the search steps took 13 to 16 clocks and two of the four strobes were lost, so the step audit of the top bench fails. The isolated co-simulation driven by ideal sources counts 17 clocks a step. A likely cause, not yet verified, is that d_cosim passes an input event to Icarus again when ngspice rejects and repeats an analog time point, since Icarus can't be rolled back. The next step is a run that logs every clock edge that Icarus sees against the analog CLK crossings.

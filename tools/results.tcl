@@ -1,0 +1,64 @@
+# results table for the README, from the values.csv that a signoff run leaves
+# usage: tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv
+package require csv
+
+set path [lindex $argv 0]
+if {![file readable $path]} {
+    puts stderr "results: no values file at $path"
+    exit 1
+}
+set channel [open $path]
+gets $channel header
+if {$header ne "row,where,value,unit,netlist"} {
+    puts stderr "results: $path has the header '$header'"
+    exit 1
+}
+set figures [dict create]
+while {[gets $channel line] >= 0} {
+    if {$line eq ""} continue
+    lassign [csv::split $line] row where value unit netlist
+    # mismatch samples and crossings share their corner's column
+    set corner [lindex [split $where " _"] 0]
+    dict lappend figures $row $corner $value
+    dict set units $row $unit
+    dict set netlists $row $netlist
+}
+close $channel
+
+# limits in the order of the configuration files
+set limits [dict create]
+foreach file {signoff/tanseed.limits.toml signoff/tanseed.toml} {
+    set name ""
+    foreach line [split [read [set handle [open $file]]] \n] {
+        if {[regexp {^name = "(.*)"} $line -> name]} continue
+        if {$name ne "" && [regexp {^(min|max) = (\S+)} $line -> side bound]} {
+            dict lappend limits $name "$side $bound"
+        }
+    }
+    close $handle
+}
+
+puts "| Row | Limit | tt | slow | fast | Unit | From |"
+puts "|---|---|---|---|---|---|---|"
+dict for {row bounds} $limits {
+    set cells {}
+    foreach corner {tt slow fast} {
+        set values {}
+        if {[dict exists $figures $row]} {
+            foreach {where value} [dict get $figures $row] {
+                if {$where eq $corner} {lappend values $value}
+            }
+        }
+        if {![llength $values]} {
+            lappend cells "-"
+        } elseif {[llength $values] == 1} {
+            lappend cells [format %.4g [lindex $values 0]]
+        } else {
+            set sorted [lsort -real $values]
+            lappend cells "[format %.4g [lindex $sorted 0]] to [format %.4g [lindex $sorted end]]"
+        }
+    }
+    set unit [expr {[dict exists $units $row] ? [dict get $units $row] : ""}]
+    set from [expr {[dict exists $netlists $row] ? [dict get $netlists $row] : "not run"}]
+    puts "| $row | [join $bounds {, }] | [join $cells { | }] | $unit | $from |"
+}

@@ -17,9 +17,37 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-Every row of the specification as signoff judges it. Figures come from the schematic with estimated wire loads (block 1 is not drawn yet), from runs of `signoff sim` named in each cell. A dash means the corner was not run or the part is not built; such rows are listed in signoff/pending.
+Every row as signoff judges it, from one whole `signoff run signoff/tanseed.toml` on a clean clone, all on the schematic with estimated wire loads, since block 1 is not drawn yet. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. A dash means no value: the corner is not in the row, the bench is not built, or the run stopped. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS.
 
-RESULTS_TABLE
+| Row | Limit | tt | slow | fast | Unit | From |
+|---|---|---|---|---|---|---|
+| orbit_no_short_period | min 5 | 1.705 to 102.3 | 4.882 to 66.9 | 3.57 to 29.82 | mV | schematic |
+| map_lyapunov | min 0.25 | 0.543 | 0.5049 | -0.0336 | 1/cycle | schematic |
+| cycle_rate_slow | min 4 | - | 10.52 | - | MHz | schematic |
+| startup_time | max 2 | 0.2928 | 0.322 | 0.2686 | us | schematic |
+| calibration_time | max 40 | - | - | - |  | not run |
+| calibration_decisions | max 0 | - | - | - |  | not run |
+| bits_both_values | min 1, max 63 | - | - | - |  | not run |
+| function_typical | min 0.25, max 0.75 | - | - | - |  | not run |
+| supply_current | max 200 | - | - | - |  | not run |
+| model_ones_fraction | min 0.44, max 0.56 | - | - | - |  | not run |
+| model_rate_agreement | max 5 | - | - | - |  | not run |
+| dac_step | max 3 | - | - | - |  | not run |
+| model_lag1_stretch | max 0.05 | - | - | - |  | not run |
+| model_ones_stretch | min 0.48, max 0.52 | - | - | - |  | not run |
+| logic_bench | max 0 | - | - | - |  | not run |
+| logic_reset | max 0 | - | - | - |  | not run |
+| flow_violations | max 0 | - | - | - |  | not run |
+| flow_setup_slow | min 0 | - | - | - |  | not run |
+| flow_hold_slow | min 0 | - | - | - |  | not run |
+| flow_setup_fast | min 0 | - | - | - |  | not run |
+| flow_hold_fast | min 0 | - | - | - |  | not run |
+| level_up_slow_high_vdda | max 3 | - | 1.552 | - | ns | schematic |
+| level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | ns | schematic |
+| level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
+| dac_loop_stability | min 45 | 74.77 | 75.85 | 73.96 | deg | schematic |
+
+The top rows have no value yet. At tt and fast ngspice stops the whole-circuit run with 'timestep too small', and at slow, where the run finishes (calibration done 30.9 us after reset, 87 uA from VDDA over the 64 bits), the co-simulated calibrator saw extra clock edges and lost strobes, so the step audit fails. doc/failures.rst gives what was tried.
 
 ## Set-up and use
 
@@ -74,4 +102,14 @@ The measurements are Tcl (measure/, tcltest tests in tests/). The layout script,
 
 ## CPU time
 
-CPU_TABLE
+Measured in the sign-off run above on 8 cores, with other work on the machine. The spec check took 1688 s of wall time in all.
+
+| Bench | Options | CPU per run |
+|---|---|---|
+| orbit (trim rule and 200-cycle record) | gear, reltol 1e-4 | about 5 to 6 min |
+| top, slow, 77 us | trap, KLU, reltol 1e-3 | about 26 min (the tt and fast runs stopped early) |
+| periphery | gear, reltol 1e-4 | 2 to 3 min |
+| kickback, rails (run by hand with signoff sim; no row uses them, so the sign-off run skips them) | gear, reltol 1e-4 | about 2 min |
+| startup, dac_loop | gear, reltol 1e-4 | under 1 min |
+
+The top bench's time-out is 60 minutes and the others' 10 to 30. With gear and reltol 1e-4 the top run would take about three times as long, which is why it runs looser.
