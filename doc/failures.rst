@@ -24,3 +24,8 @@ Clock glitch on the logic's clock pin
 In the first whole-circuit run at slow, each search step took 9 or 10 clocks instead of 17 and LOG_STROBE never rose. The CLK level shifter's input pair kicked the shared CLK net back through its gate-drain capacitance, and the co-simulated logic counted two clock edges for each real one. CLK and EN now reach their level shifters through their own kit buffers, and the bridge into the logic has a 0.4 to 0.6 VDDD input band.
 
 The fix above did not cure the extra edges. In the sign-off run at slow, which finished, the search steps took 13 to 16 clocks and two of the four strobes were lost, so the step audit of the top bench fails. The isolated co-simulation driven by ideal sources counts 17 clocks a step. A likely cause, not yet verified, is that d_cosim passes an input event to Icarus again when ngspice rejects and repeats an analog time point, since Icarus can't be rolled back. The next step is a run that logs every clock edge that Icarus sees against the analog CLK crossings.
+
+Schmitt trigger nodes beyond the rails
+--------------------------------------
+
+The rails bench at tt, slow and fast found the multivibrator's Schmitt trigger nodes outside the rails: SP up to 0.85 V above VDDA when EN rises and about 0.5 V on every later cycle, Y near 4.0 V, and SN 0.31 V below VSS. The fast recharge of C1 kicks these lightly loaded nodes through the gate capacitance of the input devices until a junction clamps them. This breaks the plan's 0.3 V limit and, at fast, the 3.6 V device limit. It is not fixed yet. A slower charger edge, or clamps and more capacitance on SP and SN, are the candidates.
