@@ -24,8 +24,9 @@ namespace eval ::tanseed::measure {
     # code bit that the step decided
     proc audit_steps {record supply samples} {
         set times [dict get $record time]
-        set falls [crossings $times [dict get $record clk] [expr {$supply / 2.0}] fall]
-        set strobes [crossings $times [dict get $record log_strobe] [expr {$supply / 2.0}] rise]
+        set half [expr {$supply / 2.0}]
+        set falls [crossings $times [dict get $record clk] $half fall]
+        set strobes [crossings $times [dict get $record log_strobe] $half rise]
         if {[llength $strobes] != 4} {
             error "audit_steps: [llength $strobes] strobes, four expected"
         }

@@ -22,13 +22,15 @@ fi
 
 # tcl measurement tests
 tclsh tests/all.tcl 2>&1 | tee build/check/tcltest.log
+tcl_status=${PIPESTATUS[0]}
 totals=$(grep -E 'Total[[:space:]]+[0-9]+[[:space:]]+Passed[[:space:]]+[0-9]+' build/check/tcltest.log | tail -n 1)
 if [[ -n $totals ]]; then
     read -r total ok skipped bad < <(sed -E 's/.*Total[[:space:]]+([0-9]+)[[:space:]]+Passed[[:space:]]+([0-9]+)[[:space:]]+Skipped[[:space:]]+([0-9]+)[[:space:]]+Failed[[:space:]]+([0-9]+).*/\1 \2 \3 \4/' <<<"$totals")
     count "$ok" "$bad"
     # a skipped test is a failure here: nothing may be skipped silently
     count 0 "$skipped"
-    if [[ ${PIPESTATUS[0]:-0} -ne 0 && $bad -eq 0 ]]; then count 0 1; fi
+    # a test file that stops with an error fails the run without a failed test
+    if [[ $tcl_status -ne 0 && $bad -eq 0 ]]; then count 0 1; fi
 else
     echo "tcltest: no totals line"
     count 0 1
