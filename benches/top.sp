@@ -25,10 +25,11 @@ rt2 trim2 vdda 10k
 vclk clk_src 0 pulse 0 {vdig} 1u 0.2n 0.2n 249.8n 500n
 rclk clk_src clk_in 1k
 xbclk clk clk_in vddd 0 sg13g2_buf_1
-ven en_src 0 pwl 0 0 1.5u 0 1.5002u {vdig}
+* EN and RST_N are released together, the latest order that the datasheet allows
+ven en_src 0 pwl 0 0 1.52u 0 1.5202u {vdig}
 ren en_src en_in 1k
 xben en en_in vddd 0 sg13g2_buf_1
-vrst rst_src 0 pwl 0 0 5.6u 0 5.6002u {vdig}
+vrst rst_src 0 pwl 0 0 1.52u 0 1.5202u {vdig}
 rrst rst_src rst_in 1k
 xbrst rst_n rst_in vddd 0 sg13g2_buf_1
 vlong long_src 0 0
@@ -68,14 +69,13 @@ cosc osc 0 50f
 .control
 * trtol stays at the analog default: XSPICE would cut it to 1 for the bridges and triple the run
 set xtrtol=7
-* reltol 1e-3 halves the time points of this long run (the block benches keep 1e-4). With the
-* default sparse solver, gear or trap, tt runs stopped on a collapsed step at node iref; KLU's
-* pivoting runs through, and the 10 Gohm shunts give switch and latch nodes a dc path
-option reltol=1e-3 rshunt=1e10 method=trap klu
-save v(clk) v(rst_n) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3)
+* reltol 1e-3 collapsed the step at regenerative events (Schmitt trigger, StrongARM) whatever the
+* method or solver; KLU and the 10 Gohm shunts, which give switch and latch nodes a dc path, stay
+option reltol=1e-4 rshunt=1e10 method=gear klu
+save v(clk) v(rst_n) v(en) v(long) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3)
 + v(log_count0) v(log_count1) v(log_count2) v(log_count3) v(log_count4) v(log_count5)
 + v(log_count6) v(log_count7) v(log_count8) v(log_count9) v(log_count10) v(range) i(vdda)
-tran 5n 77u
+tran 5n 73u
 meas tran t_rst when v(rst_n)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
 let calib_done_us = (t_done - t_rst)*1e6
@@ -83,9 +83,9 @@ let t_end = t_done + 32u
 meas tran i_avg avg i(vdda) from=$&t_done to=$&t_end
 let ianalog_ua = -i_avg*1e6
 print calib_done_us ianalog_ua
-linearize v(clk) v(rst_n) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3) v(log_count0) v(log_count1) v(log_count2) v(log_count3) v(log_count4) v(log_count5) v(log_count6) v(log_count7) v(log_count8) v(log_count9) v(log_count10) v(range)
+linearize v(clk) v(rst_n) v(en) v(long) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3) v(log_count0) v(log_count1) v(log_count2) v(log_count3) v(log_count4) v(log_count5) v(log_count6) v(log_count7) v(log_count8) v(log_count9) v(log_count10) v(range)
 set wr_singlescale
 set wr_vecnames
-wrdata top.txt v(clk) v(rst_n) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3) v(log_count0) v(log_count1) v(log_count2) v(log_count3) v(log_count4) v(log_count5) v(log_count6) v(log_count7) v(log_count8) v(log_count9) v(log_count10) v(range)
+wrdata top.txt v(clk) v(rst_n) v(en) v(long) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3) v(log_count0) v(log_count1) v(log_count2) v(log_count3) v(log_count4) v(log_count5) v(log_count6) v(log_count7) v(log_count8) v(log_count9) v(log_count10) v(range)
 .endc
 .end

@@ -6,7 +6,7 @@ Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chao
 Operation
 ---------
 
-EN starts the bias and releases C1, C2 and C3. The calibrator waits eight clocks after EN and two after the release of RST_N, then runs a four-step binary search of the DAC code, most significant bit first. Each step drops the first sample after the code change and counts ones over 16 or 1,024 samples, as LONG selects. More than half ones keeps the bit. DONE rises after at most 8 + 4(N + 1) clocks, which is 38 us for N = 16 and 2.05 ms for N = 1,024, and BIT then carries one raw bit per clock. EN low holds the calibrator in reset and drops DONE at once, and every rise of EN repeats the wait and the whole search. RANGE flags a search that ended at code 0 or 15.
+EN starts the bias and releases C1, C2 and C3. The calibrator waits eight clocks after EN and two after the release of RST_N, then runs a four-step binary search of the DAC code, most significant bit first. Each step drops the first sample after the code change and counts ones over 16 or 1,024 samples, as LONG selects. More than half ones keeps the bit. DONE rises after at most 8 + 4(N + 1) clocks, which is 38 us for N = 16 and 2.05 ms for N = 1,024, and BIT then carries one raw bit per clock. EN must rise no later than the release of RST_N. Released together, which is the latest order allowed and the one the top bench uses, they give DONE 38 us after reset, and an EN raised at least 4 us ahead of the release shortens this to 35 us. EN low holds the calibrator in reset and drops DONE at once, and every rise of EN repeats the wait and the whole search. RANGE flags a search that ended at code 0 or 15.
 
 Timing within one clock
 -----------------------

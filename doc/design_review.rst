@@ -103,3 +103,81 @@ Second review
      - major
      - A fixed-seed mismatch run of the sampler and comparator, and a calibration of the model at plus and minus three sigma of offset at each corner.
      - kickback bench under mismatch at tt; the model part is not yet covered and comes with the model
+
+Review of the first delivery
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - Between in_low and in_high an adc_bridge passes the unknown state, and Icarus takes 0 to x and x to 1 each as a rising edge. A counter behind a 0.48 to 0.72 V band read 40 after 20 clock edges, and the slow top run saw 13 to 16 clocks a step.
+     - major
+     - The clock's bridge has one threshold at VDDD/2. The data bridges keep their band, and a sample that the logic takes inside it is an error of the top bench's audit.
+     - tests/cosim.test drives the cosim shell through the clock bridge with 60 ns edges (17 clocks a step, 16 ones logged) and through a banded bridge (9 clocks a step); the top bench audits every counted sample of BIT_RAW and RST_N, EN and LONG at every rising clock edge
+   * - 14
+     - At reltol 1e-3 the whole-circuit run stopped between 2.7 and 17.5 us at a regenerative event, whatever the method, solver, loads or maximum step.
+     - major
+     - The top bench runs gear at reltol 1e-4 with KLU.
+     - top at tt, slow and fast
+   * - 15
+     - With a 10 ps d_cosim delay every output change cuts the analog step, and a step rejected there leaves the logic ahead of ngspice ('time reversal').
+     - major
+     - The d_cosim delay is 1 ns, the calibrator's clock-to-output time, so outputs are scheduled directly.
+     - top at tt, slow and fast, whose logs hold no such line (signoff voids a run that prints one)
+   * - 16
+     - The fast C1 recharge kicks the Schmitt trigger's inner nodes SP, SN and Y to 0.85 V beyond the rails, Y to about 4.0 V at fast.
+     - major
+     - Not fixed yet. The trigger or its charge edge is to be mended, with rows for rail excursion (0.3 V) and the largest voltage across any device (3.63 V).
+     - not yet covered; the rails rows come with the mended trigger (pending: rails-excursion)
+   * - 17
+     - The Md branch's slope is about 1.1 and the minimum is rounded over 15 to 20 mV with slope below 1, so tt sample 1 locks onto a period-6 orbit and fast nominal sits in a periodic window.
+     - major
+     - Not fixed yet. The Md branch is to be steepened to at least 1.3 and the contracting zone kept under a twentieth of the attractor.
+     - not yet covered; orbit_no_short_period and map_lyapunov stay pending with their figures
+   * - 18
+     - The orbit record starts from a set state, which can choose the basin of a coexisting orbit.
+     - minor
+     - Not fixed yet. The record is to start from EN with C1, C2 and C3 discharged and drop its first 3 us.
+     - not yet covered; comes with the next change of the orbit bench
+   * - 19
+     - A repeated transient run is deterministic, so repeating it can't choose the trim record length.
+     - major
+     - Not fixed yet. The spread of the exponent over four disjoint segments of one record chooses the length.
+     - not yet covered; comes with the next change of the orbit bench
+   * - 20
+     - Orbit and top runs together exceed a 2-core machine's 120 minutes.
+     - major
+     - A CPU budget per bench, measured and recorded; the top run is still about twice its budget.
+     - CPU table in the README
+   * - 21
+     - A model fitted and compared on the same cycles agrees with itself by construction.
+     - major
+     - Fit on the first half of the record, compare on the second.
+     - not yet covered; comes with the model bench
+   * - 22
+     - With RST_N released first and EN 3 us later, calibration ends about 41 us after reset.
+     - minor
+     - The datasheet requires EN no later than the release of RST_N, and the top bench releases both together, the worst case allowed.
+     - top (calibration_time) at every corner; calibrator test with EN long before and together with the release
+   * - 23
+     - Rows that name one corner were to be met at three.
+     - minor
+     - Rows are met at the corners that they name.
+     - signoff run
+   * - 24
+     - In the top bench's post script, ``dict with step`` inside ``foreach step`` wrote the key step over the loop's own dict, so every finished run failed at the second step.
+     - major
+     - The loop variable is renamed.
+     - tests/top_post.test runs the post script on a recorded top run in tests/cases/
+   * - 25
+     - The search ended at code 1 at slow, one code from the wall.
+     - minor
+     - Not fixed yet. The DAC window is to be re-centred so that every corner and sample ends between codes 3 and 12.
+     - not yet covered; the top bench prints final_code at every corner

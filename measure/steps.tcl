@@ -1,5 +1,10 @@
 namespace eval ::tanseed::measure {
-    namespace export levels bus_at audit_steps bits_after_done
+    namespace export levels undecided bus_at audit_steps unknown_controls bits_after_done
+
+    # inside the data bridges' band of 0.4 to 0.6 of the logic supply, where the logic sees x
+    proc undecided {value supply} {
+        expr {$value > 0.4 * $supply && $value < 0.6 * $supply}
+    }
 
     # logic level of each value against half the logic supply
     proc levels {values supply} {
@@ -47,14 +52,30 @@ namespace eval ::tanseed::measure {
                 error "audit_steps: step $step has only [llength $edges] clock edges before its strobe"
             }
             set edges [lrange $edges end-[expr {$samples - 1}] end]
-            set ones [tcl::mathop::+ {*}[levels [values_at $times [dict get $record bit_raw] $edges] $supply]]
+            set raw [values_at $times [dict get $record bit_raw] $edges]
+            set ones [tcl::mathop::+ {*}[levels $raw $supply]]
+            set unknown [tcl::mathop::+ {*}[lmap value $raw {undecided $value $supply}]]
             set kept [expr {($code >> (3 - $step)) & 1}]
             set wanted [expr {$ones > $samples / 2}]
-            set wrong [expr {$ones != $count || $kept != $wanted}]
+            set wrong [expr {$ones != $count || $kept != $wanted || $unknown > 0}]
             incr errors $wrong
-            lappend steps [dict create step $step counted $ones logged $count code $code kept $kept wrong $wrong]
+            lappend steps [dict create step $step counted $ones logged $count code $code kept $kept \
+                unknown $unknown wrong $wrong]
         }
         return [dict create errors $errors steps $steps code [lindex $codes end]]
+    }
+
+    # rising clock edges at which RST_N, EN or LONG sat inside the data band
+    proc unknown_controls {record supply} {
+        set times [dict get $record time]
+        set rises [crossings $times [dict get $record clk] [expr {$supply / 2.0}] rise]
+        set unknown 0
+        foreach pin {rst_n en long} {
+            foreach value [values_at $times [dict get $record $pin] $rises] {
+                incr unknown [undecided $value $supply]
+            }
+        }
+        return $unknown
     }
 
     # the bits on BIT at the rising clock edges after DONE rises
@@ -65,14 +86,21 @@ namespace eval ::tanseed::measure {
         if {$done eq ""} {
             error "bits_after_done: DONE never rises"
         }
+        # the first bit is the one read after DONE rose, not at the edge that raised it
         set edges {}
         foreach edge [crossings $times [dict get $record clk] $half rise] {
-            if {$edge > $done && [llength $edges] < $count} {lappend edges $edge}
+            if {$edge - 20e-9 > $done && [llength $edges] < $count} {lappend edges $edge}
         }
         if {[llength $edges] < $count} {
             error "bits_after_done: only [llength $edges] clock edges after DONE, $count wanted"
         }
         # BIT moves on the falling edge, so it is read just before each rising one
-        levels [values_at $times [dict get $record bit] [lmap edge $edges {expr {$edge - 20e-9}}]] $supply
+        set values [values_at $times [dict get $record bit] [lmap edge $edges {expr {$edge - 20e-9}}]]
+        foreach value $values edge $edges {
+            if {[undecided $value $supply]} {
+                error "bits_after_done: BIT is undecided ($value V) before the clock edge at $edge s"
+            }
+        }
+        levels $values $supply
     }
 }

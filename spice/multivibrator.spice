@@ -16,6 +16,15 @@ xsn1 Y T SN VSS sg13_hv_nmos w=0.6u l=3u
 xsn2 SN T VSS VSS sg13_hv_nmos w=0.6u l=3u
 xsn3 SN Y VDDA VSS sg13_hv_nmos w=0.6u l=1u
 
+* inner node capacitors: the input devices release their channel charge onto SP, SN and Y
+* when C1 is recharged, which drove them up to 0.85 V past the rails and stalled long runs
+* SP: about 80 fF, the largest kick, at the first recharge from 0 V after EN
+xcsp VSS SP VSS VSS sg13_hv_nmos w=8u l=2u
+* SN: a pmos gate to VDDA stays inverted at SN near VSS, where the kick goes
+xcsn VDDA SN VDDA VDDA sg13_hv_pmos w=4u l=2u
+* Y: about 40 fF
+xcy VSS Y VSS VSS sg13_hv_nmos w=4u l=2u
+
 * charge phase: G low recharges C1, R resets the sawtooth
 xgp1 G Y VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xgp2 G EN_H VDDA VDDA sg13_hv_pmos w=1u l=0.5u

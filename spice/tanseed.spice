@@ -1,5 +1,7 @@
 * tanseed: the IP, analog blocks and the calibrator as a co-simulated netlist
 
+.include cosim.spice
+
 .subckt tanseed VDDA VDDD VSS IREF EN TRIM0 TRIM1 TRIM2 CLK RST_N LONG BIT DONE RANGE
 + CODE0 CODE1 CODE2 CODE3 LOG_STROBE LOG_COUNT0 LOG_COUNT1 LOG_COUNT2 LOG_COUNT3 LOG_COUNT4
 + LOG_COUNT5 LOG_COUNT6 LOG_COUNT7 LOG_COUNT8 LOG_COUNT9 LOG_COUNT10 OSC
@@ -29,15 +31,12 @@ xlosc OSC_H OSC_L VDDA VDDD VSS level_down
 xbosc OSC OSC_L VDDD VSS sg13g2_buf_1
 
 * calibrator: pins_in = {CLK, RST_N, EN, LONG, BIT_RAW}, pins_out = {BIT, DONE, RANGE, CODE[3:0], LOG_STROBE, LOG_COUNT[10:0]}
-aadc [CLK RST_N EN LONG BIT_RAW] [dclk drst den dlong draw] tanseed_to_logic
+aclk [CLK] [dclk] tanseed_clock_to_logic
+aadc [RST_N EN LONG BIT_RAW] [drst den dlong draw] tanseed_to_logic
 acal [dclk drst den dlong draw] [dbit ddone drange dc3 dc2 dc1 dc0 dstb dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] tanseed_calibrator
 adac [dbit ddone drange dc3 dc2 dc1 dc0 dstb dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0]
 + [BIT DONE RANGE C3_D C2_D C1_D C0_D LOG_STROBE LOG_COUNT10 LOG_COUNT9 LOG_COUNT8 LOG_COUNT7 LOG_COUNT6 LOG_COUNT5
 + LOG_COUNT4 LOG_COUNT3 LOG_COUNT2 LOG_COUNT1 LOG_COUNT0] tanseed_to_analog
-.model tanseed_calibrator d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/calibrator_cosim.vvp"] delay=10p
-* bridge delays set here, since XSPICE defaults to 1 ns
-.model tanseed_to_logic adc_bridge in_low={0.4*vdig} in_high={0.6*vdig} rise_delay=10p fall_delay=10p
-.model tanseed_to_analog dac_bridge out_low=0 out_high={vdig} out_undef={vdig/2} input_load=1f t_rise=500p t_fall=500p
 
 * the code reaches its level shifters through kit buffers at VDDD
 xbc0 CODE0 C0_D VDDD VSS sg13g2_buf_1

@@ -2,7 +2,7 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 
 # a synthetic top record: 500 ns clock high for its first half, the raw bit
 # changing 20 ns after each rising edge, four strobes of a 16-sample search
-proc search_record {ones_per_step logged codes {done_edge 72} {bits {}}} {
+proc search_record {ones_per_step logged codes {done_edge 72} {bits {}} {done_offset 1}} {
     set period 500e-9
     set edges 140
     set raw [lrepeat $edges 0]
@@ -44,7 +44,7 @@ proc search_record {ones_per_step logged codes {done_edge 72} {bits {}}} {
         foreach bit {0 1 2 3} {
             dict lappend record code$bit [expr {(($code >> $bit) & 1) * 1.2}]
         }
-        set done [expr {$edge > $done_edge || $edge == $done_edge && $phase >= 1}]
+        set done [expr {$step >= $done_edge * 50 + $done_offset}]
         dict lappend record done [expr {$done * 1.2}]
         set value 0
         if {$done && [llength $bits]} {
@@ -85,6 +85,49 @@ test steps-2.1 {the bits after DONE come out in order} -body {
     set read [bits_after_done [search_record {12 5 9 8} {12 5 9 8} {12 10 11 10} 72 $bits] 1.2 64]
     expr {$read eq $bits}
 } -result 1
+
+test steps-2.3 {DONE rising just before a clock edge: that edge's bit was read before DONE and is left out} -body {
+    set bits {}
+    for {set k 0} {$k < 64} {incr k} {lappend bits [expr {($k * 5 + $k / 3) % 2}]}
+    set read [bits_after_done [search_record {12 5 9 8} {12 5 9 8} {12 10 11 10} 72 $bits -1] 1.2 64]
+    expr {$read eq $bits}
+} -result 1
+
+test steps-2.4 {an undecided BIT level fails} -body {
+    set record [search_record {12 5 9 8} {12 5 9 8} {12 10 11 10} 72 [lrepeat 64 1]]
+    dict set record bit [lmap value [dict get $record bit] {expr {$value > 0 ? 0.6 : 0}}]
+    bits_after_done $record 1.2 64
+} -returnCodes error -match glob -result {*BIT is undecided*}
+
+test steps-3.1 {a raw bit inside the data band at a counted edge makes its step wrong} -body {
+    set record [search_record {12 5 9 8} {12 5 9 8} {12 10 11 10}]
+    # the falling edge of clock 30 lies in step 1's window
+    set raw [dict get $record bit_raw]
+    for {set step [expr {30 * 50 + 20}]} {$step < 30 * 50 + 30} {incr step} {lset raw $step 0.6}
+    dict set record bit_raw $raw
+    set audit [audit_steps $record 1.2 16]
+    list [dict get $audit errors] [lmap entry [dict get $audit steps] {dict get $entry unknown}]
+} -result {1 {0 1 0 0}}
+
+test steps-3.2 {control pins inside the band at a rising clock edge are counted, pin by pin} -body {
+    set record [search_record {12 5 9 8} {12 5 9 8} {12 10 11 10}]
+    set high [lrepeat [llength [dict get $record time]] 1.2]
+    dict set record rst_n $high
+    dict set record en $high
+    dict set record long [lrepeat [llength $high] 0.0]
+    set clean [unknown_controls $record 1.2]
+    set en $high
+    lset en [expr {40 * 50 - 1}] 0.5
+    lset en [expr {40 * 50}] 0.5
+    dict set record en $en
+    set one [unknown_controls $record 1.2]
+    set long [dict get $record long]
+    # just inside the band at one edge, just above it at the next
+    foreach step [list [expr {41 * 50 - 1}] [expr {41 * 50}]] {lset long $step 0.55}
+    foreach step [list [expr {42 * 50 - 1}] [expr {42 * 50}]] {lset long $step 0.73}
+    dict set record long $long
+    list $clean $one [unknown_controls $record 1.2]
+} -result {0 1 2}
 
 test steps-2.2 {too few clock edges after DONE fails} -body {
     bits_after_done [search_record {12 5 9 8} {12 5 9 8} {12 10 11 10} 100] 1.2 64

@@ -1,0 +1,35 @@
+# generates a compact top record (top_CORNER.txt) from the top.txt of a top bench run: only the rows at which
+# some pin moves between low, the data band and high are kept, with the row before,
+# so that linear interpolation reads every edge and level as the full record does
+# usage: tclsh make_top_record.tcl RUN_FOLDER/top.txt VDIG CORNER
+
+set here [file dirname [file normalize [info script]]]
+lassign $argv source supply corner
+set input [open $source]
+gets $input header
+set output [open [file join $here top_$corner.txt] w]
+puts $output $header
+
+proc state {value supply} {
+    expr {$value < 0.4 * $supply ? 0 : $value > 0.6 * $supply ? 2 : 1}
+}
+
+set previous {}
+set held {}
+set kept 0
+while {[gets $input line] >= 0} {
+    set fields [lassign $line time]
+    set states [lmap value $fields {state $value $supply}]
+    set row [join [concat [list [format %.9e $time]] [lmap value $fields {format %.4f $value}]]]
+    if {$previous eq "" || $states ne $previous} {
+        if {$held ne ""} {puts $output $held}
+        puts $output $row
+        set held ""
+    } else {
+        set held $row
+    }
+    set previous $states
+}
+if {$held ne ""} {puts $output $held}
+close $input
+close $output

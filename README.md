@@ -75,7 +75,7 @@ The measurements are Tcl (measure/, tcltest tests in tests/). The layout script,
 | VDDD | 1.08 to 1.32 V | logic supply |
 | VSS | 0 V | ground |
 | IREF | VDDA | reference current, 10 uA into the pin |
-| EN | VDDD | enables bias and multivibrator; low holds C1, C2 and C3 discharged, resets the calibrator and drops DONE |
+| EN | VDDD | enables bias and multivibrator; low holds C1, C2 and C3 discharged, resets the calibrator and drops DONE; must rise no later than the release of RST_N |
 | TRIM[2:0] | VDDA, static | I_bias = (4 + TRIM) x 62.5 nA; a change needs a reset |
 | CLK | VDDD | 2 MHz clock; B is sampled at the rising edge |
 | RST_N | VDDD | asynchronous reset, released synchronously |
