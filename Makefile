@@ -25,8 +25,8 @@ check:
 	bash tools/check.sh
 
 demo: build
-	signoff sim signoff/tanseed.toml top --corner tt | tee $(BUILD)/demo.log
-	tclsh tools/trace.tcl $(BUILD)/demo.log
+	signoff sim signoff/tanseed.toml top --corner tt --out $(BUILD)/demo
+	cat $(BUILD)/demo/spec/top/tt/post.log
 
 clean:
 	rm -rf $(BUILD)

@@ -124,7 +124,7 @@ Review of the first delivery
    * - 14
      - At reltol 1e-3 the whole-circuit run stopped between 2.7 and 17.5 us at a regenerative event, whatever the method, solver, loads or maximum step.
      - major
-     - The top bench runs gear at reltol 1e-4 with KLU.
+     - The top bench runs gear at reltol 1e-4 with KLU. That was not enough until the Schmitt trigger's inner nodes got capacitance (finding 16), since the runs still stopped where the trigger flipped.
      - top at tt, slow and fast
    * - 15
      - With a 10 ps d_cosim delay every output change cuts the analog step, and a step rejected there leaves the logic ahead of ngspice ('time reversal').
@@ -134,8 +134,8 @@ Review of the first delivery
    * - 16
      - The fast C1 recharge kicks the Schmitt trigger's inner nodes SP, SN and Y to 0.85 V beyond the rails, Y to about 4.0 V at fast.
      - major
-     - Not fixed yet. The trigger or its charge edge is to be mended, with rows for rail excursion (0.3 V) and the largest voltage across any device (3.63 V).
-     - not yet covered; the rails rows come with the mended trigger (pending: rails-excursion)
+     - Gate capacitors of 40 to 80 fF on SP, SN and Y take the channel charge of the input devices. The row on the largest voltage across any device (3.63 V) is not built yet.
+     - rows rails_over_vdda and rails_under_vss (300 mV) on the rails bench at tt, slow and fast; the device voltage row is pending (device-voltage)
    * - 17
      - The Md branch's slope is about 1.1 and the minimum is rounded over 15 to 20 mV with slope below 1, so tt sample 1 locks onto a period-6 orbit and fast nominal sits in a periodic window.
      - major

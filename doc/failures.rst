@@ -16,16 +16,23 @@ The charger pulls C1 to VDDA before the Schmitt trigger and NAND can turn it off
 Top run stopped on a collapsed time step
 ----------------------------------------
 
-The whole-circuit run stopped with 'timestep too small' between 3 and 23 us at tt and fast, under gear and trap, at reltol 1e-4 and 1e-3, with and without the d_cosim calibrator, and with ngspice naming node iref or no node at all. Extra gmin, larger bridge delays and heavier comparator nodes moved the stop but did not remove it. Pass switches that sat at zero drain-source voltage on the bias lines were replaced by clamps on the diode nodes, and the bias lines were decoupled, which is sound design but did not cure it either. A run with tighter pivoting (pivrel 1e-2) and a run with the KLU solver both passed the point where the same deck had stopped, and the top bench now uses KLU with trap, but the sign-off run at tt then stopped at 14.8 us and the fast run also stopped early. The slow run finished. The cause is not found. Because ngspice names the first free node of the matrix (iref) whenever Newton fails anywhere, that name carries no information. The next step is to run the whole circuit with one block of the signal chain at a time replaced by its isolated bench's drive, which the isolated benches never showed failing.
+The whole-circuit run stopped with 'timestep too small' between 3 and 23 us at tt and fast, under gear and trap, at reltol 1e-4 and 1e-3, with and without the d_cosim calibrator. Extra gmin, larger bridge delays, heavier comparator nodes, bias clamps, decoupling and KLU moved the stop but did not remove it. ngspice names the first free node of the matrix (iref) whenever Newton fails anywhere, so that name carries no information.
+
+Reltol 1e-4 is needed: at 1e-3 the run stopped at every regenerative event whatever the method or solver. It was not enough. With gear, KLU and reltol 1e-4 the top run still stopped at 11.4 us at tt and 37.9 us at fast. A rerun of the tt deck that saved every node showed the stop at the lower threshold of the multivibrator's Schmitt trigger, with T at 0.62 V, Y starting to rise and SN 37 mV below VSS. The inner nodes SP, SN and Y carried 1 to 2 fF each, and the 0.6/3 um input devices release several femtocoulombs of channel charge onto them at every edge of T (estimated from their gate area), so they were thrown past the rails and then flipped on picosecond time constants. Gate capacitors of about 40 to 80 fF were added on SP, SN and Y. With them the top run finished at tt, slow and fast (27, 26 and 28 minutes in single runs outside signoff run), and the same nodes stay within 0.3 V of the rails.
 
 Clock glitch on the logic's clock pin
 -------------------------------------
 
 In the first whole-circuit run at slow, each search step took 9 or 10 clocks instead of 17 and LOG_STROBE never rose. The CLK level shifter's input pair kicked the shared CLK net back through its gate-drain capacitance, and the co-simulated logic counted two clock edges for each real one. CLK and EN now reach their level shifters through their own kit buffers, and the bridge into the logic has a 0.4 to 0.6 VDDD input band.
 
-The fix above did not cure the extra edges. In the sign-off run at slow, which finished, the search steps took 13 to 16 clocks and two of the four strobes were lost, so the step audit of the top bench fails. The isolated co-simulation driven by ideal sources counts 17 clocks a step. A likely cause, not yet verified, is that d_cosim passes an input event to Icarus again when ngspice rejects and repeats an analog time point, since Icarus can't be rolled back. The next step is a run that logs every clock edge that Icarus sees against the analog CLK crossings.
+The fix above did not cure the extra edges. Their cause was the bridge into the logic: between in_low and in_high an adc_bridge outputs the unknown state, and Icarus takes both 0 to x and x to 1 as a rising edge, so every clock edge with a time point inside the band was counted twice. The clock now has a bridge of its own with one threshold at VDDD/2, and the data bridges keep their band. tests/cosim.test clocks the calibrator's cosim shell through both bridge models with 60 ns edges: 17 clocks a step through the clock bridge, 9 through the banded one. With the clock bridge fixed, the 10 ps d_cosim output delay made d_cosim cut the analog step after every output change, and a step rejected there printed 'time reversal' errors from the Icarus shim. The delay is now 1 ns, the calibrator's clock-to-output time.
 
 Schmitt trigger nodes beyond the rails
 --------------------------------------
 
-The rails bench at tt, slow and fast found the multivibrator's Schmitt trigger nodes outside the rails: SP up to 0.85 V above VDDA when EN rises and about 0.5 V on every later cycle, Y near 4.0 V, and SN 0.31 V below VSS. The fast recharge of C1 kicks these lightly loaded nodes through the gate capacitance of the input devices until a junction clamps them. This breaks the plan's 0.3 V limit and, at fast, the 3.6 V device limit. It is not fixed yet. A slower charger edge, or clamps and more capacitance on SP and SN, are the candidates.
+The rails bench at tt, slow and fast found the multivibrator's Schmitt trigger nodes outside the rails: SP up to 0.85 V above VDDA when EN rises and about 0.5 V on every later cycle, Y near 4.0 V, and SN 0.31 V below VSS. The input devices release their channel charge onto these lightly loaded nodes when C1 is recharged (see the top run above). The gate capacitors on SP, SN and Y bring the largest excursion to 246, 208 and 287 mV above VDDA and 176, 159 and 184 mV below VSS at tt, slow and fast, each at the first recharge from 0 V after EN, and the rails rows now hold them to 300 mV.
+
+The first bit after DONE was read before DONE
+---------------------------------------------
+
+The top bench's post read the 64 bits after DONE at the rising clock edges after the DONE crossing. With 5 ns between the linearised points, DONE and the clock edge that raised it cross within the same interval, and at slow the clock crossing came out 2 fs later, so the bit read 20 ns before that edge, while DONE was still low, was counted as the first bit. Only edges whose read instant follows DONE are taken now, and tests/steps.test has the case.

@@ -25,12 +25,12 @@ proc figure {output name} {
     return $value
 }
 
-test top_post-1 {a recorded top run at slow: four steps audited, no error, 32 ones after DONE} -body {
+test top_post-1 {a recorded top run at slow: four steps audited, no error, code 1, 21 ones after DONE} -body {
     set output [run_post [file join $cases top_slow.txt] 1.08]
     list [regexp -all -line {^step [0-3]: counted} $output] [regexp -all {MISMATCH} $output] \
         [figure $output decision_errors] [figure $output control_unknowns] [figure $output final_code] \
         [figure $output ones_in_64]
-} -result {4 0 0 0 2 32}
+} -result {4 0 0 0 1 21}
 
 test top_post-2 {the same record cut short fails} -body {
     set channel [open [file join $cases top_slow.txt]]
