@@ -17,19 +17,19 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-Every row as signoff judges it, from one whole `signoff run signoff/tanseed.toml` on a clean clone, all on the schematic with estimated wire loads, since block 1 is not drawn yet. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. A dash means no value: the corner is not in the row, the bench is not built, or the run stopped. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`, with `signoff run signoff/tanseed.toml`) on a clean clone of commit 4390338, all on the schematic with estimated wire loads, since block 1 is not drawn yet. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the nominal run and the five mismatch samples of a row that has them. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS.
 
 | Row | Limit | tt | slow | fast | Unit | From |
 |---|---|---|---|---|---|---|
-| orbit_no_short_period | min 5 | 1.705 to 102.3 | 4.882 to 66.9 | 3.57 to 29.82 | mV | schematic |
-| map_lyapunov | min 0.25 | 0.543 | 0.5049 | -0.0336 | 1/cycle | schematic |
-| cycle_rate_slow | min 4 | - | 10.52 | - | MHz | schematic |
-| startup_time | max 2 | 0.2928 | 0.322 | 0.2686 | us | schematic |
-| calibration_time | max 40 | - | - | - |  | not run |
-| calibration_decisions | max 0 | - | - | - |  | not run |
-| bits_both_values | min 1, max 63 | - | - | - |  | not run |
-| function_typical | min 0.25, max 0.75 | - | - | - |  | not run |
-| supply_current | max 200 | - | - | - |  | not run |
+| orbit_no_short_period | min 5 | 0.932 to 120.7 | 12.46 to 108.2 | 0.545 to 62.73 | mV | schematic |
+| map_lyapunov | min 0.25 | 0.5356 | 0.47 | 0.4721 | 1/cycle | schematic |
+| cycle_rate_slow | min 4 | - | 10.58 | - | MHz | schematic |
+| startup_time | max 2 | 0.3018 | 0.3312 | 0.2786 | us | schematic |
+| calibration_time | max 40 | 37.98 | 37.98 | 37.98 | us | schematic |
+| calibration_decisions | max 0 | 0 | 0 | 0 |  | schematic |
+| bits_both_values | min 1, max 63 | 29 | 21 | 31 |  | schematic |
+| function_typical | min 0.25, max 0.75 | 0.4531 | - | - |  | schematic |
+| supply_current | max 200 | 90.17 | - | - | uA | schematic |
 | model_ones_fraction | min 0.44, max 0.56 | - | - | - |  | not run |
 | model_rate_agreement | max 5 | - | - | - |  | not run |
 | dac_step | max 3 | - | - | - |  | not run |
@@ -42,12 +42,14 @@ Every row as signoff judges it, from one whole `signoff run signoff/tanseed.toml
 | flow_hold_slow | min 0 | - | - | - |  | not run |
 | flow_setup_fast | min 0 | - | - | - |  | not run |
 | flow_hold_fast | min 0 | - | - | - |  | not run |
+| rails_over_vdda | max 300 | 246.5 | 207.6 | 287.1 | mV | schematic |
+| rails_under_vss | max 300 | 175.8 | 158.7 | 184 | mV | schematic |
 | level_up_slow_high_vdda | max 3 | - | 1.552 | - | ns | schematic |
 | level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | ns | schematic |
 | level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
 | dac_loop_stability | min 45 | 74.77 | 75.85 | 73.96 | deg | schematic |
 
-The top rows have no value yet. At tt and fast ngspice stops the whole-circuit run with 'timestep too small', and at slow, where the run finishes (calibration done 30.9 us after reset, 87 uA from VDDA over the 64 bits), the co-simulated calibrator saw extra clock edges and lost strobes, so the step audit fails. doc/failures.rst gives what was tried.
+The whole circuit runs at every corner with the calibrator co-simulated: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 3 at tt, 1 at slow and 4 at fast, so the DAC window still sits near its lower wall at slow. orbit_no_short_period is still unmet: the fast nominal record and two fast and two tt samples settle near short orbits.
 
 ## Set-up and use
 
@@ -98,18 +100,46 @@ The measurements are Tcl (measure/, tcltest tests in tests/). The layout script,
 | signoff/ | the configuration, the locked limits and the pending list |
 | tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/ |
 | doc/ | design review table and design failure notes |
-| tools/ | set-up and check scripts |
+| tools/ | set-up and check scripts, the results table and the run times of a signoff run |
 
 ## CPU time
 
-Measured in the sign-off run above on 8 cores, with other work on the machine. The spec check took 1688 s of wall time in all.
+Minutes of each run in the same .ci/run, on 8 cores, from `tclsh tools/runtimes.tcl build/signoff/tanseed/spec`: the time from the start of each run to the last write of its log. Every run is one ngspice thread on a core of its own, so this is its CPU time. The whole check stays within the 190 CPU-minute budget, but each top run takes about twice its 15-minute share. The spec check took 2206 s of wall time.
 
-| Bench | Options | CPU per run |
+| Bench | Run | Minutes |
 |---|---|---|
-| orbit (trim rule and 200-cycle record) | gear, reltol 1e-4 | about 5 to 6 min |
-| top, slow, 77 us | trap, KLU, reltol 1e-3 | about 26 min (the tt and fast runs stopped early) |
-| periphery | gear, reltol 1e-4 | 2 to 3 min |
-| kickback, rails (run by hand with signoff sim; no row uses them, so the sign-off run skips them) | gear, reltol 1e-4 | about 2 min |
-| startup, dac_loop | gear, reltol 1e-4 | under 1 min |
+| dac_loop | fast | 0.0 |
+| dac_loop | slow | 0.0 |
+| dac_loop | tt | 0.0 |
+| orbit | fast | 3.3 |
+| orbit | fast_sample_1 | 3.3 |
+| orbit | fast_sample_2 | 3.4 |
+| orbit | fast_sample_3 | 3.3 |
+| orbit | fast_sample_4 | 3.4 |
+| orbit | fast_sample_5 | 3.3 |
+| orbit | slow | 3.5 |
+| orbit | slow_sample_1 | 3.6 |
+| orbit | slow_sample_2 | 3.7 |
+| orbit | slow_sample_3 | 3.6 |
+| orbit | slow_sample_4 | 3.5 |
+| orbit | slow_sample_5 | 3.6 |
+| orbit | tt | 3.4 |
+| orbit | tt_sample_1 | 3.6 |
+| orbit | tt_sample_2 | 3.7 |
+| orbit | tt_sample_3 | 3.4 |
+| orbit | tt_sample_4 | 3.5 |
+| orbit | tt_sample_5 | 3.6 |
+| periphery | fast_vdd_3.0_vdig_1.08 | 1.8 |
+| periphery | slow_vdd_3.6_vdig_1.08 | 1.9 |
+| rails | fast | 0.5 |
+| rails | slow | 0.6 |
+| rails | tt | 0.6 |
+| startup | fast | 0.7 |
+| startup | slow | 0.7 |
+| startup | tt | 0.7 |
+| top | fast | 29.7 |
+| top | slow | 27.1 |
+| top | tt | 28.8 |
+| all | 32 runs | 155.5 |
 
-The top bench's time-out is 60 minutes and the others' 10 to 30. With gear and reltol 1e-4 the top run would take about three times as long, which is why it runs looser.
+The top bench runs gear at reltol 1e-4 with KLU, the block benches gear at reltol 1e-4. The top bench's time-out is 60 minutes, twice its longest run, and the others' 10 to 30.
