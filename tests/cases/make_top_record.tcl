@@ -4,19 +4,23 @@
 # usage: tclsh make_top_record.tcl RUN_FOLDER/top.txt VDIG CORNER
 
 set here [file dirname [file normalize [info script]]]
+lappend auto_path [file join [file dirname [file dirname $here]] measure]
+package require tanseed::measure
+namespace import ::tanseed::measure::undecided
+
 lassign $argv source supply corner
 set input [open $source]
 gets $input header
 set output [open [file join $here top_$corner.txt] w]
 puts $output $header
 
+# low, inside the data band, or high
 proc state {value supply} {
-    expr {$value < 0.4 * $supply ? 0 : $value > 0.6 * $supply ? 2 : 1}
+    expr {[undecided $value $supply] ? 1 : $value > $supply / 2.0 ? 2 : 0}
 }
 
 set previous {}
 set held {}
-set kept 0
 while {[gets $input line] >= 0} {
     set fields [lassign $line time]
     set states [lmap value $fields {state $value $supply}]
