@@ -1,9 +1,10 @@
 SHELL := /bin/bash
 BUILD := build
+LAYOUT_GDS := $(BUILD)/gds/multivibrator.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: setup build test signoff check demo clean
+.PHONY: setup build test signoff check demo rules clean
 
 setup:
 	bash tools/setup.sh
@@ -27,6 +28,10 @@ check:
 demo: build
 	signoff sim signoff/tanseed.toml top --corner tt --out $(BUILD)/demo
 	cat $(BUILD)/demo/spec/top/tt/post.log
+
+rules:
+	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE is not set"; exit 2; }
+	$(PYTHON_EXE) layout/rules.py $(LAYOUT_GDS) multivibrator
 
 clean:
 	rm -rf $(BUILD)

@@ -67,7 +67,21 @@ Then:
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges what the project builds and builds nothing itself. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is the state of this project while rows remain open.
 
-The measurements are Tcl (measure/, tcltest tests in tests/). The layout script, when it lands, is KLayout Python, since KLayout has no Tcl binding.
+The measurements are Tcl (measure/, tcltest tests in tests/). The layout script layout/rules.py is KLayout Python, since KLayout has no Tcl binding, and runs under $PYTHON_EXE:
+
+    make rules        # layout/rules.py on build/gds/multivibrator.gds, top cell multivibrator
+
+It measures the latch-up rule and the wide-metal spacing rules below on a drawn layout, with the layers of the kit's layer map. It prints one line a violation with the rule, the layer and the bounding box in um, then `rules: N violations`. The exit status is 0 when the layout is clean, 1 on violations and 2 when the file cannot be read, the cell is missing or the cell is empty.
+
+| Rule | Layer | Wide line | Parallel run | Limit |
+|---|---|---|---|---|
+| LU.b | N+ Activ outside NWell | | | within 20 um of a substrate tie (pSD Activ outside NWell) |
+| M1.e | Metal1 | over 0.3 um | over 1 um | space 0.22 um |
+| M2.e to M5.e | Metal2 to Metal5 | over 0.39 um | over 1 um | space 0.24 um |
+| M1.f to M5.f | Metal1 to Metal5 | over 10 um | over 10 um | space 0.6 um |
+| TM2.bR | TopMetal2, outside IND | over 5 um | over 50 um | space 5 um |
+
+LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. The reach is a 64-sided polygon with its corners on the circle, so between the corners it falls up to 24 nm short and errs towards a violation. The parallel run is the overlap of two facing edges, so a neighbour broken into short edges is not counted as one run.
 
 ## Ports
 
@@ -98,6 +112,7 @@ The measurements are Tcl (measure/, tcltest tests in tests/). The layout script,
 | measure/ | Tcl measurements: wrdata reader, cycles, return map, periodic fit, map fit and Lyapunov exponent, trim rule, search audit |
 | rtl/ | calibrator.sv and its d_cosim shell |
 | signoff/ | the configuration, the locked limits and the pending list |
+| layout/ | KLayout Python layout scripts: rules.py measures LU.b and the wide-metal spacing rules |
 | tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/ |
 | doc/ | design review table and design failure notes |
 | tools/ | set-up and check scripts, the results table and the run times of a signoff run |
