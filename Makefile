@@ -4,7 +4,7 @@ LAYOUT_GDS := $(BUILD)/gds/multivibrator.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: setup build test signoff check demo rules clean
+.PHONY: setup build test signoff check demo rules trim-study clean
 
 setup:
 	bash tools/setup.sh
@@ -28,6 +28,14 @@ check:
 demo: build
 	signoff sim signoff/tanseed.toml top --corner tt --out $(BUILD)/demo
 	cat $(BUILD)/demo/spec/top/tt/post.log
+
+# the trim rule's exponent over four disjoint 50-cycle segments at each code, outside CI
+trim-study: build
+	for corner in tt fast; do \
+	    TANSEED_TRIM_SEGMENTS=4 signoff sim signoff/tanseed.toml orbit --corner $$corner --samples 0 \
+	        --out $(BUILD)/trim-study-$$corner || exit 1; \
+	    cat $(BUILD)/trim-study-$$corner/spec/orbit/$$corner/trim_segments.txt; \
+	done
 
 rules:
 	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE is not set"; exit 2; }

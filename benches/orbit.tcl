@@ -22,22 +22,33 @@ set trim_vdd 3.3
 set trim_vdig 1.2
 set trim_temp 27
 
-# cycles dropped after the set state, and cycles kept
+# Trim runs drop two cycles after their set state and fit 50, like the production
+# procedure. The record starts at EN and drops its first 3 us.
 set trim_skip 2
-set trim_cycles 27
-set record_skip 3
+set trim_cycles 50
+set en_delay 200e-9
+set record_skip 3e-6
 set record_cycles 200
+
+# segments of the trim record at each code, more than one only to study the spread
+set segments 1
+if {[info exists env(TANSEED_TRIM_SEGMENTS)]} {
+    set segments $env(TANSEED_TRIM_SEGMENTS)
+    if {![string is integer -strict $segments] || $segments < 1} {
+        fail "TANSEED_TRIM_SEGMENTS is $segments, not a count"
+    }
+}
 
 # deck
 set stdcell [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set deck [file join $folder orbit.sp]
 set channel [open $deck w]
 puts $channel [string map [list @corner $env(SIGNOFF_CORNER) @header [file normalize $env(SIGNOFF_HEADER)] \
-    @netlist [file normalize $env(SIGNOFF_NETLIST)] @stdcell $stdcell] {* orbit at @corner
+    @netlist [file normalize $env(SIGNOFF_NETLIST)] @stdcell $stdcell @en_delay $en_delay] {* orbit at @corner
 .include "@header"
 .include "@netlist"
 .include "@stdcell"
-.param t0=0 t1=0 t2=1
+.param t0=0 t1=0 t2=1 en0=1
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdig}
@@ -53,8 +64,9 @@ rt1l trim1 0 {t1 ? 1g : 10k}
 rt2h trim2 vdda {t2 ? 10k : 1g}
 rt2l trim2 0 {t2 ? 1g : 10k}
 
-* EN is high at the operating point, so the bias has settled at time zero
-ven en_src 0 {vdig}
+* EN is high at the operating point for trim runs, so the bias has settled at time zero.
+* The record starts with EN low, which holds C1, C2 and C3 discharged until @en_delay.
+ven en_src 0 pwl(0 {en0 * vdig} @en_delay {en0 * vdig} {@en_delay + 1n} {vdig})
 ren en_src en_in 1k
 xben en en_in vddd 0 sg13g2_buf_1
 xlen en en_h en_hb vdda vddd 0 level_up
@@ -74,7 +86,7 @@ xw_en en 0 cparasitic c=5f
 xw_osc osc_out 0 cparasitic c=5f
 cpin osc_out 0 1p
 
-* set state: C1 charged, C2 reset, C3 inside the attractor
+* set state of the trim runs: C1 charged, C2 reset, C3 inside the attractor
 .ic v(xmv.t)={vdd} v(b)=0 v(c)=1.15
 .end}]
 close $channel
@@ -148,17 +160,21 @@ proc set_code {code} {
 }
 
 # The run pauses at half the expected time, and the cycle rate seen so far
-# sets the next pause, which ends the transient half a cycle after the last edge needed.
-proc run_cycles {step setup node level edges rate_mhz file nodes} {
+# sets the next pause, which ends the transient half a cycle after the last edge
+# needed. Edges count from the time given.
+proc run_cycles {step setup node level from edges rate_mhz file nodes} {
     set vectors [join [lmap name $nodes {string cat v( $name )}]]
-    set limit [expr {4.0 * $edges / ($rate_mhz * 1e6)}]
-    set stop [expr {0.5 * $edges / ($rate_mhz * 1e6)}]
+    set limit [expr {$from + 4.0 * $edges / ($rate_mhz * 1e6)}]
+    set stop [expr {$from + 0.5 * $edges / ($rate_mhz * 1e6)}]
     send "$setup\ndelete all\nsave $vectors\nstop when time > $stop"
     set lines [send "tran $step $limit"]
     while 1 {
         send "wrdata $file $vectors"
         set record [read_wrdata $file $nodes]
-        set rises [crossings [dict get $record time] [dict get $record $node] $level rise]
+        set rises [lmap rise [crossings [dict get $record time] [dict get $record $node] $level rise] {
+            if {$rise < $from} continue
+            set rise
+        }]
         set count [llength $rises]
         if {$count >= $edges} {
             return [list $lines $record]
@@ -177,20 +193,54 @@ proc run_cycles {step setup node level edges rate_mhz file nodes} {
     }
 }
 
-# The Schmitt trigger's flip now and then stops a run on a collapsed time
-# step. Such a run is repeated once from its set state with a finer step. The
-# note on stderr avoids ngspice's wording, which signoff would take as a failure.
+# A run that stops on a collapsed time step is repeated once with a finer step,
+# and every repeat is counted as a figure. The note on stderr avoids ngspice's
+# wording, which signoff would take as a failure.
+set retries 0
 proc run_repeated {args} {
+    global retries
     set file [lindex $args end-1]
     foreach step {5n 2n} {
         try {
             return [run_cycles $step {*}$args]
         } trap {NGSPICE TIMESTEP} {message} {
             set last $message
+            incr retries
             puts stderr "orbit: the run for $file stopped on a collapsed time step with a $step step"
         }
     }
     error "$file: $last"
+}
+
+# cap_cmim units of the multivibrator on B (C2) and on C (C3), read from the netlist
+proc unit_capacitors {netlist} {
+    set units {b {} c {}}
+    set inside 0
+    set channel [open $netlist]
+    foreach line [split [read $channel] \n] {
+        set fields [string tolower [regexp -inline -all {\S+} $line]]
+        if {[lindex $fields 0] eq ".subckt"} {
+            set inside [expr {[lindex $fields 1] eq "multivibrator"}]
+        } elseif {[lindex $fields 0] eq ".ends"} {
+            set inside 0
+        } elseif {$inside && [lindex $fields 3] eq "cap_cmim" && [lindex $fields 2] eq "vss"
+                  && [lindex $fields 1] in {b c}} {
+            dict lappend units [lindex $fields 1] [lindex $fields 0]
+        }
+    }
+    close $channel
+    dict for {node names} $units {
+        if {![llength $names]} {
+            error "no cap_cmim unit on node $node of the multivibrator in $netlist"
+        }
+    }
+    return $units
+}
+
+proc capacitance {units} {
+    set names [lmap unit $units {string cat @c.xmv. $unit .c1\[capacitance\]}]
+    set lines [send "print [join $names]"]
+    ::tcl::mathop::+ {*}[lmap name $names {printed $lines $name}]
 }
 
 try {
@@ -198,19 +248,23 @@ try {
 
     # trim rule at 3.3 V and 27 C on the pulse widths at OSC
     set runs {}
+    set spreads {}
     set rate_guess 11.0
     for {set code 0} {$code < 8} {incr code} {
-        send "alterparam vdd=$trim_vdd\nalterparam vdig=$trim_vdig"
+        send "alterparam vdd=$trim_vdd\nalterparam vdig=$trim_vdig\nalterparam en0=1"
         set_code $code
-        lassign [run_repeated "reset\noption temp=$trim_temp" osc [expr {$trim_vdig / 2}] \
-            [expr {$trim_skip + $trim_cycles + 1}] $rate_guess trim_$code.txt {osc}] lines record
+        lassign [run_repeated "reset\noption temp=$trim_temp" osc [expr {$trim_vdig / 2}] 0 \
+            [expr {$trim_skip + $segments * $trim_cycles + 1}] $rate_guess trim_$code.txt {osc}] lines record
         check_conditions $lines $trim_temp $trim_vdd $trim_vdig
         set times [dict get $record time]
         set osc [dict get $record osc]
         set starts [lrange [crossings $times $osc [expr {$trim_vdig / 2}] rise] $trim_skip end]
         set widths [lrange [pulse_widths $times $osc [expr {$trim_vdig / 2}] rise] $trim_skip end]
-        set rate [cycle_rate_mhz $starts]
-        dict set runs $code [dict create widths $widths rate_mhz $rate]
+        set rate [cycle_rate_mhz [lrange $starts 0 $trim_cycles]]
+        dict set runs $code [dict create widths [lrange $widths 0 $trim_cycles-1] rate_mhz $rate]
+        if {$segments > 1} {
+            dict set spreads $code [segment_exponents $widths $trim_cycles $segments]
+        }
         set rate_guess $rate
     }
     set choice [trim_choose $runs]
@@ -225,16 +279,24 @@ try {
         }
     }
     close $table
+    if {$segments > 1} {
+        set table [open [file join $folder trim_segments.txt] w]
+        puts $table "code exponents of $segments segments of $trim_cycles cycles, spread"
+        dict for {entry exponents} $spreads {
+            puts $table "$entry [join [lmap value $exponents {format %.4f $value}]] [format %.4f \
+                [expr {[::tcl::mathfunc::max {*}$exponents] - [::tcl::mathfunc::min {*}$exponents]}]]"
+        }
+        close $table
+    }
 
-    # record at the corner's own supply and temperature
-    # The record starts from the set state and drops its first cycles instead of
-    # waiting 3 us after EN. The bias is settled at the operating point and v_c
-    # starts inside the attractor, so no start-up descent is recorded.
-    send "alterparam vdd=$vdd\nalterparam vdig=$vdig"
+    # record at the corner's own supply and temperature, from EN
+    send "alterparam vdd=$vdd\nalterparam vdig=$vdig\nalterparam en0=0"
     set_code $code
-    lassign [run_repeated reset osc_h [expr {$vdd / 2}] [expr {$record_skip + $record_cycles + 1}] \
-        [dict get $runs $code rate_mhz] record.txt {osc_h c b}] lines record
+    lassign [run_repeated reset osc_h [expr {$vdd / 2}] [expr {$en_delay + $record_skip}] \
+        [expr {$record_cycles + 1}] [dict get $runs $code rate_mhz] record.txt {osc_h c b}] lines record
     check_conditions $lines $temp $vdd $vdig
+    set units [unit_capacitors $env(SIGNOFF_NETLIST)]
+    set c2_c3 [expr {[capacitance [dict get $units b]] / [capacitance [dict get $units c]]}]
 
     puts $session quit
     while {[gets $session line] >= 0} {
@@ -249,8 +311,11 @@ close $log
 # figures
 try {
     set times [dict get $record time]
-    set starts [lrange [crossings $times [dict get $record osc_h] [expr {$vdd / 2}] rise] \
-        $record_skip [expr {$record_skip + $record_cycles}]]
+    set starts [lmap rise [crossings $times [dict get $record osc_h] [expr {$vdd / 2}] rise] {
+        if {$rise < $en_delay + $record_skip} continue
+        set rise
+    }]
+    set starts [lrange $starts 0 $record_cycles]
     set vc [values_at $times [dict get $record c] [lrange $starts 0 end-1]]
     set pairs [return_map $vc]
     set fit [fit_map $pairs]
@@ -258,6 +323,8 @@ try {
         error "the v_c map fits one polynomial, so it has no switch point"
     }
     set b_peak [lindex [pick max [peaks $times [dict get $record b] $starts]] 1]
+    set slopes [branch_slopes $fit]
+    set zone [contracting_zone $pairs]
     set figures [list \
         periodic_fit_mv [format %.3f [periodic_fit_mv $vc]] \
         lyapunov [format %.4f [dict get [lyapunov $fit] exponent]] \
@@ -266,7 +333,16 @@ try {
         b_peak_v [format %.4f $b_peak] \
         b_headroom_v [format %.4f [expr {$vdd - $b_peak}]] \
         switch_point_v [format %.4f [dict get $fit a]] \
-        orientation_ok [expr {[check_orientation $fit] eq ""}]]
+        orientation_ok [expr {[check_orientation $fit] eq ""}] \
+        md_slope_top [format %.4f [dict get $slopes md_top]] \
+        md_slope_switch [format %.4f [dict get $slopes md_switch]] \
+        follower_slope_bottom [format %.4f [dict get $slopes follower_bottom]] \
+        follower_slope_switch [format %.4f [dict get $slopes follower_switch]] \
+        zone_mv [format %.2f [expr {1e3 * [dict get $zone width]}]] \
+        zone_fraction [format %.4f [dict get $zone fraction]] \
+        attractor_mv [format %.1f [expr {1e3 * ([dict get $fit hi] - [dict get $fit lo])}]] \
+        c2_c3_ratio [format %.5f $c2_c3] \
+        retries $retries]
 } on error {message} {
     fail $message
 }

@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export trim_choose
+    namespace export trim_choose segment_exponents
 
     # runs maps each code to {widths {...} rate_mhz R}. The code with the largest
     # product of exponent and rate wins. A code whose widths can't be fitted keeps
@@ -26,5 +26,18 @@ namespace eval ::tanseed::measure {
             error "trim_choose: no code gave a usable map fit"
         }
         dict create code [lindex $codes [lindex [pick max $products] 0]] table $table
+    }
+
+    # exponent of each of count disjoint segments of length cycles, in order
+    proc segment_exponents {widths length count} {
+        if {[llength $widths] < $length * $count} {
+            error "segment_exponents: [llength $widths] cycles, $count segments of $length need [expr {$length * $count}]"
+        }
+        set exponents {}
+        for {set index 0} {$index < $count} {incr index} {
+            set segment [lrange $widths [expr {$index * $length}] [expr {($index + 1) * $length - 1}]]
+            lappend exponents [dict get [lyapunov [fit_map [return_map $segment]]] exponent]
+        }
+        return $exponents
     }
 }

@@ -46,4 +46,13 @@ test trim-4 {no usable code} -body {
     trim_choose [dict create 0 [dict create widths {1 1 1 1 1 1 1 1 1} rate_mhz 5.0]]
 } -returnCodes error -match glob -result {trim_choose: no code gave a usable map fit}
 
+test trim-5 {exponents of disjoint segments, in order} {
+    set widths [concat [tent_widths 1.5 60] [tent_widths 1.9 60] [tent_widths 1.3 60]]
+    all_near [segment_exponents $widths 60 3] [list [expr {log(1.5)}] [expr {log(1.9)}] [expr {log(1.3)}]] 1e-6
+} 1
+
+test trim-6 {record shorter than its segments} -body {
+    segment_exponents [tent_widths 1.5 100] 50 4
+} -returnCodes error -result {segment_exponents: 100 cycles, 4 segments of 50 need 200}
+
 cleanupTests
