@@ -102,7 +102,7 @@ Second review
      - Comparator offset is never simulated, so the DAC window passes whatever the offset is.
      - major
      - A fixed-seed mismatch run of the sampler and comparator, and a calibration of the model at plus and minus three sigma of offset at each corner.
-     - kickback bench under mismatch at tt; the model part is not yet covered and comes with the model
+     - row comparator_offset on the offset bench, five mismatch samples at each corner held to one LSB at fast (35.9 mV); the model part is not yet covered and comes with the model
 
 Review of the first delivery
 ----------------------------
@@ -134,8 +134,8 @@ Review of the first delivery
    * - 16
      - The fast C1 recharge kicks the Schmitt trigger's inner nodes SP, SN and Y to 0.85 V beyond the rails, Y to about 4.0 V at fast.
      - major
-     - Gate capacitors of 40 to 80 fF on SP, SN and Y take the channel charge of the input devices. The row on the largest voltage across any device (3.63 V) is not built yet.
-     - rows rails_over_vdda and rails_under_vss (300 mV) on the rails bench at tt, slow and fast; the device voltage row is pending (device-voltage)
+     - Gate capacitors of 40 to 80 fF on SP, SN and Y take the channel charge of the input devices. The largest voltage across two terminals of any multivibrator device is held to 3.63 V.
+     - rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage on the rails bench at tt, slow and fast. The post script reads the devices from spice/multivibrator.spice at each run. SP reaches 3.887 V against VSS at fast, so rails_device_voltage is pending
    * - 17
      - The Md branch's slope is about 1.1 and the minimum is rounded over 15 to 20 mV with slope below 1, so tt sample 1 locks onto a period-6 orbit and fast nominal sits in a periodic window.
      - major

@@ -35,3 +35,21 @@ proc logistic {r start count} {
     }
     return $sequence
 }
+
+# a binary raw file as ngspice writes it, from a list of names and one list of values per point
+proc write_raw {name variables rows {flags real} {cut 0}} {
+    set path [makeFile {} $name]
+    set channel [open $path wb]
+    puts -nonewline $channel "Title: test\nDate: today\nPlotname: Transient Analysis\nFlags: $flags\n"
+    puts -nonewline $channel "No. Variables: [llength $variables]\nNo. Points: [llength $rows]\nVariables:\n"
+    set index 0
+    foreach variable $variables {
+        puts -nonewline $channel "\t$index\t$variable\t[expr {$index ? "voltage" : "time"}]\n"
+        incr index
+    }
+    puts -nonewline $channel "Binary:\n"
+    set data [binary format q* [concat {*}$rows]]
+    puts -nonewline $channel [string range $data 0 end-$cut]
+    close $channel
+    return $path
+}

@@ -1,0 +1,118 @@
+* offset: input-referred offset of sampler and comparator, binary search of B against VTH
+
+.param vdd=3.3 vdig=1.2
+* both inputs sit at the window's centre at tt
+.param vthlevel=1.0
+
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include spice/level_up.spice
+.include spice/level_down.spice
+.include spice/clkgen.spice
+.include spice/sampler.spice
+.include spice/comparator.spice
+
+.option method=gear reltol=1e-4
+
+* supplies
+VDDA vdda 0 {vdd}
+VDDD vddd 0 {vdig}
+
+* sampler follower bias, a unit as the bias block makes it
+ibp vbp 0 5u
+rbp vbp 0 10meg
+xbp vbp vbp vdda vdda sg13_hv_pmos w=4u l=2u
+
+* one sampling edge at 100 ns, CLK low at the operating point
+vclk clks 0 pulse(0 {vdig} 100n 0.2n 0.2n 250n 500n)
+rclk clks clka 200
+xbclk clk clka vddd 0 sg13g2_buf_1
+xluclk clk clkh clkhb vdda vddd 0 level_up
+
+* B: C2 behind a short rppd, as the sawtooth holds it between resets, set against VTH's source
+vb bsrc tsrc dc 0
+xrb bsrc b 0 rppd w=0.5u l=2u
+xcb b 0 cap_cmim w=25u l=25u
+
+* VTH: the dac's tap at code 8, 25.5 string units below it, and its 0.25 pF
+vt tsrc 0 {vthlevel}
+xrt tsrc vth 0 rppd w=0.5u l=382.5u
+xct vth 0 cap_cmim w=13u l=13u
+
+* blocks
+xck clkh phi1e phi1e_b phi1 phi1_b phi2 clkc vdda 0 clkgen
+xs b vth vs vths phi1e phi1 phi1_b phi2 vbp vdda 0 sampler
+xc vs vths clkc dec vdda 0 comparator
+xld dec decl vdda vddd 0 level_down
+xbdec decb decl vddd 0 sg13g2_buf_1
+
+* wire loads
+xw_clkh clkh 0 cparasitic c=20f
+xw_clkhb clkhb 0 cparasitic c=5f
+xw_phi1e phi1e 0 cparasitic c=10f
+xw_phi1e_b phi1e_b 0 cparasitic c=5f
+xw_phi1 phi1 0 cparasitic c=10f
+xw_phi1_b phi1_b 0 cparasitic c=10f
+xw_phi2 phi2 0 cparasitic c=10f
+xw_clkc clkc 0 cparasitic c=10f
+xw_vth vth 0 cparasitic c=10f
+xw_vs vs 0 cparasitic c=5f
+xw_vths vths 0 cparasitic c=5f
+xw_dec dec 0 cparasitic c=10f
+xw_vbp vbp 0 cparasitic c=10f
+xw_decb decb 0 cparasitic c=5f
+
+.control
+set num_threads=1
+* 10 Gohm shunts give the switch and latch nodes a dc path, without which the operating point fails
+option rshunt=1e10
+save v(dec) v(vdda)
+
+* B minus VTH in volts, halved eight times from 256 mV down to 1 mV
+let low = -0.128
+let high = 0.128
+let low_seen = 0
+let high_seen = 0
+let step = 0
+let undecided = 0
+while step < 8
+  let trial = (low + high) / 2
+  alter vb dc = $&trial
+  tran 0.5n 200n
+  meas tran os_dec find v(dec) at=180n
+  let level = os_dec / v(vdda)[0]
+  if level > 0.2 and level < 0.8
+    let undecided = undecided + 1
+  end
+  let one = 0
+  if level > 0.5
+    let one = 1
+  end
+  if one = 1
+    let high = trial
+    let high_seen = 1
+  else
+    let low = trial
+    let low_seen = 1
+  end
+  let step = step + 1
+end
+rusage time
+
+if undecided > 0
+  echo "Error: $&undecided decisions ended between the rails"
+else
+  * a bound that no decision has moved was never tried
+  if low_seen + high_seen < 2
+    echo "Error: the decision does not change between -128 and +128 mV of B against VTH"
+  else
+    let input_mv = 1000 * (low + high) / 2
+    echo "input_mv = $&input_mv"
+  end
+end
+.endc
+
+.end

@@ -49,6 +49,18 @@ Every row as signoff judges it, from one whole run of .ci/run (`make check`, wit
 | level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
 | dac_loop_stability | min 45 | 74.77 | 75.85 | 73.96 | deg | schematic |
 
+Three rows were added after that run and were measured on the schematic with `signoff sim` alone, at every corner. comparator_offset has five mismatch samples at each corner, and its range covers them. rails_device_voltage is unmet at fast and stands in signoff/pending.
+
+| Row | Limit | tt | slow | fast | Unit | From |
+|---|---|---|---|---|---|---|
+| rails_device_voltage | max 3.63 | 3.547 | 3.208 | 3.887 | V | schematic |
+| comparator_offset | min -35, max 35 | -9.5 to 12.5 | -11.5 to 12.5 | -8.5 to 12.5 | mV | schematic |
+| dac_loop_start | max 5 | 0 | 0 | 0 | us | schematic |
+
+The offset bench finds the input-referred offset of sampler and comparator by a binary search of B against VTH to 1 mV, one clocked decision from the operating point per step. Sixteen samples at each corner gave a sigma of 7.5, 8.3 and 7.2 mV at tt, slow and fast (-17.5 to 14.5 mV in all), and the nominal runs gave -0.5 mV. The LSB is 40.0 mV at tt, 43.1 mV at slow and 35.9 mV at fast, so the limit of one LSB at fast is four to five sigma. The DAC's replica loop settles with VTH within 1% of its final value 6.3 to 8.2 us into the 10 us supply ramp, and its gate D follows the supply until the ramp ends, so dac_loop_start is zero at every corner. The largest device voltage is always between SP and VSS, at the first recharge of C1 after EN, where the rails bench also finds the largest excursion above VDDA.
+
+The planted fault signoff/faults/iref_diode_width.patch draws the IREF diode units 60 um wide, and startup_time catches it at every corner (2.18, 2.60 and 3.05 us at fast, tt and slow). It was checked with `signoff run --only faults` in a copy whose configuration kept the startup bench alone, because the faults check run by itself first runs every row of the clean project.
+
 The whole circuit runs at every corner with the calibrator co-simulated: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 3 at tt, 1 at slow and 4 at fast, so the DAC window still sits near its lower wall at slow. orbit_no_short_period is still unmet: the fast nominal record and two fast and two tt samples settle near short orbits.
 
 ## Set-up and use
@@ -95,9 +107,9 @@ The measurements are Tcl (measure/, tcltest tests in tests/). The layout script,
 |---|---|
 | spice/ | one subcircuit a block, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim |
 | benches/ | ngspice decks and Tcl command benches |
-| measure/ | Tcl measurements: wrdata reader, cycles, return map, periodic fit, map fit and Lyapunov exponent, trim rule, search audit |
+| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit and Lyapunov exponent, trim rule, search audit, device terminal pairs of a subcircuit |
 | rtl/ | calibrator.sv and its d_cosim shell |
-| signoff/ | the configuration, the locked limits and the pending list |
+| signoff/ | the configuration, the locked limits, the pending list and the planted fault patches |
 | tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/ |
 | doc/ | design review table and design failure notes |
 | tools/ | set-up and check scripts, the results table and the run times of a signoff run |
@@ -141,5 +153,7 @@ Minutes of each run in the same .ci/run, on 8 cores, from `tclsh tools/runtimes.
 | top | slow | 27.1 |
 | top | tt | 28.8 |
 | all | 32 runs | 155.5 |
+
+The benches added since, timed from their run logs in `signoff sim`, take 0.7 to 0.9 minutes a corner for rails (its post script, which reads the raw file, takes 4 s of that), 0.12 to 0.13 minutes for dac_start, and 0.14 to 0.29 minutes for each of the 15 offset runs (3.5 minutes in all). The planted fault reruns startup at the three corners in about 0.35 minutes each.
 
 The top bench runs gear at reltol 1e-4 with KLU, the block benches gear at reltol 1e-4. The top bench's time-out is 60 minutes, twice its longest run, and the others' 10 to 30.
