@@ -4,7 +4,7 @@ LAYOUT_GDS := $(BUILD)/gds/multivibrator.gds
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
 
-.PHONY: setup build test signoff check demo rules trim-study clean
+.PHONY: setup build test signoff check demo rules crossings trim-study clean
 
 setup:
 	bash tools/setup.sh
@@ -28,6 +28,10 @@ check:
 demo: build
 	signoff sim signoff/tanseed.toml top --corner tt --out $(BUILD)/demo
 	cat $(BUILD)/demo/spec/top/tt/post.log
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: build
+	tclsh tools/crossings.tcl
 
 # the trim rule's exponent over four disjoint 50-cycle segments at each code, outside CI
 trim-study: build

@@ -22,9 +22,9 @@ set trim_vdd 3.3
 set trim_vdig 1.2
 set trim_temp 27
 
-# Trim runs drop two cycles after their set state and fit 50, like the production
+# Trim runs drop six cycles after their set state and fit 50, like the production
 # procedure. The record starts at EN and drops its first 3 us.
-set trim_skip 2
+set trim_skip 6
 set trim_cycles 50
 set en_delay 200e-9
 set record_skip 3e-6
@@ -87,7 +87,7 @@ xw_osc osc_out 0 cparasitic c=5f
 cpin osc_out 0 1p
 
 * set state of the trim runs: C1 charged, C2 reset, C3 inside the attractor
-.ic v(xmv.t)={vdd} v(b)=0 v(c)=1.15
+.ic v(xmv.t)={vdd} v(b)=0 v(c)=0.9
 .end}]
 close $channel
 

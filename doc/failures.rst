@@ -36,3 +36,16 @@ The first bit after DONE was read before DONE
 ---------------------------------------------
 
 The top bench's post read the 64 bits after DONE at the rising clock edges after the DONE crossing. With 5 ns between the linearised points, DONE and the clock edge that raised it cross within the same interval, and at slow the clock crossing came out 2 fs later, so the bit read 20 ns before that edge, while DONE was still low, was counted as the first bit. Only edges whose read instant follows DONE are taken now, and tests/steps.test has the case.
+
+Map contracted near its minimum
+-------------------------------
+
+With Mpw at 2.5/4 um the orbit bench's records at fast nominal and at two samples each at tt and fast settled near short orbits (0.55 to 4.7 mV against 5 mV). The map's Md branch had a slope of about 1.1, because Mpw ran at about 0.8 V of overdrive where its gm/Id is near 4 per volt, and the rounded turn-on of Mc made the slope fall below 1 over 15 to 26 mV around the switch point, up to a third of the attractor at fast. Records of 14 to 16 us from EN at trim code 4 (tt and fast, each variant one run) showed three things:
+
+- A wider Mpw steepens both branches, since the Md slope is 1 + dV gm/Id and the follower branch's slope is about minus the sawtooth-to-state ratio times (Md slope - 1). At W/L 25 and 6 the zone fell to a few millivolts at tt, but the cycle rate rose to 15 to 25 MHz, which the top run can't afford, and the attractor at fast still narrowed to 50 mV.
+- Holding B at its peak during a slow charge phase did not sharpen Mc's turn-on: the follower still settles C3 logarithmically in weak inversion, and the extra mid-level detector cost about 100 time points a cycle.
+- Halving the sawtooth current and I_bias together keeps dV = B/ratio but halves the ramp at B's peak, and Mc then tracks B closely. This widened the attractor at low codes and halved the cycle rate.
+
+The map's slope at the top of the attractor can't reach 1.3 in this topology. The follower lands at f(a - dV), about (ratio x (s - 1) x dV) above the switch point a, and along the way the pulse shortens, so dV and with it s - 1 fall. For square law the slope at the top is at most about 1.06 with the sawtooth-to-state ratio of 48 at code 4 (s - 1 = 2x / (1 + 2 ratio x^2)^3 with x = dV/(v_c - v_tn) at a, largest at 0.053), and weak inversion gives about the same. The 1.3 aim therefore applies at the switch point, and the bench prints the slope at both ends.
+
+Fix: Mpw 5/4 um, the sawtooth source 10 uA (two 5 uA units), and Md at half of I_bias (the bias diode is two Md units). C1 is recharged by about 40 uA from the sawtooth mirror through Mch instead of a bare switch, and Mpw's source is switched off during the charge phase so that the charger never fights it.

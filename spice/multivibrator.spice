@@ -5,8 +5,11 @@
 * timing capacitor C1 on node T, discharged by Mpw from the state node C
 xc1 T VSS cap_cmim w=8u l=8u
 xc1b T VSS cap_cmim w=8u l=8u
-* Mpw: long channel keeps the square law, pulses near 100 ns at a 1.1 V state
-xmpw T C VSS VSS sg13_hv_nmos w=2.5u l=4u
+* Mpw: near moderate inversion at the switch point, so the pulse width falls steeply with v_c
+* and the follower branch is steep enough to keep the map's rounded minimum narrow
+xmpw T C PW VSS sg13_hv_nmos w=5u l=4u
+* discharge only outside the charge phase, so the charger never fights Mpw
+xpws PW G VSS VSS sg13_hv_nmos w=4u l=0.5u
 
 * schmitt trigger on T: long devices limit crowbar current during the slow ramp
 xsp1 SP T VDDA VDDA sg13_hv_pmos w=0.6u l=3u
@@ -30,8 +33,11 @@ xgp1 G Y VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xgp2 G EN_H VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xgn1 G Y GN VSS sg13_hv_nmos w=1u l=0.5u
 xgn2 GN EN_H VSS VSS sg13_hv_nmos w=1u l=0.5u
-* charger: C1 reaches VDDA within the 2 ns charge phase, far above Mpw's current
-xmch T G VDDA VDDA sg13_hv_pmos w=6u l=0.5u
+* charger: about 40 uA from the sawtooth mirror, a charge phase of about 20 ns whose slow edge keeps the
+* Schmitt trigger's inner nodes from being kicked far past the rails
+xch1 QCH PD VDDA VDDA sg13_hv_pmos w=16u l=0.5u
+xch2 QCH PD VDDA VDDA sg13_hv_pmos w=16u l=0.5u
+xmch T G QCH VDDA sg13_hv_pmos w=2u l=0.5u
 xrp R G VDDA VDDA sg13_hv_pmos w=4u l=0.5u
 xrn R G VSS VSS sg13_hv_nmos w=2u l=0.5u
 * fast reset of C2: about 1 mA from 2.6 V
@@ -41,13 +47,12 @@ xmr B R VSS VSS sg13_hv_nmos w=10u l=0.5u
 xop OSC_H R VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 xon OSC_H R VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
-* sawtooth source I: 4 x 5 uA from a wide local mirror, low saturation voltage keeps B linear to 2.6 V at 3.0 V
+* sawtooth source I: 2 x 5 uA from a wide local mirror, low saturation voltage keeps B linear to 2.6 V at 3.0 V.
+* The slow ramp gives Mc time to settle C3 near B's peak, which sharpens the follower's turn-on.
 xmin PD VBN VSS VSS sg13_hv_nmos w=2u l=2u
 xpd PD PD VDDA VDDA sg13_hv_pmos w=16u l=2u
 xpi1 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
 xpi2 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
-xpi3 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
-xpi4 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
 
 * C2: ten matched units
 xc2_1 B VSS cap_cmim w=8u l=8u
@@ -100,4 +105,6 @@ xw_gn GN VSS cparasitic c=0.5f
 xw_pd PD VSS cparasitic c=2f
 xw_md MD VSS cparasitic c=1f
 xw_osc OSC_H VSS cparasitic c=2f
+xw_qch QCH VSS cparasitic c=1f
+xw_pw PW VSS cparasitic c=1f
 .ends multivibrator
