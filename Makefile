@@ -2,17 +2,28 @@ SHELL := /bin/bash
 BUILD := build
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+LAYOUT := $(BUILD)/gds/multivibrator.gds
 
-.PHONY: setup build test signoff check demo clean
+.PHONY: setup build test signoff check demo render clean
 
 setup:
 	bash tools/setup.sh
 
-build: $(BUILD)/cosim/calibrator_cosim.vvp
+build: $(BUILD)/cosim/calibrator_cosim.vvp $(LAYOUT)
 
 $(BUILD)/cosim/calibrator_cosim.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/calibrator.sv rtl/calibrator_cosim.sv
+
+$(LAYOUT): layout/multivibrator.py spice/multivibrator.spice
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KIT_KLAYOUT) klayout -zz -rd netlist=spice/multivibrator.spice -rd gds=$@ -r layout/multivibrator.py
+
+render: doc/multivibrator_layout.png
+
+doc/multivibrator_layout.png: $(LAYOUT) layout/render.py
+	klayout -zz -rd gds=$(LAYOUT) -rd png=$@ -r layout/render.py
 
 test: build
 	tclsh tests/all.tcl

@@ -86,18 +86,4 @@ xmdc C VBNC MD VSS sg13_hv_nmos w=1u l=2u
 xdt T EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xdb B EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xdc C EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
-
-* wire loads
-xw_t T VSS cparasitic c=4f
-xw_b B VSS cparasitic c=10f
-xw_c C VSS cparasitic c=6f
-xw_y Y VSS cparasitic c=2f
-xw_g G VSS cparasitic c=3f
-xw_r R VSS cparasitic c=3f
-xw_sp SP VSS cparasitic c=1f
-xw_sn SN VSS cparasitic c=1f
-xw_gn GN VSS cparasitic c=0.5f
-xw_pd PD VSS cparasitic c=2f
-xw_md MD VSS cparasitic c=1f
-xw_osc OSC_H VSS cparasitic c=2f
 .ends multivibrator

@@ -15,7 +15,7 @@ fi
 
 # these come with the machine image, not from a registry
 status=0
-for tool in ngspice iverilog vvp signoff; do
+for tool in ngspice iverilog vvp klayout signoff; do
     if ! command -v "$tool" > /dev/null; then
         echo "setup: $tool is not installed; it comes with the chip machine image" >&2
         status=1
@@ -28,5 +28,20 @@ fi
 if [[ -z ${PDK_ROOT:-} || ! -d $PDK_ROOT/ihp-sg13g2 ]]; then
     echo "setup: PDK_ROOT does not hold ihp-sg13g2" >&2
     status=1
+elif command -v klayout > /dev/null; then
+    # the layout script draws with the kit's PCell library, which KLayout finds through KLAYOUT_PATH
+    probe=$(mktemp --suffix=.py)
+    cat > "$probe" <<'PROBE'
+import pya
+layout = pya.Layout()
+layout.technology_name = "sg13g2"
+if layout.create_cell("nmosHV", "SG13_dev", {"w": "1u", "l": "0.5u", "ng": 1}) is None:
+    raise SystemExit(1)
+PROBE
+    if ! KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r "$probe" > /dev/null 2>&1; then
+        echo "setup: KLayout does not load the kit's PCell library SG13_dev" >&2
+        status=1
+    fi
+    rm -f "$probe"
 fi
 exit $status

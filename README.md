@@ -17,7 +17,7 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`, with `signoff run signoff/tanseed.toml`) on a clean clone of commit 4390338, all on the schematic with estimated wire loads, since block 1 is not drawn yet. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the nominal run and the five mismatch samples of a row that has them. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`, with `signoff run signoff/tanseed.toml`) on a clean clone of commit 4390338, all on the schematic with estimated wire loads, before block 1 was drawn. The rows have not been rerun since block 1's extracted netlist replaced its schematic. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the nominal run and the five mismatch samples of a row that has them. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS.
 
 | Row | Limit | tt | slow | fast | Unit | From |
 |---|---|---|---|---|---|---|
@@ -51,23 +51,73 @@ Every row as signoff judges it, from one whole run of .ci/run (`make check`, wit
 
 The whole circuit runs at every corner with the calibrator co-simulated: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 3 at tt, 1 at slow and 4 at fast, so the DAC window still sits near its lower wall at slow. orbit_no_short_period is still unmet: the fast nominal record and two fast and two tt samples settle near short orbits.
 
+## Layout of block 1
+
+Block 1 is drawn by layout/multivibrator.py from the kit's SG13_dev PCells (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, ptap1 and ntap1). Each run reads the devices, sizes and nets of `.subckt multivibrator` in spice/multivibrator.spice, so a new size, or an added transistor or MIM unit, needs no edit of the script. The script stops with a message on a device kind it can't place, a body or bottom plate on a net its floorplan doesn't hold, a size off the 10 nm grid, or a port that nothing reaches. `make build` writes build/gds/multivibrator.gds, and `make render` redraws doc/multivibrator_layout.png from it with layout/render.py.
+
+![Layout of block 1](doc/multivibrator_layout.png)
+
+The NMOS row sits above the MIM array, and the PMOS row above it in one NWell, each in the order of the netlist, so the functional groups stay together and xmd stands beside xmdc in the same orientation. A transistor wider than 8 um is split into fingers on the 10 nm grid. Between the two rows a channel holds one Metal3 track for each net: PMOS terminals drop to it on Metal2 and NMOS terminals rise on Metal4. The supplies take the outer tracks, and the tracks of B, C and T keep 1.2 um from their neighbours, since T's recharge edge coupled into the Schmitt trigger's inner node SP when they were packed at 0.32 um (320 mV over VDDA at tt in the rails bench).
+
+The 24 MIM units form a 6 x 4 array inside a ring of 24 dummy units, whose top plates are joined on TopMetal1 and tied to the shared bottom plate, which is VSS. In the lower two rows C3 fills from the left and C2 from the right, with one unit of C1 at the left end of the second row. The upper two rows are the lower ones turned by 180 degrees, so C1, C2 and C3 share one centroid, and C2 and C3 face each other only where their quadrants meet, which keeps the coupling between B and C low. TopMetal2 lanes carry each plate net to a riser at each side of the array, which drops to its track at the end of the channel. A unit count with no array of even rows gets spare dummy slots at the row ends.
+
+A ptap strip lies under the NMOS row, so no N+ area outside the NWell is more than 10 um from a substrate tie, an ntap strip lies over the PMOS row, and a ptap guard ring runs around the block. Every port is labelled on Metal3 at the block's edge:
+
+| Edge | Ports |
+|---|---|
+| left | VDDA, OSC_H, EN_H, VSS |
+| right | B, VBNI, VBNC, VBN, EN_HB, C |
+
+signoff/multivibrator.toml is the analog configuration of block 1 alone. It repeats the three corners of the locked limits, which it can't include, since those set kind models. Its row runs the start-up bench on the extracted block, its goal holds the area to the budget, and its [[fault]] applies tests/faults/c3_unit_floating.patch, which leaves one C3 unit's top plate floating. Results of `signoff run signoff/multivibrator.toml -j 2`, which ends with SIGNOFF PASS:
+
+| Check | Result |
+|---|---|
+| drc, main and extra rules of the kit's KLayout deck | no violation |
+| lvs | 56 devices and 10 ports match, the 24 dummies dropped as shorted |
+| area | 10,811 um2 (101.4 x 106.6 um), against a target of 6,000 and a budget of 12,000 |
+| wiring | 316.4 fF |
+| startup_extracted (max 2 us) | 0.296 to 0.350 us over tt, slow and fast |
+| fault c3_unit_floating | caught by lvs |
+
+The run takes about 2 minutes on two cores and 3 minutes of CPU, of which the three start-up runs take 145 s and the kit's DRC deck 17 s. `signoff extract signoff/multivibrator.toml multivibrator` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
+
+The extracted wire loads are far above the estimates that the schematic carried before:
+
+| Net | Estimate (fF) | Extracted (fF) |
+|---|---|---|
+| T | 4 | 51.3 |
+| B | 10 | 78.9 |
+| C | 6 | 74.1 |
+| Y | 2 | 24.4 |
+| G | 3 | 20.0 |
+| R | 3 | 16.5 |
+| SP | 1 | 11.6 |
+| SN | 1 | 16.1 |
+| GN | 0.5 | 6.0 |
+| PD | 2 | 43.5 |
+| MD | 1 | 7.4 |
+| OSC_H | 2 | 12.5 |
+
+Of these, 14.8 fF couple B to C and 8.8 fF couple C to T. Single runs of the models configuration on this layout gave rails excursions of 244 mV over VDDA and 187 mV under VSS at tt (282 and 190 mV at fast), and in the orbit bench at tt a Lyapunov exponent of 0.57 per cycle and a cycle rate of 9.93 MHz at trim code 7. An earlier layout with the plate tracks packed tightly gave -0.016 per cycle at trim code 6, so the map rows are sensitive to these loads and must be rerun.
+
 ## Set-up and use
 
 On a fresh machine of the chip kind, from the project's root:
 
-    make setup        # Debian packages the project needs; checks the image's ngspice, Icarus, signoff and kit
-    make build        # the calibrator's co-simulation image for ngspice
+    make setup        # Debian packages the project needs; checks the image's ngspice, Icarus, KLayout, signoff and kit
+    make build        # the calibrator's co-simulation image for ngspice and the layout of block 1
 
 Then:
 
     make demo         # the whole circuit at tt: prints the search trace and the bits
     make check        # the Tcl and Icarus tests, then signoff run on every configuration in signoff/
+    make render       # doc/multivibrator_layout.png from the layout of block 1
 
 `make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges what the project builds and builds nothing itself. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is the state of this project while rows remain open.
 
-The measurements are Tcl (measure/, tcltest tests in tests/). The layout script, when it lands, is KLayout Python, since KLayout has no Tcl binding.
+The measurements are Tcl (measure/, tcltest tests in tests/). The layout scripts are KLayout Python, since KLayout has no Tcl binding.
 
 ## Ports
 
@@ -97,9 +147,10 @@ The measurements are Tcl (measure/, tcltest tests in tests/). The layout script,
 | benches/ | ngspice decks and Tcl command benches |
 | measure/ | Tcl measurements: wrdata reader, cycles, return map, periodic fit, map fit and Lyapunov exponent, trim rule, search audit |
 | rtl/ | calibrator.sv and its d_cosim shell |
-| signoff/ | the configuration, the locked limits and the pending list |
-| tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/ |
-| doc/ | design review table and design failure notes |
+| layout/ | the layout script of block 1 and the script that renders it |
+| signoff/ | the configurations, the locked limits and the pending list |
+| tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/, and tests/faults/ with the planted faults |
+| doc/ | design review table, design failure notes and the rendered layout of block 1 |
 | tools/ | set-up and check scripts, the results table and the run times of a signoff run |
 
 ## CPU time
