@@ -485,6 +485,16 @@ ring_side = pcell("ptap1", w=microns(ring_width), l=microns(ring_top - ring_widt
 for x in (0, edge_right):
     place(ring_side, x, ring_width)
 
+# The PCells end their Metal1 short of their ends, which leaves a notch at each corner of the
+# ring, so one Metal1 band at the PCells' own inset runs the whole length of every side.
+across_metal = boxes(ring_across, "Metal1")[0]
+side_metal = boxes(ring_side, "Metal1")[0]
+ring_right = edge_right + ring_width
+for y in (0, ring_top):
+    rect("Metal1", across_metal.left, y + across_metal.bottom, ring_right - across_metal.left, y + across_metal.top, GROUND)
+for x in (0, edge_right):
+    rect("Metal1", x + side_metal.left, across_metal.bottom, x + side_metal.right, ring_top + across_metal.top, GROUND)
+
 # no two nets may touch on one layer
 for layer, by_net in drawn.items():
     names = sorted(by_net)

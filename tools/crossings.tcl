@@ -1,4 +1,5 @@
 # Each block's shortest bench at the crossings of the specification's ranges, outside CI.
+# A name printed more than once keeps its last value.
 # Process, temperature and supplies go through signoff sim. For the passives at the
 # opposite extreme to the transistors, the deck that signoff wrote is run again by
 # ngspice with the resistor and capacitor libraries swapped.
@@ -21,7 +22,7 @@ proc figures {text} {
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]
             && [string is double -strict $value]} {
-            lappend result $name $value
+            dict set result $name $value
         }
     }
     return $result
