@@ -50,6 +50,15 @@ else
     count 0 1
 fi
 
+# the project's own measurement of LU.b and the wide-metal spacing on block 1
+if make -s rules > build/check/rules.log 2>&1; then
+    count 1 0
+else
+    echo "rules: FAILED"
+    count 0 1
+fi
+cat build/check/rules.log
+
 # signoff: SIGNOFF PASS is signed off, OPEN means every failure is on the pending list
 for config in $(ls signoff/*.toml | grep -v '\.limits\.toml$'); do
     signoff run "$config" -j "$(nproc)" 2>&1 | tee build/check/signoff.log
