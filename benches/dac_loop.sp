@@ -53,17 +53,7 @@ xrb_4 RB_3 RB_4 VSS rppd w=0.5u l=15u
 xrb_5 RB_4 RB_5 VSS rppd w=0.5u l=15u
 xrb_6 RB_5 RB_6 VSS rppd w=0.5u l=15u
 xrb_7 RB_6 RB_7 VSS rppd w=0.5u l=15u
-xrb_8 RB_7 RB_8 VSS rppd w=0.5u l=15u
-xrb_9 RB_8 RB_9 VSS rppd w=0.5u l=15u
-xrb_10 RB_9 RB_10 VSS rppd w=0.5u l=15u
-xrb_11 RB_10 RB_11 VSS rppd w=0.5u l=15u
-xrb_12 RB_11 RB_12 VSS rppd w=0.5u l=15u
-xrb_13 RB_12 RB_13 VSS rppd w=0.5u l=15u
-xrb_14 RB_13 RB_14 VSS rppd w=0.5u l=15u
-xrb_15 RB_14 RB_15 VSS rppd w=0.5u l=15u
-xrb_16 RB_15 RB_16 VSS rppd w=0.5u l=15u
-xrb_17 RB_16 RB_17 VSS rppd w=0.5u l=15u
-xrb_half RB_17 T0 VSS rppd w=0.5u l=7.5u
+xrb_half RB_7 T0 VSS rppd w=0.5u l=7.5u
 xrt_1 T0 T1 VSS rppd w=0.5u l=15u
 xrt_2 T1 T2 VSS rppd w=0.5u l=15u
 xrt_3 T2 T3 VSS rppd w=0.5u l=15u
@@ -183,16 +173,6 @@ xw_rb_4 RB_4 VSS cparasitic c=0.3f
 xw_rb_5 RB_5 VSS cparasitic c=0.3f
 xw_rb_6 RB_6 VSS cparasitic c=0.3f
 xw_rb_7 RB_7 VSS cparasitic c=0.3f
-xw_rb_8 RB_8 VSS cparasitic c=0.3f
-xw_rb_9 RB_9 VSS cparasitic c=0.3f
-xw_rb_10 RB_10 VSS cparasitic c=0.3f
-xw_rb_11 RB_11 VSS cparasitic c=0.3f
-xw_rb_12 RB_12 VSS cparasitic c=0.3f
-xw_rb_13 RB_13 VSS cparasitic c=0.3f
-xw_rb_14 RB_14 VSS cparasitic c=0.3f
-xw_rb_15 RB_15 VSS cparasitic c=0.3f
-xw_rb_16 RB_16 VSS cparasitic c=0.3f
-xw_rb_17 RB_17 VSS cparasitic c=0.3f
 .ends dac_loopcut
 
 * supply

@@ -1,7 +1,7 @@
 Tanseed datasheet
 =================
 
-Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at about 11 MHz at typical. The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch.
+Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at about 7.6 MHz at typical (orbit bench, schematic, nominal tt run). The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch.
 
 Operation
 ---------
@@ -32,14 +32,14 @@ Timing within one clock
 Production trim of I_bias
 -------------------------
 
-The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whole supply and temperature range. I_bias is (4 + TRIM) x 62.5 nA with the nominal 10 uA on IREF. The procedure observes the pulse widths on OSC, which map one to one onto v_c:
+The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whole supply and temperature range. I_bias is (4 + TRIM) x 62.5 nA with the nominal 10 uA on IREF, and Md sinks half of it from C3. The procedure observes the pulse widths on OSC, which map one to one onto v_c:
 
 1. Enable the part and wait at least 3 us.
 2. For each of the eight codes, record the widths of about 50 consecutive high pulses on OSC and their mean rate.
 3. Fit the return map of the widths (width n against width n + 1) with two branches and estimate its Lyapunov exponent.
 4. Keep the code with the largest product of exponent and mean cycle rate, and apply a reset after setting it, since a TRIM change needs a new calibration.
 
-The orbit bench applies exactly this rule at the corner's process and then records 200 cycles at the corner's own supply and temperature.
+The orbit bench applies exactly this rule at the corner's process, from a set state inside the attractor with six cycles dropped and 50 fitted at each code, and then records 200 cycles at the corner's own supply and temperature, from EN with its first 3 us dropped.
 
 Results
 -------

@@ -134,27 +134,27 @@ Review of the first delivery
    * - 16
      - The fast C1 recharge kicks the Schmitt trigger's inner nodes SP, SN and Y to 0.85 V beyond the rails, Y to about 4.0 V at fast.
      - major
-     - Gate capacitors of 40 to 80 fF on SP, SN and Y take the channel charge of the input devices. The largest voltage across two terminals of any multivibrator device is held to 3.63 V.
-     - rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage on the rails bench at tt, slow and fast. The post script reads the devices from spice/multivibrator.spice at each run. SP reaches 3.887 V against VSS at fast, so rails_device_voltage is pending
+     - Gate capacitors of 40 to 80 fF on SP, SN and Y take the channel charge of the input devices, and C1 is recharged by a current-limited charger of about 40 uA. The largest voltage across two terminals of any multivibrator device is to be held to 3.63 V.
+     - rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage on the rails bench at tt, slow and fast. The post script reads the devices from spice/multivibrator.spice at each run. SP still reaches 3.78 V against VSS at fast after three attempts (doc/failures.rst), so rails_device_voltage is pending
    * - 17
      - The Md branch's slope is about 1.1 and the minimum is rounded over 15 to 20 mV with slope below 1, so tt sample 1 locks onto a period-6 orbit and fast nominal sits in a periodic window.
      - major
-     - Not fixed yet. The Md branch is to be steepened to at least 1.3 and the contracting zone kept under a twentieth of the attractor.
-     - not yet covered; orbit_no_short_period and map_lyapunov stay pending with their figures
+     - Mpw is 5/4 um, nearer moderate inversion, and the sawtooth current and Md's share of I_bias are halved together, which keeps each step at B/ratio but lets Mc track B near its peak. The slope at the top of the attractor can't reach 1.3 in this topology (doc/failures.rst), so the aim of 1.3 applies beside the switch point.
+     - the orbit bench prints both branches' slopes at the attractor's ends, the zone's width and its fraction of the attractor; stretch rows map_md_slope and map_contracting_zone; orbit_no_short_period and map_lyapunov
    * - 18
      - The orbit record starts from a set state, which can choose the basin of a coexisting orbit.
      - minor
-     - Not fixed yet. The record is to start from EN with C1, C2 and C3 discharged and drop its first 3 us.
-     - not yet covered; comes with the next change of the orbit bench
+     - The record starts with EN low, EN rises at 200 ns, and cycles that start in the first 3 us after it are dropped. Trim runs still start from a set state inside the attractor.
+     - orbit bench at every corner and sample
    * - 19
      - A repeated transient run is deterministic, so repeating it can't choose the trim record length.
      - major
-     - Not fixed yet. The spread of the exponent over four disjoint segments of one record chooses the length.
-     - not yet covered; comes with the next change of the orbit bench
+     - The trim fits 50 cycles a code, as the datasheet's procedure records. ``make trim-study`` runs the trim with four disjoint 50-cycle segments at each code and prints the exponent of each and their spread.
+     - make trim-study, outside CI, at tt and fast (results in the README)
    * - 20
      - Orbit and top runs together exceed a 2-core machine's 120 minutes.
      - major
-     - A CPU budget per bench, measured and recorded; the top run is still about twice its budget.
+     - A CPU budget per bench, measured and recorded. The orbit and top runs are still over their budgets of 5 and 15 CPU-minutes.
      - CPU table in the README
    * - 21
      - A model fitted and compared on the same cycles agrees with itself by construction.
@@ -179,5 +179,5 @@ Review of the first delivery
    * - 25
      - The search ended at code 1 at slow, one code from the wall.
      - minor
-     - Not fixed yet. The DAC window is to be re-centred so that every corner and sample ends between codes 3 and 12.
-     - not yet covered; the top bench prints final_code at every corner
+     - The string below tap 0 is ten units shorter, which puts code 7.5 at 0.6 V at tt, near the median of B with the new multivibrator (0.57 to 0.67 V in the schematic orbit records).
+     - top at every corner (final_code); the offset bench's samples

@@ -49,3 +49,24 @@ With Mpw at 2.5/4 um the orbit bench's records at fast nominal and at two sample
 The map's slope at the top of the attractor can't reach 1.3 in this topology. The follower lands at f(a - dV), about (ratio x (s - 1) x dV) above the switch point a, and along the way the pulse shortens, so dV and with it s - 1 fall. For square law the slope at the top is at most about 1.06 with the sawtooth-to-state ratio of 48 at code 4 (s - 1 = 2x / (1 + 2 ratio x^2)^3 with x = dV/(v_c - v_tn) at a, largest at 0.053), and weak inversion gives about the same. The 1.3 aim therefore applies at the switch point, and the bench prints the slope at both ends.
 
 Fix: Mpw 5/4 um, the sawtooth source 10 uA (two 5 uA units), and Md at half of I_bias (the bias diode is two Md units). C1 is recharged by about 40 uA from the sawtooth mirror through Mch instead of a bare switch, and Mpw's source is switched off during the charge phase so that the charger never fights it.
+
+Trim runs started above the new attractor
+-----------------------------------------
+
+After the change above, the first orbit runs at fast chose trim code 1 and recorded a short orbit. The trim runs still started from v_c = 1.15 V, the old attractor, while the new one lies near 0.85 V, and with Md at half of I_bias the descent took about 30 cycles, so the 50 cycles fitted at each code were mostly the descent. The set state is now 0.9 V and six cycles are dropped after it.
+
+Guard ring notches
+------------------
+
+The first layout with the new multivibrator failed the kit's DRC with four M1.b violations at the corners of the guard ring. The ring is built from ptap1 PCells, whose Metal1 ends short of their diffusion, and where a side piece met a cross piece the two metal ends left a notch narrower than 0.18 um. The block's width had changed with the new devices, which moved the notch under the limit. One Metal1 band now runs the whole length of each side at the PCells' own inset.
+
+Device voltage above 3.63 V at fast
+-----------------------------------
+
+The rails bench's device-voltage row failed at fast on every version so far, each time between SP and VSS at the first recharge of C1 after EN, where the input devices of the Schmitt trigger turn off with SP and Y already at VDDA and push their channel charge onto them. At 3.6 V no node may rise more than 30 mV above VDDA. Three attempts, each run on the rails bench at fast:
+
+1. Gate capacitors of 40 to 80 fF on SP, SN and Y (schematic): 3.887 V.
+2. The same with the bare charger narrowed from 6 to 2 um, a slower recharge edge (schematic): 3.860 V.
+3. A current-limited charger of about 40 uA with Mpw switched off while it charges: 3.771 V on the schematic and 3.784 V on the extracted block, with SN and Y also about 160 mV below VSS at the end of each pulse.
+
+The row stays in signoff/pending with the extracted figure. A clamp that holds SP and Y at VDDA through the charge phase, and larger inner node capacitance drawn as MIM, are the next candidates.

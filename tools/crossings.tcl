@@ -32,47 +32,47 @@ set table [open [file join $out table.txt] w]
 foreach {crossing corner options swap} $crossings {
     foreach bench $benches {
         set folder [file join $out $crossing $bench]
-        if {[catch {exec signoff sim signoff/tanseed.toml $bench --corner $corner --samples 0 -j 1 \
-                {*}$options --out $folder 2>@1} log]} {
+        set status [catch {exec signoff sim signoff/tanseed.toml $bench --corner $corner --samples 0 -j 1 \
+            {*}$options --out $folder 2>@1} log]
+        set runs [glob -nocomplain -directory [file join $folder spec $bench] *]
+        if {![llength $runs]} {
             puts $table "$crossing $bench FAILED: [lindex [split [string trim $log] \n] end]"
             continue
         }
-        set runs [glob -nocomplain -directory [file join $folder spec $bench] *]
-        if {[llength $runs] != 1} {
-            puts $table "$crossing $bench FAILED: [llength $runs] run folders"
-            continue
-        }
-        set run [lindex $runs 0]
-        if {[llength $swap]} {
-            set channel [open [file join $run run.sp]]
-            set deck [string map $swap [read $channel]]
-            close $channel
-            set channel [open [file join $run crossing.sp] w]
-            puts -nonewline $channel $deck
-            close $channel
-            if {[catch {exec sh -c "cd '$run' && ngspice -b crossing.sp" 2>@1} log]
-                    || [regexp -line {^\s*(Error|ERROR)|Timestep too small|simulation\(s\) aborted} $log]} {
-                puts $table "$crossing $bench FAILED: ngspice"
-                continue
-            }
-            file delete {*}[glob -nocomplain -directory $run *.raw]
-        } else {
-            set log ""
-            foreach name {run.log post.log} {
-                if {[file exists [file join $run $name]]} {
-                    set channel [open [file join $run $name]]
-                    append log [read $channel]
-                    close $channel
+        foreach run $runs {
+            set label "$crossing $bench [file tail $run]"
+            if {[llength $swap]} {
+                set channel [open [file join $run run.sp]]
+                set deck [string map $swap [read $channel]]
+                close $channel
+                set channel [open [file join $run crossing.sp] w]
+                puts -nonewline $channel $deck
+                close $channel
+                set failed [catch {exec sh -c "cd '$run' && ngspice -b crossing.sp" 2>@1} log]
+                file delete {*}[glob -nocomplain -directory $run *.raw]
+                if {$failed || [regexp -line {^\s*(Error|ERROR)|Timestep too small|simulation\(s\) aborted} $log]} {
+                    puts $table "$label FAILED: ngspice"
+                    continue
+                }
+            } else {
+                set log ""
+                foreach name {run.log post.log} {
+                    if {[file exists [file join $run $name]]} {
+                        set channel [open [file join $run $name]]
+                        append log [read $channel]
+                        close $channel
+                    }
                 }
             }
+            set values [figures $log]
+            if {![llength $values]} {
+                puts $table "$label FAILED: no figures"
+                continue
+            }
+            set note [expr {$status ? " (signoff sim exited with an error)" : ""}]
+            puts $table "$label$note [join [lmap {name value} $values {string cat $name = $value}]]"
+            flush $table
         }
-        set values [figures $log]
-        if {![llength $values]} {
-            puts $table "$crossing $bench FAILED: no figures"
-            continue
-        }
-        puts $table "$crossing $bench [join [lmap {name value} $values {string cat $name = $value}]]"
-        flush $table
     }
 }
 close $table
