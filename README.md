@@ -17,51 +17,7 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`, with `signoff run signoff/tanseed.toml`) on a clean clone of commit 4390338, all on the schematic with estimated wire loads, before block 1 was drawn. The rows have not been rerun since block 1's extracted netlist replaced its schematic. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the nominal run and the five mismatch samples of a row that has them. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS.
-
-| Row | Limit | tt | slow | fast | Unit | From |
-|---|---|---|---|---|---|---|
-| orbit_no_short_period | min 5 | 0.932 to 120.7 | 12.46 to 108.2 | 0.545 to 62.73 | mV | schematic |
-| map_lyapunov | min 0.25 | 0.5356 | 0.47 | 0.4721 | 1/cycle | schematic |
-| cycle_rate_slow | min 4 | - | 10.58 | - | MHz | schematic |
-| startup_time | max 2 | 0.3018 | 0.3312 | 0.2786 | us | schematic |
-| calibration_time | max 40 | 37.98 | 37.98 | 37.98 | us | schematic |
-| calibration_decisions | max 0 | 0 | 0 | 0 |  | schematic |
-| bits_both_values | min 1, max 63 | 29 | 21 | 31 |  | schematic |
-| function_typical | min 0.25, max 0.75 | 0.4531 | - | - |  | schematic |
-| supply_current | max 200 | 90.17 | - | - | uA | schematic |
-| model_ones_fraction | min 0.44, max 0.56 | - | - | - |  | not run |
-| model_rate_agreement | max 5 | - | - | - |  | not run |
-| dac_step | max 3 | - | - | - |  | not run |
-| model_lag1_stretch | max 0.05 | - | - | - |  | not run |
-| model_ones_stretch | min 0.48, max 0.52 | - | - | - |  | not run |
-| logic_bench | max 0 | - | - | - |  | not run |
-| logic_reset | max 0 | - | - | - |  | not run |
-| flow_violations | max 0 | - | - | - |  | not run |
-| flow_setup_slow | min 0 | - | - | - |  | not run |
-| flow_hold_slow | min 0 | - | - | - |  | not run |
-| flow_setup_fast | min 0 | - | - | - |  | not run |
-| flow_hold_fast | min 0 | - | - | - |  | not run |
-| rails_over_vdda | max 300 | 246.5 | 207.6 | 287.1 | mV | schematic |
-| rails_under_vss | max 300 | 175.8 | 158.7 | 184 | mV | schematic |
-| level_up_slow_high_vdda | max 3 | - | 1.552 | - | ns | schematic |
-| level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | ns | schematic |
-| level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
-| dac_loop_stability | min 45 | 74.77 | 75.85 | 73.96 | deg | schematic |
-
-Three rows were added after that run and were measured on the schematic with `signoff sim` alone, at every corner. comparator_offset has five mismatch samples at each corner, and its range covers them. rails_device_voltage is unmet at fast and stands in signoff/pending.
-
-| Row | Limit | tt | slow | fast | Unit | From |
-|---|---|---|---|---|---|---|
-| rails_device_voltage | max 3.63 | 3.547 | 3.208 | 3.887 | V | schematic |
-| comparator_offset | min -35, max 35 | -9.5 to 12.5 | -11.5 to 12.5 | -8.5 to 12.5 | mV | schematic |
-| dac_loop_start | max 5 | 0 | 0 | 0 | us | schematic |
-
-The offset bench finds the input-referred offset of sampler and comparator by a binary search of B against VTH to 1 mV, one clocked decision from the operating point per step. Sixteen samples at each corner gave a sigma of 7.5, 8.3 and 7.2 mV at tt, slow and fast (-17.5 to 14.5 mV in all), and the nominal runs gave -0.5 mV. The LSB is 40.0 mV at tt, 43.1 mV at slow and 35.9 mV at fast, so the limit of one LSB at fast is four to five sigma. The DAC's replica loop settles with VTH within 1% of its final value 6.3 to 8.2 us into the 10 us supply ramp, and its gate D follows the supply until the ramp ends, so dac_loop_start is zero at every corner. The largest device voltage is always between SP and VSS, at the first recharge of C1 after EN, where the rails bench also finds the largest excursion above VDDA.
-
-The planted fault signoff/faults/iref_diode_width.patch draws the IREF diode units 60 um wide, and startup_time catches it at every corner (2.18, 2.60 and 3.05 us at fast, tt and slow). It was checked with `signoff run --only faults` in a copy whose configuration kept the startup bench alone, because the faults check run by itself first runs every row of the clean project.
-
-The whole circuit runs at every corner with the calibrator co-simulated: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 3 at tt, 1 at slow and 4 at fast, so the DAC window still sits near its lower wall at slow. orbit_no_short_period is still unmet: the fast nominal record and two fast and two tt samples settle near short orbits.
+@RESULTS@
 
 ## Layout of block 1
 
@@ -86,31 +42,33 @@ signoff/multivibrator.toml is the analog configuration of block 1 alone. It repe
 |---|---|
 | drc, main and extra rules of the kit's KLayout deck | no violation |
 | lvs | 56 devices and 10 ports match, the 24 dummies dropped as shorted |
-| area | 10,811 um2 (101.4 x 106.6 um), against a target of 6,000 and a budget of 12,000 |
+| area | 11,141 um2 (103.3 x 107.9 um), against a target of 6,000 and a budget of 12,000 |
 | wiring | 316.4 fF |
 | startup_extracted (max 2 us) | 0.296 to 0.350 us over tt, slow and fast |
 | fault c3_unit_floating | caught by lvs |
 
 The run takes about 2 minutes on two cores and 3 minutes of CPU, of which the three start-up runs take 145 s and the kit's DRC deck 17 s. `signoff extract signoff/multivibrator.toml multivibrator` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
 
-The extracted wire loads are far above the estimates that the schematic carried before:
+The extracted wire loads are far above the estimates that the schematic carried before the block was drawn:
 
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
-| T | 4 | 51.3 |
-| B | 10 | 78.9 |
-| C | 6 | 74.1 |
-| Y | 2 | 24.4 |
-| G | 3 | 20.0 |
-| R | 3 | 16.5 |
-| SP | 1 | 11.6 |
-| SN | 1 | 16.1 |
+| T | 4 | 51.4 |
+| B | 10 | 70.4 |
+| C | 6 | 75.7 |
+| Y | 2 | 23.9 |
+| G | 3 | 23.6 |
+| R | 3 | 16.4 |
+| SP | 1 | 12.1 |
+| SN | 1 | 16.4 |
 | GN | 0.5 | 6.0 |
-| PD | 2 | 43.5 |
-| MD | 1 | 7.4 |
-| OSC_H | 2 | 12.5 |
+| PD | 2 | 39.0 |
+| MD | 1 | 6.4 |
+| OSC_H | 2 | 11.0 |
+| QCH | 1 | 9.2 |
+| PW | 1 | 5.2 |
 
-Of these, 14.8 fF couple B to C and 8.8 fF couple C to T. Single runs of the models configuration on this layout gave rails excursions of 244 mV over VDDA and 187 mV under VSS at tt (282 and 190 mV at fast), and in the orbit bench at tt a Lyapunov exponent of 0.57 per cycle and a cycle rate of 9.93 MHz at trim code 7. An earlier layout with the plate tracks packed tightly gave -0.016 per cycle at trim code 6, so the map rows are sensitive to these loads and must be rerun.
+Of these, 14.8 fF couple B to C and 9.1 fF couple C to T. They lower the cycle rate by about a fifth against the schematic and move the trim's choice, so every row of the models configuration that simulates block 1 is judged on this extracted netlist.
 
 ## Set-up and use
 
@@ -124,16 +82,15 @@ Then:
     make demo         # the whole circuit at tt: prints the search trace and the bits
     make check        # the Tcl and Icarus tests, then signoff run on every configuration in signoff/
     make render       # doc/multivibrator_layout.png from the layout of block 1
+    make rules        # the project's own LU.b and wide-metal measurement on block 1
+    make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+    make trim-study   # the trim's exponent over four 50-cycle segments a code, at tt and fast
 
 `make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges what the project builds and builds nothing itself. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is the state of this project while rows remain open.
 
-The measurements are Tcl (measure/, tcltest tests in tests/). The layout script layout/rules.py is KLayout Python, since KLayout has no Tcl binding, and runs under $PYTHON_EXE:
-
-    make rules        # layout/rules.py on build/gds/multivibrator.gds, top cell multivibrator
-
-It measures the latch-up rule and the wide-metal spacing rules below on a drawn layout, with the layers of the kit's layer map. It prints one line a violation with the rule, the layer and the bounding box in um, then `rules: N violations`. The exit status is 0 when the layout is clean, 1 on violations and 2 when the file cannot be read, the cell is missing or the cell is empty.
+The measurements are Tcl (measure/, tcltest tests in tests/). The layout scripts are KLayout Python, since KLayout has no Tcl binding: layout/multivibrator.py and layout/render.py run in `klayout -zz`, and layout/rules.py runs under $PYTHON_EXE. make check runs layout/rules.py on block 1 and counts it as one check. It measures the latch-up rule and the wide-metal spacing rules below on a drawn layout, with the layers of the kit's layer map. It prints one line a violation with the rule, the layer and the bounding box in um, then `rules: N violations`. The exit status is 0 when the layout is clean, 1 on violations and 2 when the file cannot be read, the cell is missing or the cell is empty.
 
 | Rule | Layer | Wide line | Parallel run | Limit |
 |---|---|---|---|---|
@@ -144,7 +101,6 @@ It measures the latch-up rule and the wide-metal spacing rules below on a drawn 
 | TM2.bR | TopMetal2, outside IND | over 5 um | over 50 um | space 5 um |
 
 LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. The reach is a 64-sided polygon with its corners on the circle, so between the corners it falls up to 24 nm short and errs towards a violation. The parallel run is the overlap of two facing edges, so a neighbour broken into short edges is not counted as one run.
-The measurements are Tcl (measure/, tcltest tests in tests/). The layout scripts are KLayout Python, since KLayout has no Tcl binding.
 
 ## Ports
 
@@ -172,58 +128,14 @@ The measurements are Tcl (measure/, tcltest tests in tests/). The layout scripts
 |---|---|
 | spice/ | one subcircuit a block, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim |
 | benches/ | ngspice decks and Tcl command benches |
-| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit and Lyapunov exponent, trim rule, search audit, device terminal pairs of a subcircuit |
+| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, device terminal pairs of a subcircuit |
 | rtl/ | calibrator.sv and its d_cosim shell |
+| layout/ | the layout script of block 1, the script that renders it, and rules.py, which measures LU.b and the wide-metal spacing |
 | signoff/ | the configurations, the locked limits, the pending list and the planted fault patches |
-| layout/ | KLayout Python layout scripts: rules.py measures LU.b and the wide-metal spacing rules |
 | tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/ |
-| doc/ | design review table and design failure notes |
-| layout/ | the layout script of block 1 and the script that renders it |
-| signoff/ | the configurations, the locked limits and the pending list |
-| tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/, and tests/faults/ with the planted faults |
-| doc/ | design review table, design failure notes and the rendered layout of block 1 |
-| tools/ | set-up and check scripts, the results table and the run times of a signoff run |
+| doc/ | datasheet, design review table, design failure notes, crossings, and the rendered layout of block 1 |
+| tools/ | set-up and check scripts, the crossings script, the results table and the run times of a signoff run |
 
 ## CPU time
 
-Minutes of each run in the same .ci/run, on 8 cores, from `tclsh tools/runtimes.tcl build/signoff/tanseed/spec`: the time from the start of each run to the last write of its log. Every run is one ngspice thread on a core of its own, so this is its CPU time. The whole check stays within the 190 CPU-minute budget, but each top run takes about twice its 15-minute share. The spec check took 2206 s of wall time.
-
-| Bench | Run | Minutes |
-|---|---|---|
-| dac_loop | fast | 0.0 |
-| dac_loop | slow | 0.0 |
-| dac_loop | tt | 0.0 |
-| orbit | fast | 3.3 |
-| orbit | fast_sample_1 | 3.3 |
-| orbit | fast_sample_2 | 3.4 |
-| orbit | fast_sample_3 | 3.3 |
-| orbit | fast_sample_4 | 3.4 |
-| orbit | fast_sample_5 | 3.3 |
-| orbit | slow | 3.5 |
-| orbit | slow_sample_1 | 3.6 |
-| orbit | slow_sample_2 | 3.7 |
-| orbit | slow_sample_3 | 3.6 |
-| orbit | slow_sample_4 | 3.5 |
-| orbit | slow_sample_5 | 3.6 |
-| orbit | tt | 3.4 |
-| orbit | tt_sample_1 | 3.6 |
-| orbit | tt_sample_2 | 3.7 |
-| orbit | tt_sample_3 | 3.4 |
-| orbit | tt_sample_4 | 3.5 |
-| orbit | tt_sample_5 | 3.6 |
-| periphery | fast_vdd_3.0_vdig_1.08 | 1.8 |
-| periphery | slow_vdd_3.6_vdig_1.08 | 1.9 |
-| rails | fast | 0.5 |
-| rails | slow | 0.6 |
-| rails | tt | 0.6 |
-| startup | fast | 0.7 |
-| startup | slow | 0.7 |
-| startup | tt | 0.7 |
-| top | fast | 29.7 |
-| top | slow | 27.1 |
-| top | tt | 28.8 |
-| all | 32 runs | 155.5 |
-
-The benches added since, timed from their run logs in `signoff sim`, take 0.7 to 0.9 minutes a corner for rails (its post script, which reads the raw file, takes 4 s of that), 0.12 to 0.13 minutes for dac_start, and 0.14 to 0.29 minutes for each of the 15 offset runs (3.5 minutes in all). The planted fault reruns startup at the three corners in about 0.35 minutes each.
-
-The top bench runs gear at reltol 1e-4 with KLU, the block benches gear at reltol 1e-4. The top bench's time-out is 60 minutes, twice its longest run, and the others' 10 to 30.
+@CPU@
