@@ -24,7 +24,7 @@ Plan review
      - A floating plate of C1 in the classic multivibrator is kicked to VDDA + 0.65 V and below ground every cycle.
      - major
      - C1 is grounded and bounded by an hv Schmitt trigger.
-     - rails bench: largest excursion of every multivibrator node beyond VDDA and VSS, run with signoff sim; no row judges it yet. C1 itself stays inside the rails, but the Schmitt trigger's inner nodes reach 0.85 V above VDDA and 0.34 V below VSS, which is still open
+     - rails bench at every corner, rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage (3.63 V). C1 stays inside the rails. The Schmitt trigger's inner nodes stay within 0.3 V of the rails, but SP still puts 3.78 V across its devices to VSS at fast (finding 16)
    * - 3
      - The model's branches read the wrong way round, which drives v_c below threshold and stops the model.
      - major

@@ -44,11 +44,17 @@ With Mpw at 2.5/4 um the orbit bench's records at fast nominal and at two sample
 
 - A wider Mpw steepens both branches, since the Md slope is 1 + dV gm/Id and the follower branch's slope is about minus the sawtooth-to-state ratio times (Md slope - 1). At W/L 25 and 6 the zone fell to a few millivolts at tt, but the cycle rate rose to 15 to 25 MHz, which the top run can't afford, and the attractor at fast still narrowed to 50 mV.
 - Holding B at its peak during a slow charge phase did not sharpen Mc's turn-on: the follower still settles C3 logarithmically in weak inversion, and the extra mid-level detector cost about 100 time points a cycle.
-- Halving the sawtooth current and I_bias together keeps dV = B/ratio but halves the ramp at B's peak, and Mc then tracks B closely. This widened the attractor at low codes and halved the cycle rate.
+- Halving the sawtooth current and I_bias together keeps dV = B/ratio but halves the ramp at B's peak, and Mc then tracks B closely. This widened the attractor at low codes and lowered the cycle rate to about 7.5 MHz at tt.
 
 The map's slope at the top of the attractor can't reach 1.3 in this topology. The follower lands at f(a - dV), about (ratio x (s - 1) x dV) above the switch point a, and along the way the pulse shortens, so dV and with it s - 1 fall. For square law the slope at the top is at most about 1.06 with the sawtooth-to-state ratio of 48 at code 4 (s - 1 = 2x / (1 + 2 ratio x^2)^3 with x = dV/(v_c - v_tn) at a, largest at 0.053), and weak inversion gives about the same. The 1.3 aim therefore applies at the switch point, and the bench prints the slope at both ends.
 
 Fix: Mpw 5/4 um, the sawtooth source 10 uA (two 5 uA units), and Md at half of I_bias (the bias diode is two Md units). C1 is recharged by about 40 uA from the sawtooth mirror through Mch instead of a bare switch, and Mpw's source is switched off during the charge phase so that the charger never fights it.
+
+orbit_no_short_period is still unmet after three attempts:
+
+1. Mc 10/0.5 um and Mpw 2.5/4 um (first note above): fast nominal and two samples each at tt and fast at 0.55 to 4.7 mV.
+2. The inner node capacitors of the Schmitt trigger (see the top run above), which changed the trigger's edges: five records still under 5 mV (0.55 to 4.7 mV).
+3. The change above, on the extracted block: every fast record holds, and two of fifteen samples stay under 5 mV, slow sample 1 (3.961 mV, trim code 0) and tt sample 3 (3.993 mV, trim code 1), with exponents of 0.56 and 0.58. At the lowest codes Md's step and the attractor are smallest, so a chaotic record of 200 cycles can pass within 5 mV of itself.
 
 Trim runs started above the new attractor
 -----------------------------------------
@@ -70,3 +76,8 @@ The rails bench's device-voltage row failed at fast on every version so far, eac
 3. A current-limited charger of about 40 uA with Mpw switched off while it charges: 3.771 V on the schematic and 3.784 V on the extracted block, with SN and Y also about 160 mV below VSS at the end of each pulse.
 
 The row stays in signoff/pending with the extracted figure. A clamp that holds SP and Y at VDDA through the charge phase, and larger inner node capacitance drawn as MIM, are the next candidates.
+
+Search ended below code 3 at fast
+---------------------------------
+
+With the window moved to B's new median, the top bench's 16-sample search on the extracted block ended at code 9 at tt, 7 at slow and 2 at fast. The orbit records put B's median at 0.60 to 0.66 V at fast, which is code 9 to 11 with the 35.9 mV LSB there, and the 64 bits after DONE held 43 ones at code 2, as B's distribution predicts for that threshold. Near the median one code moves the ones fraction by about 2.3%, while a count of 16 samples has a standard deviation of 12.5%, so the most significant step decides on noise when the threshold is within a few codes of the median. The top bench also starts counting eight clocks after EN, while v_c is still falling from its start-up overshoot for up to about 4 us at the lowest trim codes (Md now sinks half of I_bias), which biases the first step low. Both remain open in signoff/pending (dac-window and startup-descent). The product's 1,024-sample search has a standard deviation of 1.6%, under one code.
