@@ -12,6 +12,16 @@ set crossings {
     slow_passives   slow {}                                             {res_wcs res_bcs cap_wcs cap_bcs}
     fast_passives   fast {}                                             {res_bcs res_wcs cap_bcs cap_wcs}
 }
+# arguments, if any, name the crossings to run
+if {[llength $argv]} {
+    set chosen {}
+    foreach {crossing corner options swap} $crossings {
+        if {$crossing in $argv} {
+            lappend chosen $crossing $corner $options $swap
+        }
+    }
+    set crossings $chosen
+}
 set root [file normalize [file join [file dirname [info script]] ..]]
 set out [file join $root build crossings]
 file mkdir $out
@@ -28,12 +38,14 @@ proc figures {text} {
     return $result
 }
 
-set table [open [file join $out table.txt] w]
+set table [open [file join $out table.txt] [expr {[llength $argv] ? "a" : "w"}]]
 foreach {crossing corner options swap} $crossings {
     foreach bench $benches {
         set folder [file join $out $crossing $bench]
+        # the DAC loop has no VDDD, and signoff refuses a parameter that its deck never uses
+        set bench_options [expr {$bench eq "dac_loop" ? [string map {"--at vdig=1.08" ""} $options] : $options}]
         set status [catch {exec signoff sim signoff/tanseed.toml $bench --corner $corner --samples 0 -j 1 \
-            {*}$options --out $folder 2>@1} log]
+            {*}$bench_options --out $folder 2>@1} log]
         set runs [glob -nocomplain -directory [file join $folder spec $bench] *]
         if {![llength $runs]} {
             puts $table "$crossing $bench FAILED: [lindex [split [string trim $log] \n] end]"
@@ -48,6 +60,8 @@ foreach {crossing corner options swap} $crossings {
                 set channel [open [file join $run crossing.sp] w]
                 puts -nonewline $channel $deck
                 close $channel
+                # ngspice loads the kit's compiled models from the start-up file that signoff wrote
+                file copy -force [file join $folder spice .spiceinit] [file join $run .spiceinit]
                 set failed [catch {exec sh -c "cd '$run' && ngspice -b crossing.sp" 2>@1} log]
                 file delete {*}[glob -nocomplain -directory $run *.raw]
                 if {$failed || [regexp -line {^\s*(Error|ERROR)|Timestep too small|simulation\(s\) aborted} $log]} {
