@@ -1,6 +1,6 @@
 # Tanseed
 
-Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs freely at about 7.6 MHz. Its timing capacitor C1 is discharged by an NMOS whose gate is the held state v_c on C3, so the state of one cycle sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width and recharges C3 through a source follower, while a trimmed current sink lowers it. The return map of v_c is chaotic. Node B is sampled once per 500 ns clock, compared with the threshold of a 4-bit rppd DAC, and the decision leaves the IP as one raw bit per clock. At start-up the calibrator searches the DAC code that makes ones and zeros equally likely.
+Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs freely at about 6.2 MHz. Its timing capacitor C1 is discharged by an NMOS whose gate is the held state v_c on C3, so the state of one cycle sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width and recharges C3 through a source follower, while a trimmed current sink lowers it. The return map of v_c is chaotic. Node B is sampled once per 500 ns clock, compared with the threshold of a 4-bit rppd DAC, and the decision leaves the IP as one raw bit per clock. At start-up the calibrator searches the DAC code that makes ones and zeros equally likely.
 
 The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is SystemVerilog for sg13g2_stdcell at VDDD (1.08 to 1.32 V), over 0 to 85 C.
 
@@ -17,7 +17,69 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-@RESULTS@
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 276b2fb with an empty HOME, which ended with '464 passed, 0 failed'. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads; the last column says which. signoff's own values file labels every run of a models configuration as schematic, so that column is set here from the benches' netlists. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. Stretch rows are printed and gate nothing. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
+
+| Row | Limit | tt | slow | fast | Unit | From |
+|---|---|---|---|---|---|---|
+| orbit_no_short_period | min 5 | 3.993 to 86.11 | 3.961 to 91.65 | 10.77 to 64.52 | mV | extracted block 1 |
+| map_lyapunov | min 0.25 | 0.552 | 0.5146 | 0.5312 | 1/cycle | extracted block 1 |
+| cycle_rate_slow | min 4 | - | 5.53 | - | MHz | extracted block 1 |
+| startup_time | max 2 | 0.4194 | 0.4696 | 0.3774 | us | extracted block 1 |
+| calibration_time | max 40 | 37.98 | 37.98 | 37.98 | us | extracted block 1 |
+| calibration_decisions | max 0 | 0 | 0 | 0 |  | extracted block 1 |
+| bits_both_values | min 1, max 63 | 27 | 28 | 43 |  | extracted block 1 |
+| function_typical | min 0.25, max 0.75 | 0.4219 | - | - |  | extracted block 1 |
+| supply_current | max 200 | 77.41 | - | - | uA | extracted block 1 |
+| model_ones_fraction | min 0.44, max 0.56 | - | - | - |  | not run |
+| model_rate_agreement | max 5 | - | - | - |  | not run |
+| dac_step | max 3 | - | - | - |  | not run |
+| model_lag1_stretch | max 0.05 | - | - | - |  | not run |
+| model_ones_stretch | min 0.48, max 0.52 | - | - | - |  | not run |
+| logic_bench | max 0 | - | - | - |  | not run |
+| logic_reset | max 0 | - | - | - |  | not run |
+| flow_violations | max 0 | - | - | - |  | not run |
+| flow_setup_slow | min 0 | - | - | - |  | not run |
+| flow_hold_slow | min 0 | - | - | - |  | not run |
+| flow_setup_fast | min 0 | - | - | - |  | not run |
+| flow_hold_fast | min 0 | - | - | - |  | not run |
+| map_md_slope (stretch) | min 1.3 | 1.082 to 1.19 | 1.086 to 1.211 | 0.7145 to 1.12 |  | extracted block 1 |
+| map_contracting_zone (stretch) | max 0.05 | 0.0258 to 0.0399 | 0.0185 to 0.0347 | 0.0786 to 0.1859 |  | extracted block 1 |
+| rails_over_vdda | max 300 | 156.3 | 141.1 | 175 | mV | extracted block 1 |
+| rails_under_vss | max 300 | 177.8 | 169.5 | 183.6 | mV | extracted block 1 |
+| rails_device_voltage | max 3.63 | 3.478 | 3.17 | 3.784 | V | extracted block 1 |
+| level_up_slow_high_vdda | max 3 | - | 1.552 | - | ns | schematic |
+| level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | ns | schematic |
+| level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
+| dac_loop_stability | min 45 | 74.73 | 75.79 | 73.92 | deg | schematic |
+| dac_loop_start | max 5 | 0 | 0 | 0 | us | schematic |
+| comparator_offset | min -35, max 35 | -7.5 to 14.5 | -8.5 to 14.5 | -6.5 to 13.5 | mV | schematic |
+
+Two measured rows are unmet. orbit_no_short_period misses at two of fifteen mismatch records, slow sample 1 (3.961 mV at trim code 0) and tt sample 3 (3.993 mV at trim code 1), whose exponents are still 0.56 and 0.58; at the lowest codes Md's step and the attractor are smallest. rails_device_voltage misses at fast, where SP puts 3.784 V across its devices to VSS at the first recharge of C1 after EN. Both have three recorded attempts in doc/failures.rst.
+
+The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 9 at tt, 7 at slow and 2 at fast; the fast result lies outside codes 3 to 12 and stands in signoff/pending (dac-window), since a 16-sample count decides on noise within a few codes of B's median.
+
+The orbit bench also prints the shape of each map. The Md branch's slope beside the switch point is 0.71 to 1.21, never the 1.3 aimed at, and at the top of the attractor it is near 1.03, which doc/failures.rst shows is the bound of this topology. The zone around the minimum where the slope is below 1 is 1.9 to 4.0% of the attractor at tt and slow and 7.9 to 19% at fast. The C2 to C3 ratio is 0.83333 nominal and 0.83292 to 0.83400 over the samples. No orbit run repeated a step (retries 0 in all 18).
+
+The offset bench gives -7.5 to 14.5 mV of input-referred offset over the fifteen samples against one LSB at fast (35.9 mV). The planted faults are caught: signoff/faults/iref_diode_width.patch by startup_time, and signoff/faults/c3_unit_floating.patch by block 1's LVS.
+
+## Studies outside CI
+
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there and meets its bench's rows, as doc/crossings.rst records.
+
+`make trim-study` repeats the orbit bench's trim with four disjoint 50-cycle segments at each code, at the tt and fast processes with 3.3 V and 27 C (extracted block 1, commit e8a3e2b). The exponent of each segment:
+
+| Code | tt segments | tt spread | fast segments | fast spread |
+|---|---|---|---|---|
+| 0 | 0.549 0.570 0.561 0.521 | 0.049 | -0.222 -0.254 -1.551 -0.293 | 1.330 |
+| 1 | 0.603 0.555 0.577 0.546 | 0.057 | 0.558 0.557 0.558 0.578 | 0.021 |
+| 2 | 0.537 0.553 0.565 0.571 | 0.033 | 0.590 0.603 0.620 0.601 | 0.031 |
+| 3 | 0.576 0.448 0.542 0.541 | 0.128 | 0.559 0.535 0.573 0.561 | 0.038 |
+| 4 | 0.209 0.449 0.417 0.451 | 0.242 | 0.535 0.496 0.544 0.533 | 0.047 |
+| 5 | 0.454 0.468 0.490 0.476 | 0.036 | 0.526 0.580 0.536 0.052 | 0.527 |
+| 6 | 0.506 0.464 0.415 0.413 | 0.093 | 0.527 0.544 0.499 0.519 | 0.045 |
+| 7 | 0.536 0.442 0.580 0.509 | 0.138 | -0.005 0.539 0.475 0.476 | 0.544 |
+
+Where a code is chaotic, 50 cycles give its exponent within about 0.03 to 0.14, which is as close as the products of the best codes lie to each other, so a longer segment would not make the choice firmer and the trim keeps 50 cycles a code, as the datasheet's procedure does. A large spread marks a code that passes through a periodic window (code 0 at fast all the time, codes 4, 5 and 7 in one segment), which the trim avoids only by the product of its first segment. With four segments the run's own pauses differ, so at tt it chose code 7 where the single-segment run chose code 3, whose products differ by 2%.
 
 ## Layout of block 1
 
@@ -36,18 +98,18 @@ A ptap strip lies under the NMOS row, so no N+ area outside the NWell is more th
 | left | VDDA, OSC_H, EN_H, VSS |
 | right | B, VBNI, VBNC, VBN, EN_HB, C |
 
-signoff/multivibrator.toml is the analog configuration of block 1 alone. It repeats the three corners of the locked limits, which it can't include, since those set kind models. Its row runs the start-up bench on the extracted block, its goal holds the area to the budget, and its [[fault]] applies signoff/faults/c3_unit_floating.patch, which leaves one C3 unit's top plate floating. Results of `signoff run signoff/multivibrator.toml -j 2`, which ends with SIGNOFF PASS:
+signoff/multivibrator.toml is the analog configuration of block 1 alone. It repeats the three corners of the locked limits, which it can't include, since those set kind models. Its row runs the start-up bench on the extracted block, its goal holds the area to the budget, and its [[fault]] applies signoff/faults/c3_unit_floating.patch, which leaves one C3 unit's top plate floating. Results of `signoff run signoff/multivibrator.toml` in the sign-off run above, which ended with SIGNOFF PASS:
 
 | Check | Result |
 |---|---|
 | drc, main and extra rules of the kit's KLayout deck | no violation |
-| lvs | 56 devices and 10 ports match, the 24 dummies dropped as shorted |
+| lvs | 57 devices and 10 ports match, the 24 dummies dropped as shorted |
 | area | 11,141 um2 (103.3 x 107.9 um), against a target of 6,000 and a budget of 12,000 |
-| wiring | 316.4 fF |
-| startup_extracted (max 2 us) | 0.296 to 0.350 us over tt, slow and fast |
+| wiring | 316.5 fF |
+| startup_extracted (max 2 us) | 0.377 to 0.470 us over tt, slow and fast |
 | fault c3_unit_floating | caught by lvs |
 
-The run takes about 2 minutes on two cores and 3 minutes of CPU, of which the three start-up runs take 145 s and the kit's DRC deck 17 s. `signoff extract signoff/multivibrator.toml multivibrator` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
+In the sign-off run its three start-up runs took 1.9 CPU-minutes, and DRC, LVS and extraction under 10 s together. `signoff extract signoff/multivibrator.toml multivibrator` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
 
 The extracted wire loads are far above the estimates that the schematic carried before the block was drawn:
 
@@ -138,4 +200,58 @@ LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. T
 
 ## CPU time
 
-@CPU@
+Minutes of each run of the same .ci/run on 8 cores, from `tclsh tools/runtimes.tcl build/signoff/tanseed/spec`: the time from the start of each run to the last write of its log. Every run is one ngspice thread on a core of its own, so this is close to its CPU time; the crossings runs shared the machine with one core. The 50 runs took 217.0 CPU-minutes, block 1's configuration 1.9 more (three start-up runs, DRC and LVS under a minute), and the spec check 2394 s of wall time; the whole .ci/run took 44 minutes. This is over the 190 CPU-minute budget of a 2-core machine: each orbit run takes about 7.3 minutes against 5, because the trim now fits 50 cycles a code and the record starts 3 us before its 200 cycles, and each top run about 24.4 minutes against 15. signoff/pending lists this as cpu-budget.
+
+| Bench | Run | Minutes |
+|---|---|---|
+| dac_loop | fast | 0.0 |
+| dac_loop | slow | 0.0 |
+| dac_loop | tt | 0.0 |
+| dac_start | fast | 0.1 |
+| dac_start | slow | 0.1 |
+| dac_start | tt | 0.1 |
+| offset | fast_sample_1 | 0.2 |
+| offset | fast_sample_2 | 0.2 |
+| offset | fast_sample_3 | 0.2 |
+| offset | fast_sample_4 | 0.2 |
+| offset | fast_sample_5 | 0.1 |
+| offset | slow_sample_1 | 0.2 |
+| offset | slow_sample_2 | 0.2 |
+| offset | slow_sample_3 | 0.2 |
+| offset | slow_sample_4 | 0.2 |
+| offset | slow_sample_5 | 0.2 |
+| offset | tt_sample_1 | 0.2 |
+| offset | tt_sample_2 | 0.2 |
+| offset | tt_sample_3 | 0.2 |
+| offset | tt_sample_4 | 0.2 |
+| offset | tt_sample_5 | 0.2 |
+| orbit | fast | 7.0 |
+| orbit | fast_sample_1 | 7.4 |
+| orbit | fast_sample_2 | 7.3 |
+| orbit | fast_sample_3 | 7.4 |
+| orbit | fast_sample_4 | 7.3 |
+| orbit | fast_sample_5 | 7.4 |
+| orbit | slow | 7.5 |
+| orbit | slow_sample_1 | 7.3 |
+| orbit | slow_sample_2 | 7.2 |
+| orbit | slow_sample_3 | 7.4 |
+| orbit | slow_sample_4 | 7.6 |
+| orbit | slow_sample_5 | 7.8 |
+| orbit | tt | 7.6 |
+| orbit | tt_sample_1 | 7.3 |
+| orbit | tt_sample_2 | 7.2 |
+| orbit | tt_sample_3 | 7.1 |
+| orbit | tt_sample_4 | 7.1 |
+| orbit | tt_sample_5 | 7.0 |
+| periphery | fast_vdd_3.0_vdig_1.08 | 2.1 |
+| periphery | slow_vdd_3.6_vdig_1.08 | 2.2 |
+| rails | fast | 0.6 |
+| rails | slow | 0.6 |
+| rails | tt | 0.6 |
+| startup | fast | 0.8 |
+| startup | slow | 0.8 |
+| startup | tt | 0.9 |
+| top | fast | 24.9 |
+| top | slow | 23.9 |
+| top | tt | 24.5 |
+| all | 50 runs | 217.0 |
