@@ -159,6 +159,14 @@ proc set_code {code} {
         "alterparam t2=[expr {($code >> 2) & 1}]"] \n]
 }
 
+# rising crossings at or after the time given
+proc rises_from {times values level from} {
+    lmap rise [crossings $times $values $level rise] {
+        if {$rise < $from} continue
+        set rise
+    }
+}
+
 # The run pauses at half the expected time, and the cycle rate seen so far
 # sets the next pause, which ends the transient half a cycle after the last edge
 # needed. Edges count from the time given.
@@ -171,10 +179,7 @@ proc run_cycles {step setup node level from edges rate_mhz file nodes} {
     while 1 {
         send "wrdata $file $vectors"
         set record [read_wrdata $file $nodes]
-        set rises [lmap rise [crossings [dict get $record time] [dict get $record $node] $level rise] {
-            if {$rise < $from} continue
-            set rise
-        }]
+        set rises [rises_from [dict get $record time] [dict get $record $node] $level $from]
         set count [llength $rises]
         if {$count >= $edges} {
             return [list $lines $record]
@@ -311,11 +316,8 @@ close $log
 # figures
 try {
     set times [dict get $record time]
-    set starts [lmap rise [crossings $times [dict get $record osc_h] [expr {$vdd / 2}] rise] {
-        if {$rise < $en_delay + $record_skip} continue
-        set rise
-    }]
-    set starts [lrange $starts 0 $record_cycles]
+    set starts [lrange [rises_from $times [dict get $record osc_h] [expr {$vdd / 2}] \
+        [expr {$en_delay + $record_skip}]] 0 $record_cycles]
     set vc [values_at $times [dict get $record c] [lrange $starts 0 end-1]]
     set pairs [return_map $vc]
     set fit [fit_map $pairs]
