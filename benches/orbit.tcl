@@ -39,6 +39,28 @@ if {[info exists env(TANSEED_TRIM_SEGMENTS)]} {
     }
 }
 
+# cap_cmim units of the multivibrator on B (C2) and on C (C3), read from the netlist
+proc unit_capacitors {netlist} {
+    set units {b {} c {}}
+    foreach device [dict get [read_subckt $netlist multivibrator] devices] {
+        lassign [string tolower $device] unit model nodes
+        if {$model eq "cap_cmim" && [lindex $nodes 0] in {b c} && [lindex $nodes 1] eq "vss"} {
+            dict lappend units [lindex $nodes 0] $unit
+        }
+    }
+    dict for {node names} $units {
+        if {![llength $names]} {
+            error "no cap_cmim unit on node $node of the multivibrator in $netlist"
+        }
+    }
+    return $units
+}
+
+# read ahead of the runs, so that a netlist the reader refuses fails at once
+if {[catch {unit_capacitors $env(SIGNOFF_NETLIST)} units]} {
+    fail $units
+}
+
 # deck
 set stdcell [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
 set deck [file join $folder orbit.sp]
@@ -217,31 +239,6 @@ proc run_repeated {args} {
     error "$file: $last"
 }
 
-# cap_cmim units of the multivibrator on B (C2) and on C (C3), read from the netlist
-proc unit_capacitors {netlist} {
-    set units {b {} c {}}
-    set inside 0
-    set channel [open $netlist]
-    foreach line [split [read $channel] \n] {
-        set fields [string tolower [regexp -inline -all {\S+} $line]]
-        if {[lindex $fields 0] eq ".subckt"} {
-            set inside [expr {[lindex $fields 1] eq "multivibrator"}]
-        } elseif {[lindex $fields 0] eq ".ends"} {
-            set inside 0
-        } elseif {$inside && [lindex $fields 3] eq "cap_cmim" && [lindex $fields 2] eq "vss"
-                  && [lindex $fields 1] in {b c}} {
-            dict lappend units [lindex $fields 1] [lindex $fields 0]
-        }
-    }
-    close $channel
-    dict for {node names} $units {
-        if {![llength $names]} {
-            error "no cap_cmim unit on node $node of the multivibrator in $netlist"
-        }
-    }
-    return $units
-}
-
 proc capacitance {units} {
     set names [lmap unit $units {string cat @c.xmv. $unit .c1\[capacitance\]}]
     set lines [send "print [join $names]"]
@@ -300,7 +297,6 @@ try {
     lassign [run_repeated reset osc_h [expr {$vdd / 2}] [expr {$en_delay + $record_skip}] \
         [expr {$record_cycles + 1}] [dict get $runs $code rate_mhz] record.txt {osc_h c b}] lines record
     check_conditions $lines $temp $vdd $vdig
-    set units [unit_capacitors $env(SIGNOFF_NETLIST)]
     set c2_c3 [expr {[capacitance [dict get $units b]] / [capacitance [dict get $units c]]}]
 
     puts $session quit

@@ -37,19 +37,19 @@ namespace eval ::tanseed::measure {
         }
         lmap card $cards {
             lassign $card number text
-            if {[catch {split [regsub -all {\s*=\s*} [string trim $text] =] " \t"} words]} {
-                error "$path line $number: garbled card"
-            }
+            set words [split [regsub -all {\s*=\s*} [string trim $text] =] " \t"]
             list $number [lsearch -all -inline -not -exact $words {}]
         }
     }
 
-    # ports and kit devices of one subcircuit; a card that is no known kit device fails
+    # ports, kit devices and plain R and C elements of the first subcircuit of that name,
+    # failing on any other card
     proc read_subckt {path name} {
         variable terminals
         set inside 0
         set ports {}
         set devices {}
+        set elements {}
         foreach card [spice_cards $path] {
             lassign $card number words
             set keyword [string tolower [lindex $words 0]]
@@ -67,10 +67,14 @@ namespace eval ::tanseed::measure {
                 if {![llength $devices]} {
                     error "$path: subcircuit $name holds no devices"
                 }
-                return [dict create ports $ports devices $devices]
+                return [dict create ports $ports devices $devices elements $elements]
+            }
+            if {[string index $keyword 0] in {c r}} {
+                lappend elements [plain_element $path $number $words]
+                continue
             }
             if {[string index $keyword 0] ne "x"} {
-                error "$path line $number: \"[lindex $words 0]\" is no kit device instance"
+                error "$path line $number: \"[lindex $words 0]\" is neither a kit device instance nor an R or C element"
             }
             set fields [lmap word $words {
                 if {[string first = $word] >= 0} continue
@@ -91,6 +95,20 @@ namespace eval ::tanseed::measure {
             error "$path: subcircuit $name has no .ends"
         }
         error "$path: no subcircuit $name"
+    }
+
+    # an R or C element as written by extraction: name, two nodes and a value, nothing else
+    proc plain_element {path number words} {
+        lassign $words element one other value
+        set kind [string tolower [string index $element 0]]
+        if {[llength $words] != 4 || [string first = [join $words]] >= 0} {
+            error "$path line $number: $element is not \"name node node value\", the only form of\
+                [string toupper $kind] element that is read"
+        }
+        if {![regexp -nocase {^[+-]?([0-9]+\.?[0-9]*|\.[0-9]+)(e[+-]?[0-9]+)?[a-z]*$} $value]} {
+            error "$path line $number: value $value of $element is not a number"
+        }
+        list $element $kind [list $one $other] $value
     }
 
     # nets and subcircuit of one instance line of a deck

@@ -38,9 +38,9 @@ test devices-7 {a subcircuit with no end} -body {
     read_subckt [file join $cases pairs_open.spice] pairs_block
 } -returnCodes error -match glob -result {*pairs_open.spice: subcircuit pairs_block has no .ends}
 
-test devices-8 {a primitive element, which is not read} -body {
+test devices-8 {an element that is neither a kit device nor R or C} -body {
     read_subckt [file join $cases pairs_element.spice] pairs_block
-} -returnCodes error -match glob -result {*pairs_element.spice line 2: "c1" is no kit device instance}
+} -returnCodes error -match glob -result {*pairs_element.spice line 2: "l1" is neither a kit device instance nor an R or C element}
 
 test devices-9 {missing subcircuit, instance and file} -body {
     list [catch {read_subckt [file join $cases pairs_block.spice] multivibrator} one] $one \
@@ -51,5 +51,31 @@ test devices-9 {missing subcircuit, instance and file} -body {
 test devices-10 {no pairs to judge} -body {
     largest_pair_voltage [dict create time {0}] {} {}
 } -returnCodes error -result {largest_pair_voltage: no pairs}
+
+test devices-11 {extracted netlist: wire elements beside the devices, continuations in ports and cards} {
+    set block [read_subckt [file join $cases extracted_block.spice] extracted_block]
+    list [dict get $block ports] [lmap device [dict get $block devices] {lrange $device 0 1}] \
+        [lindex [dict get $block devices] 0 2] [dict get $block elements]
+} {{A B VDD VSS} {{X0 sg13_hv_pmos} {X1 sg13_hv_nmos} {X2 cap_cmim} {X3 cap_cmim} {X4 cap_cmim}} {Y A VDD VDD} {{R0 r {B B_1} 12.5} {Cw0 c {A Y} 1.47924e-15} {Cw1 c {B VSS} 3.82778e-14} {Cw2 c {Y VSS} 2.1f}}}
+
+test devices-12 {wire elements add no device pairs} {
+    lsort [dict keys [terminal_pairs [dict get [read_subckt [file join $cases extracted_block.spice] extracted_block] devices]]]
+} {{a vdd} {a vss} {a y} {b_1 vss} {vdd y} {vss y}}
+
+test devices-13 {a garbled wire capacitance} -body {
+    read_subckt [file join $cases extracted_garbled.spice] extracted_block
+} -returnCodes error -match glob -result {*extracted_garbled.spice line 3: value 1.4x92e-15 of Cw0 is not a number}
+
+test devices-14 {a netlist cut short in a card} -body {
+    read_subckt [file join $cases extracted_cut.spice] extracted_block
+} -returnCodes error -match glob -result {*extracted_cut.spice line 4: Cw1 is not "name node node value", the only form of C element that is read}
+
+test devices-15 {a resistor with a model and parameters} -body {
+    read_subckt [file join $cases extracted_model.spice] extracted_block
+} -returnCodes error -match glob -result {*extracted_model.spice line 3: R0 is not "name node node value", the only form of R element that is read}
+
+test devices-16 {a missing netlist} -body {
+    read_subckt [file join $cases none.spice] extracted_block
+} -returnCodes error -match glob -result {couldn't open "*none.spice": no such file or directory}
 
 cleanupTests

@@ -1,3 +1,3 @@
 .subckt pairs_block A VSS
-c1 A VSS 1p
+l1 A VSS 1n
 .ends

@@ -190,7 +190,7 @@ LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. T
 |---|---|
 | spice/ | one subcircuit a block, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim |
 | benches/ | ngspice decks and Tcl command benches |
-| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, device terminal pairs of a subcircuit |
+| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, a subcircuit's devices and their terminal pairs |
 | rtl/ | calibrator.sv and its d_cosim shell |
 | layout/ | the layout script of block 1, the script that renders it, and rules.py, which measures LU.b and the wide-metal spacing |
 | signoff/ | the configurations, the locked limits, the pending list and the planted fault patches |
