@@ -1,6 +1,7 @@
 * tanseed: the IP, analog blocks and the calibrator as a co-simulated netlist
 
 .include cosim.spice
+.include dac.spice
 
 .subckt tanseed VDDA VDDD VSS IREF EN TRIM0 TRIM1 TRIM2 CLK RST_N LONG BIT DONE RANGE
 + CODE0 CODE1 CODE2 CODE3 LOG_STROBE LOG_COUNT0 LOG_COUNT1 LOG_COUNT2 LOG_COUNT3 LOG_COUNT4

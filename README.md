@@ -188,7 +188,7 @@ LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. T
 
 | Folder | Contents |
 |---|---|
-| spice/ | one subcircuit a block, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim |
+| spice/ | one subcircuit a block, spice/dac.spice, which closes the replica loop of dac_core, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim |
 | benches/ | ngspice decks and Tcl command benches |
 | measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, a subcircuit's devices and their terminal pairs |
 | rtl/ | calibrator.sv and its d_cosim shell |
