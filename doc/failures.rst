@@ -61,6 +61,61 @@ Trim runs started above the new attractor
 
 After the change above, the first orbit runs at fast chose trim code 1 and recorded a short orbit. The trim runs still started from v_c = 1.15 V, the old attractor, while the new one lies near 0.85 V, and with Md at half of I_bias the descent took about 30 cycles, so the 50 cycles fitted at each code were mostly the descent. The set state is now 0.9 V and six cycles are dropped after it.
 
+Map expanded too little beside its minimum
+------------------------------------------
+
+With Md at half of I_bias and twelve C3 units, v_c stepped 15 to 40 mV a cycle, the Md branch's slope beside the switch point was 1.06 to 1.23, and at the lowest codes the attractor was only 38 to 100 mV wide, so the rounded minimum (10 to 15 mV) took up to a third of it. The Md slope is about 1 + dV (gm/Id of Mpw) (share of the cycle that Mpw sets), and the attractor is about the follower branch's slope times dV, so a larger step dV steepens the one and widens the other with no change to Mpw, whose earlier widening raised the cycle rate to 15 to 25 MHz. The step was raised in three ways and each variant was run on the schematic at the trim conditions (3.3 V, 27 C) for about 60 cycles from the trim's set state at every code, with gear and reltol 1e-4:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Process
+     - Codes with a width exponent over 0.25
+     - Codes with a v_c exponent over 0.25
+     - Md slope at the switch point
+     - Largest zone fraction
+     - Attractor, mV
+     - Cycle rate, MHz
+   * - Md at half of I_bias, C2 10, C3 12
+     - tt, ff
+     - 8, 8
+     - 7, 8
+     - 1.06 to 1.23, -0.10 to 1.20
+     - 0.21, 0.34
+     - 50 to 247, 38 to 239
+     - 6.2 to 8.1, 7.3 to 9.4
+   * - Md at all of I_bias
+     - tt, ff
+     - 6, 7
+     - 8, 8
+     - 1.16 to 1.35, 1.11 to 1.44
+     - 0.057, 0.074
+     - 188 to 402, 158 to 385
+     - 7.5 to 9.1, 8.3 to 10.5
+   * - Md at all of I_bias, C3 8
+     - tt, ff
+     - 6, 6
+     - 8, 8
+     - 1.21 to 1.73, 1.21 to 1.67
+     - 0.033, 0.049
+     - 272 to 474, 251 to 456
+     - 8.4 to 9.3, 9.4 to 10.8
+   * - Md at all of I_bias, C3 8, C2 12
+     - tt, ff
+     - 7, 5
+     - 8, 8
+     - 1.34 to 1.95, 1.25 to 1.84
+     - 0.045, 0.036
+     - 288 to 466, 278 to 461
+     - 7.5 to 8.5, 8.6 to 10.1
+
+The last variant also ran at ss, 3.0 V and 0 C for codes 0 to 4: slopes 1.36 to 1.83, zone fractions up to 0.046, attractors of 334 to 450 mV, 7.1 to 7.6 MHz, and B's peak from 0.33 to 2.21 V.
+
+The exponent that the trim reads from 50 pulse widths went negative at up to three codes a process where the v_c exponent of the same record was 0.32 to 0.47. The widths are a monotonic function of v_c, so the map is the same, but over the wider attractor the width grows from 43 to 207 ns (tt, code 4), and the piecewise polynomial fit of the width map leaves a flat top near the longest widths that the fitted orbit settles on. A code with a negative product is never chosen, so this costs the trim choices rather than picking a periodic code.
+
+Fix: Md sinks all of I_bias (the bias diode is one Md unit), C3 has eight units and C2 twelve. The MIM array keeps its 22 units, so the block's area is unchanged, and the C3 unit of the LVS fault moved to column 4, where C3 now begins in the lowest row.
+
 Guard ring notches
 ------------------
 

@@ -47,9 +47,8 @@ xti1n TB1 TRIM1 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 xti2p TB2 TRIM2 VDDA VDDA sg13_hv_pmos w=0.5u l=0.5u
 xti2n TB2 TRIM2 VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
-* VBNI: I_bias diode, two units of Md's size, so Md sinks half of I_bias and I/C2 stays 35 times I_bias/C3 at code 7
+* VBNI: I_bias diode, one unit of Md's size, so Md sinks all of I_bias and I/C2 is about 10 times I_bias/C3 at code 7
 xnbi1 IBS IBS VSS VSS sg13_hv_nmos w=1u l=8u
-xnbi2 IBS IBS VSS VSS sg13_hv_nmos w=1u l=8u
 xrvbni IBS VBNI VSS rppd w=0.5u l=2u
 xnbioff IBS EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 

@@ -54,7 +54,7 @@ xpd PD PD VDDA VDDA sg13_hv_pmos w=16u l=2u
 xpi1 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
 xpi2 B PD VDDA VDDA sg13_hv_pmos w=16u l=2u
 
-* C2: ten matched units
+* C2: twelve matched units, which hold the cycle rate near 8 MHz at tt with the large step of v_c
 xc2_1 B VSS cap_cmim w=8u l=8u
 xc2_2 B VSS cap_cmim w=8u l=8u
 xc2_3 B VSS cap_cmim w=8u l=8u
@@ -65,11 +65,14 @@ xc2_7 B VSS cap_cmim w=8u l=8u
 xc2_8 B VSS cap_cmim w=8u l=8u
 xc2_9 B VSS cap_cmim w=8u l=8u
 xc2_10 B VSS cap_cmim w=8u l=8u
+xc2_11 B VSS cap_cmim w=8u l=8u
+xc2_12 B VSS cap_cmim w=8u l=8u
 
 * Mc: wide and short, so the follower turns on sharply and the map's minimum stays narrow
 xmc VDDA B C VSS sg13_hv_nmos w=10u l=0.5u
 
-* C3: twelve matched units
+* C3: eight matched units. With Md at all of I_bias, v_c steps 30 to 80 mV a cycle, which steepens
+* the Md branch to a slope of 1.3 or more and widens the attractor against the rounded minimum.
 xc3_1 C VSS cap_cmim w=8u l=8u
 xc3_2 C VSS cap_cmim w=8u l=8u
 xc3_3 C VSS cap_cmim w=8u l=8u
@@ -78,12 +81,8 @@ xc3_5 C VSS cap_cmim w=8u l=8u
 xc3_6 C VSS cap_cmim w=8u l=8u
 xc3_7 C VSS cap_cmim w=8u l=8u
 xc3_8 C VSS cap_cmim w=8u l=8u
-xc3_9 C VSS cap_cmim w=8u l=8u
-xc3_10 C VSS cap_cmim w=8u l=8u
-xc3_11 C VSS cap_cmim w=8u l=8u
-xc3_12 C VSS cap_cmim w=8u l=8u
 
-* Md: cascoded sink of I_bias, a copy of the bias block's trimmed diode
+* Md: cascoded sink of all of I_bias, one unit of the bias block's trimmed diode
 xmd MD VBNI VSS VSS sg13_hv_nmos w=1u l=8u
 xmdc C VBNC MD VSS sg13_hv_nmos w=1u l=2u
 
