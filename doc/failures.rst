@@ -116,6 +116,50 @@ The exponent that the trim reads from 50 pulse widths went negative at up to thr
 
 Fix: Md sinks all of I_bias (the bias diode is one Md unit), C3 has eight units and C2 twelve. The MIM array keeps its 22 units, so the block's area is unchanged, and the C3 unit of the LVS fault moved to column 4, where C3 now begins in the lowest row.
 
+The orbit bench on the extracted block (nominal, gear) chose code 7 at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Trim codes over 0.25
+     - Exponent
+     - Periodic fit, mV
+     - Md slope at the switch point
+     - Zone fraction
+     - Attractor, mV
+     - Cycle rate, MHz
+     - B peak, V
+   * - tt
+     - 7 (code 4 at 0.026)
+     - 0.339
+     - 31.1
+     - 1.72
+     - 0.0056
+     - 511
+     - 7.27
+     - 2.17
+   * - slow
+     - 7 (code 4 at 0.248)
+     - 0.327
+     - 22.5
+     - 1.78
+     - 0.0032
+     - 538
+     - 6.51
+     - 2.33
+   * - fast
+     - 7 (code 6 at -0.215)
+     - 0.440
+     - 16.2
+     - 1.58
+     - 0.0126
+     - 475
+     - 7.80
+     - 2.00
+
+The slope at the top of the attractor stays at 1.06 to 1.08, as the bound above predicts. Trapezoidal integration with KLU at tt codes 0, 4 and 7 and fast codes 0 and 6 (schematic) gave v_c exponents of 0.37 to 0.44 and slopes within 0.2 of the gear runs, while the width exponent of tt code 4 went from 0.47 to -0.21, that of fast code 0 from -0.31 to 0.50 and that of fast code 6 from 0.08 to 0.52. The map does not hinge on the integrator, the width fit does. The start-up bench on the extracted block gives at most 0.51 us. The rails bench, the supply current and mismatch samples were not run on this version.
+
 Guard ring notches
 ------------------
 
