@@ -189,14 +189,20 @@ proc rises_from {times values level from} {
     }
 }
 
+# Trapezoidal integration with KLU, set again after each reset, which drops it: at
+# reltol 1e-4 it takes about a quarter fewer Newton iterations than gear on this
+# deck, and KLU makes each about a sixth cheaper.
+set solver "option method=trap klu"
+
 # The run pauses at half the expected time, and the cycle rate seen so far
 # sets the next pause, which ends the transient half a cycle after the last edge
 # needed. Edges count from the time given.
 proc run_cycles {step setup node level from edges rate_mhz file nodes} {
+    global solver
     set vectors [join [lmap name $nodes {string cat v( $name )}]]
     set limit [expr {$from + 4.0 * $edges / ($rate_mhz * 1e6)}]
     set stop [expr {$from + 0.5 * $edges / ($rate_mhz * 1e6)}]
-    send "$setup\ndelete all\nsave $vectors\nstop when time > $stop"
+    send "$setup\n$solver\ndelete all\nsave $vectors\nstop when time > $stop"
     set lines [send "tran $step $limit"]
     while 1 {
         send "wrdata $file $vectors"
@@ -272,12 +278,12 @@ try {
     set choice [trim_choose $runs]
     set code [dict get $choice code]
     set table [open [file join $folder trim.txt] w]
-    puts $table "code lyapunov rate_mhz product"
+    puts $table "code lyapunov rate_mhz product nearby"
     dict for {entry row} [dict get $choice table] {
         if {[dict exists $row error]} {
-            puts $table "$entry - [dict get $row rate_mhz] - ;# [dict get $row error]"
+            puts $table "$entry - [dict get $row rate_mhz] - - ;# [dict get $row error]"
         } else {
-            puts $table "$entry [dict get $row lyapunov] [dict get $row rate_mhz] [dict get $row product]"
+            puts $table "$entry [dict get $row lyapunov] [dict get $row rate_mhz] [dict get $row product] [dict get $row nearby]"
         }
     }
     close $table

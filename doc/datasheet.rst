@@ -32,12 +32,12 @@ Timing within one clock
 Production trim of I_bias
 -------------------------
 
-The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whole supply and temperature range. I_bias is (4 + TRIM) x 62.5 nA with the nominal 10 uA on IREF, and Md sinks half of it from C3. The procedure observes the pulse widths on OSC, which map one to one onto v_c:
+The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whole supply and temperature range. I_bias is (4 + TRIM) x 62.5 nA with the nominal 10 uA on IREF, and Md sinks all of it from C3. The procedure observes the pulse widths on OSC, which map one to one onto v_c:
 
 1. Enable the part and wait at least 3 us.
 2. For each of the eight codes, record the widths of about 50 consecutive high pulses on OSC and their mean rate.
-3. Fit the return map of the widths (width n against width n + 1) with two branches and estimate its Lyapunov exponent.
-4. Keep the code with the largest product of exponent and mean cycle rate, and apply a reset after setting it, since a TRIM change needs a new calibration.
+3. Fit the return map of the widths (width n against width n + 1) with two branches, and take the exponent as the mean of ln|slope| of the fitted map over the recorded widths.
+4. Score each code by the smallest product of exponent and mean cycle rate among the code and its neighbours, keep the code with the best score (its own product breaks a tie), and apply a reset after setting it, since a TRIM change needs a new calibration. A code beside a periodic window is passed over, since the windows move when supply and temperature leave the trim conditions.
 
 The orbit bench applies exactly this rule at the corner's process, from a set state inside the attractor with six cycles dropped and 50 fitted at each code, and then records 200 cycles at the corner's own supply and temperature, from EN with its first 3 us dropped.
 

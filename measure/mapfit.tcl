@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export fit_map map_value map_slope lyapunov check_orientation check_orientation_file
+    namespace export fit_map map_value map_slope lyapunov recorded_exponent check_orientation check_orientation_file
 
     variable max_degree 3
     variable min_points 4
@@ -214,6 +214,21 @@ namespace eval ::tanseed::measure {
             }
         }
         dict create exponent [expr {$sum / $count}] folds $folds
+    }
+
+    # mean of ln|f'| of the fitted map over the recorded points themselves. A short
+    # record leaves gaps where the fit can bend into a flat spot that an orbit of the
+    # fitted map then settles on, while the recorded points visit it only as often as
+    # the circuit did.
+    proc recorded_exponent {fit pairs} {
+        if {![llength $pairs]} {
+            error "recorded_exponent: no pairs"
+        }
+        set sum 0.0
+        foreach pair $pairs {
+            set sum [expr {$sum + log(max(abs([map_slope $fit [lindex $pair 0]]), 1e-300))}]
+        }
+        expr {$sum / [llength $pairs]}
     }
 
     # For a v_c map the Md branch must rise above the switch point a and the

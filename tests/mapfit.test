@@ -98,4 +98,18 @@ test mapfit-13 {transistor map: positive exponent} {
     expr {[dict get [lyapunov $fit] exponent] > 0}
 } 1
 
+test mapfit-14 {exponent over the recorded points: logistic map at r = 4} {
+    set pairs [return_map [logistic 4.0 0.1234 400]]
+    near [recorded_exponent [fit_map $pairs] $pairs] [expr {log(2)}] 0.1
+} 1
+
+test mapfit-15 {exponent over the recorded points: stable 2-cycle of r = 3.2 is negative} {
+    set pairs [return_map [logistic 3.2 0.1 200]]
+    expr {[recorded_exponent [fit_map $pairs] $pairs] < -0.5}
+} 1
+
+test mapfit-16 {exponent over no points} -body {
+    recorded_exponent [fit_map [return_map [logistic 4.0 0.1234 50]]] {}
+} -returnCodes error -result {recorded_exponent: no pairs}
+
 cleanupTests
