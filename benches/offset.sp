@@ -2,7 +2,7 @@
 
 .param vdd=3.3 vdig=1.2
 * both inputs sit at the window's centre at tt
-.param vthlevel=0.6
+.param vthlevel=0.46
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -37,9 +37,9 @@ vb bsrc tsrc dc 0
 xrb bsrc b 0 rppd w=0.5u l=2u
 xcb b 0 cap_cmim w=25u l=25u
 
-* VTH: the dac's tap at code 8, 15.5 string units below it, and its 0.25 pF
+* VTH: the dac's tap at code 8, 11.5 string units below it, and its 0.25 pF
 vt tsrc 0 {vthlevel}
-xrt tsrc vth 0 rppd w=0.5u l=232.5u
+xrt tsrc vth 0 rppd w=0.5u l=172.5u
 xct vth 0 cap_cmim w=13u l=13u
 
 * blocks

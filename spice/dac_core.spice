@@ -38,16 +38,12 @@ xr1_21 R1_20 R1_21 VSS rppd w=0.5u l=15u
 xr1_22 R1_21 R1_22 VSS rppd w=0.5u l=15u
 xr1_23 R1_22 S VSS rppd w=0.5u l=15u
 
-* string: 7.5 units below tap 0 put code 7.5 at 15 LSB, 0.6 V at tt, near the median of B
+* string: 3.5 units below tap 0 put code 7.5 at 11 LSB, 0.44 V at tt, near the median of B
 * every unit added below tap 0 moves the window up by one LSB
 xrb_1 VSS RB_1 VSS rppd w=0.5u l=15u
 xrb_2 RB_1 RB_2 VSS rppd w=0.5u l=15u
 xrb_3 RB_2 RB_3 VSS rppd w=0.5u l=15u
-xrb_4 RB_3 RB_4 VSS rppd w=0.5u l=15u
-xrb_5 RB_4 RB_5 VSS rppd w=0.5u l=15u
-xrb_6 RB_5 RB_6 VSS rppd w=0.5u l=15u
-xrb_7 RB_6 RB_7 VSS rppd w=0.5u l=15u
-xrb_half RB_7 T0 VSS rppd w=0.5u l=7.5u
+xrb_half RB_3 T0 VSS rppd w=0.5u l=7.5u
 xrt_1 T0 T1 VSS rppd w=0.5u l=15u
 xrt_2 T1 T2 VSS rppd w=0.5u l=15u
 xrt_3 T2 T3 VSS rppd w=0.5u l=15u
@@ -172,9 +168,5 @@ xw_r1_22 R1_22 VSS cparasitic c=0.3f
 xw_rb_1 RB_1 VSS cparasitic c=0.3f
 xw_rb_2 RB_2 VSS cparasitic c=0.3f
 xw_rb_3 RB_3 VSS cparasitic c=0.3f
-xw_rb_4 RB_4 VSS cparasitic c=0.3f
-xw_rb_5 RB_5 VSS cparasitic c=0.3f
-xw_rb_6 RB_6 VSS cparasitic c=0.3f
-xw_rb_7 RB_7 VSS cparasitic c=0.3f
 
 .ends dac_core
