@@ -1,7 +1,7 @@
 Tanseed datasheet
 =================
 
-Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at about 6.2 MHz at typical (orbit bench, extracted block 1, nominal tt run of the sign-off run on commit 276b2fb). The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch.
+Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at about 7.2 MHz at typical (orbit bench, extracted block 1, nominal tt run of the sign-off run named in the README). The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch.
 
 Operation
 ---------

@@ -124,7 +124,7 @@ Review of the first delivery
    * - 14
      - At reltol 1e-3 the whole-circuit run stopped between 2.7 and 17.5 us at a regenerative event, whatever the method, solver, loads or maximum step.
      - major
-     - The top bench runs gear at reltol 1e-4 with KLU. That was not enough until the Schmitt trigger's inner nodes got capacitance (finding 16), since the runs still stopped where the trigger flipped.
+     - The top bench runs at reltol 1e-4 with KLU, now with trapezoidal integration, which takes about a quarter fewer Newton iterations than gear. That was not enough until the Schmitt trigger's inner nodes got capacitance (finding 16), since the runs still stopped where the trigger flipped.
      - top at tt, slow and fast
    * - 15
      - With a 10 ps d_cosim delay every output change cuts the analog step, and a step rejected there leaves the logic ahead of ngspice ('time reversal').
@@ -135,11 +135,11 @@ Review of the first delivery
      - The fast C1 recharge kicks the Schmitt trigger's inner nodes SP, SN and Y to 0.85 V beyond the rails, Y to about 4.0 V at fast.
      - major
      - Gate capacitors of 40 to 80 fF on SP, SN and Y take the channel charge of the input devices, and C1 is recharged by a current-limited charger of about 40 uA. The largest voltage across two terminals of any multivibrator device is to be held to 3.63 V.
-     - rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage on the rails bench at tt, slow and fast. The post script reads the devices from spice/multivibrator.spice at each run. SP still reaches 3.78 V against VSS at fast after three attempts (doc/failures.rst), so rails_device_voltage is pending
+     - rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage on the rails bench at tt, slow and fast. The post script reads the devices from spice/multivibrator.spice at each run. SN puts 3.776 V across its devices to VDDA at fast after three attempts (doc/failures.rst), so rails_device_voltage is pending
    * - 17
      - The Md branch's slope is about 1.1 and the minimum is rounded over 15 to 20 mV with slope below 1, so tt sample 1 locks onto a period-6 orbit and fast nominal sits in a periodic window.
      - major
-     - Mpw is 5/4 um, nearer moderate inversion, and the sawtooth current and Md's share of I_bias are halved together, which keeps each step at B/ratio but lets Mc track B near its peak. The slope at the top of the attractor can't reach 1.3 in this topology (doc/failures.rst), so the aim of 1.3 applies beside the switch point.
+     - Mpw is 5/4 um, nearer moderate inversion, and the sawtooth current is halved so that Mc tracks B near its peak. Md sinks all of I_bias into eight C3 units, so v_c steps 30 to 80 mV a cycle, which steepens the Md branch beside the switch point to 1.25 to 1.97 and widens the attractor to 318 to 536 mV, with the zone under 2.6% of it. The trim takes each code's exponent over its recorded widths and passes over codes beside a periodic window. The slope at the top of the attractor can't reach 1.3 in this topology (doc/failures.rst), so the aim of 1.3 applies beside the switch point.
      - the orbit bench prints both branches' slopes at the attractor's ends, the zone's width and its fraction of the attractor; stretch rows map_md_slope and map_contracting_zone; orbit_no_short_period and map_lyapunov
    * - 18
      - The orbit record starts from a set state, which can choose the basin of a coexisting orbit.
@@ -154,7 +154,7 @@ Review of the first delivery
    * - 20
      - Orbit and top runs together exceed a 2-core machine's 120 minutes.
      - major
-     - A CPU budget per bench, measured and recorded. The orbit and top runs are still over their budgets of 5 and 15 CPU-minutes.
+     - A CPU budget per bench, measured and recorded. Trapezoidal integration with KLU brought the orbit runs to 4.5 to 5.2 CPU-minutes against 5, and the top runs to about 19 against 15, which stays open in signoff/pending.
      - CPU table in the README
    * - 21
      - A model fitted and compared on the same cycles agrees with itself by construction.
@@ -179,5 +179,5 @@ Review of the first delivery
    * - 25
      - The search ended at code 1 at slow, one code from the wall.
      - minor
-     - The string below tap 0 is ten units shorter, which puts code 7.5 at 0.6 V at tt, near the median of B with the new multivibrator (0.57 to 0.67 V in the schematic orbit records).
+     - The string below tap 0 is 3.5 units long, which puts code 7.5 at 0.44 V at tt, near the median of B with the larger step of v_c (0.435 to 0.48 V in the orbit records). A 16-sample search still ends outside codes 3 to 12 in a few percent of runs (tools/search_spread.tcl).
      - top at every corner (final_code); the offset bench's samples

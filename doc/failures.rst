@@ -160,6 +160,15 @@ The orbit bench on the extracted block (nominal, gear) chose code 7 at every cor
 
 The slope at the top of the attractor stays at 1.06 to 1.08, as the bound above predicts. Trapezoidal integration with KLU at tt codes 0, 4 and 7 and fast codes 0 and 6 (schematic) gave v_c exponents of 0.37 to 0.44 and slopes within 0.2 of the gear runs, while the width exponent of tt code 4 went from 0.47 to -0.21, that of fast code 0 from -0.31 to 0.50 and that of fast code 6 from 0.08 to 0.52. The map does not hinge on the integrator, the width fit does. The start-up bench on the extracted block gives at most 0.51 us. The rails bench, the supply current and mismatch samples were not run on this version.
 
+With the trim's exponent taken over the recorded widths (next entry), the sign-off run in the README met orbit_no_short_period on all eighteen records (6.2 to 249 mV) and map_lyapunov at every corner (0.42, 0.37 and 0.46). v_c now falls from its start-up overshoot into the attractor within 1.5 us of EN in every nominal record and at tt sample 4 (trim code 0), well inside the calibrator's wait of eight clocks.
+
+Trim read periodic windows from its own fit
+-------------------------------------------
+
+The orbit bench was moved from gear to trapezoidal integration with KLU to save CPU time (about a quarter fewer Newton iterations, each about a sixth cheaper, at reltol 1e-4). On the design before the larger step this reshuffled the trim: at fast nominal it chose code 2, beside a window at code 1, and the record at 3.6 V and 85 C gave an exponent of -0.35, where the gear run had chosen code 3 and recorded 0.53. A periodic window at the trim conditions moves when supply and temperature change, so each code is now scored by the smallest product among itself and its neighbours. On that design the rule chose codes 0, 2 and 7 at tt, slow and fast, with exponents of 0.53, 0.46 and 0.56, but four of the fifteen mismatch records still came within 5 mV of a short orbit (0.13 to 3.6 mV), against two with gear. The rule does not mend a map with windows, which the larger step above does.
+
+With the larger step the trim's own exponent became the weak point. Along a long orbit of the map fitted to 50 widths, the fitted orbit settled on a flat spot that the cubic left in the data gap beside the longest widths, and codes whose v_c exponent was 0.32 to 0.47 read as low as -0.22. The trim now takes each code's exponent as the mean of ln|slope| of the fitted map over the recorded widths themselves, which visit that gap only as often as the circuit does. On the extracted trim records of the three nominal corners this gives 0.23 to 0.67 at every code. The orbit bench's lyapunov figure keeps its definition, the mean along a long orbit of the map fitted to v_c.
+
 Guard ring notches
 ------------------
 
@@ -174,9 +183,11 @@ The rails bench's device-voltage row failed at fast on every version so far, eac
 2. The same with the bare charger narrowed from 6 to 2 um, a slower recharge edge (schematic): 3.860 V.
 3. A current-limited charger of about 40 uA with Mpw switched off while it charges: 3.771 V on the schematic and 3.784 V on the extracted block, with SN and Y also about 160 mV below VSS at the end of each pulse.
 
-The row stays in signoff/pending with the extracted figure. A clamp that holds SP and Y at VDDA through the charge phase, and larger inner node capacitance drawn as MIM, are the next candidates.
+The row stays in signoff/pending with the extracted figure. A clamp that holds SP and Y at VDDA through the charge phase, and larger inner node capacitance drawn as MIM, are the next candidates. With the larger step of v_c the largest voltage moved to SN against VDDA, 3.776 V at fast, as SN falls 176 mV below VSS in the cycles after EN.
 
 Search ended below code 3 at fast
 ---------------------------------
 
 With the window moved to B's new median, the top bench's 16-sample search on the extracted block ended at code 9 at tt, 7 at slow and 2 at fast. The orbit records put B's median at 0.60 to 0.66 V at fast, which is code 9 to 11 with the 35.9 mV LSB there, and the 64 bits after DONE held 43 ones at code 2, as B's distribution predicts for that threshold. Near the median one code moves the ones fraction by about 2.3%, while a count of 16 samples has a standard deviation of 12.5%, so the most significant step decides on noise when the threshold is within a few codes of the median. The top bench also starts counting eight clocks after EN, while v_c is still falling from its start-up overshoot for up to about 4 us at the lowest trim codes (Md now sinks half of I_bias), which biases the first step low. Both remain open in signoff/pending (dac-window and startup-descent). The product's 1,024-sample search has a standard deviation of 1.6%, under one code.
+
+The larger step of v_c moved B's median to 0.435 to 0.48 V in the orbit records, so the string now has 3.5 units below tap 0 (code 7.5 at 0.44 V at tt), and the offset bench's threshold follows. The searches then ended at codes 5, 3 and 5. The end code of a 16-sample search stays a random figure: tools/search_spread.tcl, a binomial model of the search alone, puts it inside codes 3 to 12 in at most about 96% of runs at the best centring, because a tie clears the trial bit.

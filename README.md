@@ -54,11 +54,11 @@ Every row as signoff judges it, from one whole run of .ci/run (`make check`) on 
 | dac_loop_start | max 5 | 0 | 0 | 0 | us | schematic |
 | comparator_offset | min -35, max 35 | -7.5 to 14.5 | -8.5 to 14.5 | -6.5 to 13.5 | mV | schematic |
 
-Two measured rows are unmet. orbit_no_short_period misses at two of fifteen mismatch records, slow sample 1 (3.961 mV at trim code 0) and tt sample 3 (3.993 mV at trim code 1), whose exponents are still 0.56 and 0.58; at the lowest codes Md's step and the attractor are smallest. rails_device_voltage misses at fast, where SP puts 3.784 V across its devices to VSS at the first recharge of C1 after EN. Both have three recorded attempts in doc/failures.rst.
+One measured row is unmet. rails_device_voltage misses at fast, where SN falls 176 mV below VSS in the cycles after EN and puts 3.776 V between SN and VDDA. It has three recorded attempts in doc/failures.rst. orbit_no_short_period is met on all eighteen records, the closest being slow sample 3 at 6.199 mV.
 
-The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 9 at tt, 7 at slow and 2 at fast; the fast result lies outside codes 3 to 12 and stands in signoff/pending (dac-window), since a 16-sample count decides on noise within a few codes of B's median.
+The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 5 at tt, 3 at slow and 5 at fast, inside codes 3 to 12. A count of 16 samples decides on noise within a few codes of B's median, so this end code is a random figure of each run: `tclsh tools/search_spread.tcl 7.5 0.027 16 20000 1`, a binomial model of the search alone with the window centred on the median and 2.7% a code (B's quartiles of 0.16 and 0.89 V at tt against a 40 mV LSB), puts it inside codes 3 to 12 in 93% of runs, and no centring does better than about 96%, since a tie clears the trial bit. The product's 1,024-sample search ends within two codes of the median.
 
-The orbit bench also prints the shape of each map. The Md branch's slope beside the switch point is 0.71 to 1.21, never the 1.3 aimed at, and at the top of the attractor it is near 1.03, which doc/failures.rst shows is the bound of this topology. The zone around the minimum where the slope is below 1 is 1.9 to 4.0% of the attractor at tt and slow and 7.9 to 19% at fast. The C2 to C3 ratio is 0.83333 nominal and 0.83292 to 0.83400 over the samples. No orbit run repeated a step (retries 0 in all 18).
+The orbit bench also prints the shape of each map. The Md branch's slope beside the switch point is 1.25 to 1.79 at tt, 1.80 to 1.97 at slow and 1.35 to 1.62 at fast, so it misses the 1.3 aimed at only at tt sample 4 (1.249, trim code 0), and at the top of the attractor it is 1.01 to 1.19, near the bound of this topology that doc/failures.rst derives. The zone around the minimum where the slope is below 1 is at most 2.6% of the attractor, which is 318 to 536 mV wide. The C2 to C3 ratio is 1.50000 nominal and 1.49889 to 1.49973 over the samples. No orbit run repeated a step (retries 0 in all 18). At fast sample 5 the lyapunov figure, taken along a long orbit of the fitted map, is -0.032, because that orbit settles in a window of the fitted polynomials, while the record itself holds no orbit within 165 mV and the mean of ln|slope| over its recorded points is 0.49; map_lyapunov judges the nominal records.
 
 The offset bench gives -7.5 to 14.5 mV of input-referred offset over the fifteen samples against one LSB at fast (35.9 mV). The planted faults are caught: signoff/faults/iref_diode_width.patch by startup_time, and signoff/faults/c3_unit_floating.patch by block 1's LVS.
 
@@ -89,7 +89,7 @@ Block 1 is drawn by layout/multivibrator.py from the kit's SG13_dev PCells (sg13
 
 The NMOS row sits above the MIM array, and the PMOS row above it in one NWell, each in the order of the netlist, so the functional groups stay together and xmd stands beside xmdc in the same orientation. A transistor wider than 8 um is split into fingers on the 10 nm grid. Between the two rows a channel holds one Metal3 track for each net: PMOS terminals drop to it on Metal2 and NMOS terminals rise on Metal4. The supplies take the outer tracks, and the tracks of B, C and T keep 1.2 um from their neighbours, since T's recharge edge coupled into the Schmitt trigger's inner node SP when they were packed at 0.32 um (320 mV over VDDA at tt in the rails bench).
 
-The 24 MIM units form a 6 x 4 array inside a ring of 24 dummy units, whose top plates are joined on TopMetal1 and tied to the shared bottom plate, which is VSS. In the lower two rows C3 fills from the left and C2 from the right, with one unit of C1 at the left end of the second row. The upper two rows are the lower ones turned by 180 degrees, so C1, C2 and C3 share one centroid, and C2 and C3 face each other only where their quadrants meet, which keeps the coupling between B and C low. TopMetal2 lanes carry each plate net to a riser at each side of the array, which drops to its track at the end of the channel. A unit count with no array of even rows gets spare dummy slots at the row ends.
+The 22 MIM units and two spare dummies form a 6 x 4 array inside a ring of 24 dummy units, whose top plates are joined on TopMetal1 and tied to the shared bottom plate, which is VSS. In the lower two rows C2 fills from the left and C3 from the right, with one unit of C1 and one spare dummy at the left end. The upper two rows are the lower ones turned by 180 degrees, so C1, C2 and C3 share one centroid, and C2 and C3 face each other only where their quadrants meet, which keeps the coupling between B and C low. TopMetal2 lanes carry each plate net to a riser at each side of the array, which drops to its track at the end of the channel. A unit count with no array of even rows gets spare dummy slots at the row ends.
 
 A ptap strip lies under the NMOS row, so no N+ area outside the NWell is more than 10 um from a substrate tie, an ntap strip lies over the PMOS row, and a ptap guard ring runs around the block. Every port is labelled on Metal3 at the block's edge:
 
@@ -103,9 +103,9 @@ signoff/multivibrator.toml is the analog configuration of block 1 alone. It repe
 | Check | Result |
 |---|---|
 | drc, main and extra rules of the kit's KLayout deck | no violation |
-| lvs | 57 devices and 10 ports match, the 24 dummies dropped as shorted |
+| lvs | match, 55 devices and 10 ports |
 | area | 11,141 um2 (103.3 x 107.9 um), against a target of 6,000 and a budget of 12,000 |
-| wiring | 316.5 fF |
+| wiring | 313.2 fF |
 | startup_extracted (max 2 us) | 0.377 to 0.470 us over tt, slow and fast |
 | fault c3_unit_floating | caught by lvs |
 
@@ -116,8 +116,8 @@ The extracted wire loads are far above the estimates that the schematic carried 
 | Net | Estimate (fF) | Extracted (fF) |
 |---|---|---|
 | T | 4 | 51.4 |
-| B | 10 | 70.4 |
-| C | 6 | 75.7 |
+| B | 10 | 79.7 |
+| C | 6 | 60.7 |
 | Y | 2 | 23.9 |
 | G | 3 | 23.6 |
 | R | 3 | 16.4 |
@@ -130,7 +130,7 @@ The extracted wire loads are far above the estimates that the schematic carried 
 | QCH | 1 | 9.2 |
 | PW | 1 | 5.2 |
 
-Of these, 14.8 fF couple B to C and 9.1 fF couple C to T. They lower the cycle rate by about a fifth against the schematic and move the trim's choice, so every row of the models configuration that simulates block 1 is judged on this extracted netlist.
+Of these, 13.7 fF couple B to C and 3.1 fF couple C to T. They load the timing, sawtooth and state nodes, so every row of the models configuration that simulates block 1 is judged on this extracted netlist.
 
 ## Set-up and use
 
