@@ -66,20 +66,20 @@ The offset bench gives -7.5 to 14.5 mV of input-referred offset over the fifteen
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there and meets its bench's rows, as doc/crossings.rst records.
 
-`make trim-study` repeats the orbit bench's trim with four disjoint 50-cycle segments at each code, at the tt and fast processes with 3.3 V and 27 C (extracted block 1, commit e8a3e2b). The exponent of each segment:
+`make trim-study` repeats the orbit bench's trim with four disjoint 50-cycle segments at each code, at the tt and fast processes with 3.3 V and 27 C (extracted block 1, commit 6322125, whose circuits and benches are those of the sign-off run). The exponent of each segment, taken over its recorded widths as the trim takes it:
 
 | Code | tt segments | tt spread | fast segments | fast spread |
 |---|---|---|---|---|
-| 0 | 0.549 0.570 0.561 0.521 | 0.049 | -0.222 -0.254 -1.551 -0.293 | 1.330 |
-| 1 | 0.603 0.555 0.577 0.546 | 0.057 | 0.558 0.557 0.558 0.578 | 0.021 |
-| 2 | 0.537 0.553 0.565 0.571 | 0.033 | 0.590 0.603 0.620 0.601 | 0.031 |
-| 3 | 0.576 0.448 0.542 0.541 | 0.128 | 0.559 0.535 0.573 0.561 | 0.038 |
-| 4 | 0.209 0.449 0.417 0.451 | 0.242 | 0.535 0.496 0.544 0.533 | 0.047 |
-| 5 | 0.454 0.468 0.490 0.476 | 0.036 | 0.526 0.580 0.536 0.052 | 0.527 |
-| 6 | 0.506 0.464 0.415 0.413 | 0.093 | 0.527 0.544 0.499 0.519 | 0.045 |
-| 7 | 0.536 0.442 0.580 0.509 | 0.138 | -0.005 0.539 0.475 0.476 | 0.544 |
+| 0 | 0.495 0.318 0.492 0.445 | 0.176 | 0.410 0.549 0.493 0.165 | 0.384 |
+| 1 | 0.329 0.326 0.179 0.366 | 0.186 | 0.255 0.087 0.112 0.068 | 0.187 |
+| 2 | 0.451 0.448 0.291 0.585 | 0.294 | 0.392 0.438 0.445 0.349 | 0.096 |
+| 3 | 0.479 0.370 0.352 0.221 | 0.258 | 0.280 0.371 0.405 0.309 | 0.125 |
+| 4 | 0.399 0.380 0.450 0.412 | 0.071 | 0.445 0.408 0.217 0.445 | 0.228 |
+| 5 | 0.289 0.540 0.390 0.459 | 0.252 | 0.199 0.565 0.234 0.502 | 0.365 |
+| 6 | 0.496 0.479 0.555 0.485 | 0.077 | 0.603 0.431 0.475 0.602 | 0.171 |
+| 7 | 0.388 0.388 0.367 0.315 | 0.073 | 0.616 0.284 0.530 0.501 | 0.332 |
 
-Where a code is chaotic, 50 cycles give its exponent within about 0.03 to 0.14, which is as close as the products of the best codes lie to each other, so a longer segment would not make the choice firmer and the trim keeps 50 cycles a code, as the datasheet's procedure does. A large spread marks a code that passes through a periodic window (code 0 at fast all the time, codes 4, 5 and 7 in one segment), which the trim avoids only by the product of its first segment. With four segments the run's own pauses differ, so at tt it chose code 7 where the single-segment run chose code 3, whose products differ by 2%.
+Every segment of every code is chaotic, with exponents of 0.07 to 0.62. 50 cycles give a code's exponent within 0.07 to 0.38, which is wider than the differences between the products of most codes, so the trim's choice among the chaotic codes is partly decided by the record. That choice no longer matters for the rows, since every code expands, and a longer segment would cost CPU time without making the map more chaotic, so the trim keeps 50 cycles a code, as the datasheet's procedure does. Fast code 1 is the weakest (0.07 to 0.25).
 
 ## Layout of block 1
 
