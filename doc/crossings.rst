@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on commit e8a3e2b, whose circuits are those of the sign-off run. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C), so the rails post, which measures the device voltage, does not run there. The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD. The runs of the swapped passives were repeated by ``tclsh tools/crossings.tcl slow_passives fast_passives`` after the start-up file was added to their folders, and the DAC loop at the two fast crossings by ``signoff sim`` with the same options.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on commit 6322125, whose circuits are those of the sign-off run. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C), so the rails post, which measures the device voltage, does not run there. The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD.
 
 .. list-table::
    :header-rows: 1
@@ -15,32 +15,32 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
      - ff, passives wcs
    * - startup
      - start_us (2)
-     - 0.481
-     - 0.370
-     - 0.382
-     - 0.421
-     - 0.420
+     - 0.519
+     - 0.399
+     - 0.409
+     - 0.455
+     - 0.452
    * - rails
      - over VDDA, under VSS, mV (300)
-     - 150, 162
-     - 146, 176
-     - 155, 163
-     - 144, 176
-     - 171, 172
+     - 150, 161
+     - 147, 168
+     - 155, 164
+     - 144, 173
+     - 171, 157
    * - rails
      - device voltage, V (3.63)
-     - 3.162
-     - 3.176
-     - 3.163
+     - 3.161
+     - 3.168
+     - 3.165
      - not run
      - not run
    * - kickback
      - differential kickback, mV
-     - 13.8
-     - 17.8
-     - 18.9
-     - 13.2
-     - 18.5
+     - 15.4
+     - 18.8
+     - 18.0
+     - 15.6
+     - 14.3
    * - periphery
      - level_up fall, ns (3)
      - 1.88 (1.80 at 3.6 V)
@@ -51,7 +51,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
    * - periphery
      - DAC LSB, mV
      - 41.0
-     - 38.4
+     - 38.3
      - 36.0
      - 43.3
      - 36.0
@@ -70,4 +70,4 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
      - 75.3
      - 74.3
 
-Every block works at every crossing and meets the rows that its bench carries. The DAC settles within 305 to 482 ns of a code change, inside the one sample that the calibrator drops after each change. The device voltage at the swapped passives is not measured, and at the fast corner itself it is unmet (signoff/pending).
+Every block works at every crossing and meets the rows that its bench carries. The DAC settles within 227 to 391 ns of a code change, inside the one sample that the calibrator drops after each change. The device voltage at the swapped passives is not measured, and at the fast corner itself it is unmet (signoff/pending).
