@@ -1,0 +1,202 @@
+`timescale 1ns / 1fs
+
+// Real-number model of the Tanseed core: the multivibrator's return map, the
+// sawtooth on B within each cycle, the bottom-plate sample of B at the rising
+// CLK edge, the StrongARM with its offset and input noise, and the sixteen DAC
+// levels. Voltages in volts, times in ns. The defaults are a fit to extracted
+// block 1 at tt; the model bench fits every parameter again at its own corner
+// and passes them in a file named by +model=FILE, one "name value" pair a line.
+module tanseed_model #(
+  parameter real OFFSET_SHIFT = 0.0
+) (
+  input  logic       CLK,
+  input  logic       EN,
+  input  logic [3:0] CODE,
+  output logic       BIT_RAW,
+  output logic       OSC
+);
+
+  // pulse width above the switch point: Mpw in square law discharges C1 over
+  // the hysteresis, w = width_floor + width_scale / (v_c - width_threshold)^2
+  real width_threshold = 0.6786;
+  real width_scale     = 8.369;
+  real width_floor     = 27.55;
+
+  // pulse width below the switch point, where C follows B during the pulse:
+  // a cubic in (switch_point - v_c) fitted to the follower cycles
+  real follower_width [4] = '{191.5, 487.5, -2716.0, 6790.0};
+
+  // cycle time is the pulse plus the charge phase of C1
+  real charge_time = 12.16;
+
+  // Md branch: I_bias / C3 over the whole cycle, v_c' = v_c - md_step - md_rate * T
+  real md_step = -0.001415;
+  real md_rate = 0.0007581;
+
+  // source-follower branch: C3 settles below the peak of B, v_c' = follower_offset + follower_gain * w
+  real follower_offset = -0.6613;
+  real follower_gain   = 0.007109;
+  real switch_point    = 0.9066;
+
+  // state after EN, and the range that the fit covers
+  real start_state = 1.25;
+  real state_low   = 0.7634;
+  real state_high  = 1.2561;
+
+  // sawtooth on C2: linear from the cycle start to the end of the pulse, then reset
+  real sawtooth_start = -0.02192;
+  real sawtooth_slope = 0.008094;
+  real reset_level    = 0.0019;
+
+  // comparator: offset as B - VTH at the trip point; noise_rms is the sampler's
+  // held noise from .noise, an estimate, since ngspice has no periodic noise analysis
+  real offset         = 0.0;
+  real noise_rms      = 0.0003;
+  real decision_delay = 10.0;
+  int  seed           = 1;
+
+  // DAC levels at codes 0 to 15
+  real vth [16];
+
+  // parameters
+  bit        loaded = 0;
+  bit [31:0] noise_state;
+
+  task automatic load(input string path);
+    int    file;
+    int    fields;
+    string name;
+    real   value;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "tanseed_model: cannot open %s", path);
+    while (!$feof(file)) begin
+      fields = $fscanf(file, "%s %f\n", name, value);
+      if (fields == 2) set(name, value);
+      else if (fields > 0 || !$feof(file)) $fatal(1, "tanseed_model: %s: unreadable line after %s", path, name);
+    end
+    $fclose(file);
+  endtask
+
+  task automatic set(input string name, input real value);
+    int    code;
+    string tail;
+    case (name)
+      "width_threshold": width_threshold = value;
+      "width_scale":     width_scale = value;
+      "width_floor":     width_floor = value;
+      "follower_width0": follower_width[0] = value;
+      "follower_width1": follower_width[1] = value;
+      "follower_width2": follower_width[2] = value;
+      "follower_width3": follower_width[3] = value;
+      "charge_time":     charge_time = value;
+      "md_step":         md_step = value;
+      "md_rate":         md_rate = value;
+      "follower_offset": follower_offset = value;
+      "follower_gain":   follower_gain = value;
+      "switch_point":    switch_point = value;
+      "start_state":     start_state = value;
+      "state_low":       state_low = value;
+      "state_high":      state_high = value;
+      "sawtooth_start":  sawtooth_start = value;
+      "sawtooth_slope":  sawtooth_slope = value;
+      "reset_level":     reset_level = value;
+      "offset":          offset = value;
+      "noise_rms":       noise_rms = value;
+      "decision_delay":  decision_delay = value;
+      "seed":            seed = int'(value);
+      default: begin
+        code = -1;
+        if (name.len() > 3 && name.substr(0, 2) == "vth") begin
+          tail = name.substr(3, name.len() - 1);
+          code = tail.atoi();
+        end
+        if (code >= 0 && code < 16 && name == $sformatf("vth%0d", code)) vth[code] = value;
+        else $fatal(1, "tanseed_model: unknown parameter %s", name);
+      end
+    endcase
+  endtask
+
+  string path;
+
+  initial begin
+    for (int code = 0; code < 16; code++)
+      vth[code] = 0.2225 + 0.0295 * code;
+    if ($value$plusargs("model=%s", path)) load(path);
+    offset = offset + OFFSET_SHIFT;
+    noise_state = (seed == 0) ? 32'h1 : seed;
+    loaded = 1;
+  end
+
+  // cycle equations
+  function automatic real pulse_width(input real vc);
+    real below;
+    if (vc >= switch_point)
+      return width_floor + width_scale / ((vc - width_threshold) * (vc - width_threshold));
+    below = switch_point - vc;
+    return follower_width[0] + below * (follower_width[1] + below * (follower_width[2] + below * follower_width[3]));
+  endfunction
+
+  function automatic real next_state(input real vc);
+    if (vc >= switch_point)
+      return vc - md_step - md_rate * (pulse_width(vc) + charge_time);
+    return follower_offset + follower_gain * pulse_width(vc);
+  endfunction
+
+  function automatic real sawtooth(input real since_start, input real width);
+    if (since_start < width) return sawtooth_start + sawtooth_slope * since_start;
+    return reset_level;
+  endfunction
+
+  // multivibrator
+  // A cycle begins when C1 starts to discharge (OSC rises). EN low holds C1,
+  // C2 and C3 discharged, so B stays at ground and the map restarts at EN.
+  real     state = 0.0;
+  real     width = 0.0;
+  realtime cycle_start = 0;
+  longint  cycles = 0;
+
+  always begin : multivibrator
+    OSC = 1'b0;
+    wait (loaded && EN === 1'b1);
+    state = start_state;
+    while (EN === 1'b1) begin
+      if (state < state_low - 0.1 * (state_high - state_low) || state > state_high + 0.1 * (state_high - state_low))
+        $fatal(1, "tanseed_model: v_c = %f V left the fitted range %f to %f V", state, state_low, state_high);
+      cycle_start = $realtime;
+      width = pulse_width(state);
+      cycles++;
+      OSC = 1'b1;
+      #(width);
+      OSC = 1'b0;
+      #(charge_time);
+      state = next_state(state);
+    end
+  end
+
+  // seeded noise source
+
+  function automatic real uniform();
+    noise_state ^= noise_state << 13;
+    noise_state ^= noise_state >> 17;
+    noise_state ^= noise_state << 5;
+    return (noise_state + 0.5) / 4294967296.0;
+  endfunction
+
+  function automatic real gaussian();
+    return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+  endfunction
+
+  // sampler and comparator
+  // The sample holds VTH together with B, so a code that changes at this edge
+  // is seen from the next sample on.
+  real held = 0.0;
+  logic decision;
+
+  always @(posedge CLK) begin
+    held = (EN === 1'b1) ? sawtooth($realtime - cycle_start, width) : 0.0;
+    if ($isunknown(CODE)) decision = 1'bx;
+    else decision = (held + noise_rms * gaussian() - offset - vth[CODE]) > 0.0;
+    BIT_RAW <= #(decision_delay) decision;
+  end
+
+endmodule
