@@ -6,9 +6,7 @@
 // levels. Voltages in volts, times in ns. The defaults are a fit to extracted
 // block 1 at tt; the model bench fits every parameter again at its own corner
 // and passes them in a file named by +model=FILE, one "name value" pair a line.
-module tanseed_model #(
-  parameter real OFFSET_SHIFT = 0.0
-) (
+module tanseed_model (
   input  logic       CLK,
   input  logic       EN,
   input  logic [3:0] CODE,
@@ -63,24 +61,30 @@ module tanseed_model #(
   bit [31:0] noise_state;
 
   task automatic load(input string path);
-    int    file;
-    int    fields;
-    string name;
-    real   value;
+    int           file;
+    int           fields;
+    logic [255:0] word;
+    string        name;
+    real          value;
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "tanseed_model: cannot open %s", path);
     while (!$feof(file)) begin
-      fields = $fscanf(file, "%s %f\n", name, value);
-      if (fields == 2) set(name, value);
+      // Icarus reads %s into a vector, not into a string
+      word = 0;
+      fields = $fscanf(file, "%s %f\n", word, value);
+      name = $sformatf("%0s", word);
+      if (fields == 2) set(word, value);
       else if (fields > 0 || !$feof(file)) $fatal(1, "tanseed_model: %s: unreadable line after %s", path, name);
     end
     $fclose(file);
   endtask
 
-  task automatic set(input string name, input real value);
+  task automatic set(input logic [255:0] word, input real value);
     int    code;
+    string name;
     string tail;
-    case (name)
+    name = $sformatf("%0s", word);
+    case (word)
       "width_threshold": width_threshold = value;
       "width_scale":     width_scale = value;
       "width_floor":     width_floor = value;
@@ -122,7 +126,6 @@ module tanseed_model #(
     for (int code = 0; code < 16; code++)
       vth[code] = 0.2225 + 0.0295 * code;
     if ($value$plusargs("model=%s", path)) load(path);
-    offset = offset + OFFSET_SHIFT;
     noise_state = (seed == 0) ? 32'h1 : seed;
     loaded = 1;
   end
@@ -160,7 +163,9 @@ module tanseed_model #(
     wait (loaded && EN === 1'b1);
     state = start_state;
     while (EN === 1'b1) begin
-      if (state < state_low - 0.1 * (state_high - state_low) || state > state_high + 0.1 * (state_high - state_low))
+      // the descent from start_state lies above the attractor
+      if (state < state_low - 0.1 * (state_high - state_low)
+          || state > ((start_state > state_high) ? start_state : state_high) + 0.1 * (state_high - state_low))
         $fatal(1, "tanseed_model: v_c = %f V left the fitted range %f to %f V", state, state_low, state_high);
       cycle_start = $realtime;
       width = pulse_width(state);

@@ -1,0 +1,411 @@
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+package require tanseed::measure
+namespace import ::tanseed::measure::*
+source [file join [file dirname [file normalize [info script]]] multivibrator_runs.tcl]
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+foreach name {HEADER NETLIST DIR CORNER VDD TEMP VDIG} {
+    if {![info exists env(SIGNOFF_$name)]} {
+        fail "SIGNOFF_$name is not set"
+    }
+}
+set root [pwd]
+set folder [file normalize $env(SIGNOFF_DIR)]
+set vdd $env(SIGNOFF_VDD)
+set vdig $env(SIGNOFF_VDIG)
+set temp $env(SIGNOFF_TEMP)
+
+# the comparator_offset row's bounds, where the calibration must still hold
+set offset_bound 0.035
+
+# replay and transistor bits: clock phases over one period, and disjoint segments for the spread
+set clock_period 500e-9
+set phases 100
+set segments 4
+
+# Periphery deck: bias, DAC, sampler, clock generator and comparator at VDDA,
+# with the code on pins through 10 k and one sampling edge at 100 ns. B is a
+# source behind a short rppd and C2's capacitance, set against VTH.
+proc write_periphery_deck {path corner header netlist root} {
+    global env
+    set stdcell [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set channel [open $path w]
+    puts $channel [string map [list @corner $corner @header [file normalize $header] \
+        @netlist [file normalize $netlist] @stdcell $stdcell @dac [file join $root spice dac.spice]] {* model bench periphery at @corner
+.include "@header"
+.include "@netlist"
+.include "@stdcell"
+.include "@dac"
+.param c0=0 c1=0 c2=0 c3=1
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+
+* bias block from the bench reference, enabled
+iref 0 iref 10u
+rref iref 0 10meg
+ren en_h vdda 10k
+renb en_hb 0 10k
+rt0 trim0 0 10k
+rt1 trim1 0 10k
+rt2 trim2 vdda 10k
+xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
+
+* code pins, 10 k to the chosen rail and 1 G to the other
+rc0h dc0 vdda {c0 ? 10k : 1g}
+rc0l dc0 0 {c0 ? 1g : 10k}
+rc0bh dc0b vdda {c0 ? 1g : 10k}
+rc0bl dc0b 0 {c0 ? 10k : 1g}
+rc1h dc1 vdda {c1 ? 10k : 1g}
+rc1l dc1 0 {c1 ? 1g : 10k}
+rc1bh dc1b vdda {c1 ? 1g : 10k}
+rc1bl dc1b 0 {c1 ? 10k : 1g}
+rc2h dc2 vdda {c2 ? 10k : 1g}
+rc2l dc2 0 {c2 ? 1g : 10k}
+rc2bh dc2b vdda {c2 ? 1g : 10k}
+rc2bl dc2b 0 {c2 ? 10k : 1g}
+rc3h dc3 vdda {c3 ? 10k : 1g}
+rc3l dc3 0 {c3 ? 1g : 10k}
+rc3bh dc3b vdda {c3 ? 1g : 10k}
+rc3bl dc3b 0 {c3 ? 10k : 1g}
+xdac dc0 dc1 dc2 dc3 dc0b dc1b dc2b dc3b vth vbn vdda 0 dac
+
+* one sampling edge at 100 ns, CLK low at the operating point
+vclk clks 0 pulse(0 {vdig} 100n 0.2n 0.2n 250n 500n)
+rclk clks clka 200
+xbclk clk clka vddd 0 sg13g2_buf_1
+xluclk clk clkh clkhb vdda vddd 0 level_up
+
+* B: C2 behind a short rppd, as the sawtooth holds it between resets
+vb bsrc 0 dc 0.45 ac 1
+xrb bsrc b 0 rppd w=0.5u l=2u
+xcb b 0 cap_cmim w=25u l=25u
+
+xck clkh phi1e phi1e_b phi1 phi1_b phi2 clkc vdda 0 clkgen
+xs b vth vs vths phi1e phi1 phi1_b phi2 vbp vdda 0 sampler
+xc vs vths clkc dec vdda 0 comparator
+xld dec decl vdda vddd 0 level_down
+xbdec decb decl vddd 0 sg13g2_buf_1
+
+* wire loads
+xw_clkh clkh 0 cparasitic c=20f
+xw_clkhb clkhb 0 cparasitic c=5f
+xw_phi1e phi1e 0 cparasitic c=10f
+xw_phi1 phi1 0 cparasitic c=10f
+xw_phi1_b phi1_b 0 cparasitic c=10f
+xw_phi2 phi2 0 cparasitic c=10f
+xw_clkc clkc 0 cparasitic c=10f
+xw_vth vth 0 cparasitic c=10f
+xw_vs vs 0 cparasitic c=5f
+xw_vths vths 0 cparasitic c=5f
+xw_dec dec 0 cparasitic c=10f
+xw_vbp vbp 0 cparasitic c=10f
+xw_vbn vbn 0 cparasitic c=10f
+xw_decb decb 0 cparasitic c=5f
+.end}]
+    close $channel
+}
+
+# The 10 Gohm shunts give the switch and latch nodes a dc path, without which
+# the operating point fails. A reset drops them, so they are set again here.
+proc set_dac_code {code} {
+    send [join [lmap bit {0 1 2 3} {string cat "alterparam c$bit=" [expr {($code >> $bit) & 1}]}] \n]
+    send "reset\noption rshunt=1e10"
+}
+
+# sixteen DAC levels, one operating point a code
+proc dac_levels {} {
+    set levels {}
+    for {set code 0} {$code < 16} {incr code} {
+        set_dac_code $code
+        lappend levels [printed [send "op\nprint v(vth)"] v(vth)]
+    }
+    return $levels
+}
+
+# Input-referred offset of sampler and comparator at code 8: B against VTH,
+# halved eight times from 128 mV down to 0.5 mV, as B - VTH at the trip point
+proc comparator_offset {vdd} {
+    set_dac_code 8
+    set vth [printed [send "op\nprint v(vth)"] v(vth)]
+    set low -0.128
+    set high 0.128
+    set seen {}
+    for {set step 0} {$step < 8} {incr step} {
+        set trial [expr {($low + $high) / 2}]
+        send "alter vb dc = [expr {$vth + $trial}]"
+        set level [expr {[printed [send "tran 0.5n 200n\nmeas tran dec_level find v(dec) at=180n\nprint dec_level"] \
+            dec_level] / $vdd}]
+        if {$level > 0.2 && $level < 0.8} {
+            error "the comparator ended at [format %.2f $level] of VDDA, between the rails"
+        }
+        if {$level > 0.5} {
+            set high $trial
+            dict set seen high 1
+        } else {
+            set low $trial
+            dict set seen low 1
+        }
+    }
+    if {[dict size $seen] < 2} {
+        error "the decision does not change between -128 and +128 mV of B against VTH"
+    }
+    expr {($low + $high) / 2}
+}
+
+# The held noise of the two sampling paths, estimated from .noise in the track
+# phase at code 8 with B at VTH (rms volts, integrated to 10 GHz) and referred
+# to B by the dc gain. ngspice has no
+# periodic noise analysis, and the StrongARM's own noise is not in this figure.
+proc held_noise {} {
+    set_dac_code 8
+    set vth [printed [send "op\nprint v(vth)"] v(vth)]
+    send "alter vb dc = $vth"
+    send "noise v(vs,vths) vb dec 10 1k 10g"
+    set total [printed [send "setplot noise2\nprint onoise_total"] onoise_total]
+    set gain [printed [send "tf v(vs,vths) vb\nprint transfer_function"] transfer_function]
+    if {![string is double -strict $gain] || abs($gain) < 0.1} {
+        error "the sampler's gain from B is $gain"
+    }
+    expr {$total / abs($gain)}
+}
+
+proc write_lines {path lines} {
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+}
+
+proc read_file {path} {
+    if {![file exists $path]} {
+        error "$path is missing"
+    }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# bits as a string of 0 and 1
+proc read_bits {path count} {
+    set text [string trim [read_file $path]]
+    if {[string length $text] != $count || ![regexp {^[01]*$} $text]} {
+        error "$path holds [string length $text] characters, not $count bits"
+    }
+    split $text ""
+}
+
+# periphery: DAC levels, offset and noise
+set deck [file join $folder periphery.sp]
+write_periphery_deck $deck $env(SIGNOFF_CORNER) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $root
+cd $folder
+try {
+    open_session $deck [file join $folder periphery.log]
+    set levels [dac_levels]
+    set offset [comparator_offset $vdd]
+    set noise [held_noise]
+    close_session
+} on error {message} {
+    fail "$message, see [file join $folder periphery.log]"
+}
+
+# multivibrator: trim at 3.3 V and 27 C, then 200 cycles from EN at the corner
+set deck [file join $folder record.sp]
+write_multivibrator_deck $deck $env(SIGNOFF_CORNER) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST)
+try {
+    open_session $deck [file join $folder ngspice.log]
+    set result [trim_and_record $folder $vdd $vdig $temp 1]
+    close_session
+} on error {message} {
+    fail "$message, see [file join $folder ngspice.log]"
+}
+
+# fit on the first half of the record
+set half [expr {$record_cycles / 2}]
+try {
+    set record [dict get $result record]
+    set times [dict get $record time]
+    set from [expr {$en_delay + $record_skip}]
+    set cycles [cycle_table $times [dict get $record osc_h] [dict get $record c] [expr {$vdd / 2}] $from $record_cycles]
+    set starts [dict get $cycles starts]
+    set widths [dict get $cycles widths]
+    set states [dict get $cycles states]
+    set periods [lmap start [lrange $starts 0 end-1] next [lrange $starts 1 end] {expr {($next - $start) * 1e9}}]
+
+    set model [fit_multivibrator [lrange $states 0 $half] [lrange $widths 0 $half-1] [lrange $periods 0 $half-1]]
+    set model [dict merge $model [fit_sawtooth $times [dict get $record b] [lrange $starts 0 $half] \
+        [lrange $widths 0 $half-1]]]
+
+    # v_c at the second cycle start after EN, the top of the start-up descent
+    set after_enable [lmap rise [crossings $times [dict get $record osc_h] [expr {$vdd / 2}] rise] {
+        if {$rise < $en_delay} continue
+        set rise
+    }]
+    dict set model start_state [lindex [values_at $times [dict get $record c] [lrange $after_enable 1 1]] 0]
+    dict set model offset $offset
+    dict set model noise_rms $noise
+    dict set model decision_delay 10.0
+    dict set model seed 1
+    for {set code 0} {$code < 16} {incr code} {
+        dict set model vth$code [lindex $levels $code]
+    }
+    set channel [open [file join $folder model.txt] w]
+    dict for {name value} $model {
+        if {![string match *_rms $name] || $name eq "noise_rms"} {
+            puts $channel "$name $value"
+        }
+    }
+    close $channel
+
+    # B's median and density on a uniform grid over the whole record
+    set grid [uniform_samples $times [dict get $record b] $from [lindex $starts end] 1e-10]
+    set b_median [median $grid]
+    set lsb [expr {([lindex $levels 15] - [lindex $levels 0]) / 15.0}]
+    set b_density [largest_density $grid $b_median 0.25 $lsb]
+    unset grid
+
+    # transistor bits at every clock phase, thresholded at B's median
+    set whole [clock_times [lindex $starts 0] [lindex $starts end] $clock_period $phases]
+    set transistor_lag1 [lag1 [bits_above $times [dict get $record b] $whole $b_median]]
+    set span [expr {([lindex $starts end] - [lindex $starts 0]) / $segments}]
+    set segment_lag1 {}
+    set segment_rate {}
+    for {set segment 0} {$segment < $segments} {incr segment} {
+        set begin [expr {[lindex $starts 0] + $segment * $span}]
+        set samples [clock_times $begin [expr {$begin + $span}] $clock_period $phases]
+        lappend segment_lag1 [lag1 [bits_above $times [dict get $record b] $samples $b_median]]
+    }
+
+    # second half: the rate, its spread over disjoint segments, and the replay
+    set second [lrange $starts $half end]
+    set transistor_rate [cycle_rate_mhz $second]
+    set length [expr {$half / $segments}]
+    for {set segment 0} {$segment < $segments} {incr segment} {
+        lappend segment_rate [cycle_rate_mhz [lrange $second [expr {$segment * $length}] [expr {($segment + 1) * $length}]]]
+    }
+    set replay_times [clock_times [lindex $second 0] [lindex $second end] $clock_period $phases]
+    set replay_bits [bits_above $times [dict get $record b] $replay_times $b_median]
+    set lines [lmap start $second state [lrange $states $half end] {format "%.6f %.9f" [expr {$start * 1e9}] $state}]
+    lappend lines samples
+    set longest [::tcl::mathfunc::max {*}[lmap list $replay_times {llength $list}]]
+    for {set edge 0} {$edge < $longest} {incr edge} {
+        foreach list $replay_times {
+            if {$edge < [llength $list]} {
+                lappend lines [format %.6f [expr {[lindex $list $edge] * 1e9}]]
+            }
+        }
+    }
+    write_lines [file join $folder replay_cycles.txt] $lines
+} on error {message} {
+    fail "fit: $message"
+}
+
+# the model in Icarus with the calibrator
+set image [file join $folder model.vvp]
+if {[catch {exec iverilog -g2012 -o $image [file join $root model tanseed_model.sv] \
+        [file join $root rtl calibrator.sv] [file join $root model model_bench.sv] 2>@1} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n $image +model=[file join $folder model.txt] +out=[file join $folder model_] \
+        +replay=[file join $folder replay_cycles.txt] > [file join $folder model.log] 2>@1} message]} {
+    fail "vvp: $message, see [file join $folder model.log]"
+}
+if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} [read_file [file join $folder model.log]] line]} {
+    fail "vvp: $line"
+}
+
+# figures of the model
+try {
+    set trace [read_file [file join $folder model_trace.txt]]
+    set bits_wanted 65536
+    foreach copy {0 1 2} {
+        if {![regexp -line "^final $copy (\\d+) (\\d) $bits_wanted\$" $trace -> code($copy) range($copy)]} {
+            error "the trace has no final line for copy $copy with $bits_wanted bits"
+        }
+        set bits($copy) [read_bits [file join $folder model_bits_$copy.txt] $bits_wanted]
+    }
+    set fractions {}
+    for {set code 0} {$code < 16} {incr code} {
+        if {![regexp -line "^above $code (\\d+) $bits_wanted\$" $trace -> above]} {
+            error "the trace has no held-sample count for code $code"
+        }
+        lappend fractions [expr {double($above) / $bits_wanted}]
+    }
+    if {![regexp -line {^rate (\d+) (\S+)$} $trace -> model_cycles model_time] || $model_time <= 0} {
+        error "the trace has no cycle count"
+    }
+    set model_rate [expr {$model_cycles / $model_time * 1e3}]
+    set model_states [string trim [read_file [file join $folder model_states.txt]]]
+    if {[llength $model_states] != 200} {
+        error "the model logged [llength $model_states] cycle states, 200 expected"
+    }
+
+    # replayed cycles, back in phase order
+    set held [string trim [read_file [file join $folder model_replay.txt]]]
+    set expected [::tcl::mathop::+ {*}[lmap list $replay_times {llength $list}]]
+    if {[llength $held] != $expected} {
+        error "the replay gave [llength $held] samples for $expected times"
+    }
+    set model_replay [lmap list $replay_times {list}]
+    set index 0
+    for {set edge 0} {$edge < $longest} {incr edge} {
+        for {set phase 0} {$phase < $phases} {incr phase} {
+            if {$edge < [llength [lindex $replay_times $phase]]} {
+                lset model_replay $phase end+1 [expr {[lindex $held $index] > $b_median}]
+                incr index
+            }
+        }
+    }
+    set replay_transistor [lag1 $replay_bits]
+    set replay_model [lag1 $model_replay]
+
+    lassign [largest_step $fractions] step_index step
+    set model_lag1 [lag1 [list $bits(0)]]
+    set figures [list \
+        ones_fraction [format %.4f [ones_fraction [list $bits(0)]]] \
+        ones_fraction_offset_high [format %.4f [ones_fraction [list $bits(1)]]] \
+        ones_fraction_offset_low [format %.4f [ones_fraction [list $bits(2)]]] \
+        ones_fraction_code8 [format %.4f [lindex $fractions 8]] \
+        code $code(0) \
+        code_offset_high $code(1) \
+        code_offset_low $code(2) \
+        range [expr {$range(0) + $range(1) + $range(2)}] \
+        rate_mhz [format %.4f $model_rate] \
+        transistor_rate_mhz [format %.4f $transistor_rate] \
+        transistor_rate_low_mhz [format %.4f [::tcl::mathfunc::min {*}$segment_rate]] \
+        transistor_rate_high_mhz [format %.4f [::tcl::mathfunc::max {*}$segment_rate]] \
+        rate_error_pct [format %.3f [expr {100 * abs($model_rate - $transistor_rate) / $transistor_rate}]] \
+        dac_step_pct [format %.3f [expr {100 * $step}]] \
+        dac_step_code $step_index \
+        lag1 [format %.4f $model_lag1] \
+        lag1_abs [format %.4f [expr {abs($model_lag1)}]] \
+        transistor_lag1 [format %.4f $transistor_lag1] \
+        transistor_lag1_low [format %.4f [::tcl::mathfunc::min {*}$segment_lag1]] \
+        transistor_lag1_high [format %.4f [::tcl::mathfunc::max {*}$segment_lag1]] \
+        replay_transistor_lag1 [format %.4f $replay_transistor] \
+        replay_model_lag1 [format %.4f $replay_model] \
+        replay_lag1_error [format %.4f [expr {abs($replay_model - $replay_transistor)}]] \
+        replay_agreement [format %.4f [agreement $replay_bits $model_replay]] \
+        periodic_fit_mv [format %.3f [periodic_fit_mv $model_states]] \
+        offset_mv [format %.2f [expr {1e3 * $offset}]] \
+        noise_uv [format %.1f [expr {1e6 * $noise}]] \
+        lsb_mv [format %.2f [expr {1e3 * $lsb}]] \
+        b_median_v [format %.4f $b_median] \
+        b_density_per_v [format %.4f $b_density] \
+        median_code [format %.2f [expr {($b_median - $offset - [lindex $levels 0]) / $lsb}]] \
+        window_margin_mv [format %.1f [expr {1e3 * min(($b_median - $offset_bound) - [lindex $levels 0], \
+            [lindex $levels 15] - ($b_median + $offset_bound))}]] \
+        switch_point_v [format %.4f [dict get $model switch_point]] \
+        width_rms_ns [format %.3f [dict get $model width_rms]] \
+        trim_code [dict get $result code]]
+} on error {message} {
+    fail "figures: $message"
+}
+
+foreach {name value} $figures {
+    puts "$name = $value"
+}

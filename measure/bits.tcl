@@ -1,0 +1,144 @@
+namespace eval ::tanseed::measure {
+    namespace export uniform_samples largest_density clock_times bits_above lag1 agreement ones_fraction \
+        largest_step
+
+    # the signal interpolated linearly at from, from + step, ... while below to
+    proc uniform_samples {times values from to step} {
+        if {$step <= 0 || $to <= $from} {
+            error "uniform_samples: no grid from $from to $to in steps of $step"
+        }
+        if {$from < [lindex $times 0] || $to > [lindex $times end]} {
+            error "uniform_samples: $from to $to is outside the record"
+        }
+        set count [llength $times]
+        set index 1
+        set result {}
+        set points [expr {int(ceil(($to - $from) / $step))}]
+        for {set point 0} {$point < $points} {incr point} {
+            set time [expr {$from + $point * $step}]
+            while {$index < $count - 1 && [lindex $times $index] < $time} {
+                incr index
+            }
+            lassign [lrange $times $index-1 $index] start end
+            lassign [lrange $values $index-1 $index] low high
+            if {$end == $start} {
+                lappend result $high
+            } else {
+                lappend result [expr {$low + ($high - $low) * ($time - $start) / ($end - $start)}]
+            }
+        }
+        return $result
+    }
+
+    # largest share of the samples per volt in whole bins of width bin from
+    # centre - span to centre + span
+    proc largest_density {samples centre span bin} {
+        set bins [expr {int(floor(2.0 * $span / $bin + 1e-9))}]
+        if {$bins < 1 || ![llength $samples]} {
+            error "largest_density: [llength $samples] samples and $bins bins of $bin V"
+        }
+        set counts [lrepeat $bins 0]
+        set low [expr {$centre - $span}]
+        foreach value $samples {
+            set slot [expr {int(floor(($value - $low) / $bin))}]
+            if {$slot >= 0 && $slot < $bins} {
+                lset counts $slot [expr {[lindex $counts $slot] + 1}]
+            }
+        }
+        expr {[lindex [pick max $counts] 1] / ([llength $samples] * $bin)}
+    }
+
+    # one list of clock edges for each of phases evenly spread over a period,
+    # every edge from + phase + k * period below to
+    proc clock_times {from to period phases} {
+        if {$phases < 1 || $period <= 0} {
+            error "clock_times: $phases phases of a $period s period"
+        }
+        set result {}
+        for {set phase 0} {$phase < $phases} {incr phase} {
+            set edges {}
+            for {set time [expr {$from + $phase * $period / $phases}]} {$time < $to} \
+                {set time [expr {$time + $period}]} {
+                lappend edges $time
+            }
+            lappend result $edges
+        }
+        return $result
+    }
+
+    # 1 where the signal lies above threshold at each time, one list per list of times
+    proc bits_above {times values sample_lists threshold} {
+        lmap samples $sample_lists {
+            lmap value [values_at $times $values $samples] {expr {$value > $threshold}}
+        }
+    }
+
+    # lag-1 autocorrelation of bit sequences taken together, about their common mean
+    proc lag1 {sequences} {
+        set count 0
+        set sum 0
+        foreach sequence $sequences {
+            incr count [llength $sequence]
+            incr sum [::tcl::mathop::+ 0 {*}$sequence]
+        }
+        if {$count < 3} {
+            error "lag1: $count bits"
+        }
+        set mean [expr {double($sum) / $count}]
+        set product 0.0
+        set square 0.0
+        foreach sequence $sequences {
+            foreach bit $sequence {
+                set square [expr {$square + ($bit - $mean) ** 2}]
+            }
+            foreach this [lrange $sequence 0 end-1] next [lrange $sequence 1 end] {
+                set product [expr {$product + ($this - $mean) * ($next - $mean)}]
+            }
+        }
+        if {$square == 0} {
+            error "lag1: every bit is $sum/$count, so the sequence has no variance"
+        }
+        expr {$product / $square}
+    }
+
+    # share of positions where two sets of sequences hold the same bit
+    proc agreement {first second} {
+        set same 0
+        set count 0
+        foreach one $first other $second {
+            if {[llength $one] != [llength $other]} {
+                error "agreement: sequences of [llength $one] and [llength $other] bits"
+            }
+            foreach a $one b $other {
+                incr count
+                incr same [expr {$a == $b}]
+            }
+        }
+        if {!$count} {
+            error "agreement: no bits"
+        }
+        expr {double($same) / $count}
+    }
+
+    proc ones_fraction {sequences} {
+        set count 0
+        set sum 0
+        foreach sequence $sequences {
+            incr count [llength $sequence]
+            incr sum [::tcl::mathop::+ 0 {*}$sequence]
+        }
+        if {!$count} {
+            error "ones_fraction: no bits"
+        }
+        expr {double($sum) / $count}
+    }
+
+    # largest change between neighbours of a list, with the index of the first
+    proc largest_step {values} {
+        if {[llength $values] < 2} {
+            error "largest_step: [llength $values] values"
+        }
+        set steps [lmap this [lrange $values 0 end-1] next [lrange $values 1 end] {expr {abs($next - $this)}}]
+        pick max $steps
+    }
+}

@@ -1,0 +1,294 @@
+namespace eval ::tanseed::measure {
+    namespace export least_squares cycle_table fit_multivibrator fit_sawtooth model_width model_next median \
+        model_switch_point
+
+    # coefficients of the columns that fit ys best, by modified Gram-Schmidt
+    proc least_squares {columns ys} {
+        set basis {}
+        set triangle {}
+        set projections {}
+        set residual $ys
+        foreach column $columns {
+            if {[llength $column] != [llength $ys]} {
+                error "least_squares: a column of [llength $column] values for [llength $ys] points"
+            }
+            set vector $column
+            set row {}
+            foreach q $basis {
+                set weight [dot $q $vector]
+                lappend row $weight
+                set vector [lmap v $vector b $q {expr {$v - $weight * $b}}]
+            }
+            set norm [expr {sqrt([dot $vector $vector])}]
+            if {$norm <= 1e-12 * sqrt([dot $column $column])} {
+                error "least_squares: the columns are dependent on these points"
+            }
+            lappend row $norm
+            lappend triangle $row
+            set q [lmap v $vector {expr {$v / $norm}}]
+            lappend basis $q
+            set weight [dot $q $residual]
+            lappend projections $weight
+            set residual [lmap r $residual b $q {expr {$r - $weight * $b}}]
+        }
+        set top [expr {[llength $columns] - 1}]
+        set coef [lrepeat [llength $columns] 0.0]
+        for {set k $top} {$k >= 0} {incr k -1} {
+            set sum [lindex $projections $k]
+            for {set j [expr {$k + 1}]} {$j <= $top} {incr j} {
+                set sum [expr {$sum - [lindex $triangle $j $k] * [lindex $coef $j]}]
+            }
+            lset coef $k [expr {$sum / [lindex $triangle $k $k]}]
+        }
+        list $coef [expr {sqrt([dot $residual $residual] / [llength $ys])}]
+    }
+
+    proc powers {values degree} {
+        set columns [list [lrepeat [llength $values] 1.0]]
+        for {set power 1} {$power <= $degree} {incr power} {
+            lappend columns [lmap value $values {expr {$value ** $power}}]
+        }
+        return $columns
+    }
+
+    proc mean {values} {
+        expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}
+    }
+
+    # Cycles of a record from the first start at or after from: starts in s, widths
+    # in ns, and v_c at every start. A cycle begins where osc rises through level.
+    proc cycle_table {times osc states level from count} {
+        set rises [lmap rise [crossings $times $osc $level rise] {
+            if {$rise < $from} continue
+            set rise
+        }]
+        if {[llength $rises] < $count + 1} {
+            error "cycle_table: [llength $rises] cycle starts after [format %.3f [expr {$from * 1e6}]] us, [expr {$count + 1}] needed"
+        }
+        set starts [lrange $rises 0 $count]
+        set falls [crossings $times $osc $level fall]
+        set index 0
+        set widths {}
+        foreach start [lrange $starts 0 end-1] {
+            while {$index < [llength $falls] && [lindex $falls $index] <= $start} {
+                incr index
+            }
+            lappend widths [expr {([lindex $falls $index] - $start) * 1e9}]
+        }
+        dict create starts $starts widths $widths states [values_at $times $states $starts]
+    }
+
+    # model equations, as tanseed_model.sv has them
+    proc model_width {model vc} {
+        dict with model {
+            if {$vc >= $switch_point} {
+                return [expr {$width_floor + $width_scale / ($vc - $width_threshold) ** 2}]
+            }
+            set below [expr {$switch_point - $vc}]
+            expr {$follower_width0 + $below * ($follower_width1 + $below * ($follower_width2 + $below * $follower_width3))}
+        }
+    }
+
+    proc model_next {model vc} {
+        set width [model_width $model $vc]
+        dict with model {
+            if {$vc >= $switch_point} {
+                return [expr {$vc - $md_step - $md_rate * ($width + $charge_time)}]
+            }
+            expr {$follower_offset + $follower_gain * $width}
+        }
+    }
+
+    # where the Md branch, with the square-law width, meets the follower branch
+    proc model_switch_point {model lo hi} {
+        set gap {{model vc} {
+            dict with model {
+                set square [expr {$width_floor + $width_scale / ($vc - $width_threshold) ** 2}]
+                set below [expr {$switch_point - $vc}]
+                set follower [expr {$follower_width0 + $below * ($follower_width1 + $below * ($follower_width2 + $below * $follower_width3))}]
+                expr {($vc - $md_step - $md_rate * ($square + $charge_time)) - ($follower_offset + $follower_gain * $follower)}
+            }
+        }}
+        if {[apply $gap $model $lo] >= 0 || [apply $gap $model $hi] <= 0} {
+            error "fit_multivibrator: the Md and follower branches do not cross between $lo and $hi V"
+        }
+        for {set step 0} {$step < 60} {incr step} {
+            set middle [expr {($lo + $hi) / 2}]
+            if {[apply $gap $model $middle] > 0} {
+                set hi $middle
+            } else {
+                set lo $middle
+            }
+        }
+        expr {($lo + $hi) / 2}
+    }
+
+    # Map, pulse width and cycle time of the multivibrator from one run of cycles:
+    # states holds v_c at every start (one more than widths), periods the cycle
+    # times in ns. The cycles are first split by whether they lower v_c (Md
+    # branch) or raise it (follower branch), and then twice more by the switch
+    # point of the fit before, since a cycle just below the switch point lands
+    # low and lowers v_c, while its pulse follows the follower's law.
+    proc fit_multivibrator {states widths periods} {
+        set count [llength $widths]
+        if {[llength $states] != $count + 1 || [llength $periods] != $count} {
+            error "fit_multivibrator: [llength $states] states, $count widths and [llength $periods] periods do not belong together"
+        }
+        set cycles {}
+        foreach vc [lrange $states 0 end-1] next [lrange $states 1 end] width $widths period $periods {
+            if {![string is double -strict $width] || ![string is double -strict $period] || $width <= 0 || $period <= $width} {
+                error "fit_multivibrator: a cycle of width $width ns and period $period ns"
+            }
+            lappend cycles [list $vc $next $width $period]
+        }
+        set lowest [::tcl::mathfunc::min {*}$states]
+        set highest [::tcl::mathfunc::max {*}$states]
+        set switch_point ""
+        foreach pass {1 2 3} {
+            set md {}
+            set follower {}
+            foreach cycle $cycles {
+                lassign $cycle vc next
+                if {$switch_point eq "" ? $next < $vc : $vc >= $switch_point} {
+                    lappend md $cycle
+                } else {
+                    lappend follower $cycle
+                }
+            }
+            if {[llength $md] < 8 || [llength $follower] < 6} {
+                error "fit_multivibrator: [llength $md] Md and [llength $follower] follower cycles, at least 8 and 6 are needed"
+            }
+            set model [fit_branches $md $follower]
+            set charge_time [mean [lmap width $widths period $periods {expr {$period - $width}}]]
+            dict set model charge_time $charge_time
+            set switch_point [model_switch_point $model $lowest $highest]
+
+            # the follower width again, as a cubic in the distance below the switch point
+            set follower_vc [lmap cycle $follower {lindex $cycle 0}]
+            set follower_width [lmap cycle $follower {lindex $cycle 2}]
+            lassign [least_squares [powers [lmap vc $follower_vc {expr {$switch_point - $vc}}] 3] $follower_width] coef rms
+            foreach power {0 1 2 3} value $coef {
+                dict set model follower_width$power $value
+            }
+            dict set model switch_point $switch_point
+            dict set model follower_width_rms $rms
+        }
+        dict set model state_low $lowest
+        dict set model state_high $highest
+        return $model
+    }
+
+    # both branches from their cycles {v_c next width period}, the follower width
+    # centred on the highest follower cycle
+    proc fit_branches {md follower} {
+        foreach name {vc next width period} index {0 1 2 3} {
+            set md_$name [lmap cycle $md {lindex $cycle $index}]
+            set follower_$name [lmap cycle $follower {lindex $cycle $index}]
+        }
+
+        # follower: C3 settles a gate-source voltage below the peak of B, which grows with the pulse
+        lassign [least_squares [powers $follower_width 1] $follower_next] coef
+        lassign $coef follower_offset follower_gain
+
+        # square-law width on the Md cycles, the threshold searched on a grid
+        set lowest [::tcl::mathfunc::min {*}$md_vc]
+        set best ""
+        set from [expr {$lowest - 1.5}]
+        set to [expr {$lowest - 0.005}]
+        foreach pass {1 2} {
+            set step [expr {($to - $from) / 200.0}]
+            for {set index 0} {$index <= 200} {incr index} {
+                set threshold [expr {$from + $index * $step}]
+                set inverse [lmap vc $md_vc {expr {1.0 / ($vc - $threshold) ** 2}}]
+                lassign [least_squares [list [lrepeat [llength $md_vc] 1.0] $inverse] $md_width] coef rms
+                if {$best eq "" || $rms < [lindex $best 0]} {
+                    set best [list $rms $threshold {*}$coef]
+                }
+            }
+            set from [expr {max($from, [lindex $best 1] - $step)}]
+            set to [expr {min($to, [lindex $best 1] + $step)}]
+        }
+        lassign $best width_rms width_threshold width_floor width_scale
+
+        # Md step against cycle time, refitted without the cycles near the switch
+        # point, where the follower's soft turn-on already holds v_c up
+        set drops [lmap vc $md_vc next $md_next {expr {$vc - $next}}]
+        set keep [lrepeat [llength $drops] 1]
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set ys {}
+            set ts {}
+            foreach drop $drops period $md_period kept $keep {
+                if {$kept} {
+                    lappend ys $drop
+                    lappend ts $period
+                }
+            }
+            if {[llength $ys] < 6} {
+                error "fit_multivibrator: [llength $ys] Md cycles left on the straight part of the branch"
+            }
+            lassign [least_squares [list [lrepeat [llength $ts] 1.0] $ts] $ys] coef
+            lassign $coef md_step md_rate
+            set errors [lmap drop $drops period $md_period {expr {$drop - $md_step - $md_rate * $period}}]
+            set centre [median [lmap error $errors kept $keep {if {!$kept} continue; set error}]]
+            set spread [expr {max(2.5e-4, 1.4826 * [median [lmap error $errors kept $keep {
+                if {!$kept} continue
+                expr {abs($error - $centre)}
+            }]])}]
+            set keep [lmap error $errors {expr {abs($error) < 4 * $spread}}]
+        }
+
+        set centre [::tcl::mathfunc::max {*}$follower_vc]
+        set model [dict create width_threshold $width_threshold width_scale $width_scale \
+            width_floor $width_floor md_step $md_step md_rate $md_rate \
+            follower_offset $follower_offset follower_gain $follower_gain switch_point $centre width_rms $width_rms]
+        lassign [least_squares [powers [lmap vc $follower_vc {expr {$centre - $vc}}] 3] $follower_width] coef
+        foreach power {0 1 2 3} value $coef {
+            dict set model follower_width$power $value
+        }
+        return $model
+    }
+
+    proc median {values} {
+        set sorted [lsort -real $values]
+        set count [llength $sorted]
+        if {!$count} {
+            error "median: no values"
+        }
+        if {$count % 2} {
+            return [lindex $sorted [expr {$count / 2}]]
+        }
+        expr {([lindex $sorted [expr {$count / 2 - 1}]] + [lindex $sorted [expr {$count / 2}]]) / 2.0}
+    }
+
+    # Sawtooth of B within a cycle: the ramp from 5 ns after the start to 3 ns
+    # before the end of the pulse, and the reset level from 6 ns after the pulse
+    # to 1 ns before the next start. Times in s, the fit in ns.
+    proc fit_sawtooth {times values starts widths} {
+        set ramp_times {}
+        set ramp_values {}
+        set reset_values {}
+        set index 0
+        set count [llength $times]
+        foreach start [lrange $starts 0 end-1] next [lrange $starts 1 end] width $widths {
+            while {$index < $count && [lindex $times $index] < $start} {
+                incr index
+            }
+            while {$index < $count && [lindex $times $index] < $next} {
+                set since [expr {([lindex $times $index] - $start) * 1e9}]
+                if {$since >= 5 && $since <= $width - 3} {
+                    lappend ramp_times $since
+                    lappend ramp_values [lindex $values $index]
+                } elseif {$since >= $width + 6 && $since <= ($next - $start) * 1e9 - 1} {
+                    lappend reset_values [lindex $values $index]
+                }
+                incr index
+            }
+        }
+        if {[llength $ramp_times] < 10 || [llength $reset_values] < 3} {
+            error "fit_sawtooth: [llength $ramp_times] points on the ramps and [llength $reset_values] in reset, too few for a fit"
+        }
+        lassign [least_squares [powers $ramp_times 1] $ramp_values] coef rms
+        dict create sawtooth_start [lindex $coef 0] sawtooth_slope [lindex $coef 1] \
+            reset_level [mean $reset_values] sawtooth_rms $rms
+    }
+}
