@@ -10,10 +10,10 @@ xrep D S VDDA VDDA sg13_hv_pmos w=4u l=1u
 xsink D VBN VSS VSS sg13_hv_nmos w=2u l=2u
 xpass TOP DG S VDDA sg13_hv_pmos w=10u l=0.5u
 
-* loop compensation, about 74 degrees of phase margin
+* loop compensation, 72 to 74 degrees of phase margin over the corners
 xcd D VSS cap_cmim w=4u l=4u
 
-* R1: 23 units from VDDA to S, so one LSB is |Vgs| / 23 (40 mV at tt)
+* R1: 30 units from VDDA to S, so one LSB is |Vgs| / 30 (about 30 mV at tt)
 xr1_1 VDDA R1_1 VSS rppd w=0.5u l=15u
 xr1_2 R1_1 R1_2 VSS rppd w=0.5u l=15u
 xr1_3 R1_2 R1_3 VSS rppd w=0.5u l=15u
@@ -36,14 +36,24 @@ xr1_19 R1_18 R1_19 VSS rppd w=0.5u l=15u
 xr1_20 R1_19 R1_20 VSS rppd w=0.5u l=15u
 xr1_21 R1_20 R1_21 VSS rppd w=0.5u l=15u
 xr1_22 R1_21 R1_22 VSS rppd w=0.5u l=15u
-xr1_23 R1_22 S VSS rppd w=0.5u l=15u
+xr1_23 R1_22 R1_23 VSS rppd w=0.5u l=15u
+xr1_24 R1_23 R1_24 VSS rppd w=0.5u l=15u
+xr1_25 R1_24 R1_25 VSS rppd w=0.5u l=15u
+xr1_26 R1_25 R1_26 VSS rppd w=0.5u l=15u
+xr1_27 R1_26 R1_27 VSS rppd w=0.5u l=15u
+xr1_28 R1_27 R1_28 VSS rppd w=0.5u l=15u
+xr1_29 R1_28 R1_29 VSS rppd w=0.5u l=15u
+xr1_30 R1_29 S VSS rppd w=0.5u l=15u
 
-* string: 3.5 units below tap 0 put code 7.5 at 11 LSB, 0.44 V at tt, near the median of B
-* every unit added below tap 0 moves the window up by one LSB
+* string: 7 units below tap 0 put code 7.5 at 14.5 LSB, about 0.445 V at tt, near the median of B
+* every unit below tap 0 moves the window up one LSB, so R1 and this count must change together
 xrb_1 VSS RB_1 VSS rppd w=0.5u l=15u
 xrb_2 RB_1 RB_2 VSS rppd w=0.5u l=15u
 xrb_3 RB_2 RB_3 VSS rppd w=0.5u l=15u
-xrb_half RB_3 T0 VSS rppd w=0.5u l=7.5u
+xrb_4 RB_3 RB_4 VSS rppd w=0.5u l=15u
+xrb_5 RB_4 RB_5 VSS rppd w=0.5u l=15u
+xrb_6 RB_5 RB_6 VSS rppd w=0.5u l=15u
+xrb_7 RB_6 T0 VSS rppd w=0.5u l=15u
 xrt_1 T0 T1 VSS rppd w=0.5u l=15u
 xrt_2 T1 T2 VSS rppd w=0.5u l=15u
 xrt_3 T2 T3 VSS rppd w=0.5u l=15u
@@ -165,8 +175,18 @@ xw_r1_19 R1_19 VSS cparasitic c=0.3f
 xw_r1_20 R1_20 VSS cparasitic c=0.3f
 xw_r1_21 R1_21 VSS cparasitic c=0.3f
 xw_r1_22 R1_22 VSS cparasitic c=0.3f
+xw_r1_23 R1_23 VSS cparasitic c=0.3f
+xw_r1_24 R1_24 VSS cparasitic c=0.3f
+xw_r1_25 R1_25 VSS cparasitic c=0.3f
+xw_r1_26 R1_26 VSS cparasitic c=0.3f
+xw_r1_27 R1_27 VSS cparasitic c=0.3f
+xw_r1_28 R1_28 VSS cparasitic c=0.3f
+xw_r1_29 R1_29 VSS cparasitic c=0.3f
 xw_rb_1 RB_1 VSS cparasitic c=0.3f
 xw_rb_2 RB_2 VSS cparasitic c=0.3f
 xw_rb_3 RB_3 VSS cparasitic c=0.3f
+xw_rb_4 RB_4 VSS cparasitic c=0.3f
+xw_rb_5 RB_5 VSS cparasitic c=0.3f
+xw_rb_6 RB_6 VSS cparasitic c=0.3f
 
 .ends dac_core
