@@ -1,8 +1,6 @@
 * offset: input-referred offset of sampler and comparator, binary search of B against VTH
 
 .param vdd=3.3 vdig=1.2
-* both inputs sit at the window's centre at tt
-.param vthlevel=0.46
 
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
 .lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
@@ -14,6 +12,8 @@
 .include spice/clkgen.spice
 .include spice/sampler.spice
 .include spice/comparator.spice
+.include spice/bias.spice
+.include spice/dac.spice
 
 .option method=gear reltol=1e-4
 
@@ -21,10 +21,27 @@
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdig}
 
-* sampler follower bias, a unit as the bias block makes it
-ibp vbp 0 5u
-rbp vbp 0 10meg
-xbp vbp vbp vdda vdda sg13_hv_pmos w=4u l=2u
+* bench reference current with its source resistance
+iref 0 iref 10u
+rref iref 0 10meg
+cref iref 0 1p
+
+* trim code 4 and EN on pins
+rt0 trim0 0 10k
+rt1 trim1 0 10k
+rt2 trim2 vdda 10k
+ren en_h vdda 10k
+renb en_hb 0 10k
+
+* code 8
+rc0 c0 0 10k
+rc1 c1 0 10k
+rc2 c2 0 10k
+rc3 c3 vdda 10k
+rc0b c0b vdda 10k
+rc1b c1b vdda 10k
+rc2b c2b vdda 10k
+rc3b c3b 0 10k
 
 * one sampling edge at 100 ns, CLK low at the operating point
 vclk clks 0 pulse(0 {vdig} 100n 0.2n 0.2n 250n 500n)
@@ -32,17 +49,14 @@ rclk clks clka 200
 xbclk clk clka vddd 0 sg13g2_buf_1
 xluclk clk clkh clkhb vdda vddd 0 level_up
 
-* B: C2 behind a short rppd, as the sawtooth holds it between resets, set against VTH's source
-vb bsrc tsrc dc 0
+* B: C2 behind a short rppd, as the sawtooth holds it between resets, moved about VTH by the search
+vb bsrc 0 dc 0
 xrb bsrc b 0 rppd w=0.5u l=2u
 xcb b 0 cap_cmim w=25u l=25u
 
-* VTH: the dac's tap at code 8, 11.5 string units below it, and its 0.25 pF
-vt tsrc 0 {vthlevel}
-xrt tsrc vth 0 rppd w=0.5u l=172.5u
-xct vth 0 cap_cmim w=13u l=13u
-
 * blocks
+xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
+xdac c0 c1 c2 c3 c0b c1b c2b c3b vth vbn vdda 0 dac
 xck clkh phi1e phi1e_b phi1 phi1_b phi2 clkc vdda 0 clkgen
 xs b vth vs vths phi1e phi1 phi1_b phi2 vbp vdda 0 sampler
 xc vs vths clkc dec vdda 0 comparator
@@ -62,14 +76,31 @@ xw_vth vth 0 cparasitic c=10f
 xw_vs vs 0 cparasitic c=5f
 xw_vths vths 0 cparasitic c=5f
 xw_dec dec 0 cparasitic c=10f
-xw_vbp vbp 0 cparasitic c=10f
+xw_vbp vbp 0 cparasitic c=15f
+xw_vbn vbn 0 cparasitic c=15f
+xw_c0 c0 0 cparasitic c=5f
+xw_c1 c1 0 cparasitic c=5f
+xw_c2 c2 0 cparasitic c=5f
+xw_c3 c3 0 cparasitic c=5f
+xw_c0b c0b 0 cparasitic c=5f
+xw_c1b c1b 0 cparasitic c=5f
+xw_c2b c2b 0 cparasitic c=5f
+xw_c3b c3b 0 cparasitic c=5f
 xw_decb decb 0 cparasitic c=5f
 
 .control
 set num_threads=1
 * 10 Gohm shunts give the switch and latch nodes a dc path, without which the operating point fails
 option rshunt=1e10
-save v(dec) v(vdda)
+save v(dec) v(vdda) v(vth)
+
+* the threshold at code 8, which every trial of B is set against
+op
+let vth_code8_v = v(vth)
+set vth_dc = $&vth_code8_v
+echo "vth_code8_v = $&vth_code8_v"
+* the search's vectors live in the constants plot, where every later transient still finds them
+setplot const
 
 * B minus VTH in volts, halved eight times from 256 mV down to 1 mV
 let low = -0.128
@@ -80,7 +111,8 @@ let step = 0
 let undecided = 0
 while step < 8
   let trial = (low + high) / 2
-  alter vb dc = $&trial
+  let level_b = $vth_dc + trial
+  alter vb dc = $&level_b
   tran 0.5n 200n
   meas tran os_dec find v(dec) at=180n
   let level = os_dec / v(vdda)[0]
