@@ -3,6 +3,8 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on commit 6322125, whose circuits are those of the sign-off run. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C), so the rails post, which measures the device voltage, does not run there. The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD.
 
+The DAC rows (the periphery bench's DAC LSB, dac_start, dac_loop and offset) were run again on commit 2d6cfaa, whose string has 30 units in R1 and 7 below tap 0, by ``signoff sim`` with the script's options at the three crossings of process, temperature and supplies. The offset bench ran its nominal case only (``--samples 0``). The passive swaps were not run for these rows.
+
 .. list-table::
    :header-rows: 1
 
@@ -50,24 +52,31 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
      - 1.37 (1.24 at 3.6 V)
    * - periphery
      - DAC LSB, mV
-     - 41.0
-     - 38.3
-     - 36.0
-     - 43.3
-     - 36.0
+     - 31.4 (31.6 at 3.6 V)
+     - 29.4
+     - 27.6
+     - not run
+     - not run
    * - dac_start
      - start_us (5)
      - 0
      - 0
      - 0
-     - 0
-     - 0
+     - not run
+     - not run
    * - dac_loop
      - phase margin, deg (45)
-     - 76.1
-     - 73.8
-     - 74.3
-     - 75.3
-     - 74.3
+     - 74.0
+     - 71.9
+     - 72.1
+     - not run
+     - not run
+   * - offset
+     - input offset, nominal, mV (-35 to 35)
+     - -0.5
+     - -0.5
+     - -0.5
+     - not run
+     - not run
 
-Every block works at every crossing and meets the rows that its bench carries. The DAC settles within 227 to 391 ns of a code change, inside the one sample that the calibrator drops after each change. The device voltage at the swapped passives is not measured, and at the fast corner itself it is unmet (signoff/pending).
+Every block works at every crossing that was run and meets the rows that its bench carries. The DAC settles within 282 to 405 ns of a code change at the three crossings that were run on commit 2d6cfaa, inside the one sample that the calibrator drops after each change. The device voltage at the swapped passives is not measured, and at the fast corner itself it is unmet (signoff/pending).

@@ -191,3 +191,40 @@ Search ended below code 3 at fast
 With the window moved to B's new median, the top bench's 16-sample search on the extracted block ended at code 9 at tt, 7 at slow and 2 at fast. The orbit records put B's median at 0.60 to 0.66 V at fast, which is code 9 to 11 with the 35.9 mV LSB there, and the 64 bits after DONE held 43 ones at code 2, as B's distribution predicts for that threshold. Near the median one code moves the ones fraction by about 2.3%, while a count of 16 samples has a standard deviation of 12.5%, so the most significant step decides on noise when the threshold is within a few codes of the median. The top bench also starts counting eight clocks after EN, while v_c is still falling from its start-up overshoot for up to about 4 us at the lowest trim codes (Md now sinks half of I_bias), which biases the first step low. Both remain open in signoff/pending (dac-window and startup-descent). The product's 1,024-sample search has a standard deviation of 1.6%, under one code.
 
 The larger step of v_c moved B's median to 0.435 to 0.48 V in the orbit records, so the string now has 3.5 units below tap 0 (code 7.5 at 0.44 V at tt), and the offset bench's threshold follows. The searches then ended at codes 5, 3 and 5. The end code of a 16-sample search stays a random figure: tools/search_spread.tcl, a binomial model of the search alone, puts it inside codes 3 to 12 in at most about 96% of runs at the best centring, because a tie clears the trial bit.
+
+DAC step sized from B's quartiles
+---------------------------------
+
+The 40 mV LSB at tt was sized from B's inter-quartile range (0.16 to 0.89 V at tt), an average time density of 0.68 per volt. At the window's codes, in the lower half of that range, B's time density in the extracted orbit records is 0.85 to 0.92 per volt, so one code moved the ones fraction by 3.0 to 3.6% over the 17 records and by 3.53% at tt nominal, over the 3% that dac_step allows at typical.
+
+Fix: R1 has 30 string units instead of 23, and the string has 7 whole units below tap 0 instead of 3.5, so one LSB is |Vgs| / 30 and code 7.5 stays at 14.5/30 of the replica's |Vgs|. R1 and the units below tap 0 must change together, because R1 alone would have put code 7.5 about 100 mV below the median. Operating points of the schematic DAC at code 0, 7, 8 and 15 on commit 29fb8b6, biased by the bias block at trim code 4, give the following:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - LSB, mV
+     - Code 0, V
+     - Code 7, V
+     - Code 8, V
+     - Code 15, V
+   * - tt
+     - 30.6
+     - 0.214
+     - 0.429
+     - 0.459
+     - 0.673
+   * - slow
+     - 33.0
+     - 0.231
+     - 0.462
+     - 0.495
+     - 0.726
+   * - fast
+     - 27.4
+     - 0.192
+     - 0.384
+     - 0.412
+     - 0.604
+
+At every corner the window covers B's median over the corners (0.42 to 0.48 V) with 35 mV of offset on each side, and at 0.92 per volt one tt LSB is worth about 2.8% of the ones fraction. On the same commit the replica loop keeps 71.8 to 74.0 degrees of phase margin and settles within the supply ramp at tt, slow and fast. dac_step itself is judged by the model bench, which was not run on this string.
