@@ -323,7 +323,7 @@ try {
     set trace [read_file [file join $folder model_trace.txt]]
     set bits_wanted 65536
     foreach copy {0 1 2} {
-        if {![regexp -line "^final $copy (\\d+) (\\d) $bits_wanted\$" $trace -> code($copy) range($copy)]} {
+        if {![regexp -line "^final $copy (\\d+) (\\d) $bits_wanted\$" $trace -> end_code($copy) end_range($copy)]} {
             error "the trace has no final line for copy $copy with $bits_wanted bits"
         }
         set bits($copy) [read_bits [file join $folder model_bits_$copy.txt] $bits_wanted]
@@ -370,10 +370,10 @@ try {
         ones_fraction_offset_high [format %.4f [ones_fraction [list $bits(1)]]] \
         ones_fraction_offset_low [format %.4f [ones_fraction [list $bits(2)]]] \
         ones_fraction_code8 [format %.4f [lindex $fractions 8]] \
-        code $code(0) \
-        code_offset_high $code(1) \
-        code_offset_low $code(2) \
-        range [expr {$range(0) + $range(1) + $range(2)}] \
+        code $end_code(0) \
+        code_offset_high $end_code(1) \
+        code_offset_low $end_code(2) \
+        range [expr {$end_range(0) + $end_range(1) + $end_range(2)}] \
         rate_mhz [format %.4f $model_rate] \
         transistor_rate_mhz [format %.4f $transistor_rate] \
         transistor_rate_low_mhz [format %.4f [::tcl::mathfunc::min {*}$segment_rate]] \
