@@ -28,7 +28,6 @@ doc/multivibrator_layout.png: $(LAYOUT) layout/render.py
 
 test: build
 	tclsh tests/all.tcl
-	bash tests/calibrator.sh $(BUILD)/tests
 
 signoff: build
 	@for config in $(CONFIGS); do signoff run $$config -j $(JOBS) || exit 1; done

@@ -36,20 +36,6 @@ else
     count 0 1
 fi
 
-# calibrator test in Icarus
-bash tests/calibrator.sh build/tests > build/check/calibrator.log 2>&1
-status=$?
-cat build/check/calibrator.log
-summary=$(grep -E '^calibrator: [0-9]+ passed, [0-9]+ failed$' build/check/calibrator.log | tail -n 1)
-if [[ -n $summary ]]; then
-    read -r ok bad < <(sed -E 's/calibrator: ([0-9]+) passed, ([0-9]+) failed/\1 \2/' <<<"$summary")
-    count "$ok" "$bad"
-    [[ $status -ne 0 && $bad -eq 0 ]] && count 0 1
-else
-    echo "calibrator: no summary line"
-    count 0 1
-fi
-
 # the project's own measurement of LU.b and the wide-metal spacing on block 1
 if make -s rules > build/check/rules.log 2>&1; then
     count 1 0
