@@ -3,9 +3,11 @@
 // Real-number model of the Tanseed core: the multivibrator's return map, the
 // sawtooth on B within each cycle, the bottom-plate sample of B at the rising
 // CLK edge, the StrongARM with its offset and input noise, and the sixteen DAC
-// levels. Voltages in volts, times in ns. The defaults are a fit to extracted
-// block 1 at tt; the model bench fits every parameter again at its own corner
-// and passes them in a file named by +model=FILE, one "name value" pair a line.
+// levels. Voltages in volts, times in ns. The defaults are the model bench's
+// fit at tt (extracted block 1, the other blocks as schematics), with the DAC
+// levels as a straight line through its codes 0 and 15. The model bench fits
+// every parameter again at its own corner and passes them in a file named by
+// +model=FILE, one "name value" pair a line.
 module tanseed_model (
   input  logic       CLK,
   input  logic       EN,
@@ -16,13 +18,13 @@ module tanseed_model (
 
   // pulse width above the switch point: Mpw in square law discharges C1 over
   // the hysteresis, w = width_floor + width_scale / (v_c - width_threshold)^2
-  real width_threshold = 0.6786;
-  real width_scale     = 8.369;
-  real width_floor     = 27.55;
+  real width_threshold = 0.6732;
+  real width_scale     = 8.768;
+  real width_floor     = 26.63;
 
   // pulse width below the switch point, where C follows B during the pulse:
   // a cubic in (switch_point - v_c) fitted to the follower cycles
-  real follower_width [4] = '{191.5, 487.5, -2716.0, 6790.0};
+  real follower_width [4] = '{196.73, 1612.3, -13768, 42918};
 
   // cycle time is the pulse plus the charge phase of C1
   real charge_time = 12.16;
@@ -32,25 +34,25 @@ module tanseed_model (
   real md_rate = 0.0007581;
 
   // source-follower branch: C3 settles below the peak of B, v_c' = follower_offset + follower_gain * w
-  real follower_offset = -0.6613;
-  real follower_gain   = 0.007109;
-  real switch_point    = 0.9066;
+  real follower_offset = -0.6133;
+  real follower_gain   = 0.006923;
+  real switch_point    = 0.9028;
 
   // state after EN, and the range that the fit covers
-  real start_state = 1.25;
+  real start_state = 1.381;
   real state_low   = 0.7634;
-  real state_high  = 1.2561;
+  real state_high  = 1.256;
 
   // sawtooth on C2: linear from the cycle start to the end of the pulse, then reset
   real sawtooth_start = -0.02192;
   real sawtooth_slope = 0.008094;
-  real reset_level    = 0.0019;
+  real reset_level    = 0.001942;
 
   // comparator: offset as B - VTH at the trip point; noise_rms is the sampler's
   // held noise from .noise, an estimate, since ngspice has no periodic noise analysis
-  real offset         = 0.0;
-  real noise_rms      = 0.0003;
-  real decision_delay = 10.0;
+  real offset         = -0.0005;
+  real noise_rms      = 0.0004348;
+  real decision_delay = 10;
   int  seed           = 1;
 
   // DAC levels at codes 0 to 15
@@ -124,7 +126,7 @@ module tanseed_model (
 
   initial begin
     for (int code = 0; code < 16; code++)
-      vth[code] = 0.2225 + 0.0295 * code;
+      vth[code] = 0.2135 + 0.03050 * code;
     if ($value$plusargs("model=%s", path)) load(path);
     noise_state = (seed == 0) ? 32'h1 : seed;
     loaded = 1;
