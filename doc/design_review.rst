@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuits were drawn. The table keeps each failing case that held, its severity, the fix, and the test or run that covers it. A case marked not yet covered names the part that will bring its test.
+The plan was reviewed twice by reading and hand calculation before circuits were drawn, and the deliveries after it once each. The table keeps each failing case that held, its severity, the fix, and the test or run that covers it. A case marked not yet covered names the part that will bring its test.
 
 Plan review
 -----------
@@ -29,7 +29,7 @@ Plan review
      - The model's branches read the wrong way round, which drives v_c below threshold and stops the model.
      - major
      - The Md branch holds above the switch point a, the follower branch below it.
-     - map fit orientation test on a recorded transistor return map (tests/mapfit.test); orbit prints orientation_ok
+     - map fit orientation test on a recorded transistor return map (tests/mapfit.test); orbit prints orientation_ok; the model's Md branch holds above its fitted switch point (tests/modelfit.test), and the model bench runs it at every corner
    * - 4
      - B peaks within 0.4 V of VDDA at 3.0 V and 0 C once Mc's body effect is counted.
      - minor
@@ -39,7 +39,7 @@ Plan review
      - Records and trim runs start in the descent of v_c after enable and score low.
      - minor
      - Records start at least 3 us after EN, and the calibrator waits eight clocks after EN.
-     - orbit bench record start; calibrator test (counting start)
+     - orbit bench record start; logic bench (tb/calibrator_tb.sv, first counted sample at least eight clocks after EN)
    * - 6
      - A trim searched again at every corner is not what a trimmed part does, and the rule used v_c, which is on no pin.
      - major
@@ -49,17 +49,17 @@ Plan review
      - With EN dropped after DONE, constant bits are flagged valid.
      - major
      - EN is synchronised, DONE falls with EN, counting starts eight clocks after EN.
-     - calibrator test case with EN dropped after DONE
+     - logic bench case with EN dropped after DONE
    * - 8
      - LONG and TRIM read live give a decision that disagrees with the reference.
      - minor
      - LONG is captured at reset release, and a TRIM change needs a reset.
-     - calibrator test case with LONG changed during a step
+     - logic bench cases with LONG raised and lowered during a step
    * - 9
      - The search result sits half a step high and a search against a wall raises DONE with no flag.
      - minor
      - RANGE flags a search that ended at code 0 or 15; the half-step bias is measured by the model.
-     - calibrator test cases with the median beyond code 15 and below code 0; the bias waits for the model
+     - logic bench cases with every DAC level above and below B; the model bench measures the ones fraction after calibration (model_ones_fraction, 0.51 at every corner in the runs named in the README)
    * - 10
      - The sign-off run would take 41 to 55 minutes.
      - major
@@ -92,7 +92,7 @@ Second review
      - EN taken low during or after calibration leaves DONE high on repeated bits, and EN low during the first step leaves the search five codes off.
      - major
      - The calibrator is held in its reset state while EN is low and repeats the eight-clock wait and the whole search after every rise of EN. DONE is also gated directly by the EN pin.
-     - calibrator test cases with EN dropped after DONE and during step 1
+     - logic bench cases with EN dropped before, during and after the search
    * - B
      - No run drives level_up from 1.08 V logic into a 3.6 V analog supply at slow and cold, where the pull-down is weakest against the PMOS.
      - major
@@ -102,7 +102,7 @@ Second review
      - Comparator offset is never simulated, so the DAC window passes whatever the offset is.
      - major
      - A fixed-seed mismatch run of the sampler and comparator, and a calibration of the model at plus and minus three sigma of offset at each corner.
-     - row comparator_offset on the offset bench, five mismatch samples at each corner held to one LSB at fast (35.9 mV); the model part is not yet covered and comes with the model
+     - row comparator_offset on the offset bench, five mismatch samples at each corner held to plus and minus 35 mV (1.3 LSB at fast); the model bench calibrates with the offset at plus and minus 35 mV at every corner (rows model_ones_offset_high and model_ones_offset_low)
 
 Review of the first delivery
 ----------------------------
@@ -160,12 +160,12 @@ Review of the first delivery
      - A model fitted and compared on the same cycles agrees with itself by construction.
      - major
      - Fit on the first half of the record, compare on the second.
-     - not yet covered; comes with the model bench
+     - model bench: the map is fitted on the first 100 cycles of the record and model_rate_agreement compares with the second 100; model_no_short_period holds the model's own 200-cycle free run to 5 mV
    * - 22
      - With RST_N released first and EN 3 us later, calibration ends about 41 us after reset.
      - minor
      - The datasheet requires EN no later than the release of RST_N, and the top bench releases both together, the worst case allowed.
-     - top (calibration_time) at every corner; calibrator test with EN long before and together with the release
+     - top (calibration_time) at every corner; logic bench with EN before, together with and after the release
    * - 23
      - Rows that name one corner were to be met at three.
      - minor
@@ -179,5 +179,33 @@ Review of the first delivery
    * - 25
      - The search ended at code 1 at slow, one code from the wall.
      - minor
-     - The string below tap 0 is 3.5 units long, which puts code 7.5 at 0.44 V at tt, near the median of B with the larger step of v_c (0.435 to 0.48 V in the orbit records). A 16-sample search still ends outside codes 3 to 12 in a few percent of runs (tools/search_spread.tcl).
+     - The window sits at B's median: with the 30 mV LSB of finding 26 the string has 7 units below tap 0, which puts code 7.5 at 0.444 V at tt, near the median of B (0.437 to 0.445 V in the nominal records of the model bench). A 16-sample search still ends outside codes 3 to 12 in a few percent of runs (tools/search_spread.tcl).
      - top at every corner (final_code); the offset bench's samples
+
+Review of the corners-and-layout delivery
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 26
+     - The 40 mV LSB was sized from B's quartiles (0.68 per volt), but B's time density at the window's codes is 0.85 to 0.92 per volt, so one code moved the ones fraction by 3.0 to 3.6%, over dac_step's 3%.
+     - major
+     - R1 of 30 string units and 7 units below tap 0, so the LSB is about 30 mV at tt and code 7.5 stays at B's median. The orbit and model benches print B's median and its largest density in one-LSB bins on a uniform 0.1 ns grid.
+     - dac_step on the model bench at tt, and dac_window at every corner; the planted fault dac_tap_long.patch (one string unit between codes 2 and 3 drawn 1.5 times long) must fail dac_step
+   * - 27
+     - Consecutive raw bits are anti-correlated (lag-1 -0.04 to -0.26 in the transistor records), since a long cycle is followed by several short ones.
+     - major
+     - The model carries B's sawtooth within each cycle. No design change yet: a second, independent channel is work after the specification (doc/failures.rst).
+     - model bench at every corner: rows model_replay_lag1 (within 0.03) and model_replay_bits (at least 95%) replay the transistors' own cycles of the unfitted half; the free-running lag-1 is printed beside the transistors' with its segment spread; model_lag1_stretch
+   * - 28
+     - SN's gate capacitor puts 3.78 V across its oxide at fast, over the 3.63 V device limit.
+     - major
+     - Not fixed yet: the repair of the Schmitt trigger's inner nodes comes after the specification stands.
+     - rails_device_voltage, unmet and listed in signoff/pending

@@ -227,4 +227,12 @@ Fix: R1 has 30 string units instead of 23, and the string has 7 whole units belo
      - 0.412
      - 0.604
 
-At every corner the window covers B's median over the corners (0.42 to 0.48 V) with 35 mV of offset on each side, and at 0.92 per volt one tt LSB is worth about 2.8% of the ones fraction. On the same commit the replica loop keeps 71.8 to 74.0 degrees of phase margin and settles within the supply ramp at tt, slow and fast. dac_step itself is judged by the model bench, which was not run on this string.
+At every corner the window covers B's median over the corners (0.42 to 0.48 V) with 35 mV of offset on each side, and at 0.92 per volt one tt LSB is worth about 2.8% of the ones fraction. On the same commit the replica loop keeps 71.8 to 74.0 degrees of phase margin and settles within the supply ramp at tt, slow and fast. The model bench on commit 48d3616 (``signoff sim`` at tt) gave dac_step 2.88% on this string, the largest change between codes 3 and 4, against the model's held samples and the transistor DAC levels.
+
+Consecutive raw bits anti-correlated
+------------------------------------
+
+B sampled on a 500 ns clock is anti-correlated from one bit to the next. On the 200-cycle records of extracted block 1, sampled at 100 clock phases and thresholded at B's time median, the model bench on commit 48d3616 measured a lag-1 autocorrelation of -0.103 at tt, -0.189 at slow and -0.051 at fast, with -0.16 to -0.02, -0.23 to -0.13 and -0.09 to -0.02 over four disjoint segments of each record. v_c sweeps down the Md branch for five to six cycles between jumps of the follower, which makes a quasi-periodic carrier of 600 to 950 ns. A sampling edge late in a long cycle reads a one, and the map follows a long cycle with several short ones, so the next bit tends to zero. The design review resampled the same kind of records at other clock periods and found lag-1 between about -0.26 and +0.21 (finding 27), so no clock period cures it. That resampling was not repeated here.
+
+The model carries B's sawtooth within each cycle, so it reproduces the effect rather than hiding it. Its free-running lag-1 over 65,536 bits is -0.048, -0.160 and -0.034 at tt, slow and fast, and replayed on the transistors' own cycles of the second half of each record its bits match the transistor bits in 99.0 to 99.5% of samples, with the two lag-1 figures within 0.014. No design change was made. A second, independent channel combined with the first by exclusive-or would multiply the two channels' lag-1, and it belongs to the work after the specification, so model_lag1_stretch stays a stretch figure that is missed at slow.
+

@@ -66,11 +66,26 @@ namespace eval ::tanseed::measure {
         return $result
     }
 
-    # 1 where the signal lies above threshold at each time, one list per list of times
+    # 1 where the signal lies above threshold at each time, one list per list of
+    # times, read in one pass over the record
     proc bits_above {times values sample_lists threshold} {
-        lmap samples $sample_lists {
-            lmap value [values_at $times $values $samples] {expr {$value > $threshold}}
+        set order {}
+        set list 0
+        foreach samples $sample_lists {
+            set position 0
+            foreach time $samples {
+                lappend order [list $time $list $position]
+                incr position
+            }
+            incr list
         }
+        set order [lsort -real -index 0 $order]
+        set levels [values_at $times $values [lmap entry $order {lindex $entry 0}]]
+        set result [lmap samples $sample_lists {lrepeat [llength $samples] 0}]
+        foreach entry $order level $levels {
+            lset result [lindex $entry 1] [lindex $entry 2] [expr {$level > $threshold}]
+        }
+        return $result
     }
 
     # lag-1 autocorrelation of bit sequences taken together, about their common mean

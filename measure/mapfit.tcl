@@ -12,6 +12,33 @@ namespace eval ::tanseed::measure {
         return $sum
     }
 
+    # one Gram-Schmidt step: the column made orthogonal to the basis, its weights
+    # on the basis and its norm
+    proc orthogonalise {basis column} {
+        set vector $column
+        set row {}
+        foreach q $basis {
+            set weight [dot $q $vector]
+            lappend row $weight
+            set vector [lmap v $vector b $q {expr {$v - $weight * $b}}]
+        }
+        list $row $vector [expr {sqrt([dot $vector $vector])}]
+    }
+
+    # coefficients from the triangle of Gram-Schmidt weights and the projections
+    proc back_substitute {triangle projections} {
+        set top [expr {[llength $projections] - 1}]
+        set coef [lrepeat [llength $projections] 0.0]
+        for {set k $top} {$k >= 0} {incr k -1} {
+            set sum [lindex $projections $k]
+            for {set j [expr {$k + 1}]} {$j <= $top} {incr j} {
+                set sum [expr {$sum - [lindex $triangle $j $k] * [lindex $coef $j]}]
+            }
+            lset coef $k [expr {$sum / [lindex $triangle $k $k]}]
+        }
+        return $coef
+    }
+
     # least squares in powers of x - center, by modified Gram-Schmidt. The fit
     # stops below degree when the points can't carry another power, and rss
     # holds one entry per degree reached.
@@ -26,14 +53,7 @@ namespace eval ::tanseed::measure {
         set projections {}
         set rss {}
         for {set power 0} {$power <= $degree} {incr power} {
-            set vector $column
-            set row {}
-            foreach q $basis {
-                set weight [dot $q $vector]
-                lappend row $weight
-                set vector [lmap v $vector b $q {expr {$v - $weight * $b}}]
-            }
-            set norm [expr {sqrt([dot $vector $vector])}]
+            lassign [orthogonalise $basis $column] row vector norm
             if {$norm <= 1e-9 * sqrt([dot $column $column])} {
                 break
             }
@@ -48,16 +68,7 @@ namespace eval ::tanseed::measure {
             set column [lmap c $column u $us {expr {$c * $u}}]
         }
 
-        # back substitution
-        set top [expr {[llength $rss] - 1}]
-        set coef [lrepeat [llength $rss] 0.0]
-        for {set k $top} {$k >= 0} {incr k -1} {
-            set sum [lindex $projections $k]
-            for {set j [expr {$k + 1}]} {$j <= $top} {incr j} {
-                set sum [expr {$sum - [lindex $triangle $j $k] * [lindex $coef $j]}]
-            }
-            lset coef $k [expr {$sum / [lindex $triangle $k $k]}]
-        }
+        set coef [back_substitute $triangle $projections]
         dict create center $center coef $coef rss $rss
     }
 

@@ -12,14 +12,7 @@ namespace eval ::tanseed::measure {
             if {[llength $column] != [llength $ys]} {
                 error "least_squares: a column of [llength $column] values for [llength $ys] points"
             }
-            set vector $column
-            set row {}
-            foreach q $basis {
-                set weight [dot $q $vector]
-                lappend row $weight
-                set vector [lmap v $vector b $q {expr {$v - $weight * $b}}]
-            }
-            set norm [expr {sqrt([dot $vector $vector])}]
+            lassign [orthogonalise $basis $column] row vector norm
             if {$norm <= 1e-12 * sqrt([dot $column $column])} {
                 error "least_squares: the columns are dependent on these points"
             }
@@ -31,15 +24,7 @@ namespace eval ::tanseed::measure {
             lappend projections $weight
             set residual [lmap r $residual b $q {expr {$r - $weight * $b}}]
         }
-        set top [expr {[llength $columns] - 1}]
-        set coef [lrepeat [llength $columns] 0.0]
-        for {set k $top} {$k >= 0} {incr k -1} {
-            set sum [lindex $projections $k]
-            for {set j [expr {$k + 1}]} {$j <= $top} {incr j} {
-                set sum [expr {$sum - [lindex $triangle $j $k] * [lindex $coef $j]}]
-            }
-            lset coef $k [expr {$sum / [lindex $triangle $k $k]}]
-        }
+        set coef [back_substitute $triangle $projections]
         list $coef [expr {sqrt([dot $residual $residual] / [llength $ys])}]
     }
 

@@ -25,12 +25,24 @@ while {[gets $channel line] >= 0} {
 }
 close $channel
 
+# signoff labels every run of a models configuration as schematic, so each
+# row's source follows its bench: block 1 is extracted wherever it is simulated
+set sources {
+    orbit "extracted block 1" startup "extracted block 1" top "extracted block 1" rails "extracted block 1"
+    model "model, fitted to extracted block 1" logic "model and RTL"
+    periphery schematic dac_loop schematic dac_start schematic offset schematic kickback schematic
+}
+
 # limits in the order of the configuration files
 set limits [dict create]
+set benches [dict create]
 foreach file {signoff/tanseed.limits.toml signoff/tanseed.toml} {
     set name ""
     foreach line [split [read [set handle [open $file]]] \n] {
         if {[regexp {^name = "(.*)"} $line -> name]} continue
+        if {$name ne "" && [regexp {^figure = "([^.]+)\.} $line -> bench]} {
+            dict set benches $name $bench
+        }
         if {$name ne "" && [regexp {^(min|max) = (\S+)} $line -> side bound]} {
             dict lappend limits $name "$side $bound"
         }
@@ -59,6 +71,13 @@ dict for {row bounds} $limits {
         }
     }
     set unit [expr {[dict exists $units $row] ? [dict get $units $row] : ""}]
-    set from [expr {[dict exists $netlists $row] ? [dict get $netlists $row] : "not run"}]
+    if {![dict exists $netlists $row]} {
+        set from "not run"
+    } elseif {[dict exists $benches $row] && [dict exists $sources [dict get $benches $row]]} {
+        set from [dict get $sources [dict get $benches $row]]
+    } else {
+        puts stderr "results: no source known for the bench of row $row"
+        exit 1
+    }
     puts "| $row | [join $bounds {, }] | [join $cells { | }] | $unit | $from |"
 }
