@@ -364,12 +364,23 @@ try {
     set replay_model [lag1 $model_replay]
 
     lassign [largest_step $fractions] step_index step
+
+    # threshold error left after each calibration, referred to B: the level at
+    # which the held samples give half ones, against the code the search chose
+    set half [half_level $levels $fractions]
+    set held_median [expr {$half + $offset}]
+    foreach copy {0 1 2} copy_offset [list $offset $offset_bound -$offset_bound] {
+        set residual($copy) [expr {1e3 * ([lindex $levels $end_code($copy)] + $copy_offset - $held_median)}]
+    }
     set model_lag1 [lag1 [list $bits(0)]]
     set figures [list \
         ones_fraction [format %.4f [ones_fraction [list $bits(0)]]] \
         ones_fraction_offset_high [format %.4f [ones_fraction [list $bits(1)]]] \
         ones_fraction_offset_low [format %.4f [ones_fraction [list $bits(2)]]] \
         ones_fraction_code8 [format %.4f [lindex $fractions 8]] \
+        residual_offset_mv [format %.2f $residual(0)] \
+        residual_offset_high_mv [format %.2f $residual(1)] \
+        residual_offset_low_mv [format %.2f $residual(2)] \
         code $end_code(0) \
         code_offset_high $end_code(1) \
         code_offset_low $end_code(2) \

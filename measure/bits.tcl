@@ -1,6 +1,6 @@
 namespace eval ::tanseed::measure {
     namespace export uniform_samples largest_density clock_times bits_above lag1 agreement ones_fraction \
-        largest_step
+        largest_step half_level
 
     # the signal interpolated linearly at from, from + step, ... while below to
     proc uniform_samples {times values from to step} {
@@ -155,5 +155,17 @@ namespace eval ::tanseed::measure {
         }
         set steps [lmap this [lrange $values 0 end-1] next [lrange $values 1 end] {expr {abs($next - $this)}}]
         pick max $steps
+    }
+
+    # level where a ones fraction that falls with the level passes one half,
+    # interpolated between the two levels around it
+    proc half_level {levels fractions} {
+        foreach low [lrange $levels 0 end-1] high [lrange $levels 1 end] \
+                above [lrange $fractions 0 end-1] below [lrange $fractions 1 end] {
+            if {$above >= 0.5 && $below < 0.5} {
+                return [expr {$low + ($high - $low) * ($above - 0.5) / ($above - $below)}]
+            }
+        }
+        error "half_level: the ones fraction does not pass one half between [lindex $levels 0] and [lindex $levels end]"
     }
 }

@@ -50,4 +50,10 @@ test bits-9 {largest step between neighbours, in both orders} {
     list [largest_step {0.1 0.5 0.6}] [largest_step {0.6 0.5 0.1}] [catch {largest_step {0.1}}]
 } {{0 0.4} {1 0.4} 1}
 
+test bits-10 {level of one half between two codes, and none in range} {
+    list [near [half_level {0.1 0.2 0.3 0.4} {0.8 0.6 0.4 0.2}] 0.25 1e-12] \
+        [near [half_level {0.1 0.2 0.3} {0.9 0.5 0.1}] 0.2 1e-12] \
+        [catch {half_level {0.1 0.2 0.3} {0.9 0.8 0.7}} message] $message
+} {1 1 1 {half_level: the ones fraction does not pass one half between 0.1 and 0.3}}
+
 cleanupTests
