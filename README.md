@@ -1,6 +1,6 @@
 # Tanseed
 
-Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs freely at about 6.2 MHz. Its timing capacitor C1 is discharged by an NMOS whose gate is the held state v_c on C3, so the state of one cycle sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width and recharges C3 through a source follower, while a trimmed current sink lowers it. The return map of v_c is chaotic. Node B is sampled once per 500 ns clock, compared with the threshold of a 4-bit rppd DAC, and the decision leaves the IP as one raw bit per clock. At start-up the calibrator searches the DAC code that makes ones and zeros equally likely.
+Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs freely at about 7.2 MHz at typical. Its timing capacitor C1 is discharged by an NMOS whose gate is the held state v_c on C3, so the state of one cycle sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width and recharges C3 through a source follower, while a trimmed current sink lowers it. The return map of v_c is chaotic. Node B is sampled once per 500 ns clock, compared with the threshold of a 4-bit rppd DAC, and the decision leaves the IP as one raw bit per clock. At start-up the calibrator searches the DAC code that makes ones and zeros equally likely. A real-number SystemVerilog model, fitted to the transistors at each corner, carries what is too long for transistor runs: the product's calibration of 1,024 samples a step and 65,536 bits after it.
 
 The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is SystemVerilog for sg13g2_stdcell at VDDD (1.08 to 1.32 V), over 0 to 85 C.
 
@@ -17,7 +17,7 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 8c809c1 with an empty HOME, which ended with '479 passed, 0 failed'. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads; the last column says which. signoff's own values file labels every run of a models configuration as schematic, so that column is set here from the benches' netlists. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. Stretch rows are printed and gate nothing. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 267a795 with an empty HOME, which ended with '159 passed, 0 failed' (the calibrator's own checks now run inside signoff's logic bench and count as one item there). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery; the logic rows from the calibrator's RTL around the model. The last column says which, since signoff's own values file labels every run of a models configuration as schematic. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. Stretch rows are printed and gate nothing. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
 
 | Row | Limit | tt | slow | fast | Unit | From |
 |---|---|---|---|---|---|---|
@@ -27,16 +27,16 @@ Every row as signoff judges it, from one whole run of .ci/run (`make check`) on 
 | startup_time | max 2 | 0.4535 | 0.5105 | 0.4045 | us | extracted block 1 |
 | calibration_time | max 40 | 37.98 | 37.98 | 37.98 | us | extracted block 1 |
 | calibration_decisions | max 0 | 0 | 0 | 0 |  | extracted block 1 |
-| bits_both_values | min 1, max 63 | 38 | 41 | 39 |  | extracted block 1 |
-| function_typical | min 0.25, max 0.75 | 0.5938 | - | - |  | extracted block 1 |
-| supply_current | max 200 | 79.5 | - | - | uA | extracted block 1 |
-| model_ones_fraction | min 0.44, max 0.56 | - | - | - |  | not run |
-| model_rate_agreement | max 5 | - | - | - |  | not run |
-| dac_step | max 3 | - | - | - |  | not run |
-| model_lag1_stretch | max 0.05 | - | - | - |  | not run |
-| model_ones_stretch | min 0.48, max 0.52 | - | - | - |  | not run |
-| logic_bench | max 0 | - | - | - |  | not run |
-| logic_reset | max 0 | - | - | - |  | not run |
+| bits_both_values | min 1, max 63 | 42 | 37 | 41 |  | extracted block 1 |
+| function_typical | min 0.25, max 0.75 | 0.6562 | - | - |  | extracted block 1 |
+| supply_current | max 200 | 78.65 | - | - | uA | extracted block 1 |
+| model_ones_fraction | min 0.44, max 0.56 | 0.5131 | 0.5115 | 0.5117 |  | model, fitted to extracted block 1 |
+| model_rate_agreement | max 5 | 2.767 | 0.865 | 3.024 | % | model, fitted to extracted block 1 |
+| dac_step | max 3 | 2.878 | - | - | % | model, fitted to extracted block 1 |
+| model_lag1_stretch | max 0.05 | 0.0477 | 0.1601 | 0.0344 |  | model, fitted to extracted block 1 |
+| model_ones_stretch | min 0.48, max 0.52 | 0.5131 | 0.5115 | 0.5117 |  | model, fitted to extracted block 1 |
+| logic_bench | max 0 | 0 | - | - |  | model and RTL |
+| logic_reset | max 0 | 0 | - | - |  | model and RTL |
 | flow_violations | max 0 | - | - | - |  | not run |
 | flow_setup_slow | min 0 | - | - | - |  | not run |
 | flow_hold_slow | min 0 | - | - | - |  | not run |
@@ -44,23 +44,85 @@ Every row as signoff judges it, from one whole run of .ci/run (`make check`) on 
 | flow_hold_fast | min 0 | - | - | - |  | not run |
 | map_md_slope | min 1.3 | 1.249 to 1.786 | 1.802 to 1.966 | 1.353 to 1.538 |  | extracted block 1 |
 | map_contracting_zone | max 0.05 | 0 to 0.0175 | 0 to 0.009 | 0.0075 to 0.0255 |  | extracted block 1 |
+| model_replay_lag1 | max 0.03 | 0.0139 | 0.004 | 0.0049 |  | model, fitted to extracted block 1 |
+| model_replay_bits | min 0.95 | 0.9898 | 0.9947 | 0.9928 |  | model, fitted to extracted block 1 |
+| model_no_short_period | min 5 | 70.72 | 155.2 | 58.39 | mV | model, fitted to extracted block 1 |
+| model_ones_offset_high | min 0.44, max 0.56 | 0.5346 | 0.537 | 0.5286 |  | model, fitted to extracted block 1 |
+| model_ones_offset_low | min 0.44, max 0.56 | 0.5165 | 0.5409 | 0.5181 |  | model, fitted to extracted block 1 |
+| dac_window | min 0 | 191 | 171.9 | 126.3 | mV | model, fitted to extracted block 1 |
 | rails_over_vdda | max 300 | 156.3 | 141.1 | 174.9 | mV | extracted block 1 |
 | rails_under_vss | max 300 | 165.2 | 158.4 | 175.6 | mV | extracted block 1 |
 | rails_device_voltage | max 3.63 | 3.465 | 3.158 | 3.776 | V | extracted block 1 |
 | level_up_slow_high_vdda | max 3 | - | 1.552 | - | ns | schematic |
 | level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | ns | schematic |
 | level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
-| dac_loop_stability | min 45 | 74.72 | 75.77 | 73.92 | deg | schematic |
+| dac_loop_stability | min 45 | 72.84 | 74.03 | 71.77 | deg | schematic |
 | dac_loop_start | max 5 | 0 | 0 | 0 | us | schematic |
-| comparator_offset | min -35, max 35 | -6.5 to 14.5 | -7.5 to 14.5 | -7.5 to 14.5 | mV | schematic |
+| comparator_offset | min -35, max 35 | -14.5 to 0.5 | -13.5 to 1.5 | -15.5 to 0.5 | mV | schematic |
 
 One measured row is unmet. rails_device_voltage misses at fast, where SN falls 176 mV below VSS in the cycles after EN and puts 3.776 V between SN and VDDA. It has three recorded attempts in doc/failures.rst. orbit_no_short_period is met on all eighteen records, the closest being slow sample 3 at 6.199 mV.
 
-The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 5 at tt, 3 at slow and 5 at fast, inside codes 3 to 12. A count of 16 samples decides on noise within a few codes of B's median, so this end code is a random figure of each run: `tclsh tools/search_spread.tcl 7.5 0.027 16 20000 1`, a binomial model of the search alone with the window centred on the median and 2.7% a code (B's quartiles of 0.16 and 0.89 V at tt against a 40 mV LSB), puts it inside codes 3 to 12 in 93% of runs, and no centring does better than about 96%, since a tie clears the trial bit. The product's 1,024-sample search ends within two codes of the median.
+The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log: EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 4 at tt, 1 at slow and 5 at fast. A count of 16 samples decides on noise within a few codes of B's median, so this end code is a random figure of each run. `tclsh tools/search_spread.tcl 7.5 0.028 16 20000 1`, a binomial model of the search alone with the median at code 7.5 and 2.8% a code (B's density of 0.91 per volt at tt against the 30.5 mV LSB), puts it inside codes 3 to 12 in 94% of runs. At slow B's median sits at code 6.3 (model bench), and the same model with 6.3 and 3.0% a code gives 88%, so an end at code 1 is a case of the remaining 12%. No centring does better than about 96%, since a tie clears the trial bit. The product's 1,024-sample search is modelled below and ends within two codes of the median.
 
 The orbit bench also prints the shape of each map. The Md branch's slope beside the switch point is 1.25 to 1.79 at tt, 1.80 to 1.97 at slow and 1.35 to 1.62 at fast, so it misses the 1.3 aimed at only at tt sample 4 (1.249, trim code 0), and at the top of the attractor it is 1.01 to 1.19, near the bound of this topology that doc/failures.rst derives. The zone around the minimum where the slope is below 1 is at most 2.6% of the attractor, which is 318 to 536 mV wide. The C2 to C3 ratio is 1.50000 nominal and 1.49889 to 1.49973 over the samples. No orbit run repeated a step (retries 0 in all 18). At fast sample 5 the lyapunov figure, taken along a long orbit of the fitted map, is -0.032, because that orbit settles in a window of the fitted polynomials, while the record itself holds no orbit within 165 mV and the mean of ln|slope| over its recorded points is 0.49; map_lyapunov judges the nominal records.
 
-The offset bench gives -7.5 to 14.5 mV of input-referred offset over the fifteen samples against one LSB at fast (35.9 mV). The planted faults are caught: signoff/faults/iref_diode_width.patch by startup_time, and signoff/faults/c3_unit_floating.patch by block 1's LVS.
+The offset bench now takes its threshold from the DAC at code 8, biased by the bias block, and gives -15.5 to 1.5 mV of input-referred offset over the fifteen samples, against one LSB of 27.3 mV at fast. The planted faults are caught: signoff/faults/iref_diode_width.patch by startup_time, signoff/faults/c3_unit_floating.patch by block 1's LVS, signoff/faults/dac_tap_long.patch (one string unit between codes 2 and 3 drawn 22.5 um long) by dac_step at 4.097%, and signoff/faults/calibrator_first_sample.patch (the first sample after a code change counted) by logic_bench with 60 failed checks.
+
+## Real-number model
+
+model/tanseed_model.sv describes each cycle of the multivibrator by its equations, in volts and nanoseconds. A cycle starts when C1 begins to discharge, with v_c held on C3.
+
+| Quantity | Equation |
+|---|---|
+| pulse width above the switch point a | w = width_floor + width_scale / (v_c - width_threshold)^2, Mpw in square law |
+| pulse width below a | a cubic in (a - v_c), since C follows B during such a pulse and speeds the discharge |
+| cycle time | T = w + charge_time |
+| Md branch, v_c >= a | v_c' = v_c - md_step - md_rate T, the trimmed sink over the whole cycle |
+| follower branch, v_c < a | v_c' = follower_offset + follower_gain w, C3 settled a gate-source voltage below B's peak |
+| sawtooth within a cycle | B = sawtooth_start + sawtooth_slope t until the pulse ends, then reset_level |
+| held sample | B at the rising CLK edge, with the code in use before that edge |
+| decision | one when B - VTH(code) - offset + noise > 0, 10 ns after the edge |
+
+The switch point is where the Md branch, with the square-law width, meets the follower branch. The noise is a seeded Gaussian whose rms is the held noise of the two sampling paths from .noise in the track phase, an estimate: ngspice has no periodic noise analysis, and the StrongARM's own noise is not in it. The transistors are silent in transient, so the model adds no noise to the map either. Three simplifications are known: the map's rounded minimum becomes a corner at a, the sampler's lag on the ramp is not modelled (it shifts the threshold like an offset, which the calibration removes), and the model stops with an error if v_c leaves the fitted range by more than a tenth of its width.
+
+The model bench (benches/model.tcl) fits every parameter at the corner it runs at, from runs of that corner alone:
+
+1. A periphery deck (bias, DAC, sampler, clock generator, comparator and level shifters as schematics) gives the sixteen DAC levels from operating points, the comparator's offset from a binary search of B against VTH at code 8, and the held noise.
+2. The orbit bench's trim rule and 200-cycle record from EN run on extracted block 1, from the same code (benches/multivibrator_runs.tcl).
+3. The map, widths and sawtooth are fitted on the first 100 cycles. The rate is compared on the last 100, and those cycles are also replayed through the model's within-cycle equations at 100 clock phases and B's time median, as the transistor record is sampled.
+4. Icarus runs three copies of the model with rtl/calibrator.sv (model/model_bench.sv), identical but for the comparator offset: as fitted, and at plus and minus 35 mV, the bounds of the comparator_offset row. Each calibrates with 1,024 samples a step and then delivers 65,536 bits.
+
+tests/modelfit.test fits a map with known parameters and gets every parameter back within 2%, and a garbled or truncated record fails with an error that names it.
+
+Figures of the model bench in the sign-off run above, per corner (model fitted to extracted block 1 and the schematic periphery; the transistor columns are the record of extracted block 1 itself):
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| trim code chosen | 6 | 7 | 7 |
+| comparator offset at code 8, mV (schematic, nominal) | -0.50 | -0.50 | -0.50 |
+| held noise, uV rms (.noise estimate) | 435 | 408 | 494 |
+| LSB, mV (transistor DAC levels) | 30.50 | 32.89 | 27.33 |
+| B's time median, V, and its code | 0.4450, 7.61 | 0.4371, 6.31 | 0.4400, 9.12 |
+| B's largest density about the median, per V (one-LSB bins) | 0.913 | 0.933 | 0.906 |
+| ones fraction before calibration (code 8) | 0.4891 | 0.4627 | 0.5356 |
+| ones fraction after calibration, end code | 0.5131, 7 | 0.5115, 6 | 0.5117, 9 |
+| threshold error left after calibration, mV | -16.7 | -14.3 | -13.8 |
+| with +35 mV of offset: ones fraction, end code, error left in mV | 0.5346, 5, -42.2 | 0.5370, 4, -44.5 | 0.5286, 7, -33.0 |
+| with -35 mV of offset: ones fraction, end code, error left in mV | 0.5165, 8, -20.7 | 0.5409, 6, -48.8 | 0.5181, 10, -21.0 |
+| largest change of the ones fraction between codes, % (codes) | 2.878 (3 to 4) | 3.029 (1 to 2) | 2.411 (2 to 3) |
+| model cycle rate, MHz | 7.213 | 6.616 | 7.739 |
+| transistor cycle rate over the last 100 cycles, MHz (four segments) | 7.019 (6.66 to 7.40) | 6.674 (6.34 to 7.07) | 7.980 (7.56 to 8.45) |
+| lag-1 of the model's 65,536 bits | -0.048 | -0.160 | -0.034 |
+| lag-1 of the transistor record, 100 clock phases (four segments) | -0.103 (-0.160 to -0.016) | -0.189 (-0.232 to -0.128) | -0.051 (-0.091 to -0.018) |
+| replay on the last 100 cycles: lag-1 of transistors and model | -0.050, -0.036 | -0.148, -0.144 | -0.067, -0.062 |
+| replay: bits equal | 98.98% | 99.47% | 99.28% |
+| periodic fit of the model's 200-cycle free run, mV | 70.7 | 155.2 | 58.4 |
+
+The threshold error left after calibration is the chosen code's level, plus the offset, less the level at which the model's held samples give half ones. It is negative because the search keeps the highest code with more than half ones, which leaves the ones fraction above one half by up to one step (0.51 to 0.54 here). The raw bits are anti-correlated in the transistors and in the model alike (finding 27 of doc/design_review.rst, with its cause in doc/failures.rst). The model's free-running lag-1 lies inside the spread of the transistor record's segments at every corner, and model_lag1_stretch is missed at slow (0.160). The rate row compares the model with 100 transistor cycles, whose own rate spreads by 10% over four segments of 25 cycles. The largest code step at slow (3.03%) is printed by the bench, but dac_step is a row of the typical corner alone.
+
+## Logic bench
+
+tb/calibrator_tb.sv runs rtl/calibrator.sv around the model and keeps its own reference of the search. Every step is checked against the bench's own count of BIT_RAW (LOG_COUNT, LOG_STROBE, the decision, CODE held during the step, DONE, RANGE and BIT). The cases are both sample counts, EN raised long before, three clocks before, together with and after the release of RST_N, EN dropped in the wait, during the first step and after DONE, RST_N asserted in the middle of a step, LONG raised and lowered during a step (it acts only at the next release), every DAC level above B (code 0 with RANGE) and below B (code 15 with RANGE) at both counts, and a tie from alternating bits. Every search is also checked for its start clock, its first counted sample at least eight clocks after EN and DONE within 8 + 4(N + 1) clocks. tb/reset_test.sv holds every input unknown before reset and counts unknown output bits after it, with EN low and with EN high. Both run in Icarus under signoff as the command bench logic (benches/logic.tcl), once, since no analog corner bears on them. In the sign-off run above they gave logic.failures = 0 and logic.reset_unknowns = 0.
 
 ## Studies outside CI
 
@@ -142,7 +204,7 @@ On a fresh machine of the chip kind, from the project's root:
 Then:
 
     make demo         # the whole circuit at tt: prints the search trace and the bits
-    make check        # the Tcl and Icarus tests, then signoff run on every configuration in signoff/
+    make check        # the Tcl tests, then signoff run on every configuration in signoff/
     make render       # doc/multivibrator_layout.png from the layout of block 1
     make rules        # the project's own LU.b and wide-metal measurement on block 1
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
@@ -189,18 +251,22 @@ LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. T
 | Folder | Contents |
 |---|---|
 | spice/ | one subcircuit a block, spice/dac.spice, which closes the replica loop of dac_core, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim |
-| benches/ | ngspice decks and Tcl command benches |
-| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, a subcircuit's devices and their terminal pairs |
+| benches/ | ngspice decks and Tcl command benches; multivibrator_runs.tcl holds the ngspice session, trim and record that the orbit and model benches share |
+| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, a subcircuit's devices and their terminal pairs, the model fit, and bit statistics (time density, clock-phase sampling, lag-1) |
 | rtl/ | calibrator.sv and its d_cosim shell |
+| model/ | tanseed_model.sv, the real-number model, and model_bench.sv, the harness that the model bench runs in Icarus |
+| tb/ | calibrator_tb.sv, the self-checking logic bench around the calibrator and the model, and reset_test.sv |
 | layout/ | the layout script of block 1, the script that renders it, and rules.py, which measures LU.b and the wide-metal spacing |
 | signoff/ | the configurations, the locked limits, the pending list and the planted fault patches |
-| tests/ | tcltest tests, the calibrator's Icarus test, tests/cases/ |
+| tests/ | tcltest tests and tests/cases/ |
 | doc/ | datasheet, design review table, design failure notes, crossings, and the rendered layout of block 1 |
 | tools/ | set-up and check scripts, the crossings script, the results table and the run times of a signoff run |
 
 ## CPU time
 
-Minutes of each run of the same .ci/run on 8 cores, from `tclsh tools/runtimes.tcl build/signoff/tanseed/spec`: the time from the start of each run to the last write of its log. Every run is one ngspice thread on a core of its own, so this is close to its CPU time. The 50 runs took 137.9 CPU-minutes, within the 190 CPU-minute budget of a 2-core machine. The orbit and top runs use trapezoidal integration with KLU at reltol 1e-4, and each top run took 14.5 to 15.2 minutes against its 15.
+Minutes of each run of the same .ci/run on 8 cores (commit 267a795), from `tclsh tools/runtimes.tcl build/signoff/tanseed/spec`: the time from the start of each run to the last write of its log, with eight runs at a time, one ngspice thread each. The 54 runs took 203.0 minutes, over the 190 CPU-minute budget of a 2-core machine by this measure. Every bench ran 20 to 35% longer than the same decks in the sign-off run before (orbit 4.2 to 5.2 minutes then, 5.4 to 6.6 now; top 14.5 to 15.2 then, 19.3 to 21.6 now), including the orbit runs, whose deck and trim did not change.
+
+To separate the machine's load from the check's cost, orbit and top were run again at tt after that run, two at a time as on a 2-core machine, with `time signoff sim ... --samples 0`. They took 5.07 and 18.7 CPU-minutes (user and system), 0.89 and 0.94 of their figures in the table. Scaled by those ratios the check comes to about 183 CPU-minutes, inside the budget by an estimate rather than a measurement, so cpu-budget stays open in signoff/pending. Each top run still takes more than its 15-minute share. The model bench runs at three corners and again for the dac_tap_long fault at tt, each run 6.5 to 6.6 minutes against its 7, and the logic bench once in 0.1 minutes.
 
 | Bench | Run | Minutes |
 |---|---|---|
@@ -210,48 +276,52 @@ Minutes of each run of the same .ci/run on 8 cores, from `tclsh tools/runtimes.t
 | dac_start | fast | 0.1 |
 | dac_start | slow | 0.1 |
 | dac_start | tt | 0.1 |
-| offset | fast_sample_1 | 0.1 |
-| offset | fast_sample_2 | 0.1 |
-| offset | fast_sample_3 | 0.1 |
-| offset | fast_sample_4 | 0.1 |
-| offset | fast_sample_5 | 0.1 |
-| offset | slow_sample_1 | 0.1 |
-| offset | slow_sample_2 | 0.1 |
-| offset | slow_sample_3 | 0.1 |
-| offset | slow_sample_4 | 0.1 |
-| offset | slow_sample_5 | 0.1 |
-| offset | tt_sample_1 | 0.2 |
-| offset | tt_sample_2 | 0.1 |
-| offset | tt_sample_3 | 0.1 |
-| offset | tt_sample_4 | 0.1 |
-| offset | tt_sample_5 | 0.1 |
-| orbit | fast | 4.2 |
-| orbit | fast_sample_1 | 4.5 |
-| orbit | fast_sample_2 | 4.5 |
-| orbit | fast_sample_3 | 4.3 |
-| orbit | fast_sample_4 | 4.3 |
-| orbit | fast_sample_5 | 4.6 |
-| orbit | slow | 4.3 |
-| orbit | slow_sample_1 | 5.1 |
-| orbit | slow_sample_2 | 5.1 |
-| orbit | slow_sample_3 | 5.0 |
-| orbit | slow_sample_4 | 4.8 |
-| orbit | slow_sample_5 | 4.8 |
-| orbit | tt | 4.6 |
-| orbit | tt_sample_1 | 4.9 |
-| orbit | tt_sample_2 | 4.8 |
-| orbit | tt_sample_3 | 4.8 |
-| orbit | tt_sample_4 | 5.0 |
-| orbit | tt_sample_5 | 5.2 |
-| periphery | fast_vdd_3.0_vdig_1.08 | 1.6 |
-| periphery | slow_vdd_3.6_vdig_1.08 | 1.7 |
-| rails | fast | 0.4 |
-| rails | slow | 0.4 |
-| rails | tt | 0.4 |
-| startup | fast | 0.6 |
-| startup | slow | 0.5 |
-| startup | tt | 0.6 |
-| top | fast | 15.2 |
-| top | slow | 14.5 |
-| top | tt | 15.0 |
-| all | 50 runs | 137.9 |
+| logic | tt | 0.1 |
+| model | fast | 6.5 |
+| model | slow | 6.6 |
+| model | tt | 6.6 |
+| offset | fast_sample_1 | 0.3 |
+| offset | fast_sample_2 | 0.4 |
+| offset | fast_sample_3 | 0.3 |
+| offset | fast_sample_4 | 0.3 |
+| offset | fast_sample_5 | 0.3 |
+| offset | slow_sample_1 | 0.3 |
+| offset | slow_sample_2 | 0.3 |
+| offset | slow_sample_3 | 0.3 |
+| offset | slow_sample_4 | 0.3 |
+| offset | slow_sample_5 | 0.4 |
+| offset | tt_sample_1 | 0.4 |
+| offset | tt_sample_2 | 0.4 |
+| offset | tt_sample_3 | 0.3 |
+| offset | tt_sample_4 | 0.4 |
+| offset | tt_sample_5 | 0.3 |
+| orbit | fast | 5.8 |
+| orbit | fast_sample_1 | 5.7 |
+| orbit | fast_sample_2 | 5.6 |
+| orbit | fast_sample_3 | 5.7 |
+| orbit | fast_sample_4 | 5.4 |
+| orbit | fast_sample_5 | 5.8 |
+| orbit | slow | 6.1 |
+| orbit | slow_sample_1 | 6.4 |
+| orbit | slow_sample_2 | 6.3 |
+| orbit | slow_sample_3 | 6.2 |
+| orbit | slow_sample_4 | 6.3 |
+| orbit | slow_sample_5 | 6.2 |
+| orbit | tt | 5.7 |
+| orbit | tt_sample_1 | 6.6 |
+| orbit | tt_sample_2 | 6.3 |
+| orbit | tt_sample_3 | 6.1 |
+| orbit | tt_sample_4 | 6.1 |
+| orbit | tt_sample_5 | 6.2 |
+| periphery | fast_vdd_3.0_vdig_1.08 | 2.0 |
+| periphery | slow_vdd_3.6_vdig_1.08 | 2.1 |
+| rails | fast | 0.7 |
+| rails | slow | 0.7 |
+| rails | tt | 0.5 |
+| startup | fast | 0.9 |
+| startup | slow | 0.8 |
+| startup | tt | 0.8 |
+| top | fast | 21.6 |
+| top | slow | 19.3 |
+| top | tt | 20.0 |
+| all | 54 runs | 203.0 |
