@@ -241,10 +241,7 @@ try {
         [lrange $widths 0 $half-1]]]
 
     # v_c at the second cycle start after EN, the top of the start-up descent
-    set after_enable [lmap rise [crossings $times [dict get $record osc_h] [expr {$vdd / 2}] rise] {
-        if {$rise < $en_delay} continue
-        set rise
-    }]
+    set after_enable [rises_from $times [dict get $record osc_h] [expr {$vdd / 2}] $en_delay]
     dict set model start_state [lindex [values_at $times [dict get $record c] [lrange $after_enable 1 1]] 0]
     dict set model offset $offset
     dict set model noise_rms $noise

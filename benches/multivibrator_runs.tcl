@@ -146,14 +146,6 @@ proc set_code {code} {
         "alterparam t2=[expr {($code >> 2) & 1}]"] \n]
 }
 
-# rising crossings at or after the time given
-proc rises_from {times values level from} {
-    lmap rise [crossings $times $values $level rise] {
-        if {$rise < $from} continue
-        set rise
-    }
-}
-
 # Trapezoidal integration with KLU, set again after each reset, which drops it: at
 # reltol 1e-4 it takes about a quarter fewer Newton iterations than gear on this
 # deck, and KLU makes each about a sixth cheaper.

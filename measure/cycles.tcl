@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export crossings values_at pulse_widths peaks cycle_rate_mhz
+    namespace export crossings rises_from values_at pulse_widths peaks cycle_rate_mhz
 
     proc edge_sign {edge} {
         switch -- $edge {
@@ -27,6 +27,14 @@ namespace eval ::tanseed::measure {
             set last_value $value
         }
         return $result
+    }
+
+    # rising crossings at or after the time given
+    proc rises_from {times values level from} {
+        lmap rise [crossings $times $values $level rise] {
+            if {$rise < $from} continue
+            set rise
+        }
     }
 
     # signal interpolated at ascending times inside the record

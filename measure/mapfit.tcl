@@ -25,6 +25,19 @@ namespace eval ::tanseed::measure {
         list $row $vector [expr {sqrt([dot $vector $vector])}]
     }
 
+    # the orthogonalised column joins the basis, its weights the triangle, and
+    # its share of the residual is taken out
+    proc extend_basis {basis_name triangle_name projections_name residual_name row vector norm} {
+        upvar 1 $basis_name basis $triangle_name triangle $projections_name projections $residual_name residual
+        lappend row $norm
+        lappend triangle $row
+        set q [lmap v $vector {expr {$v / $norm}}]
+        lappend basis $q
+        set weight [dot $q $residual]
+        lappend projections $weight
+        set residual [lmap r $residual b $q {expr {$r - $weight * $b}}]
+    }
+
     # coefficients from the triangle of Gram-Schmidt weights and the projections
     proc back_substitute {triangle projections} {
         set top [expr {[llength $projections] - 1}]
@@ -57,13 +70,7 @@ namespace eval ::tanseed::measure {
             if {$norm <= 1e-9 * sqrt([dot $column $column])} {
                 break
             }
-            lappend row $norm
-            lappend triangle $row
-            set q [lmap v $vector {expr {$v / $norm}}]
-            lappend basis $q
-            set weight [dot $q $residual]
-            lappend projections $weight
-            set residual [lmap r $residual b $q {expr {$r - $weight * $b}}]
+            extend_basis basis triangle projections residual $row $vector $norm
             lappend rss [dot $residual $residual]
             set column [lmap c $column u $us {expr {$c * $u}}]
         }

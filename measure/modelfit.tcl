@@ -16,13 +16,7 @@ namespace eval ::tanseed::measure {
             if {$norm <= 1e-12 * sqrt([dot $column $column])} {
                 error "least_squares: the columns are dependent on these points"
             }
-            lappend row $norm
-            lappend triangle $row
-            set q [lmap v $vector {expr {$v / $norm}}]
-            lappend basis $q
-            set weight [dot $q $residual]
-            lappend projections $weight
-            set residual [lmap r $residual b $q {expr {$r - $weight * $b}}]
+            extend_basis basis triangle projections residual $row $vector $norm
         }
         set coef [back_substitute $triangle $projections]
         list $coef [expr {sqrt([dot $residual $residual] / [llength $ys])}]
@@ -43,10 +37,7 @@ namespace eval ::tanseed::measure {
     # Cycles of a record from the first start at or after from: starts in s, widths
     # in ns, and v_c at every start. A cycle begins where osc rises through level.
     proc cycle_table {times osc states level from count} {
-        set rises [lmap rise [crossings $times $osc $level rise] {
-            if {$rise < $from} continue
-            set rise
-        }]
+        set rises [rises_from $times $osc $level $from]
         if {[llength $rises] < $count + 1} {
             error "cycle_table: [llength $rises] cycle starts after [format %.3f [expr {$from * 1e6}]] us, [expr {$count + 1}] needed"
         }
