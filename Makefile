@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := $(BUILD)/gds/multivibrator.gds
 
-.PHONY: setup build test signoff check demo render rules crossings trim-study clean
+.PHONY: setup build test signoff check demo demo-circuit render rules crossings trim-study clean
 
 setup:
 	bash tools/setup.sh
@@ -35,9 +35,19 @@ signoff: build
 check:
 	bash tools/check.sh
 
+# the model bench at tt: trim and record of extracted block 1, fit, then the model in Icarus
 demo: build
-	signoff sim signoff/tanseed.toml top --corner tt --out $(BUILD)/demo
-	cat $(BUILD)/demo/spec/top/tt/post.log
+	@echo "demo: model bench at tt, about 7 minutes on one core (trim and 200-cycle record of block 1, fit, 65,536 bits of the model)"
+	@signoff sim signoff/tanseed.toml model --corner tt --out $(BUILD)/demo > $(BUILD)/demo.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/demo.log; exit 1; }
+	@tclsh tools/demo.tcl $(BUILD)/demo/spec/model/tt
+
+# the whole circuit at tt, every analog block as transistors and the calibrator in Icarus
+demo-circuit: build
+	@echo "demo-circuit: whole circuit at tt, about 20 minutes on one core"
+	@signoff sim signoff/tanseed.toml top --corner tt --out $(BUILD)/demo-circuit > $(BUILD)/demo-circuit.log 2>&1 \
+	    || { tail -n 20 $(BUILD)/demo-circuit.log; exit 1; }
+	@cat $(BUILD)/demo-circuit/spec/top/tt/post.log
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
