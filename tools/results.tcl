@@ -1,7 +1,12 @@
-# results table for the README, from the values.csv that a signoff run leaves
-# usage: tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv
+# results table for the README, or with --rst for the datasheet, from the values.csv that a signoff run leaves
+# usage: tclsh tools/results.tcl ?--rst? build/signoff/tanseed/spec/values.csv
 package require csv
 
+set format markdown
+if {[lindex $argv 0] eq "--rst"} {
+    set format rst
+    set argv [lrange $argv 1 end]
+}
 set path [lindex $argv 0]
 if {![file readable $path]} {
     puts stderr "results: no values file at $path"
@@ -29,7 +34,7 @@ close $channel
 # row's source follows its bench: block 1 is extracted wherever it is simulated
 set sources {
     orbit "extracted block 1" startup "extracted block 1" top "extracted block 1" rails "extracted block 1"
-    model "model, fitted to extracted block 1" logic "model and RTL"
+    model "model, fitted to extracted block 1" logic "model and RTL" flow "routed calibrator"
     periphery schematic dac_loop schematic dac_start schematic offset schematic kickback schematic
 }
 
@@ -50,8 +55,14 @@ foreach file {signoff/tanseed.limits.toml signoff/tanseed.toml} {
     close $handle
 }
 
-puts "| Row | Limit | tt | slow | fast | Unit | From |"
-puts "|---|---|---|---|---|---|---|"
+set header {Row Limit tt slow fast Unit From}
+if {$format eq "rst"} {
+    puts ".. list-table::\n   :header-rows: 1\n"
+    puts "   * - [join $header "\n     - "]"
+} else {
+    puts "| [join $header { | }] |"
+    puts "|[string repeat ---| [llength $header]]"
+}
 dict for {row bounds} $limits {
     set cells {}
     foreach corner {tt slow fast} {
@@ -79,5 +90,11 @@ dict for {row bounds} $limits {
         puts stderr "results: no source known for the bench of row $row"
         exit 1
     }
-    puts "| $row | [join $bounds {, }] | [join $cells { | }] | $unit | $from |"
+    set line [list $row [join $bounds {, }] {*}$cells $unit $from]
+    if {$format eq "rst"} {
+        # a lone dash would open a nested list
+        puts "   * - [join [lmap cell $line {expr {$cell eq "-" ? "\\-" : $cell}}] "\n     - "]"
+    } else {
+        puts "| [join $line { | }] |"
+    }
 }
