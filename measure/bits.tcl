@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export uniform_samples largest_density clock_times bits_above lag1 agreement ones_fraction \
+    namespace export uniform_samples density_bins largest_density clock_times bits_above lag1 agreement ones_fraction \
         largest_step half_level
 
     # the signal interpolated linearly at from, from + step, ... while below to
@@ -30,12 +30,12 @@ namespace eval ::tanseed::measure {
         return $result
     }
 
-    # largest share of the samples per volt in whole bins of width bin from
-    # centre - span to centre + span
-    proc largest_density {samples centre span bin} {
+    # share of the samples per volt in each whole bin of width bin from
+    # centre - span to centre + span, lowest bin first
+    proc density_bins {samples centre span bin} {
         set bins [expr {int(floor(2.0 * $span / $bin + 1e-9))}]
         if {$bins < 1 || ![llength $samples]} {
-            error "largest_density: [llength $samples] samples and $bins bins of $bin V"
+            error "density_bins: [llength $samples] samples and $bins bins of $bin V"
         }
         set counts [lrepeat $bins 0]
         set low [expr {$centre - $span}]
@@ -45,7 +45,12 @@ namespace eval ::tanseed::measure {
                 lset counts $slot [expr {[lindex $counts $slot] + 1}]
             }
         }
-        expr {[lindex [pick max $counts] 1] / ([llength $samples] * $bin)}
+        set total [llength $samples]
+        lmap count $counts {expr {$count / ($total * $bin)}}
+    }
+
+    proc largest_density {samples centre span bin} {
+        lindex [pick max [density_bins $samples $centre $span $bin]] 1
     }
 
     # one list of clock edges for each of phases evenly spread over a period,

@@ -21,6 +21,13 @@ test bits-3 {the densest bin wins at either end of the span} {
         [near [largest_density $high 0.5 0.2 0.05] 6.0 1e-9]
 } {1 1 1}
 
+test bits-11 {density of every bin, lowest first, and samples outside the span left out} {
+    set samples [concat [lrepeat 6 0.35] [lrepeat 2 0.62] [lrepeat 2 0.9]]
+    list [all_near [density_bins $samples 0.5 0.2 0.1] {6.0 0 0 2.0} 1e-9] \
+        [all_near [density_bins [lreverse $samples] 0.5 0.2 0.1] {6.0 0 0 2.0} 1e-9] \
+        [catch {density_bins {} 0.5 0.2 0.1} message] $message
+} {1 1 1 {density_bins: 0 samples and 4 bins of 0.1 V}}
+
 test bits-4 {clock edges at each phase of a period} {
     set edges [clock_times 0.0 10e-7 5e-7 4]
     list [llength $edges] [all_near [lindex $edges 0] {0 5e-7} 1e-15] [all_near [lindex $edges 3] {3.75e-7 8.75e-7} 1e-15]
