@@ -7,6 +7,7 @@ command -v tclsh > /dev/null || missing+=(tcl8.6)
 command -v make > /dev/null || missing+=(make)
 command -v patch > /dev/null || missing+=(patch)
 command -v stdbuf > /dev/null || missing+=(coreutils)
+command -v gnuplot > /dev/null || missing+=(gnuplot-nox)
 echo 'package require tcltest 2.5' | tclsh > /dev/null 2>&1 || missing+=(tcl8.6)
 if ((${#missing[@]})); then
     apt-get update

@@ -209,6 +209,7 @@ Then:
     make rules        # the project's own LU.b and wide-metal measurement on block 1
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
     make trim-study   # the trim's exponent over four 50-cycle segments a code, at tt and fast
+    make plots        # doc/plots/ from the spec folder of a sign-off run (RUN=folder RUN_NAME="text for the titles")
 
 `make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
 
@@ -259,8 +260,8 @@ LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. T
 | layout/ | the layout script of block 1, the script that renders it, and rules.py, which measures LU.b and the wide-metal spacing |
 | signoff/ | the configurations, the locked limits, the pending list and the planted fault patches |
 | tests/ | tcltest tests and tests/cases/ |
-| doc/ | datasheet, design review table, design failure notes, crossings, and the rendered layout of block 1 |
-| tools/ | set-up and check scripts, the crossings script, the results table and the run times of a signoff run |
+| doc/ | datasheet, design review table, design failure notes, crossings, the rendered layout of block 1, and the datasheet plots in doc/plots/ |
+| tools/ | set-up and check scripts, the crossings script, the results table, the run times and the plots of a signoff run |
 
 ## CPU time
 
