@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := $(BUILD)/gds/multivibrator.gds
 
-.PHONY: setup build test signoff check demo render rules crossings trim-study clean
+.PHONY: setup build test signoff check demo render rules crossings trim-study flow clean
 
 setup:
 	bash tools/setup.sh
@@ -50,6 +50,10 @@ trim-study: build
 	        --out $(BUILD)/trim-study-$$corner || exit 1; \
 	    cat $(BUILD)/trim-study-$$corner/spec/orbit/$$corner/trim_segments.txt; \
 	done
+
+# the calibrator through the stock OpenROAD flow, timed at slow and fast
+flow:
+	tclsh flow/flow.tcl
 
 rules:
 	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE is not set"; exit 2; }

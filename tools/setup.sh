@@ -15,7 +15,7 @@ fi
 
 # these come with the machine image, not from a registry
 status=0
-for tool in ngspice iverilog vvp klayout signoff; do
+for tool in ngspice iverilog vvp klayout signoff openroad yosys; do
     if ! command -v "$tool" > /dev/null; then
         echo "setup: $tool is not installed; it comes with the chip machine image" >&2
         status=1
@@ -23,6 +23,10 @@ for tool in ngspice iverilog vvp klayout signoff; do
 done
 if [[ ! -f /usr/local/lib/ngspice/ivlng.so ]]; then
     echo "setup: ngspice has no ivlng.so, which d_cosim needs for Icarus" >&2
+    status=1
+fi
+if [[ -z ${FLOW_HOME:-} || ! -f $FLOW_HOME/Makefile || ! -d $FLOW_HOME/platforms/ihp-sg13g2 ]]; then
+    echo "setup: FLOW_HOME does not hold OpenROAD-flow-scripts with the ihp-sg13g2 platform" >&2
     status=1
 fi
 if [[ -z ${PDK_ROOT:-} || ! -d $PDK_ROOT/ihp-sg13g2 ]]; then

@@ -124,6 +124,39 @@ The threshold error left after calibration is the chosen code's level, plus the 
 
 tb/calibrator_tb.sv runs rtl/calibrator.sv around the model and keeps its own reference of the search. Every step is checked against the bench's own count of BIT_RAW (LOG_COUNT, LOG_STROBE, the decision, CODE held during the step, DONE, RANGE and BIT). The cases are both sample counts, EN raised long before, three clocks before, together with and after the release of RST_N, EN dropped in the wait, during the first step and after DONE, RST_N asserted in the middle of a step, LONG raised and lowered during a step (it acts only at the next release), every DAC level above B (code 0 with RANGE) and below B (code 15 with RANGE) at both counts, and a tie from alternating bits. Every search is also checked for its start clock, its first counted sample at least eight clocks after EN and DONE within 8 + 4(N + 1) clocks. tb/reset_test.sv holds every input unknown before reset and counts unknown output bits after it, with EN low and with EN high. Both run in Icarus under signoff as the command bench logic (benches/logic.tcl), once, since no analog corner bears on them. In the sign-off run above they gave logic.failures = 0 and logic.reset_unknowns = 0.
 
+## OpenROAD flow
+
+flow/flow.tcl takes rtl/calibrator.sv through the stock OpenROAD flow of the ihp-sg13g2 platform with sg13g2_stdcell, from synthesis to the extracted final database, and then times the routed layout once for each corner. Each corner has its own openroad session with only its own Liberty file loaded, the flow's extracted parasitics and flow/constraint.sdc, because one session with both corners mixes their clock latencies. signoff runs the script once as the command bench flow, and `make flow` runs it into build/flow. The GDS is not streamed, and the flow's `make lvs`, which fails as installed, is not run.
+
+The clock is 500 ns on CLK with 0.2 ns of setup and 0.05 ns of hold uncertainty, and every cell and net delay is derated by 1.05 late and 0.95 early, in the flow's repair as in the final timing. Inputs are driven by sg13g2_buf_4 and outputs load 10 fF. LONG, BIT_RAW and every output have a maximum delay of 100 ns (a fifth of the period) and a minimum of 0, counted from the mean clock arrival at the registers once the tree is built (`at_mean_arrival` of /opt/signoff/sdc.tcl). BIT_RAW comes from the comparator's latch, which changes shortly after the rising edge, and is registered on the falling edge. RST_N and EN are asynchronous and pass the RTL's synchronisers, so every path from them is bounded to 250 ns instead and has no hold check. check_setup must be clean at both corners.
+
+| Corner | Liberty |
+|---|---|
+| slow | sg13g2_stdcell_slow_1p08V_125C |
+| fast | sg13g2_stdcell_fast_1p32V_m40C |
+
+The flow repairs both corners at once, with a hold margin of 0.1 ns. Clock tree repair is replaced by a hook (flow/post_cts.tcl) that reads the constraints again once the tree is built and then repairs setup and hold, so that the repair sees the port delays at the tree's arrival. The remaining settings follow the kit:
+
+| Setting | Value | Reason |
+|---|---|---|
+| CTS_CLUSTER_SIZE, CTS_BUF_DISTANCE | 8, 100 um | the Liberty fanout limit of 8 holds on the clock tree too |
+| MAKE_TRACKS (flow/tracks.tcl) | 0.48 um in x, 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
+| FASTROUTE_TCL (flow/fastroute.tcl) | layer adjustment 0.3 on Metal2 to Metal5 | |
+| FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
+| CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.6 | |
+
+violations is the detailed router's final DRC count plus the nets that fail the antenna check after routing. The figures below come from the extracted routed layout, in one run of `signoff sim signoff/tanseed.toml flow`. The platform has one set of extraction rules, which both corners use. The run took 1.7 CPU-minutes (86.7 s user and 15.7 s system) with one thread.
+
+| Figure | Value | Limit |
+|---|---|---|
+| violations | 0 | max 0 |
+| setup_slack_slow_ns | 149.05 | min 0 |
+| hold_slack_slow_ns | 0.3314 | min 0 |
+| setup_slack_fast_ns | 149.48 | min 0 |
+| hold_slack_fast_ns | 0.1106 | min 0 |
+
+At both corners the least setup slack is on BIT, which the falling edge launches, so about 150 ns remain before its output delay of 100 ns. The least hold slack, at fast, is on LOG_STROBE, whose register reaches the pin through one output buffer against a minimum output delay of 0.
+
 ## Studies outside CI
 
 `make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there and meets its bench's rows, as doc/crossings.rst records.
@@ -198,7 +231,7 @@ Of these, 13.7 fF couple B to C and 3.1 fF couple C to T. They load the timing, 
 
 On a fresh machine of the chip kind, from the project's root:
 
-    make setup        # Debian packages the project needs; checks the image's ngspice, Icarus, KLayout, signoff and kit
+    make setup        # Debian packages the project needs; checks the image's ngspice, Icarus, KLayout, OpenROAD, Yosys, signoff and kit
     make build        # the calibrator's co-simulation image for ngspice and the layout of block 1
 
 Then:
@@ -209,6 +242,7 @@ Then:
     make rules        # the project's own LU.b and wide-metal measurement on block 1
     make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
     make trim-study   # the trim's exponent over four 50-cycle segments a code, at tt and fast
+    make flow         # the calibrator through the stock OpenROAD flow, timed at slow and fast (build/flow)
 
 `make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
 
@@ -252,8 +286,9 @@ LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. T
 |---|---|
 | spice/ | one subcircuit a block, spice/dac.spice, which closes the replica loop of dac_core, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim |
 | benches/ | ngspice decks and Tcl command benches; multivibrator_runs.tcl holds the ngspice session, trim and record that the orbit and model benches share |
-| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, a subcircuit's devices and their terminal pairs, the model fit, and bit statistics (time density, clock-phase sampling, lag-1) |
+| measure/ | Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, a subcircuit's devices and their terminal pairs, the model fit, bit statistics (time density, clock-phase sampling, lag-1), and the reports of the OpenROAD flow |
 | rtl/ | calibrator.sv and its d_cosim shell |
+| flow/ | the OpenROAD flow script of the calibrator, its configuration, constraints and hooks, and the timing script of one corner |
 | model/ | tanseed_model.sv, the real-number model, and model_bench.sv, the harness that the model bench runs in Icarus |
 | tb/ | calibrator_tb.sv, the self-checking logic bench around the calibrator and the model, and reset_test.sv |
 | layout/ | the layout script of block 1, the script that renders it, and rules.py, which measures LU.b and the wide-metal spacing |
