@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := $(BUILD)/gds/multivibrator.gds
 
-.PHONY: setup build test signoff check demo demo-circuit render rules crossings trim-study plots clean
+.PHONY: setup build test signoff check demo demo-circuit render rules crossings trim-study plots flow clean
 
 setup:
 	bash tools/setup.sh
@@ -67,6 +67,10 @@ RUN_NAME ?= sign-off run in $(RUN)
 
 plots:
 	tclsh tools/plots.tcl $(RUN) "$(RUN_NAME)"
+
+# the calibrator through the stock OpenROAD flow, timed at slow and fast
+flow:
+	tclsh flow/flow.tcl
 
 rules:
 	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE is not set"; exit 2; }
