@@ -68,6 +68,46 @@ The orbit bench also prints the shape of each map. The Md branch's slope beside 
 
 The offset bench now takes its threshold from the DAC at code 8, biased by the bias block, and gives -15.5 to 1.5 mV of input-referred offset over the fifteen samples, against one LSB of 27.3 mV at fast. The planted faults are caught: signoff/faults/iref_diode_width.patch by startup_time, signoff/faults/c3_unit_floating.patch by block 1's LVS, signoff/faults/dac_tap_long.patch (one string unit between codes 2 and 3 drawn 22.5 um long) by dac_step at 4.097%, and signoff/faults/calibrator_first_sample.patch (the first sample after a code change counted) by logic_bench with 60 failed checks.
 
+## Set-up and use
+
+On a fresh machine of the chip kind, from the project's root:
+
+    make setup        # Debian packages the project needs; checks the image's ngspice, Icarus, KLayout, OpenROAD, Yosys, signoff and kit
+    make build        # the calibrator's co-simulation image for ngspice and the layout of block 1
+
+Then:
+
+    make demo         # the model bench at tt, about 7 minutes: search trace, ones fraction and first bits of the model
+    make check        # the Tcl tests, then signoff run on every configuration in signoff/
+
+`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. Other targets:
+
+    make demo-circuit # the whole circuit at tt with the calibrator co-simulated, about 20 minutes: search trace and 64 bits
+    make flow         # the calibrator through the stock OpenROAD flow, into build/flow
+    make plots        # doc/plots/ from the spec folder of a sign-off run (RUN=folder RUN_NAME="text for the titles")
+    make render       # doc/multivibrator_layout.png from the layout of block 1
+    make rules        # the project's own LU.b and wide-metal measurement on block 1
+    make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
+    make trim-study   # the trim's exponent over four 50-cycle segments a code, at tt and fast
+
+The datasheet, doc/datasheet.rst, is the IP's reference manual: ports, operation, timing, the production trim, calibration, the raw bits and the characteristics at every corner, with its plots in doc/plots/.
+
+`make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
+
+The project needs `signoff`, the sign-off command installed on the machine. It judges what the project builds and builds nothing itself. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is the state of this project while rows remain open.
+
+The measurements are Tcl (measure/, tcltest tests in tests/). The layout scripts are KLayout Python, since KLayout has no Tcl binding: layout/multivibrator.py and layout/render.py run in `klayout -zz`, and layout/rules.py runs under $PYTHON_EXE. make check runs layout/rules.py on block 1 and counts it as one check. It measures the latch-up rule and the wide-metal spacing rules below on a drawn layout, with the layers of the kit's layer map. It prints one line a violation with the rule, the layer and the bounding box in um, then `rules: N violations`. The exit status is 0 when the layout is clean, 1 on violations and 2 when the file cannot be read, the cell is missing or the cell is empty.
+
+| Rule | Layer | Wide line | Parallel run | Limit |
+|---|---|---|---|---|
+| LU.b | N+ Activ outside NWell | | | within 20 um of a substrate tie (pSD Activ outside NWell) |
+| M1.e | Metal1 | over 0.3 um | over 1 um | space 0.22 um |
+| M2.e to M5.e | Metal2 to Metal5 | over 0.39 um | over 1 um | space 0.24 um |
+| M1.f to M5.f | Metal1 to Metal5 | over 10 um | over 10 um | space 0.6 um |
+| TM2.bR | TopMetal2, outside IND | over 5 um | over 50 um | space 5 um |
+
+LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. The reach is a 64-sided polygon with its corners on the circle, so between the corners it falls up to 24 nm short and errs towards a violation. The parallel run is the overlap of two facing edges, so a neighbour broken into short edges is not counted as one run.
+
 ## Real-number model
 
 model/tanseed_model.sv describes each cycle of the multivibrator by its equations, in volts and nanoseconds. A cycle starts when C1 begins to discharge, with v_c held on C3.
@@ -157,25 +197,6 @@ violations is the detailed router's final DRC count plus the nets that fail the 
 
 At both corners the least setup slack is on BIT, which the falling edge launches, so about 150 ns remain before its output delay of 100 ns. The least hold slack, at fast, is on LOG_STROBE, whose register reaches the pin through one output buffer against a minimum output delay of 0.
 
-## Studies outside CI
-
-`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there and meets its bench's rows, as doc/crossings.rst records.
-
-`make trim-study` repeats the orbit bench's trim with four disjoint 50-cycle segments at each code, at the tt and fast processes with 3.3 V and 27 C (extracted block 1, commit 6322125, whose circuits and benches are those of the sign-off run). The exponent of each segment, taken over its recorded widths as the trim takes it:
-
-| Code | tt segments | tt spread | fast segments | fast spread |
-|---|---|---|---|---|
-| 0 | 0.495 0.318 0.492 0.445 | 0.176 | 0.410 0.549 0.493 0.165 | 0.384 |
-| 1 | 0.329 0.326 0.179 0.366 | 0.186 | 0.255 0.087 0.112 0.068 | 0.187 |
-| 2 | 0.451 0.448 0.291 0.585 | 0.294 | 0.392 0.438 0.445 0.349 | 0.096 |
-| 3 | 0.479 0.370 0.352 0.221 | 0.258 | 0.280 0.371 0.405 0.309 | 0.125 |
-| 4 | 0.399 0.380 0.450 0.412 | 0.071 | 0.445 0.408 0.217 0.445 | 0.228 |
-| 5 | 0.289 0.540 0.390 0.459 | 0.252 | 0.199 0.565 0.234 0.502 | 0.365 |
-| 6 | 0.496 0.479 0.555 0.485 | 0.077 | 0.603 0.431 0.475 0.602 | 0.171 |
-| 7 | 0.388 0.388 0.367 0.315 | 0.073 | 0.616 0.284 0.530 0.501 | 0.332 |
-
-Every segment of every code is chaotic, with exponents of 0.07 to 0.62. 50 cycles give a code's exponent within 0.07 to 0.38, which is wider than the differences between the products of most codes, so the trim's choice among the chaotic codes is partly decided by the record. That choice no longer matters for the rows, since every code expands, and a longer segment would cost CPU time without making the map more chaotic, so the trim keeps 50 cycles a code, as the datasheet's procedure does. Fast code 1 is the weakest (0.07 to 0.25).
-
 ## Layout of block 1
 
 Block 1 is drawn by layout/multivibrator.py from the kit's SG13_dev PCells (sg13_hv_nmos, sg13_hv_pmos, cap_cmim, ptap1 and ntap1). Each run reads the devices, sizes and nets of `.subckt multivibrator` in spice/multivibrator.spice, so a new size, or an added transistor or MIM unit, needs no edit of the script. The script stops with a message on a device kind it can't place, a body or bottom plate on a net its floorplan doesn't hold, a size off the 10 nm grid, or a port that nothing reaches. `make build` writes build/gds/multivibrator.gds, and `make render` redraws doc/multivibrator_layout.png from it with layout/render.py.
@@ -227,59 +248,24 @@ The extracted wire loads are far above the estimates that the schematic carried 
 
 Of these, 13.7 fF couple B to C and 3.1 fF couple C to T. They load the timing, sawtooth and state nodes, so every row of the models configuration that simulates block 1 is judged on this extracted netlist.
 
-## Set-up and use
+## Studies outside CI
 
-On a fresh machine of the chip kind, from the project's root:
+`make crossings` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there and meets its bench's rows, as doc/crossings.rst records.
 
-    make setup        # Debian packages the project needs; checks the image's ngspice, Icarus, KLayout, OpenROAD, Yosys, signoff and kit
-    make build        # the calibrator's co-simulation image for ngspice and the layout of block 1
+`make trim-study` repeats the orbit bench's trim with four disjoint 50-cycle segments at each code, at the tt and fast processes with 3.3 V and 27 C (extracted block 1, commit 6322125, whose circuits and benches are those of the sign-off run). The exponent of each segment, taken over its recorded widths as the trim takes it:
 
-Then:
-
-    make demo         # the whole circuit at tt: prints the search trace and the bits
-    make check        # the Tcl tests, then signoff run on every configuration in signoff/
-    make render       # doc/multivibrator_layout.png from the layout of block 1
-    make rules        # the project's own LU.b and wide-metal measurement on block 1
-    make crossings    # each block's shortest bench at the crossings of the ranges (doc/crossings.rst)
-    make trim-study   # the trim's exponent over four 50-cycle segments a code, at tt and fast
-    make plots        # doc/plots/ from the spec folder of a sign-off run (RUN=folder RUN_NAME="text for the titles")
-    make flow         # the calibrator through the stock OpenROAD flow, timed at slow and fast (build/flow)
-
-`make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
-
-The project needs `signoff`, the sign-off command installed on the machine. It judges what the project builds and builds nothing itself. Its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list, which is the state of this project while rows remain open.
-
-The measurements are Tcl (measure/, tcltest tests in tests/). The layout scripts are KLayout Python, since KLayout has no Tcl binding: layout/multivibrator.py and layout/render.py run in `klayout -zz`, and layout/rules.py runs under $PYTHON_EXE. make check runs layout/rules.py on block 1 and counts it as one check. It measures the latch-up rule and the wide-metal spacing rules below on a drawn layout, with the layers of the kit's layer map. It prints one line a violation with the rule, the layer and the bounding box in um, then `rules: N violations`. The exit status is 0 when the layout is clean, 1 on violations and 2 when the file cannot be read, the cell is missing or the cell is empty.
-
-| Rule | Layer | Wide line | Parallel run | Limit |
+| Code | tt segments | tt spread | fast segments | fast spread |
 |---|---|---|---|---|
-| LU.b | N+ Activ outside NWell | | | within 20 um of a substrate tie (pSD Activ outside NWell) |
-| M1.e | Metal1 | over 0.3 um | over 1 um | space 0.22 um |
-| M2.e to M5.e | Metal2 to Metal5 | over 0.39 um | over 1 um | space 0.24 um |
-| M1.f to M5.f | Metal1 to Metal5 | over 10 um | over 10 um | space 0.6 um |
-| TM2.bR | TopMetal2, outside IND | over 5 um | over 50 um | space 5 um |
+| 0 | 0.495 0.318 0.492 0.445 | 0.176 | 0.410 0.549 0.493 0.165 | 0.384 |
+| 1 | 0.329 0.326 0.179 0.366 | 0.186 | 0.255 0.087 0.112 0.068 | 0.187 |
+| 2 | 0.451 0.448 0.291 0.585 | 0.294 | 0.392 0.438 0.445 0.349 | 0.096 |
+| 3 | 0.479 0.370 0.352 0.221 | 0.258 | 0.280 0.371 0.405 0.309 | 0.125 |
+| 4 | 0.399 0.380 0.450 0.412 | 0.071 | 0.445 0.408 0.217 0.445 | 0.228 |
+| 5 | 0.289 0.540 0.390 0.459 | 0.252 | 0.199 0.565 0.234 0.502 | 0.365 |
+| 6 | 0.496 0.479 0.555 0.485 | 0.077 | 0.603 0.431 0.475 0.602 | 0.171 |
+| 7 | 0.388 0.388 0.367 0.315 | 0.073 | 0.616 0.284 0.530 0.501 | 0.332 |
 
-LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. The reach is a 64-sided polygon with its corners on the circle, so between the corners it falls up to 24 nm short and errs towards a violation. The parallel run is the overlap of two facing edges, so a neighbour broken into short edges is not counted as one run.
-
-## Ports
-
-| Port | Domain | Function |
-|---|---|---|
-| VDDA | 3.0 to 3.6 V | analog supply |
-| VDDD | 1.08 to 1.32 V | logic supply |
-| VSS | 0 V | ground |
-| IREF | VDDA | reference current, 10 uA into the pin |
-| EN | VDDD | enables bias and multivibrator; low holds C1, C2 and C3 discharged, resets the calibrator and drops DONE; must rise no later than the release of RST_N |
-| TRIM[2:0] | VDDA, static | I_bias = (4 + TRIM) x 62.5 nA; a change needs a reset |
-| CLK | VDDD | 2 MHz clock; B is sampled at the rising edge |
-| RST_N | VDDD | asynchronous reset, released synchronously |
-| LONG | VDDD | 1024 samples per search step when high, 16 when low, captured at reset release |
-| BIT | VDDD | calibrated raw bit, one per clock, valid while DONE is high |
-| DONE | VDDD | calibration finished and EN high |
-| RANGE | VDDD | the search ended at code 0 or 15 |
-| CODE[3:0] | VDDD | threshold code in use |
-| LOG_COUNT[10:0], LOG_STROBE | VDDD | ones counted in the step that just ended, and its strobe |
-| OSC | VDDD | multivibrator output, for production trim and test |
+Every segment of every code is chaotic, with exponents of 0.07 to 0.62. 50 cycles give a code's exponent within 0.07 to 0.38, which is wider than the differences between the products of most codes, so the trim's choice among the chaotic codes is partly decided by the record. That choice no longer matters for the rows, since every code expands, and a longer segment would cost CPU time without making the map more chaotic, so the trim keeps 50 cycles a code, as the datasheet's procedure does. Fast code 1 is the weakest (0.07 to 0.25).
 
 ## Files
 
