@@ -1,12 +1,125 @@
 Tanseed datasheet
 =================
 
-Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at about 7.2 MHz at typical (orbit bench, extracted block 1, nominal tt run of the sign-off run named in the README). The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch.
+Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at about 7.2 MHz at typical. The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch. B is held by a bottom-plate sampler at each rising clock edge and compared with the threshold of a 4-bit rppd string DAC by a StrongARM comparator. At start-up a calibrator in the logic domain searches the DAC code that makes ones and zeros equally likely.
+
+The analog blocks use sg13_hv devices on VDDA and the calibrator uses sg13g2_stdcell cells on VDDD.
+
+::
+
+    IREF -> bias (mirrors, TRIM[2:0]) --VBP, VBN, VBNI, VBNC--> multivibrator (C1, C2, C3, Mpw, Mc, Md)
+                                                                  | B              | OSC_H
+    CLK --> level_up --> clkgen --PHI1E, PHI1, PHI2, CLKC--> sampler (PMOS follower, bottom-plate Cs, replica Cs)
+                                                                  | VS, VTHS
+                                                                  v
+    CODE[3:0] <-- calibrator (VDDD) <-- level_down <-- comparator (StrongARM, SR latch)
+    CODE --> level_up (x4) --> dac (rppd string, switch tree) --VTH--> sampler
+    OSC_H --> level_down --> OSC
+
+Every figure below names its source: the real-number model, a schematic simulation, a simulation with block 1 as its extracted layout, or the routed calibrator. Unless a figure names another run, it comes from the sign-off run named under Characteristics.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - VDDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - 0
+     - 27
+     - 85
+     - C
+   * - IREF, into the pin
+     -
+     - 10
+     -
+     - uA
+   * - CLK frequency
+     -
+     - 2
+     -
+     - MHz
+
+The corners of the characteristics are tt (3.3 V, 1.2 V, 27 C), slow (ss devices, worst-case resistors and capacitors, 3.0 V, 1.08 V, 0 C) and fast (ff devices, best-case resistors and capacitors, 3.6 V, 1.32 V, 85 C).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Function
+   * - VDDA
+     - 3.0 to 3.6 V
+     - analog supply
+   * - VDDD
+     - 1.08 to 1.32 V
+     - logic supply
+   * - VSS
+     - 0 V
+     - ground
+   * - IREF
+     - VDDA
+     - reference current, 10 uA into the pin
+   * - EN
+     - VDDD
+     - enables bias and multivibrator. Low holds C1, C2 and C3 discharged, resets the calibrator and drops DONE. Must rise no later than the release of RST_N.
+   * - TRIM[2:0]
+     - VDDA, static
+     - I_bias = (4 + TRIM) x 62.5 nA. A change needs a reset.
+   * - CLK
+     - VDDD
+     - 2 MHz clock. B is sampled at the rising edge.
+   * - RST_N
+     - VDDD
+     - asynchronous reset, released synchronously
+   * - LONG
+     - VDDD
+     - 1,024 samples a search step when high, 16 when low, captured at the release of RST_N
+   * - BIT
+     - VDDD
+     - calibrated raw bit, one a clock, valid while DONE is high
+   * - DONE
+     - VDDD
+     - calibration finished and EN high
+   * - RANGE
+     - VDDD
+     - the search ended at code 0 or 15
+   * - CODE[3:0]
+     - VDDD
+     - threshold code in use
+   * - LOG_COUNT[10:0], LOG_STROBE
+     - VDDD
+     - ones counted in the step that just ended, and its strobe
+   * - OSC
+     - VDDD
+     - multivibrator output, for production trim and test
 
 Operation
 ---------
 
-EN starts the bias and releases C1, C2 and C3. The calibrator waits eight clocks after EN and two after the release of RST_N, then runs a four-step binary search of the DAC code, most significant bit first. Each step drops the first sample after the code change and counts ones over 16 or 1,024 samples, as LONG selects. More than half ones keeps the bit. DONE rises after at most 8 + 4(N + 1) clocks, which is 38 us for N = 16 and 2.05 ms for N = 1,024, and BIT then carries one raw bit per clock. EN must rise no later than the release of RST_N. Released together, which is the latest order allowed and the one the top bench uses, they give DONE 38 us after reset, and an EN raised at least 4 us ahead of the release shortens this to 35 us. EN low holds the calibrator in reset and drops DONE at once, and every rise of EN repeats the wait and the whole search. RANGE flags a search that ended at code 0 or 15.
+EN starts the bias and releases C1, C2 and C3. The multivibrator oscillates within 0.40 to 0.51 us of EN after a 10 us supply ramp (extracted block 1, startup bench). The calibrator waits eight clocks after EN and two after the release of RST_N, then runs a four-step binary search of the DAC code, most significant bit first. Each step drops the first sample after the code change and counts ones over 16 or 1,024 samples, as LONG selects. More than half ones keeps the bit. DONE rises after at most 8 + 4(N + 1) clocks, which is 38 us for N = 16 and 2.05 ms for N = 1,024, and BIT then carries one raw bit per clock.
+
+EN must rise no later than the release of RST_N. Released together, which is the latest order allowed and the one the top bench uses, they give DONE 38 us after reset, and an EN raised at least 4 us ahead of the release shortens this to 35 us. EN low holds the calibrator in reset and drops DONE at once, and every rise of EN repeats the wait and the whole search. RANGE flags a search that ended at code 0 or 15. The product uses LONG high.
+
+Each step's count leaves on LOG_COUNT with a strobe on LOG_STROBE, so a tester can audit every decision of the search.
 
 Timing within one clock
 -----------------------
@@ -35,13 +148,171 @@ Production trim of I_bias
 The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whole supply and temperature range. I_bias is (4 + TRIM) x 62.5 nA with the nominal 10 uA on IREF, and Md sinks all of it from C3. The procedure observes the pulse widths on OSC, which map one to one onto v_c:
 
 1. Enable the part and wait at least 3 us.
-2. For each of the eight codes, record the widths of about 50 consecutive high pulses on OSC and their mean rate.
+2. For each of the eight codes, drop six pulses, then record the widths of the next 50 high pulses on OSC and their mean rate.
 3. Fit the return map of the widths (width n against width n + 1) with two branches, and take the exponent as the mean of ln|slope| of the fitted map over the recorded widths.
-4. Score each code by the smallest product of exponent and mean cycle rate among the code and its neighbours, keep the code with the best score (its own product breaks a tie), and apply a reset after setting it, since a TRIM change needs a new calibration. A code beside a periodic window is passed over, since the windows move when supply and temperature leave the trim conditions.
+4. Score each code by the smallest product of exponent and mean cycle rate among the code and its neighbours. A code whose fit fails scores its neighbours at minus infinity.
+5. Keep the code with the best score, the larger own product breaking a tie, and apply a reset after setting it, since a TRIM change needs a new calibration.
 
-The orbit bench applies exactly this rule at the corner's process, from a set state inside the attractor with six cycles dropped and 50 fitted at each code, and then records 200 cycles at the corner's own supply and temperature, from EN with its first 3 us dropped.
+A code beside a periodic window is passed over, since the windows move when supply and temperature leave the trim conditions. The orbit and model benches apply exactly this rule at the corner's process, each code from a set state inside the attractor (C1 charged, C2 reset, v_c at 0.9 V), and then record 200 cycles at the corner's own supply and temperature from EN, with the first 3 us dropped.
 
-Results
--------
+.. figure:: plots/trim_codes.png
 
-The table of results, with the run that made each figure, is in the README.
+   Lyapunov exponent of the pulse-width map and mean cycle rate at each of the eight I_bias trim codes, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 6 at tt, 7 at slow and 7 at fast. Sign-off run on @run, drawn by tools/plots.tcl.
+
+.. figure:: plots/return_map.png
+
+   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on @run, drawn by tools/plots.tcl.
+
+Calibration
+-----------
+
+The search sets the threshold near B's time median, so it removes the comparator's offset together with the spread of B. Before calibration, with the DAC at its mid code 8, the ones fraction depends on where the median falls. After it, the threshold is left above the half-ones level by up to one step, because the search keeps the highest code with more than half ones. The threshold error left is the chosen code's level plus the offset, less the level at which the model's held samples give half ones.
+
+Model bench, with the model fitted at each corner to extracted block 1 and to the schematic periphery, 1,024 samples a step and 65,536 bits after DONE. The offset column at code 8 is the nominal comparator's, from a binary search of B against VTH in the periphery deck (schematic):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - trim code
+     - 6
+     - 7
+     - 7
+   * - comparator offset at code 8, mV
+     - -0.50
+     - -0.50
+     - -0.50
+   * - B's time median, V (code)
+     - 0.4450 (7.61)
+     - 0.4371 (6.31)
+     - 0.4400 (9.12)
+   * - ones fraction before calibration (code 8)
+     - 0.4891
+     - 0.4627
+     - 0.5356
+   * - ones fraction after calibration (end code)
+     - 0.5131 (7)
+     - 0.5115 (6)
+     - 0.5117 (9)
+   * - threshold error left, mV
+     - -16.7
+     - -14.3
+     - -13.8
+   * - with +35 mV offset: ones fraction (end code), error left in mV
+     - 0.5346 (5), -42.2
+     - 0.5370 (4), -44.5
+     - 0.5286 (7), -33.0
+   * - with -35 mV offset: ones fraction (end code), error left in mV
+     - 0.5165 (8), -20.7
+     - 0.5409 (6), -48.8
+     - 0.5181 (10), -21.0
+
+The input-referred offset of the comparator with the sampler, over five mismatch samples a corner, is -14.5 to 0.5 mV at tt, -13.5 to 1.5 mV at slow and -15.5 to 0.5 mV at fast (schematic, offset bench), inside the plus and minus 35 mV that the calibration is shown to absorb. The LSB is 30.5 mV at tt, 32.9 mV at slow and 27.3 mV at fast, and one code moves the ones fraction by at most 2.88% at tt.
+
+.. figure:: plots/b_density.png
+
+   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.445 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.91 per volt moves the ones fraction by 2.8%. Sign-off run on @run, drawn by tools/plots.tcl.
+
+With LONG low the whole circuit calibrates in 37.98 us at every corner (extracted block 1, top bench), and each logged count matches the raw bits that the calibrator saw. A count of 16 samples decides on noise within a few codes of B's median, so its end code varies from part to part.
+
+.. figure:: plots/calibration_trace.png
+
+   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6, 5 and ends at 4, after counts of 6, 11, 6 and 8 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on @run, drawn by tools/plots.tcl.
+
+Raw bits
+--------
+
+BIT carries the comparator's decision of each clock, registered in the logic domain. The bits are not whitened. Consecutive bits are anti-correlated, because v_c sweeps down the Md branch for five to six cycles between follower jumps, a quasi-periodic carrier that a 500 ns clock samples at a half to four fifths of its period. A sampling edge late in a long cycle reads a one, and a long cycle is followed by several short ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - ones fraction of 65,536 bits (model)
+     - 0.5131
+     - 0.5115
+     - 0.5117
+   * - lag-1 of 65,536 bits (model)
+     - -0.048
+     - -0.160
+     - -0.034
+   * - lag-1 of the record (extracted block 1), four segments
+     - -0.103 (-0.160 to -0.016)
+     - -0.189 (-0.232 to -0.128)
+     - -0.051 (-0.091 to -0.018)
+   * - lag-1 of the last 100 cycles, transistors and model replay
+     - -0.050, -0.036
+     - -0.148, -0.144
+     - -0.067, -0.062
+   * - bits equal in that replay
+     - 98.98%
+     - 99.47%
+     - 99.28%
+
+The transistor figure samples the 200-cycle record of extracted block 1 at 100 clock phases with the threshold at B's time median, and its range covers four disjoint segments of the record. The model's figure comes from 65,536 bits after calibration. The lag-1 stretch goal of 0.05 in magnitude is met at tt and fast and missed at slow.
+
+Logic implementation
+--------------------
+
+The calibrator (rtl/calibrator.sv) is synthesised, placed and routed by the kit's stock OpenROAD flow for sg13g2_stdcell with a 500 ns clock and a 5% derate on every cell and net delay (1.05 late, 0.95 early). The routed layout is timed once for each corner, with only that corner's Liberty file loaded, the flow's extracted parasitics and flow/constraint.sdc. LONG, BIT_RAW and every output have a maximum delay of 100 ns and a minimum of 0 against the clock. RST_N and EN are asynchronous, pass two-register synchronisers and are bounded to 250 ns with no hold check. BIT_RAW is registered on the falling edge of CLK, 250 ns after the sampling edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+   * - setup slack, ns
+     - 149.05
+     - 149.48
+   * - hold slack, ns
+     - 0.3314
+     - 0.1106
+
+The router left no violations (DRC and antenna). The least setup slack is on BIT, which the falling edge launches, and the least hold slack on LOG_STROBE at fast. The flow's own LVS is not run, since it fails as installed, and its GDS is not streamed.
+
+Characteristics
+---------------
+
+@characteristics
+
+Area and current
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - block 1, the multivibrator with C1, C2 and C3
+     - 11,141 um2 (103.3 x 107.9 um)
+     - drawn layout, layout/multivibrator.py
+   * - calibrator, 335 cells
+     - 5,325 um2 of cells in a core of 11,634 um2 (40% utilisation)
+     - routed by the stock OpenROAD flow
+   * - bias, clock generator, sampler, comparator, DAC and level shifters
+     - not drawn
+     -
+
+.. figure:: multivibrator_layout.png
+
+   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds.
+
+Block 1 exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
+
+The mean current drawn from VDDA is 78.65 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). The calibrator's power, from the flow's report_power at its default switching activity, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, an estimate which no transistor run checks.
+
+Known limitations
+-----------------
+
+* At 3.6 V, SN in the multivibrator's Schmitt trigger falls 176 mV below VSS in the cycles after EN and puts 3.776 V between SN and VDDA at fast, above the 3.63 V allowed across a device (extracted block 1, rails bench). The row rails_device_voltage is unmet.
+* The raw bits are anti-correlated (lag-1 down to -0.19 at slow on the transistors), so the stream must be conditioned before use as a nonce.
+* The 16-sample search (LONG low) decides on noise within a few codes of B's median, and its end code varies from part to part. The product uses 1,024 samples.
+* The calibrator is timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, which lie outside the 0 to 85 C range, and with one nominal set of wire parasitics.
