@@ -1,7 +1,7 @@
 Tanseed datasheet
 =================
 
-Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at about 7.2 MHz at typical. The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch. B is held by a bottom-plate sampler at each rising clock edge and compared with the threshold of a 4-bit rppd string DAC by a StrongARM comparator. At start-up a calibrator in the logic domain searches the DAC code that makes ones and zeros equally likely.
+Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at 7.16 MHz at tt, 6.69 MHz at slow and 7.84 MHz at fast (extracted block 1 after trim, orbit bench). The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch. B is held by a bottom-plate sampler at each rising clock edge and compared with the threshold of a 4-bit rppd string DAC by a StrongARM comparator. At start-up a calibrator in the logic domain searches the DAC code that makes ones and zeros equally likely.
 
 The analog blocks use sg13_hv devices on VDDA and the calibrator uses sg13g2_stdcell cells on VDDD.
 
@@ -157,11 +157,11 @@ A code beside a periodic window is passed over, since the windows move when supp
 
 .. figure:: plots/trim_codes.png
 
-   Lyapunov exponent of the pulse-width map and mean cycle rate at each of the eight I_bias trim codes, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 6 at tt, 7 at slow and 7 at fast. Sign-off run on @run, drawn by tools/plots.tcl.
+   Lyapunov exponent of the pulse-width map and mean cycle rate at each of the eight I_bias trim codes, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 6 at tt, 7 at slow and 7 at fast. Sign-off run on e397152, drawn by tools/plots.tcl.
 
 .. figure:: plots/return_map.png
 
-   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on @run, drawn by tools/plots.tcl.
+   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on e397152, drawn by tools/plots.tcl.
 
 Calibration
 -----------
@@ -214,13 +214,13 @@ The input-referred offset of the comparator with the sampler, over five mismatch
 
 .. figure:: plots/b_density.png
 
-   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.445 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.91 per volt moves the ones fraction by 2.8%. Sign-off run on @run, drawn by tools/plots.tcl.
+   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.445 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.91 per volt moves the ones fraction by 2.8%. Sign-off run on e397152, drawn by tools/plots.tcl.
 
 With LONG low the whole circuit calibrates in 37.98 us at every corner (extracted block 1, top bench), and each logged count matches the raw bits that the calibrator saw. A count of 16 samples decides on noise within a few codes of B's median, so its end code varies from part to part.
 
 .. figure:: plots/calibration_trace.png
 
-   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6, 5 and ends at 4, after counts of 6, 11, 6 and 8 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on @run, drawn by tools/plots.tcl.
+   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6, 5 and ends at 4, after counts of 6, 11, 6 and 8 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on e397152, drawn by tools/plots.tcl.
 
 Raw bits
 --------
@@ -280,7 +280,284 @@ The router left no violations (DRC and antenna). The least setup slack is on BIT
 Characteristics
 ---------------
 
-@characteristics
+Every row as signoff judges it, from the sign-off run on e397152: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, or from the routed calibrator. A range covers the five mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - slow
+     - fast
+     - Unit
+     - From
+   * - orbit_no_short_period
+     - min 5
+     - 31.14 to 249.3
+     - 6.199 to 187.5
+     - 110.5 to 199.7
+     - mV
+     - extracted block 1
+   * - map_lyapunov
+     - min 0.25
+     - 0.4179
+     - 0.3688
+     - 0.4572
+     - 1/cycle
+     - extracted block 1
+   * - cycle_rate_slow
+     - min 4
+     - \-
+     - 6.692
+     - \-
+     - MHz
+     - extracted block 1
+   * - startup_time
+     - max 2
+     - 0.4535
+     - 0.5105
+     - 0.4045
+     - us
+     - extracted block 1
+   * - calibration_time
+     - max 40
+     - 37.98
+     - 37.98
+     - 37.98
+     - us
+     - extracted block 1
+   * - calibration_decisions
+     - max 0
+     - 0
+     - 0
+     - 0
+     - 
+     - extracted block 1
+   * - bits_both_values
+     - min 1, max 63
+     - 42
+     - 37
+     - 41
+     - 
+     - extracted block 1
+   * - function_typical
+     - min 0.25, max 0.75
+     - 0.6562
+     - \-
+     - \-
+     - 
+     - extracted block 1
+   * - supply_current
+     - max 200
+     - 78.65
+     - \-
+     - \-
+     - uA
+     - extracted block 1
+   * - model_ones_fraction
+     - min 0.44, max 0.56
+     - 0.5131
+     - 0.5115
+     - 0.5117
+     - 
+     - model, fitted to extracted block 1
+   * - model_rate_agreement
+     - max 5
+     - 2.767
+     - 0.865
+     - 3.024
+     - %
+     - model, fitted to extracted block 1
+   * - dac_step
+     - max 3
+     - 2.878
+     - \-
+     - \-
+     - %
+     - model, fitted to extracted block 1
+   * - model_lag1_stretch
+     - max 0.05
+     - 0.0477
+     - 0.1601
+     - 0.0344
+     - 
+     - model, fitted to extracted block 1
+   * - model_ones_stretch
+     - min 0.48, max 0.52
+     - 0.5131
+     - 0.5115
+     - 0.5117
+     - 
+     - model, fitted to extracted block 1
+   * - logic_bench
+     - max 0
+     - 0
+     - \-
+     - \-
+     - 
+     - model and RTL
+   * - logic_reset
+     - max 0
+     - 0
+     - \-
+     - \-
+     - 
+     - model and RTL
+   * - flow_violations
+     - max 0
+     - 0
+     - \-
+     - \-
+     - 
+     - routed calibrator
+   * - flow_setup_slow
+     - min 0
+     - 149
+     - \-
+     - \-
+     - ns
+     - routed calibrator
+   * - flow_hold_slow
+     - min 0
+     - 0.3314
+     - \-
+     - \-
+     - ns
+     - routed calibrator
+   * - flow_setup_fast
+     - min 0
+     - 149.5
+     - \-
+     - \-
+     - ns
+     - routed calibrator
+   * - flow_hold_fast
+     - min 0
+     - 0.1106
+     - \-
+     - \-
+     - ns
+     - routed calibrator
+   * - map_md_slope
+     - min 1.3
+     - 1.249 to 1.786
+     - 1.802 to 1.966
+     - 1.353 to 1.538
+     - 
+     - extracted block 1
+   * - map_contracting_zone
+     - max 0.05
+     - 0 to 0.0175
+     - 0 to 0.009
+     - 0.0075 to 0.0255
+     - 
+     - extracted block 1
+   * - model_replay_lag1
+     - max 0.03
+     - 0.0139
+     - 0.004
+     - 0.0049
+     - 
+     - model, fitted to extracted block 1
+   * - model_replay_bits
+     - min 0.95
+     - 0.9898
+     - 0.9947
+     - 0.9928
+     - 
+     - model, fitted to extracted block 1
+   * - model_no_short_period
+     - min 5
+     - 70.72
+     - 155.2
+     - 58.39
+     - mV
+     - model, fitted to extracted block 1
+   * - model_ones_offset_high
+     - min 0.44, max 0.56
+     - 0.5346
+     - 0.537
+     - 0.5286
+     - 
+     - model, fitted to extracted block 1
+   * - model_ones_offset_low
+     - min 0.44, max 0.56
+     - 0.5165
+     - 0.5409
+     - 0.5181
+     - 
+     - model, fitted to extracted block 1
+   * - dac_window
+     - min 0
+     - 191
+     - 171.9
+     - 126.3
+     - mV
+     - model, fitted to extracted block 1
+   * - rails_over_vdda
+     - max 300
+     - 156.3
+     - 141.1
+     - 174.9
+     - mV
+     - extracted block 1
+   * - rails_under_vss
+     - max 300
+     - 165.2
+     - 158.4
+     - 175.6
+     - mV
+     - extracted block 1
+   * - rails_device_voltage
+     - max 3.63
+     - 3.465
+     - 3.158
+     - 3.776
+     - V
+     - extracted block 1
+   * - level_up_slow_high_vdda
+     - max 3
+     - \-
+     - 1.552
+     - \-
+     - ns
+     - schematic
+   * - level_up_slow_high_vdda_rise
+     - max 3
+     - \-
+     - 0.835
+     - \-
+     - ns
+     - schematic
+   * - level_up_fast_low_vdda
+     - max 3
+     - \-
+     - \-
+     - 1.313
+     - ns
+     - schematic
+   * - dac_loop_stability
+     - min 45
+     - 72.84
+     - 74.03
+     - 71.77
+     - deg
+     - schematic
+   * - dac_loop_start
+     - max 5
+     - 0
+     - 0
+     - 0
+     - us
+     - schematic
+   * - comparator_offset
+     - min -35, max 35
+     - -14.5 to 0.5
+     - -13.5 to 1.5
+     - -15.5 to 0.5
+     - mV
+     - schematic
 
 Area and current
 ----------------

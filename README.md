@@ -17,7 +17,7 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 267a795 with an empty HOME, which ended with '159 passed, 0 failed' (the calibrator's own checks now run inside signoff's logic bench and count as one item there). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery; the logic rows from the calibrator's RTL around the model. The last column says which, since signoff's own values file labels every run of a models configuration as schematic. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. Stretch rows are printed and gate nothing. A dash means no value: the corner is not in the row or the bench is not built. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit e397152 with an empty HOME, which ended with '174 passed, 0 failed'. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery; the logic rows from the calibrator's RTL around the model, and the flow rows from the routed calibrator, which signoff files under tt although each row names the corner that it times. The last column says which, since signoff's own values file labels every run of a models configuration as schematic. The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. Stretch rows are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
 
 | Row | Limit | tt | slow | fast | Unit | From |
 |---|---|---|---|---|---|---|
@@ -37,11 +37,11 @@ Every row as signoff judges it, from one whole run of .ci/run (`make check`) on 
 | model_ones_stretch | min 0.48, max 0.52 | 0.5131 | 0.5115 | 0.5117 |  | model, fitted to extracted block 1 |
 | logic_bench | max 0 | 0 | - | - |  | model and RTL |
 | logic_reset | max 0 | 0 | - | - |  | model and RTL |
-| flow_violations | max 0 | - | - | - |  | not run |
-| flow_setup_slow | min 0 | - | - | - |  | not run |
-| flow_hold_slow | min 0 | - | - | - |  | not run |
-| flow_setup_fast | min 0 | - | - | - |  | not run |
-| flow_hold_fast | min 0 | - | - | - |  | not run |
+| flow_violations | max 0 | 0 | - | - |  | routed calibrator |
+| flow_setup_slow | min 0 | 149 | - | - | ns | routed calibrator |
+| flow_hold_slow | min 0 | 0.3314 | - | - | ns | routed calibrator |
+| flow_setup_fast | min 0 | 149.5 | - | - | ns | routed calibrator |
+| flow_hold_fast | min 0 | 0.1106 | - | - | ns | routed calibrator |
 | map_md_slope | min 1.3 | 1.249 to 1.786 | 1.802 to 1.966 | 1.353 to 1.538 |  | extracted block 1 |
 | map_contracting_zone | max 0.05 | 0 to 0.0175 | 0 to 0.009 | 0.0075 to 0.0255 |  | extracted block 1 |
 | model_replay_lag1 | max 0.03 | 0.0139 | 0.004 | 0.0049 |  | model, fitted to extracted block 1 |
@@ -80,7 +80,7 @@ Then:
     make demo         # the model bench at tt, about 7 minutes: search trace, ones fraction and first bits of the model
     make check        # the Tcl tests, then signoff run on every configuration in signoff/
 
-`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. Other targets:
+`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. On the clean clone of the sign-off run below it took 6.1 CPU-minutes and ended on code 7 with a ones fraction of 0.5131. Other targets:
 
     make demo-circuit # the whole circuit at tt with the calibrator co-simulated, about 20 minutes: search trace and 64 bits
     make flow         # the calibrator through the stock OpenROAD flow, into build/flow
@@ -185,7 +185,7 @@ The flow repairs both corners at once, with a hold margin of 0.1 ns. Clock tree 
 | FILL_CELLS | sg13g2_fill_1, sg13g2_fill_2 | no decap cells |
 | CORE_UTILIZATION, PLACE_DENSITY | 40%, 0.6 | |
 
-violations is the detailed router's final DRC count plus the nets that fail the antenna check after routing. The figures below come from the extracted routed layout, in one run of `signoff sim signoff/tanseed.toml flow`. The platform has one set of extraction rules, which both corners use. The run took 1.7 CPU-minutes (86.7 s user and 15.7 s system) with one thread.
+violations is the detailed router's final DRC count plus the nets that fail the antenna check after routing. The figures below come from the extracted routed layout in the sign-off run above. The platform has one set of extraction rules, which both corners use. The flow bench took 1.6 minutes there, with one thread.
 
 | Figure | Value | Limit |
 |---|---|---|
@@ -282,13 +282,13 @@ Every segment of every code is chaotic, with exponents of 0.07 to 0.62. 50 cycle
 | signoff/ | the configurations, the locked limits, the pending list and the planted fault patches |
 | tests/ | tcltest tests and tests/cases/ |
 | doc/ | datasheet, design review table, design failure notes, crossings, the rendered layout of block 1, and the datasheet plots in doc/plots/ |
-| tools/ | set-up and check scripts, the crossings script, the results table, the run times and the plots of a signoff run |
+| tools/ | set-up and check scripts, the crossings script, the results table, the run times and the plots of a signoff run, and the demo printout |
 
 ## CPU time
 
-Minutes of each run of the same .ci/run on 8 cores (commit 267a795), from `tclsh tools/runtimes.tcl build/signoff/tanseed/spec`: the time from the start of each run to the last write of its log, with eight runs at a time, one ngspice thread each. The 54 runs took 203.0 minutes, over the 190 CPU-minute budget of a 2-core machine by this measure. Every bench ran 20 to 35% longer than the same decks in the sign-off run before (orbit 4.2 to 5.2 minutes then, 5.4 to 6.6 now; top 14.5 to 15.2 then, 19.3 to 21.6 now), including the orbit runs, whose deck and trim did not change.
+The whole .ci/run on a clean clone of commit e397152 took 207.8 CPU-minutes (12,387 s user and 78 s system, from `/usr/bin/time` around .ci/run) and 40.5 minutes of wall time on 8 cores, with eight runs at a time and one ngspice thread each. That is over the 190 CPU-minute budget, so cpu-budget stays open in signoff/pending.
 
-To separate the machine's load from the check's cost, orbit and top were run again at tt after that run, two at a time as on a 2-core machine, with `time signoff sim ... --samples 0`. They took 5.07 and 18.7 CPU-minutes (user and system), 0.89 and 0.94 of their figures in the table. Scaled by those ratios the check comes to about 183 CPU-minutes, inside the budget by an estimate rather than a measurement, so cpu-budget stays open in signoff/pending. Each top run still takes more than its 15-minute share. The model bench runs at three corners and again for the dac_tap_long fault at tt, each run 6.5 to 6.6 minutes against its 7, and the logic bench once in 0.1 minutes.
+The table gives the minutes of each run of tanseed.toml in that run, from `tclsh tools/runtimes.tcl build/signoff/tanseed/spec`: the time from the start of the run to the last write of its log. The 55 runs took 197.7 minutes. The three planted faults of tanseed.toml took 400 s more (the model bench at tt again for dac_tap_long, the start-up bench at three corners and the logic bench), and block 1's configuration, the Tcl tests, the build and the rule script the rest. The orbit runs spend about 60% of their time in the trim's eight runs of 57 cycles and the rest in the 200-cycle record, and the model bench repeats the same trim and record at its corner before the fit. Each top run takes 19.3 to 21.1 minutes against its 15-minute share. Every figure of this run equals that of the sign-off run on 267a795, whose circuits and benches are the same. The same 54 runs took 203.0 minutes there and 196.1 here.
 
 | Bench | Run | Minutes |
 |---|---|---|
@@ -298,52 +298,53 @@ To separate the machine's load from the check's cost, orbit and top were run aga
 | dac_start | fast | 0.1 |
 | dac_start | slow | 0.1 |
 | dac_start | tt | 0.1 |
+| flow | tt | 1.6 |
 | logic | tt | 0.1 |
-| model | fast | 6.5 |
-| model | slow | 6.6 |
-| model | tt | 6.6 |
+| model | fast | 6.9 |
+| model | slow | 6.8 |
+| model | tt | 7.1 |
 | offset | fast_sample_1 | 0.3 |
 | offset | fast_sample_2 | 0.4 |
 | offset | fast_sample_3 | 0.3 |
-| offset | fast_sample_4 | 0.3 |
+| offset | fast_sample_4 | 0.4 |
 | offset | fast_sample_5 | 0.3 |
 | offset | slow_sample_1 | 0.3 |
-| offset | slow_sample_2 | 0.3 |
-| offset | slow_sample_3 | 0.3 |
-| offset | slow_sample_4 | 0.3 |
+| offset | slow_sample_2 | 0.4 |
+| offset | slow_sample_3 | 0.4 |
+| offset | slow_sample_4 | 0.5 |
 | offset | slow_sample_5 | 0.4 |
-| offset | tt_sample_1 | 0.4 |
-| offset | tt_sample_2 | 0.4 |
-| offset | tt_sample_3 | 0.3 |
+| offset | tt_sample_1 | 0.3 |
+| offset | tt_sample_2 | 0.3 |
+| offset | tt_sample_3 | 0.4 |
 | offset | tt_sample_4 | 0.4 |
-| offset | tt_sample_5 | 0.3 |
-| orbit | fast | 5.8 |
-| orbit | fast_sample_1 | 5.7 |
+| offset | tt_sample_5 | 0.4 |
+| orbit | fast | 5.9 |
+| orbit | fast_sample_1 | 5.6 |
 | orbit | fast_sample_2 | 5.6 |
-| orbit | fast_sample_3 | 5.7 |
-| orbit | fast_sample_4 | 5.4 |
-| orbit | fast_sample_5 | 5.8 |
-| orbit | slow | 6.1 |
-| orbit | slow_sample_1 | 6.4 |
-| orbit | slow_sample_2 | 6.3 |
-| orbit | slow_sample_3 | 6.2 |
-| orbit | slow_sample_4 | 6.3 |
-| orbit | slow_sample_5 | 6.2 |
-| orbit | tt | 5.7 |
-| orbit | tt_sample_1 | 6.6 |
-| orbit | tt_sample_2 | 6.3 |
-| orbit | tt_sample_3 | 6.1 |
-| orbit | tt_sample_4 | 6.1 |
-| orbit | tt_sample_5 | 6.2 |
+| orbit | fast_sample_3 | 5.2 |
+| orbit | fast_sample_4 | 5.2 |
+| orbit | fast_sample_5 | 5.2 |
+| orbit | slow | 6.2 |
+| orbit | slow_sample_1 | 5.7 |
+| orbit | slow_sample_2 | 5.6 |
+| orbit | slow_sample_3 | 5.9 |
+| orbit | slow_sample_4 | 5.5 |
+| orbit | slow_sample_5 | 5.6 |
+| orbit | tt | 5.8 |
+| orbit | tt_sample_1 | 5.8 |
+| orbit | tt_sample_2 | 5.5 |
+| orbit | tt_sample_3 | 5.4 |
+| orbit | tt_sample_4 | 5.6 |
+| orbit | tt_sample_5 | 5.5 |
 | periphery | fast_vdd_3.0_vdig_1.08 | 2.0 |
-| periphery | slow_vdd_3.6_vdig_1.08 | 2.1 |
-| rails | fast | 0.7 |
-| rails | slow | 0.7 |
+| periphery | slow_vdd_3.6_vdig_1.08 | 2.3 |
+| rails | fast | 0.6 |
+| rails | slow | 0.5 |
 | rails | tt | 0.5 |
-| startup | fast | 0.9 |
-| startup | slow | 0.8 |
-| startup | tt | 0.8 |
-| top | fast | 21.6 |
+| startup | fast | 0.6 |
+| startup | slow | 0.6 |
+| startup | tt | 0.6 |
+| top | fast | 21.1 |
 | top | slow | 19.3 |
-| top | tt | 20.0 |
-| all | 54 runs | 203.0 |
+| top | tt | 20.5 |
+| all | 55 runs | 197.7 |
