@@ -80,7 +80,7 @@ Then:
     make demo         # the model bench at tt, about 7 minutes: search trace, ones fraction and first bits of the model
     make check        # the Tcl tests, then signoff run on every configuration in signoff/
 
-`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. On the clean clone of the sign-off run below it took 6.1 CPU-minutes and ended on code 7 with a ones fraction of 0.5131. Other targets:
+`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. On the clean clone of the sign-off run above it took 6.1 CPU-minutes and ended on code 7 with a ones fraction of 0.5131. Other targets:
 
     make demo-circuit # the whole circuit at tt with the calibrator co-simulated, about 20 minutes: search trace and 64 bits
     make flow         # the calibrator through the stock OpenROAD flow, into build/flow
