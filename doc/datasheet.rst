@@ -166,9 +166,9 @@ A code beside a periodic window is passed over, since the windows move when supp
 Calibration
 -----------
 
-The search sets the threshold near B's time median, so it removes the comparator's offset together with the spread of B. Before calibration, with the DAC at its mid code 8, the ones fraction depends on where the median falls. After it, the threshold is left above the half-ones level by up to one step, because the search keeps the highest code with more than half ones. The threshold error left is the chosen code's level plus the offset, less the level at which the model's held samples give half ones.
+The search sets the threshold near B's time median, so it removes the comparator's offset together with the spread of B. Before calibration, with the DAC at its mid code 8, the ones fraction depends on where the median falls. After it, the threshold is left below the half-ones level by up to one step, because the search keeps the highest code with more than half ones. The threshold error left is the chosen code's level plus the offset, less the level at which the model's held samples give half ones.
 
-Model bench, with the model fitted at each corner to extracted block 1 and to the schematic periphery, 1,024 samples a step and 65,536 bits after DONE. The offset column at code 8 is the nominal comparator's, from a binary search of B against VTH in the periphery deck (schematic):
+The table gives the model bench's figures, with the model fitted at each corner to extracted block 1 and to the schematic periphery, 1,024 samples a step and 65,536 bits after DONE. The offset at code 8 is the nominal comparator's, from a binary search of B against VTH in the periphery deck (schematic). The rows at plus and minus 35 mV repeat the calibration with that offset added to the comparator.
 
 .. list-table::
    :header-rows: 1
