@@ -580,7 +580,7 @@ Area and current
 
 .. figure:: multivibrator_layout.png
 
-   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds.
+   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds. The picture was drawn at commit 6322125. The layout script and block 1's netlist have not changed since, and a new render of the layout that ``make build`` writes from the sources of the sign-off run gives the same file.
 
 Block 1 exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
