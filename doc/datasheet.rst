@@ -584,7 +584,7 @@ Area and current
 
 Block 1 exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
-The mean current drawn from VDDA is 78.65 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). The calibrator's power, from the flow's report_power at its default switching activity, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, an estimate which no transistor run checks.
+The mean current drawn from VDDA is 78.65 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
 
 Known limitations
 -----------------
