@@ -36,11 +36,11 @@ set make [list make -C $folder -f [file join $env(FLOW_HOME) Makefile] \
     DESIGN_CONFIG=$config WORK_HOME=$work NUM_CORES=1]
 
 # folders and Liberty files as the flow resolves them
-if {[catch {exec {*}$make print-RESULTS_DIR print-REPORTS_DIR print-LOG_DIR \
+if {[catch {exec {*}$make print-RESULTS_DIR print-LOG_DIR \
         print-SLOW_LIB_FILES print-FAST_LIB_FILES 2>@1} settings]} {
     fail "the flow's settings can't be read: $settings"
 }
-foreach name {RESULTS_DIR REPORTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES} {
+foreach name {RESULTS_DIR LOG_DIR SLOW_LIB_FILES FAST_LIB_FILES} {
     if {![regexp -line "^$name: (\\S.*)\$" $settings -> value]} {
         fail "the flow gives no $name"
     }

@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export worst_slack flow_metric setup_warnings
+    namespace export read_text worst_slack flow_metric setup_warnings
 
     proc read_text {path} {
         if {![file isfile $path]} {

@@ -1,28 +1,27 @@
 # search trace, ones fraction and first bits of one model bench run
 # usage: tclsh tools/demo.tcl build/demo/spec/model/tt
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] measure]
+package require tanseed::measure
+namespace import ::tanseed::measure::read_text
+
 proc fail {message} {
     puts stderr "demo: $message"
     exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} {
-        fail "no file $path"
-    }
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
 }
 
 set folder [lindex $argv 0]
 if {$folder eq ""} {
     fail "usage: tclsh tools/demo.tcl RUN_FOLDER"
 }
+foreach {name file} {log command.log trace model_trace.txt bits model_bits_0.txt} {
+    if {[catch {read_text [file join $folder $file]} text($name)]} {
+        fail $text($name)
+    }
+}
 
 # figures of the run
 set figures [dict create]
-foreach line [split [read_text [file join $folder command.log]] \n] {
+foreach line [split $text(log) \n] {
     if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
         dict set figures $name $value
     }
@@ -35,7 +34,7 @@ foreach name {ones_fraction trim_code rate_mhz transistor_rate_mhz offset_mv lag
 
 # search of the copy with the fitted comparator offset
 set steps {}
-foreach line [split [read_text [file join $folder model_trace.txt]] \n] {
+foreach line [split $text(trace) \n] {
     if {[scan $line "step %d %f %d %d" copy time_us code count] == 4 && $copy == 0} {
         lappend steps [list $time_us $count $code]
     }
@@ -44,7 +43,7 @@ if {[llength $steps] != 4} {
     fail "the nominal copy logged [llength $steps] search steps, not 4"
 }
 
-set bits [string trim [read_text [file join $folder model_bits_0.txt]]]
+set bits [string trim $text(bits)]
 if {[string length $bits] < 64 || ![regexp {^[01]+$} $bits]} {
     fail "model_bits_0.txt holds no bit string"
 }

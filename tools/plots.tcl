@@ -35,10 +35,7 @@ foreach path $inputs {
 file mkdir $data $pictures
 
 proc read_lines {path} {
-    set channel [open $path r]
-    set lines [split [string trimright [read $channel] \n] \n]
-    close $channel
-    return $lines
+    split [string trimright [read_text $path] \n] \n
 }
 
 # the "name = value" lines a bench prints
