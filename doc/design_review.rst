@@ -59,17 +59,17 @@ Plan review
      - The search result sits half a step high and a search against a wall raises DONE with no flag.
      - minor
      - RANGE flags a search that ended at code 0 or 15; the half-step bias is measured by the model.
-     - logic bench cases with every DAC level above and below B; the model bench measures the ones fraction after calibration (model_ones_fraction, 0.51 at every corner in the runs named in the README)
+     - logic bench cases with every DAC level above and below B; the model bench measures the ones fraction after calibration (model_ones_fraction, 0.51 at every corner in the sign-off run of commit e397152)
    * - 10
      - The sign-off run would take 41 to 55 minutes.
      - major
      - Short runs from set states for the trim rule, the model fault aimed at a tt-only row, block 1's configuration on the startup bench.
-     - CPU times measured per bench and recorded in the README
+     - CPU times measured per bench and recorded in CPU time, section Minutes per run
    * - 11
      - The top run at slow could pass the per-run time-out with gear and reltol 1e-4.
      - major
      - The top run is timed at slow with its final options and its minutes set from that.
-     - measured CPU times in the README
+     - measured CPU times (CPU time, section Minutes per run)
    * - 12
      - Two cycles per bit at 4 MHz carry less than one bit.
      - minor
@@ -150,12 +150,12 @@ Review of the first delivery
      - A repeated transient run is deterministic, so repeating it can't choose the trim record length.
      - major
      - The trim fits 50 cycles a code, as the datasheet's procedure records. ``make trim-study`` runs the trim with four disjoint 50-cycle segments at each code and prints the exponent of each and their spread.
-     - make trim-study, outside CI, at tt and fast (results in the README)
+     - make trim-study, outside CI, at tt and fast (results in Verification, section Studies outside CI)
    * - 20
      - Orbit and top runs together exceed a 2-core machine's 120 minutes.
      - major
      - A CPU budget per bench, measured and recorded. Trapezoidal integration with KLU brought the orbit runs to 4.5 to 5.2 CPU-minutes against 5, and the top runs to about 19 against 15, which stays open in signoff/pending.
-     - CPU table in the README
+     - table of minutes per run in CPU time
    * - 21
      - A model fitted and compared on the same cycles agrees with itself by construction.
      - major

@@ -160,7 +160,7 @@ The orbit bench on the extracted block (nominal, gear) chose code 7 at every cor
 
 The slope at the top of the attractor stays at 1.06 to 1.08, as the bound above predicts. Trapezoidal integration with KLU at tt codes 0, 4 and 7 and fast codes 0 and 6 (schematic) gave v_c exponents of 0.37 to 0.44 and slopes within 0.2 of the gear runs, while the width exponent of tt code 4 went from 0.47 to -0.21, that of fast code 0 from -0.31 to 0.50 and that of fast code 6 from 0.08 to 0.52. The map does not hinge on the integrator, the width fit does. The start-up bench on the extracted block gives at most 0.51 us. The rails bench, the supply current and mismatch samples were not run on this version.
 
-With the trim's exponent taken over the recorded widths (next entry), the sign-off run in the README met orbit_no_short_period on all eighteen records (6.2 to 249 mV) and map_lyapunov at every corner (0.42, 0.37 and 0.46). v_c now falls from its start-up overshoot into the attractor within 1.5 us of EN in every nominal record and at tt sample 4 (trim code 0), well inside the calibrator's wait of eight clocks.
+With the trim's exponent taken over the recorded widths (next entry), the sign-off run of commit e397152 met orbit_no_short_period on all eighteen records (6.2 to 249 mV) and map_lyapunov at every corner (0.42, 0.37 and 0.46). v_c now falls from its start-up overshoot into the attractor within 1.5 us of EN in every nominal record and at tt sample 4 (trim code 0), well inside the calibrator's wait of eight clocks.
 
 Trim read periodic windows from its own fit
 -------------------------------------------
