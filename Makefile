@@ -53,7 +53,7 @@ demo-circuit: build
 crossings: build
 	tclsh tools/crossings.tcl
 
-# the trim rule's exponent over four disjoint 50-cycle segments at each code, outside CI
+# the trim rule's exponent over four disjoint 50-cycle segments at each of its codes, outside CI
 trim-study: build
 	for corner in tt fast; do \
 	    TANSEED_TRIM_SEGMENTS=4 signoff sim signoff/tanseed.toml orbit --corner $$corner --samples 0 \

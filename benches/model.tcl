@@ -48,6 +48,7 @@ vddd vddd 0 {vdig}
 * bias block from the bench reference, enabled
 iref 0 iref 10u
 rref iref 0 10meg
+cref iref 0 1p
 ren en_h vdda 10k
 renb en_hb 0 10k
 rt0 trim0 0 10k

@@ -6,7 +6,9 @@ set trim_vdig 1.2
 set trim_temp 27
 
 # Trim runs drop six cycles after their set state and fit 50, like the production
-# procedure. The record starts at EN and drops its first 3 us.
+# procedure, at three codes that span the range. The record starts at EN and drops
+# its first 3 us.
+set trim_codes {1 4 7}
 set trim_skip 6
 set trim_cycles 50
 set en_delay 200e-9
@@ -29,6 +31,7 @@ vddd vddd 0 {vdig}
 
 iref 0 iref 10u
 rref iref 0 10meg
+cref iref 0 1p
 
 * each trim pin sees 10 k to its rail and 1 G to the other one, which alterparam can swap
 rt0h trim0 vdda {t0 ? 10k : 1g}
@@ -46,7 +49,7 @@ xben en en_in vddd 0 sg13g2_buf_1
 xlen en en_h en_hb vdda vddd 0 level_up
 
 xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
-xmv b c osc_h en_h en_hb vbn vbni vbnc vdda 0 multivibrator
+xmv b c osc_h en_hb vbn vbni vbnc vdda 0 multivibrator
 xlosc osc_h osc vdda vddd 0 level_down
 xbosc osc_out osc vddd 0 sg13g2_buf_1
 
@@ -209,14 +212,14 @@ proc capacitance {units} {
 }
 
 proc trim_and_record {folder vdd vdig temp segments} {
-    global trim_vdd trim_vdig trim_temp trim_skip trim_cycles en_delay record_skip record_cycles
+    global trim_vdd trim_vdig trim_temp trim_codes trim_skip trim_cycles en_delay record_skip record_cycles
     send "set wr_singlescale\nset wr_vecnames"
 
     # trim rule at 3.3 V and 27 C on the pulse widths at OSC
     set runs {}
     set spreads {}
     set rate_guess 11.0
-    for {set code 0} {$code < 8} {incr code} {
+    foreach code $trim_codes {
         send "alterparam vdd=$trim_vdd\nalterparam vdig=$trim_vdig\nalterparam en0=1"
         set_code $code
         lassign [run_repeated "reset\noption temp=$trim_temp" osc [expr {$trim_vdig / 2}] 0 \
@@ -236,12 +239,12 @@ proc trim_and_record {folder vdd vdig temp segments} {
     set choice [trim_choose $runs]
     set code [dict get $choice code]
     set table [open [file join $folder trim.txt] w]
-    puts $table "code lyapunov rate_mhz product nearby"
+    puts $table "code lyapunov rate_mhz product"
     dict for {entry row} [dict get $choice table] {
         if {[dict exists $row error]} {
-            puts $table "$entry - [dict get $row rate_mhz] - - ;# [dict get $row error]"
+            puts $table "$entry - [dict get $row rate_mhz] - ;# [dict get $row error]"
         } else {
-            puts $table "$entry [dict get $row lyapunov] [dict get $row rate_mhz] [dict get $row product] [dict get $row nearby]"
+            puts $table "$entry [dict get $row lyapunov] [dict get $row rate_mhz] [dict get $row product]"
         }
     }
     close $table

@@ -16,6 +16,7 @@ vddd vddd 0 pwl 0 0 1u {vdig}
 
 iref 0 iref 10u
 rref iref 0 10meg
+cref iref 0 1p
 
 * trim code 4
 rt0 trim0 0 10k
@@ -29,7 +30,7 @@ xben en en_in vddd 0 sg13g2_buf_1
 xlen en en_h en_hb vdda vddd 0 level_up
 
 xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
-xmv b c osc_h en_h en_hb vbn vbni vbnc vdda 0 multivibrator
+xmv b c osc_h en_hb vbn vbni vbnc vdda 0 multivibrator
 xlosc osc_h osc vdda vddd 0 level_down
 xbosc osc_out osc vddd 0 sg13g2_buf_1
 
@@ -67,8 +68,6 @@ meas tran hi_sp max v(xmv.sp) from=1.5u
 meas tran lo_sp min v(xmv.sp) from=1.5u
 meas tran hi_sn max v(xmv.sn) from=1.5u
 meas tran lo_sn min v(xmv.sn) from=1.5u
-meas tran hi_gn max v(xmv.gn) from=1.5u
-meas tran lo_gn min v(xmv.gn) from=1.5u
 meas tran hi_pd max v(xmv.pd) from=1.5u
 meas tran lo_pd min v(xmv.pd) from=1.5u
 meas tran hi_md max v(xmv.md) from=1.5u
@@ -87,8 +86,8 @@ meas tran hi_vbnc max v(vbnc) from=1.5u
 meas tran lo_vbnc min v(vbnc) from=1.5u
 
 * a node that stays inside the rails has no excursion, so both figures stop at zero
-let over_vdda_mv = 1000 * max(0, max(max(max(max(hi_t, hi_b), max(hi_c, hi_y)), max(max(hi_g, hi_r), max(hi_sp, hi_sn))), max(max(max(hi_gn, hi_pd), max(hi_md, hi_osc_h)), max(max(hi_en_h, hi_en_hb), max(max(hi_vbn, hi_vbni), hi_vbnc)))) - vdda_level)
-let under_vss_mv = -1000 * min(0, min(min(min(min(lo_t, lo_b), min(lo_c, lo_y)), min(min(lo_g, lo_r), min(lo_sp, lo_sn))), min(min(min(lo_gn, lo_pd), min(lo_md, lo_osc_h)), min(min(lo_en_h, lo_en_hb), min(min(lo_vbn, lo_vbni), lo_vbnc)))))
+let over_vdda_mv = 1000 * max(0, max(max(max(max(hi_t, hi_b), max(hi_c, hi_y)), max(max(hi_g, hi_r), max(hi_sp, hi_sn))), max(max(max(hi_pd, hi_md), max(hi_osc_h, hi_en_h)), max(max(hi_en_hb, hi_vbn), max(hi_vbni, hi_vbnc)))) - vdda_level)
+let under_vss_mv = -1000 * min(0, min(min(min(min(lo_t, lo_b), min(lo_c, lo_y)), min(min(lo_g, lo_r), min(lo_sp, lo_sn))), min(min(min(lo_pd, lo_md), min(lo_osc_h, lo_en_h)), min(min(lo_en_hb, lo_vbn), min(lo_vbni, lo_vbnc)))))
 echo "over_vdda_mv = $&over_vdda_mv"
 echo "under_vss_mv = $&under_vss_mv"
 

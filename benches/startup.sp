@@ -31,7 +31,7 @@ xben en en_in vddd 0 sg13g2_buf_1
 xlen en en_h en_hb vdda vddd 0 level_up
 
 xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
-xmv b c osc_h en_h en_hb vbn vbni vbnc vdda 0 multivibrator
+xmv b c osc_h en_hb vbn vbni vbnc vdda 0 multivibrator
 xlosc osc_h osc vdda vddd 0 level_down
 xbosc osc_out osc vddd 0 sg13g2_buf_1
 

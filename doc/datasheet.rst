@@ -148,12 +148,11 @@ Production trim of I_bias
 The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whole supply and temperature range. I_bias is (4 + TRIM) x 62.5 nA with the nominal 10 uA on IREF, and Md sinks all of it from C3. The procedure observes the pulse widths on OSC, which map one to one onto v_c:
 
 1. Enable the part and wait at least 3 us.
-2. For each of the eight codes, drop six pulses, then record the widths of the next 50 high pulses on OSC and their mean rate.
+2. For each of the codes 1, 4 and 7, drop six pulses, then record the widths of the next 50 high pulses on OSC and their mean rate.
 3. Fit the return map of the widths (width n against width n + 1) with two branches, and take the exponent as the mean of ln|slope| of the fitted map over the recorded widths.
-4. Score each code by the smallest product of exponent and mean cycle rate among the code and its neighbours. A code whose fit fails scores its neighbours at minus infinity.
-5. Keep the code with the best score, the larger own product breaking a tie, and apply a reset after setting it, since a TRIM change needs a new calibration.
+4. Keep the code with the largest product of exponent and mean cycle rate. A code whose fit fails is never kept. Apply a reset after setting the code, since a TRIM change needs a new calibration.
 
-A code beside a periodic window is passed over, since the windows move when supply and temperature leave the trim conditions. The orbit and model benches apply exactly this rule at the corner's process, each code from a set state inside the attractor (C1 charged, C2 reset, v_c at 0.9 V), and then record 200 cycles at the corner's own supply and temperature from EN, with the first 3 us dropped.
+Every code of the eight gives a chaotic map, and 50 pulses give a code's exponent only within about 0.1 to 0.4, which is more than most codes differ by. The rule therefore measures three codes that span the range rather than all eight, so it chooses among fewer noisy estimates in less than half the test time. The orbit and model benches apply exactly this rule at the corner's process, each code from a set state inside the attractor (C1 charged, C2 reset, v_c at 0.9 V), and then record 200 cycles at the corner's own supply and temperature from EN, with the first 3 us dropped.
 
 .. figure:: plots/trim_codes.png
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuits were drawn, and the deliveries after it once each. The table keeps each failing case that held, its severity, the fix, and the test or run that covers it. A case marked not yet covered names the part that will bring its test.
+The plan was reviewed twice by reading and hand calculation before circuits were drawn, the deliveries after it once each, and the plan for the work after the specification twice. The table keeps each failing case that held, its severity, the fix, and the test or run that covers it. A case marked not yet covered names the part that will bring its test.
 
 Plan review
 -----------
@@ -207,5 +207,81 @@ Review of the corners-and-layout delivery
    * - 28
      - SN's gate capacitor puts 3.78 V across its oxide at fast, over the 3.63 V device limit.
      - major
-     - Not fixed yet: the repair of the Schmitt trigger's inner nodes comes after the specification stands.
-     - rails_device_voltage, unmet and listed in signoff/pending
+     - SN and SP are held to their own rails from G while T moves, the inner input devices are short so that little channel charge reaches Y, and G is a plain inverter of Y with no enable input (Design failures, section "Device voltage above 3.63 V at fast").
+     - rails_device_voltage at every corner (3.622 V at fast)
+
+Review of the plan after the specification
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Two equal maps synchronise once the coupling exceeds about (1 - e^-lambda)/2, 0.11 at lambda = 0.25. The channels share clock, bias and VDDA, a model fitted to each channel alone shows no cross term, and a locked pair gives BIT all zeros.
+     - major
+     - A two-multivibrator transistor bench fits the cross term k, a row holds k to a quarter of (1 - e^-lambda), and k goes into the model. Drawn coupling lives inside its own cell.
+     - not yet covered: the coupling bench of Tanseed Dual
+   * - 30
+     - At 2^-20 a sample and 2 Mbit/s the repetition test on BIT fires about once a second.
+     - major
+     - A false-alarm probability of 2^-40, entropy from the worst calibration mode, HEALTH latched, and the alarm rate per day in the datasheet.
+     - not yet covered: the health test's logic bench
+   * - 31
+     - A period-6 orbit sampled every 500 ns gives bits with ones near 0.5 and short runs, so neither standard test fires.
+     - major
+     - Autocorrelation counts at lags 1 to 16 per channel and an agreement count of the two channels at lag 0, with a recorded period-6 orbit and a locked pair replayed in the logic bench.
+     - not yet covered: the health test's logic bench
+   * - 32
+     - One set of LOG_COUNT, LOG_STROBE, CODE and RANGE pins can't carry two searches, and a dead second channel raises no RANGE.
+     - major
+     - Tanseed Dual has its own pins for each channel, the second strobe one clock later, and RANGE as the or of both.
+     - not yet covered: the dual top bench's audit of both channels
+   * - 33
+     - A two-channel whole-circuit run at every corner would take 223 to 290 CPU-minutes for the check against 190.
+     - major
+     - The dual whole circuit runs once, and the check is measured before it lands.
+     - the CPU time table (Verification and CPU time pages)
+
+Review of the work orders after the specification
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Without mismatch both channels are one circuit twice, enabled from the same state, so they follow one orbit up to round-off, both searches end on one code and BIT is 0 in all 64 bits. The model's copies have the same fault.
+     - critical
+     - Every two-channel transistor row runs on a fixed-seed mismatch sample, prints the time at which the two states first differ by 50 mV after EN, and fits k only after it. The model gives v_c a seeded noise per channel.
+     - not yet covered: the coupling bench, the dual top bench and the two-channel model bench
+   * - 35
+     - One channel's model lag-1 is -0.160 at slow, so BIT's is about 0.026, and a 0.02 row on 65,536 bits fails in nine runs of ten.
+     - major
+     - BIT's lag-1 row at 0.05, with 0.02 as a stretch row.
+     - not yet covered: the two-channel model bench
+   * - 36
+     - The 1,024-sample proportion cutoff can't catch a channel at 0.60 in its window, and after a 16-sample search runs of 49 ones occur several times a day.
+     - major
+     - A long proportion count over 65,536 samples with a cutoff of 37,596, and every health test masked while LONG is low.
+     - not yet covered: the health test's logic bench
+   * - 37
+     - An autocorrelation band of 0.16 on 1,024-bit windows alarms about 1,700 times a day, and a band from the model misses the transistor samples at slow.
+     - critical
+     - A band from the transistor records over every corner and mismatch sample, widened by 0.24.
+     - not yet covered: the health test's logic bench and the datasheet's alarm rate
+   * - 38
+     - The second channel would cost 65 to 125 CPU-minutes, which takes the check to 205 to 265 against 190.
+     - major
+     - Tanseed Dual is a top level of its own, its whole circuit runs at tt on one sample, its coupling bench is short, and the one-channel check is first cut to 120 CPU-minutes without cutting a cycle, sample, corner or row. The trim measures three codes instead of eight.
+     - the CPU time page, measured on two cores

@@ -183,7 +183,20 @@ The rails bench's device-voltage row failed at fast on every version so far, eac
 2. The same with the bare charger narrowed from 6 to 2 um, a slower recharge edge (schematic): 3.860 V.
 3. A current-limited charger of about 40 uA with Mpw switched off while it charges: 3.771 V on the schematic and 3.784 V on the extracted block, with SN and Y also about 160 mV below VSS at the end of each pulse.
 
-The row stays in signoff/pending with the extracted figure. A clamp that holds SP and Y at VDDA through the charge phase, and larger inner node capacitance drawn as MIM, are the next candidates. With the larger step of v_c the largest voltage moved to SN against VDDA, 3.776 V at fast, as SN falls 176 mV below VSS in the cycles after EN.
+The row stayed in signoff/pending with the extracted figure. With the larger step of v_c the largest voltage moved to SN against VDDA, 3.776 V at fast, as SN falls 176 mV below VSS in the cycles after EN.
+
+A rerun of the rails deck at fast that saved the trigger's nodes showed the cause. SN and Y fall below VSS while T falls, because the NMOS input devices turn off and leave their channel charge on nodes that nothing drives until Y flips. Every node that a device ties to the opposite rail must stay within 30 mV of its own, so the fix had to remove the charge rather than absorb it. Three further changes, each run on the rails bench at fast with extracted block 1:
+
+4. SN held at VSS by an NMOS from G while C1 discharges, and SP held at VDDA by a PMOS from G while it charges: SN stays within 5 mV of VSS, but Y still left the rails by 92 mV above and 72 mV below, and G rose 146 mV above VDDA at the edge of EN_H, which gave 3.748 V between G and VSS.
+5. The inner input devices (on Y) shortened from 3 to 0.5 um, so that they put a sixth of the channel charge onto Y, while the outer devices keep the crowbar current low: Y stays within 12 mV of the rails, 3.740 V between G and VSS.
+6. G made a plain inverter of Y. The NAND's PMOS on EN_H turned off with the fast edge from the level shifter and lifted G by 140 mV. While EN is low the bias is off, so the charger is dry, and the disable switches hold C1, C2 and C3 as before: 3.622 V, between EN_HB and VSS across the disable switches.
+
+The last figure is the level shifter's own overshoot at the edge of EN, 22 mV above VDDA, which the multivibrator can't remove. The rails bench at tt and slow gives 3.335 V and 3.048 V, and the start-up bench 0.43 to 0.49 us. The holds also widen the hysteresis, which lifted the Md branch's slope beside the switch point from 1.25 to 1.97 to about 1.8 to 2.3 (nominal orbit runs of this version, three trim codes), with no change to the cycle rate.
+
+Orbit runs stopped at the reference diode
+-----------------------------------------
+
+With the held Schmitt trigger, four of the six orbit runs at fast (nominal and five mismatch samples) stopped once on a collapsed time step, and fast sample 4 stopped on both the 5 ns and the 2 ns step, so it gave no figure. Every stop named node IREF, at the moment when Y starts to rise and the trigger regenerates after a 2 to 5 ns step. A rerun of sample 4 that saved every node showed nothing unusual on IREF itself (2 mV peak to peak), whose only capacitance was the gates of the diode pair under an ideal 10 uA source. The orbit deck now gives the bench reference its 1 pF of source capacitance, as the top, start-up and offset benches already did, and so do the rails and model decks. The six runs at fast then ran with no repeat.
 
 Search ended below code 3 at fast
 ---------------------------------

@@ -417,7 +417,7 @@ Studies outside CI
      - 0.616 0.284 0.530 0.501
      - 0.332
 
-Every segment of every code is chaotic, with exponents of 0.07 to 0.62. 50 cycles give a code's exponent within 0.07 to 0.38, which is wider than the differences between the products of most codes, so the trim's choice among the chaotic codes is partly decided by the record. That choice no longer matters for the rows, since every code expands, and a longer segment would cost CPU time without making the map more chaotic, so the trim keeps 50 cycles a code, as the procedure of the Tanseed datasheet does (section Production trim of I_bias). Fast code 1 is the weakest (0.07 to 0.25).
+Every segment of every code is chaotic, with exponents of 0.07 to 0.62. 50 cycles give a code's exponent within 0.07 to 0.38, which is wider than the differences between the products of most codes, so the trim's choice among the chaotic codes is partly decided by the record. That choice no longer matters for the rows, since every code expands, and a longer segment would cost CPU time without making the map more chaotic, so the trim keeps 50 cycles a code, as the procedure of the Tanseed datasheet does (section Production trim of I_bias). Fast code 1 is the weakest (0.07 to 0.25). The same spread is why the trim now measures only codes 1, 4 and 7: a choice among three noisy estimates is no worse than among eight, and it takes 171 cycles instead of 456. The study runs the rule's own codes, so the table above, which covers all eight, is of the earlier eight-code rule.
 
 Folders
 -------

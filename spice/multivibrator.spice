@@ -1,6 +1,6 @@
 * chaos multivibrator: timing capacitor C1 with schmitt trigger, sawtooth on C2, state on C3
 
-.subckt multivibrator B C OSC_H EN_H EN_HB VBN VBNI VBNC VDDA VSS
+.subckt multivibrator B C OSC_H EN_HB VBN VBNI VBNC VDDA VSS
 
 * timing capacitor C1 on node T, discharged by Mpw from the state node C
 xc1 T VSS cap_cmim w=8u l=8u
@@ -11,28 +11,31 @@ xmpw T C PW VSS sg13_hv_nmos w=5u l=4u
 * discharge only outside the charge phase, so the charger never fights Mpw
 xpws PW G VSS VSS sg13_hv_nmos w=4u l=0.5u
 
-* schmitt trigger on T: long devices limit crowbar current during the slow ramp
+* schmitt trigger on T: long outer devices limit crowbar current during the slow ramp, short inner
+* devices put little channel charge onto Y at the fast edges of T
 xsp1 SP T VDDA VDDA sg13_hv_pmos w=0.6u l=3u
-xsp2 Y T SP VDDA sg13_hv_pmos w=0.6u l=3u
+xsp2 Y T SP VDDA sg13_hv_pmos w=0.6u l=0.5u
 xsp3 SP Y VSS VDDA sg13_hv_pmos w=0.6u l=1u
-xsn1 Y T SN VSS sg13_hv_nmos w=0.6u l=3u
+xsn1 Y T SN VSS sg13_hv_nmos w=0.6u l=0.5u
 xsn2 SN T VSS VSS sg13_hv_nmos w=0.6u l=3u
 xsn3 SN Y VDDA VSS sg13_hv_nmos w=0.6u l=1u
+* inner node holds from G: SN at VSS while C1 discharges, SP at VDDA while it charges. A floating inner
+* node took the outer devices' channel charge at each edge of T and left the rails by up to 176 mV.
+* Each hold also feeds back the state of Y, which widens the hysteresis.
+xhn SN G VSS VSS sg13_hv_nmos w=1u l=0.5u
+xhp SP G VDDA VDDA sg13_hv_pmos w=1u l=0.5u
 
-* inner node capacitors: the input devices release their channel charge onto SP, SN and Y
-* when C1 is recharged, which drove them up to 0.85 V past the rails and stalled long runs
-* SP: about 80 fF, the largest kick, at the first recharge from 0 V after EN
+* inner node capacitors, about 80 fF on SP, 40 fF on SN and Y, against the kick of the first
+* recharge from 0 V after EN
 xcsp VSS SP VSS VSS sg13_hv_nmos w=8u l=2u
-* SN: a pmos gate to VDDA stays inverted at SN near VSS, where the kick goes
 xcsn VDDA SN VDDA VDDA sg13_hv_pmos w=4u l=2u
-* Y: about 40 fF
 xcy VSS Y VSS VSS sg13_hv_nmos w=4u l=2u
 
-* charge phase: G low recharges C1, R resets the sawtooth
+* charge phase: G low recharges C1, R resets the sawtooth. G is a plain inverter of Y, since an enable
+* input here coupled the edge of EN_H into G, 140 mV past VDDA. While EN is low the bias is off, so the
+* charger is dry and the disable switches hold C1, C2 and C3.
 xgp1 G Y VDDA VDDA sg13_hv_pmos w=1u l=0.5u
-xgp2 G EN_H VDDA VDDA sg13_hv_pmos w=1u l=0.5u
-xgn1 G Y GN VSS sg13_hv_nmos w=1u l=0.5u
-xgn2 GN EN_H VSS VSS sg13_hv_nmos w=1u l=0.5u
+xgn1 G Y VSS VSS sg13_hv_nmos w=1u l=0.5u
 * charger: about 40 uA from the sawtooth mirror, a charge phase of about 20 ns whose slow edge keeps the
 * Schmitt trigger's inner nodes from being kicked far past the rails
 xch1 QCH PD VDDA VDDA sg13_hv_pmos w=16u l=0.5u

@@ -19,7 +19,7 @@ xlc3 CODE3 C3_H C3_HB VDDA VDDD VSS level_up
 
 * analog core
 xbias IREF EN_H EN_HB TRIM0 TRIM1 TRIM2 VBP VBN VBNI VBNC VDDA VSS bias
-xmv B C OSC_H EN_H EN_HB VBN VBNI VBNC VDDA VSS multivibrator
+xmv B C OSC_H EN_HB VBN VBNI VBNC VDDA VSS multivibrator
 xclk CLK_H PHI1E PHI1E_B PHI1 PHI1_B PHI2 CLKC VDDA VSS clkgen
 xsmp B VTH VS VTHS PHI1E PHI1 PHI1_B PHI2 VBP VDDA VSS sampler
 xcmp VS VTHS CLKC DEC VDDA VSS comparator

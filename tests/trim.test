@@ -35,23 +35,28 @@ test trim-2 {codes in the reverse order} {
     dict get [trim_choose [runs {7 6 5 4 3 2 1 0}]] code
 } 3
 
-# without code 4 the scores are 1.64 1.64 2.23 - - 2.94 2.57 2.57, so code 3 and
-# code 5 lose to their failed neighbour and 6 beats 7 on its own product
-test trim-3 {a code without a usable fit is never chosen, nor its neighbours} {
+test trim-3 {a code without a usable fit is never chosen} {
     set runs [runs {0 1 2 3 4 5 6 7}]
     dict set runs 4 widths [lrepeat 150 70e-9]
     set result [trim_choose $runs]
-    list [dict get $result code] [dict exists $result table 4 error] [dict get $result table 5 nearby]
-} {6 1 -Inf}
+    list [dict get $result code] [dict exists $result table 4 error]
+} {5 1}
 
-# a periodic window at code 5 (the logistic map's stable 2-cycle at r = 3.2) takes codes 4 to 6 out of
-# the running, and code 3 has the best neighbourhood left, set by code 2
-test trim-7 {the best product beside a periodic window is passed over} {
+# a periodic window at code 4 (the logistic map's stable 2-cycle at r = 3.2) gives a
+# negative product, so the next best, code 5, wins
+test trim-7 {a code in a periodic window is passed over} {
     set runs [runs {0 1 2 3 4 5 6 7}]
-    dict set runs 5 widths [lmap x [logistic 3.2 0.1 150] {expr {60e-9 + 40e-9 * $x}}]
+    dict set runs 4 widths [lmap x [logistic 3.2 0.1 150] {expr {60e-9 + 40e-9 * $x}}]
     set result [trim_choose $runs]
-    list [dict get $result code] [near [dict get $result table 3 nearby] [expr {8.0 * log(1.4)}] 1e-5]
-} {3 1}
+    list [dict get $result code] [expr {[dict get $result table 4 product] < 0}]
+} {5 1}
+
+# three codes spanning the range, as the benches run them, in both orders
+test trim-8 {three codes of the eight} {
+    set runs [dict filter [runs {0 1 2 3 4 5 6 7}] key 1 4 7]
+    set reversed [dict filter [runs {7 6 5 4 3 2 1 0}] key 1 4 7]
+    list [dict get [trim_choose $runs] code] [dict get [trim_choose $reversed] code] [dict size [dict get [trim_choose $runs] table]]
+} {4 4 3}
 
 test trim-4 {no usable code} -body {
     trim_choose [dict create 0 [dict create widths {1 1 1 1 1 1 1 1 1} rate_mhz 5.0]]

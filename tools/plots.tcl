@@ -157,7 +157,7 @@ foreach corner $corners {
     foreach line [lrange [read_lines $path] 1 end] {
         regsub {\s*;#.*$} $line {} line
         lassign $line code exponent rate
-        if {[llength $line] != 5 || ![string is integer -strict $code] || ![string is double -strict $rate]} {
+        if {[llength $line] != 4 || ![string is integer -strict $code] || ![string is double -strict $rate]} {
             fail "$path: cannot read \"$line\""
         }
 
