@@ -76,7 +76,7 @@ option reltol=1e-4 rshunt=1e10 method=trap klu
 save v(clk) v(rst_n) v(en) v(long) v(done) v(bit) v(log_strobe) v(xip.bit_raw) v(code0) v(code1) v(code2) v(code3)
 + v(log_count0) v(log_count1) v(log_count2) v(log_count3) v(log_count4) v(log_count5)
 + v(log_count6) v(log_count7) v(log_count8) v(log_count9) v(log_count10) v(range) i(vdda)
-tran 5n 73u
+tran 5n 72u
 meas tran t_rst when v(rst_n)=0.6 rise=1
 meas tran t_done when v(done)=0.6 rise=1
 let calib_done_us = (t_done - t_rst)*1e6
