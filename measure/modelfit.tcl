@@ -54,15 +54,31 @@ namespace eval ::tanseed::measure {
         dict create starts $starts widths $widths states [values_at $times $states $starts]
     }
 
+    # Variables of the follower width: the distance below the switch point,
+    # for the provisional fits, and its square root, for the model itself.
+    # States above the switch point take the width at the switch point.
+    proc distance_below {switch_point vc} {
+        expr {$switch_point - $vc}
+    }
+
+    proc root_below {switch_point vc} {
+        expr {$vc < $switch_point ? sqrt($switch_point - $vc) : 0.0}
+    }
+
+    proc follower_width {model variable} {
+        dict with model {
+            expr {$follower_width0 + $variable * ($follower_width1 + $variable * ($follower_width2 + $variable * $follower_width3))}
+        }
+    }
+
     # model equations, as tanseed_model.sv has them
     proc model_width {model vc} {
         dict with model {
             if {$vc >= $switch_point} {
                 return [expr {$width_floor + $width_scale / ($vc - $width_threshold) ** 2}]
             }
-            set below [expr {$switch_point - $vc}]
-            expr {$follower_width0 + $below * ($follower_width1 + $below * ($follower_width2 + $below * $follower_width3))}
         }
+        follower_width $model [root_below [dict get $model switch_point] $vc]
     }
 
     proc model_next {model vc} {
@@ -76,21 +92,20 @@ namespace eval ::tanseed::measure {
     }
 
     # where the Md branch, with the square-law width, meets the follower branch
-    proc model_switch_point {model lo hi} {
-        set gap {{model vc} {
+    proc model_switch_point {model lo hi {variable root_below}} {
+        set gap {{model vc variable} {
+            set follower [follower_width $model [$variable [dict get $model switch_point] $vc]]
             dict with model {
                 set square [expr {$width_floor + $width_scale / ($vc - $width_threshold) ** 2}]
-                set below [expr {$switch_point - $vc}]
-                set follower [expr {$follower_width0 + $below * ($follower_width1 + $below * ($follower_width2 + $below * $follower_width3))}]
                 expr {($vc - $md_step - $md_rate * ($square + $charge_time)) - ($follower_offset + $follower_gain * $follower)}
             }
-        }}
-        if {[apply $gap $model $lo] >= 0 || [apply $gap $model $hi] <= 0} {
+        } ::tanseed::measure}
+        if {[apply $gap $model $lo $variable] >= 0 || [apply $gap $model $hi $variable] <= 0} {
             error "fit_multivibrator: the Md and follower branches do not cross between $lo and $hi V"
         }
         for {set step 0} {$step < 60} {incr step} {
             set middle [expr {($lo + $hi) / 2}]
-            if {[apply $gap $model $middle] > 0} {
+            if {[apply $gap $model $middle $variable] > 0} {
                 set hi $middle
             } else {
                 set lo $middle
@@ -119,8 +134,14 @@ namespace eval ::tanseed::measure {
         }
         set lowest [::tcl::mathfunc::min {*}$states]
         set highest [::tcl::mathfunc::max {*}$states]
+        # The model's width law is a cubic in the root of the distance below the
+        # switch point, which keeps its slope down to the bottom of the attractor,
+        # where a cubic in the distance flattened and let the model settle on a
+        # short orbit. The root fits only about the right switch point, so the
+        # first passes use the distance, and the last ones search the switch point
+        # at which the root's fit meets the Md branch.
         set switch_point ""
-        foreach pass {1 2 3} {
+        foreach variable {distance_below distance_below distance_below root_below root_below} {
             set md {}
             set follower {}
             foreach cycle $cycles {
@@ -134,24 +155,59 @@ namespace eval ::tanseed::measure {
             if {[llength $md] < 8 || [llength $follower] < 6} {
                 error "fit_multivibrator: [llength $md] Md and [llength $follower] follower cycles, at least 8 and 6 are needed"
             }
+            set follower_vc [lmap cycle $follower {lindex $cycle 0}]
+            set follower_width [lmap cycle $follower {lindex $cycle 2}]
             set model [fit_branches $md $follower]
             set charge_time [mean [lmap width $widths period $periods {expr {$period - $width}}]]
             dict set model charge_time $charge_time
-            set switch_point [model_switch_point $model $lowest $highest]
-
-            # the follower width again, as a cubic in the distance below the switch point
-            set follower_vc [lmap cycle $follower {lindex $cycle 0}]
-            set follower_width [lmap cycle $follower {lindex $cycle 2}]
-            lassign [least_squares [powers [lmap vc $follower_vc {expr {$switch_point - $vc}}] 3] $follower_width] coef rms
-            foreach power {0 1 2 3} value $coef {
-                dict set model follower_width$power $value
+            if {$variable eq "distance_below"} {
+                set switch_point [model_switch_point $model $lowest $highest $variable]
+                dict set model switch_point $switch_point
+                set model [fit_follower_width $model $follower_vc $follower_width $variable]
+            } else {
+                set model [root_switch_point $model $follower_vc $follower_width \
+                    [expr {$switch_point - 0.05}] [expr {$switch_point + 0.05}]]
+                set switch_point [dict get $model switch_point]
             }
-            dict set model switch_point $switch_point
-            dict set model follower_width_rms $rms
         }
         dict set model state_low $lowest
         dict set model state_high $highest
         return $model
+    }
+
+    # the follower width as a cubic in the variable about the model's switch point
+    proc fit_follower_width {model follower_vc follower_width variable} {
+        set switch_point [dict get $model switch_point]
+        lassign [least_squares [powers [lmap vc $follower_vc {$variable $switch_point $vc}] 3] $follower_width] coef rms
+        foreach power {0 1 2 3} value $coef {
+            dict set model follower_width$power $value
+        }
+        dict set model follower_width_rms $rms
+    }
+
+    # The switch point at which the follower width, fitted in its root about that
+    # point, continues the Md branch, by bisection between lo and hi.
+    proc root_switch_point {model follower_vc follower_width lo hi} {
+        set gap {{model follower_vc follower_width switch_point} {
+            dict set model switch_point $switch_point
+            set model [fit_follower_width $model $follower_vc $follower_width root_below]
+            list [expr {[model_next $model $switch_point] - [dict get $model follower_offset] \
+                - [dict get $model follower_gain] * [dict get $model follower_width0]}] $model
+        } ::tanseed::measure}
+        if {[lindex [apply $gap $model $follower_vc $follower_width $lo] 0] >= 0
+            || [lindex [apply $gap $model $follower_vc $follower_width $hi] 0] <= 0} {
+            error "fit_multivibrator: the follower width does not meet the Md branch between $lo and $hi V"
+        }
+        for {set step 0} {$step < 50} {incr step} {
+            set middle [expr {($lo + $hi) / 2}]
+            lassign [apply $gap $model $follower_vc $follower_width $middle] difference
+            if {$difference > 0} {
+                set hi $middle
+            } else {
+                set lo $middle
+            }
+        }
+        lindex [apply $gap $model $follower_vc $follower_width [expr {($lo + $hi) / 2}]] 1
     }
 
     # both branches from their cycles {v_c next width period}, the follower width
@@ -217,7 +273,7 @@ namespace eval ::tanseed::measure {
         set model [dict create width_threshold $width_threshold width_scale $width_scale \
             width_floor $width_floor md_step $md_step md_rate $md_rate \
             follower_offset $follower_offset follower_gain $follower_gain switch_point $centre width_rms $width_rms]
-        lassign [least_squares [powers [lmap vc $follower_vc {expr {$centre - $vc}}] 3] $follower_width] coef
+        lassign [least_squares [powers [lmap vc $follower_vc {distance_below $centre $vc}] 3] $follower_width] coef
         foreach power {0 1 2 3} value $coef {
             dict set model follower_width$power $value
         }

@@ -18,35 +18,35 @@ module tanseed_model (
 
   // pulse width above the switch point: Mpw in square law discharges C1 over
   // the hysteresis, w = width_floor + width_scale / (v_c - width_threshold)^2
-  real width_threshold = 0.6732;
-  real width_scale     = 8.768;
-  real width_floor     = 26.63;
+  real width_threshold = 0.7001;
+  real width_scale     = 6.85;
+  real width_floor     = 16.9;
 
   // pulse width below the switch point, where C follows B during the pulse:
-  // a cubic in (switch_point - v_c) fitted to the follower cycles
-  real follower_width [4] = '{196.73, 1612.3, -13768, 42918};
+  // a cubic in sqrt(switch_point - v_c) fitted to the follower cycles
+  real follower_width [4] = '{192.8, 300.04, -395.72, 183.11};
 
   // cycle time is the pulse plus the charge phase of C1
-  real charge_time = 12.16;
+  real charge_time = 13.19;
 
   // Md branch: I_bias / C3 over the whole cycle, v_c' = v_c - md_step - md_rate * T
-  real md_step = -0.001415;
-  real md_rate = 0.0007581;
+  real md_step = -0.001244;
+  real md_rate = 0.0008275;
 
   // source-follower branch: C3 settles below the peak of B, v_c' = follower_offset + follower_gain * w
-  real follower_offset = -0.6133;
-  real follower_gain   = 0.006923;
-  real switch_point    = 0.9028;
+  real follower_offset = -0.5927;
+  real follower_gain   = 0.00681;
+  real switch_point    = 0.8943;
 
   // state after EN, and the range that the fit covers
-  real start_state = 1.381;
-  real state_low   = 0.7634;
-  real state_high  = 1.256;
+  real start_state = 1.255;
+  real state_low   = 0.7459;
+  real state_high  = 1.18;
 
   // sawtooth on C2: linear from the cycle start to the end of the pulse, then reset
-  real sawtooth_start = -0.02192;
-  real sawtooth_slope = 0.008094;
-  real reset_level    = 0.001942;
+  real sawtooth_start = -0.01897;
+  real sawtooth_slope = 0.008098;
+  real reset_level    = 0.001911;
 
   // comparator: offset as B - VTH at the trip point; noise_rms is the sampler's
   // held noise from .noise, an estimate, since ngspice has no periodic noise analysis
@@ -134,11 +134,11 @@ module tanseed_model (
 
   // cycle equations
   function automatic real pulse_width(input real vc);
-    real below;
+    real root;
     if (vc >= switch_point)
       return width_floor + width_scale / ((vc - width_threshold) * (vc - width_threshold));
-    below = switch_point - vc;
-    return follower_width[0] + below * (follower_width[1] + below * (follower_width[2] + below * follower_width[3]));
+    root = $sqrt(switch_point - vc);
+    return follower_width[0] + root * (follower_width[1] + root * (follower_width[2] + root * follower_width[3]));
   endfunction
 
   function automatic real next_state(input real vc);
