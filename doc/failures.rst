@@ -242,6 +242,47 @@ Fix: R1 has 30 string units instead of 23, and the string has 7 whole units belo
 
 At every corner the window covers B's median over the corners (0.42 to 0.48 V) with 35 mV of offset on each side, and at 0.92 per volt one tt LSB is worth about 2.8% of the ones fraction. On the same commit the replica loop keeps 71.8 to 74.0 degrees of phase margin and settles within the supply ramp at tt, slow and fast. The model bench on commit 48d3616 (``signoff sim`` at tt) gave dac_step 2.88% on this string, the largest change between codes 3 and 4, against the model's held samples and the transistor DAC levels.
 
+Top run over its CPU share
+--------------------------
+
+The top bench took 17.6 to 19.6 CPU-minutes a corner, about twice its share. A 12 us run of its tt deck on commit 34c201d with every node saved (trapezoidal, KLU, reltol 1e-4, trtol 7) took 162 CPU-seconds for 18,240 accepted and 7,852 rejected time points. Loading the PSP devices took 84% of it, about 1.4 ms a Newton iteration at 5.4 iterations an accepted point. Between 6 and 12 us the run kept about 790 points a 500 ns clock, and each step is put down below to the node that moved most in it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cause
+     - Points a clock
+   * - multivibrator, about 3.4 cycles a clock
+     - 304
+   * - OSC output: level_down, kit buffer and the 50 fF pin load
+     - 166
+   * - clkgen
+     - 154
+   * - clock input: bench source, kit buffers and level_up
+     - 84
+   * - comparator
+     - 44
+   * - sampler
+     - 23
+   * - decision to the logic: level_down and kit buffer
+     - 14
+
+An edge of a small node takes five to eight steps of 10 to 60 ps, and the clocked edges follow one another down the chain from CLK to BIT_RAW, so few of them share their steps. The OSC output's six inverting stages switch after every edge of OSC_H. A run without them, made only to measure them, had 15% fewer points and took 18% less CPU time. With itl4 = 30 the counts did not change, so every rejected point failed the truncation-error test, none failed Newton.
+
+Each change below was run over the same 12 us and is given against the deck's 98,437 Newton iterations:
+
+- level_down slowed, its lv devices at l = 0.5 um and its VDDD inverter at 1.5 um: 9% more accepted points, since its stages no longer switched within the edge of OSC_H.
+- a maximum step of 20 ns instead of 5 ns: 4% more iterations and 8% more rejected points.
+- gear: 41% more iterations. xmu = 0.4: 5% more.
+- trtol 14, 28 and 40: 17, 36 and 48% fewer. chgtol 4e-14 and 1e-13: 26 and 33% fewer. reltol 2e-4: 16% fewer.
+- reltol 1e-3: the step collapsed at 3.0 us.
+
+Looser truncation control moves the multivibrator's edges. Against trtol 7, the twelfth rising edge of OSC_H after EN came 0.56 ns later at trtol 3.5, and 1.8, 6.6 and 4.9 ns earlier at trtol 14, 28 and 40, and 1.6 ns earlier at chgtol 1e-13. Whole runs did not finish with it. chgtol 1e-13 stopped on a collapsed step at 17.0 us at tt, 64.0 us at slow and 10.5 us at fast, trtol 14 at 12.0 us at tt, and chgtol 2e-13 at 11.0 us within the 12 us run. Every stop lay 6.6 to 8.6 ns after a rising clock edge, where KN falls and CLKC starts the StrongARM. At 12.0 us the last accepted point was ordinary (KN at 2.55 V, CLKC still low, the comparator reset), and with itl4 = 50 the runs stopped at the same instants, so Newton failed there at every step size, not for lack of iterations.
+
+Fix: no numerical change is kept, and the top bench stays at trtol 7 and reltol 1e-4. Its transient ends at 72 us instead of 73 us, 0.5 us after the last of the 64 bits and the end of the current window.
+
+On commit cc2889e the top bench gave the figures of the sign-off run at tt, slow and fast, with clean audits and no 'time reversal' line, and it stays over its share, which signoff/pending keeps open. The clkgen's CLKC gate, where every stop lay, and the OSC output are the next candidates.
+
 Consecutive raw bits anti-correlated
 ------------------------------------
 

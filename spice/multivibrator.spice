@@ -21,9 +21,10 @@ xsn2 SN T VSS VSS sg13_hv_nmos w=0.6u l=3u
 xsn3 SN Y VDDA VSS sg13_hv_nmos w=0.6u l=1u
 * inner node holds from G: SN at VSS while C1 discharges, SP at VDDA while it charges. A floating inner
 * node took the outer devices' channel charge at each edge of T and left the rails by up to 176 mV.
-* Each hold also feeds back the state of Y, which widens the hysteresis.
-xhn SN G VSS VSS sg13_hv_nmos w=1u l=0.5u
-xhp SP G VDDA VDDA sg13_hv_pmos w=1u l=0.5u
+* Each hold also feeds back the state of Y, which widens the hysteresis. They are long, since at 0.5 um
+* that loop flipped so hard that the transient stopped on a collapsed step at some flips.
+xhn SN G VSS VSS sg13_hv_nmos w=1u l=2u
+xhp SP G VDDA VDDA sg13_hv_pmos w=1u l=2u
 
 * inner node capacitors, about 80 fF on SP, 40 fF on SN and Y, against the kick of the first
 * recharge from 0 V after EN

@@ -9,6 +9,7 @@ command -v patch > /dev/null || missing+=(patch)
 command -v stdbuf > /dev/null || missing+=(coreutils)
 command -v gnuplot > /dev/null || missing+=(gnuplot-nox)
 echo 'package require tcltest 2.5' | tclsh > /dev/null 2>&1 || missing+=(tcl8.6)
+echo 'package require csv' | tclsh > /dev/null 2>&1 || missing+=(tcllib)
 if ((${#missing[@]})); then
     apt-get update
     apt-get install -y --no-install-recommends "${missing[@]}"

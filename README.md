@@ -99,7 +99,7 @@ Other targets:
 
 The project needs `signoff`, the sign-off command installed on the machine. It judges what the project builds and builds nothing itself. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failing item is on the pending list (signoff/pending), which is the state of this project while rows remain open.
 
-The other tools come with the machine image, and `make setup` checks them: ngspice with the d_cosim library for Icarus (ivlng.so), Icarus Verilog, KLayout with the kit's SG13_dev PCells, OpenROAD-flow-scripts with the ihp-sg13g2 platform (FLOW_HOME), Yosys and the IHP SG13G2 kit (PDK_ROOT). It installs Tcl with tcltest, make, patch, coreutils and gnuplot from Debian where they are missing.
+The other tools come with the machine image, and `make setup` checks them: ngspice with the d_cosim library for Icarus (ivlng.so), Icarus Verilog, KLayout with the kit's SG13_dev PCells, OpenROAD-flow-scripts with the ihp-sg13g2 platform (FLOW_HOME), Yosys and the IHP SG13G2 kit (PDK_ROOT). It installs Tcl with tcltest, tcllib (the csv reader of tools/results.tcl), make, patch, coreutils and gnuplot from Debian where they are missing.
 
 The measurements (measure/), the command benches, the flow script and the scripts in tools/ are Tcl, apart from the bash of the set-up and check scripts, and their tests are tcltest tests in tests/. The layout scripts are KLayout Python, since KLayout has no Tcl binding: layout/multivibrator.py and layout/render.py run in `klayout -zz`, and layout/rules.py runs under $PYTHON_EXE. make check runs layout/rules.py on block 1 and counts it as one check. The rules that it measures are given in [Verification](doc/verification.rst), section "Rule measurement".
 
