@@ -588,7 +588,7 @@ The mean current drawn from VDDA is 78.65 uA at tt over the 32 us after DONE, wi
 Known limitations
 -----------------
 
-* At 3.6 V, SN in the multivibrator's Schmitt trigger falls 176 mV below VSS in the cycles after EN and puts 3.776 V between SN and VDDA at fast, above the 3.63 V allowed across a device (extracted block 1, rails bench). The row rails_device_voltage is unmet.
+* At 3.6 V the level shifter's own edge on EN_HB rises 22 mV above VDDA when EN rises, which leaves the disable switches of the multivibrator 8 mV inside the 3.63 V allowed across a device (extracted block 1, rails bench at fast). Its edge on EN_H dips 54 mV below VSS at the same instant, which puts about 3.65 V for well under a nanosecond across the bias block's enable switches, whose device voltages no bench measures.
 * The raw bits are anti-correlated (lag-1 down to -0.19 at slow on the transistors), so the stream must be conditioned before use as a nonce.
 * The 16-sample search (LONG low) decides on noise within a few codes of B's median, and its end code varies from part to part. The product uses 1,024 samples.
 * The calibrator is timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, which lie outside the 0 to 85 C range, and with one nominal set of wire parasitics.

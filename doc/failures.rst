@@ -193,10 +193,12 @@ A rerun of the rails deck at fast that saved the trigger's nodes showed the caus
 
 The last figure is the level shifter's own overshoot at the edge of EN, 22 mV above VDDA, which the multivibrator can't remove. The rails bench at tt and slow gives 3.335 V and 3.048 V, and the start-up bench 0.43 to 0.49 us. The holds also widen the hysteresis, which lifted the Md branch's slope beside the switch point from 1.25 to 1.97 to about 1.8 to 2.3 (nominal orbit runs of this version, three trim codes), with no change to the cycle rate.
 
-Orbit runs stopped at the reference diode
------------------------------------------
+Transient stopped at the flip of the held trigger
+-------------------------------------------------
 
-With the held Schmitt trigger, four of the six orbit runs at fast (nominal and five mismatch samples) stopped once on a collapsed time step, and fast sample 4 stopped on both the 5 ns and the 2 ns step, so it gave no figure. Every stop named node IREF, at the moment when Y starts to rise and the trigger regenerates after a 2 to 5 ns step. A rerun of sample 4 that saved every node showed nothing unusual on IREF itself (2 mV peak to peak), whose only capacitance was the gates of the diode pair under an ideal 10 uA source. The orbit deck now gives the bench reference its 1 pF of source capacitance, as the top, start-up and offset benches already did, and so do the rails and model decks. The six runs at fast then ran with no repeat.
+With 0.5 um holds, four of the six orbit runs at fast (nominal and five mismatch samples) stopped once on a collapsed time step, and fast sample 4 stopped on both the 5 ns and the 2 ns step, so it gave no figure. Every stop named node IREF, and a rerun of sample 4 that saved every node placed it at the moment when Y starts to rise and the trigger regenerates, after a 2 to 5 ns step, with nothing unusual on IREF itself (2 mV peak to peak). The whole-circuit run at tt stopped in the same way at 6.17 us, while slow and fast ran through.
+
+Giving the bench reference its 1 pF of source capacitance in the orbit, rails and model decks, as the top, start-up and offset benches already had, did not cure it. Ten batch runs of 60 to 100 us at fast, five mismatch samples each with and without the 1 pF, stopped three times with 0.5 um holds and never with 2 um holds (about 800 us in all), because the weaker holds soften the loop from Y through G back onto SP and SN. The 1 pF stays, since a bench source has it.
 
 Search ended below code 3 at fast
 ---------------------------------
@@ -241,6 +243,13 @@ Fix: R1 has 30 string units instead of 23, and the string has 7 whole units belo
      - 0.604
 
 At every corner the window covers B's median over the corners (0.42 to 0.48 V) with 35 mV of offset on each side, and at 0.92 per volt one tt LSB is worth about 2.8% of the ones fraction. On the same commit the replica loop keeps 71.8 to 74.0 degrees of phase margin and settles within the supply ramp at tt, slow and fast. The model bench on commit 48d3616 (``signoff sim`` at tt) gave dac_step 2.88% on this string, the largest change between codes 3 and 4, against the model's held samples and the transistor DAC levels.
+
+Model settled on a short orbit
+------------------------------
+
+With the held Schmitt trigger, the model bench at tt, slow and fast met every row but model_no_short_period, which gave 0.161 mV at tt and 3.27 mV at slow (212.5 mV at fast). The free-running model sat near a period-5 orbit whose multiplier was only about 1.1 over ten cycles. Its follower width, a cubic in the distance below the switch point, had a flat inflection near 0.80 V at tt, where the map's slope fell to -0.28, while the transistor widths of the same record give about -1.15 there. The widths fall steeply just below the switch point and flatten towards the bottom of the attractor, which a cubic in the distance can't follow.
+
+Fix: the follower width is a cubic in the root of the distance below the switch point, which fits the first 100 cycles of the tt, slow and fast records with 1.5, 0.7 and 0.3 ns rms against 1.9, 3.9 and 0.7 ns, and the second 100 with 1.4, 1.2 and 0.7 ns. The root only fits about the right switch point, so the fit keeps its three passes in the distance and then searches the point at which the root's fit continues the Md branch. The model bench at the three corners then gave 139 to 216 mV for model_no_short_period and met every other row (commit 91b4391, before the longer holds).
 
 Top run over its CPU share
 --------------------------

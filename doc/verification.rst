@@ -34,7 +34,7 @@ model/tanseed_model.sv describes each cycle of the multivibrator by its equation
    * - pulse width above the switch point a
      - w = width_floor + width_scale / (v_c - width_threshold)^2, Mpw in square law
    * - pulse width below a
-     - a cubic in (a - v_c), since C follows B during such a pulse and speeds the discharge
+     - a cubic in sqrt(a - v_c), since C follows B during such a pulse and speeds the discharge, and the follower turns on in square law
    * - cycle time
      - T = w + charge_time
    * - Md branch, v_c >= a
@@ -56,6 +56,8 @@ The model bench (benches/model.tcl) fits every parameter at the corner it runs a
 #. The orbit bench's trim rule and 200-cycle record from EN run on extracted block 1, from the same code (benches/multivibrator_runs.tcl).
 #. The map, widths and sawtooth are fitted on the first 100 cycles. The rate is compared on the last 100, and those cycles are also replayed through the model's within-cycle equations at 100 clock phases and B's time median, as the transistor record is sampled.
 #. Icarus runs three copies of the model with rtl/calibrator.sv (model/model_bench.sv), identical but for the comparator offset: as fitted, and at plus and minus 35 mV, the bounds of the comparator_offset row. Each calibrates with 1,024 samples a step and then delivers 65,536 bits.
+
+The follower width is fitted last, at the switch point where its fit in the root meets the Md branch, which a bisection finds, because the root fits only about the right point.
 
 tests/modelfit.test fits a map with known parameters and gets every parameter back within 2%, and a garbled or truncated record fails with an error that names it.
 
@@ -240,9 +242,9 @@ A ptap strip lies under the NMOS row, so no N+ area outside the NWell is more th
    * - Edge
      - Ports
    * - left
-     - VDDA, OSC_H, EN_H, VSS
+     - VDDA, VSS
    * - right
-     - B, VBNI, VBNC, VBN, EN_HB, C
+     - OSC_H, B, VBNI, VBNC, VBN, EN_HB, C
 
 signoff/multivibrator.toml is the analog configuration of block 1 alone. It repeats the three corners of the locked limits, which it can't include, since those set kind models. Its row runs the start-up bench on the extracted block, its goal holds the area to the budget, and its [[fault]] applies signoff/faults/c3_unit_floating.patch, which leaves one C3 unit's top plate floating. The results of ``signoff run signoff/multivibrator.toml`` in the sign-off run of commit e397152, which ended with SIGNOFF PASS, are given below.
 
@@ -266,7 +268,7 @@ signoff/multivibrator.toml is the analog configuration of block 1 alone. It repe
 
 In the sign-off run of commit e397152 its three start-up runs took 1.9 CPU-minutes, and DRC, LVS and extraction under 10 s together. ``signoff extract signoff/multivibrator.toml multivibrator`` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
 
-The extracted wire loads are far above the estimates that the schematic carried before the block was drawn.
+The extracted wire loads are far above the estimates that the schematic carried before the block was drawn. The extracted figures are those of the layout with the held Schmitt trigger (``signoff extract`` on the sources of the sign-off run below), whose G node no longer has the NAND's inner node GN.
 
 .. list-table::
    :header-rows: 1
@@ -279,34 +281,31 @@ The extracted wire loads are far above the estimates that the schematic carried 
      - 51.4
    * - B
      - 10
-     - 79.7
+     - 79.3
    * - C
      - 6
      - 60.7
    * - Y
      - 2
-     - 23.9
+     - 23.7
    * - G
      - 3
-     - 23.6
+     - 24.0
    * - R
      - 3
-     - 16.4
+     - 16.2
    * - SP
      - 1
-     - 12.1
+     - 14.2
    * - SN
      - 1
-     - 16.4
-   * - GN
-     - 0.5
-     - 6.0
+     - 21.0
    * - PD
      - 2
-     - 39.0
+     - 38.9
    * - MD
      - 1
-     - 6.4
+     - 6.3
    * - OSC_H
      - 2
      - 11.0
@@ -315,7 +314,7 @@ The extracted wire loads are far above the estimates that the schematic carried 
      - 9.2
    * - PW
      - 1
-     - 5.2
+     - 5.1
 
 Of these, 13.7 fF couple B to C and 3.1 fF couple C to T. They load the timing, sawtooth and state nodes, so every row of the models configuration that simulates block 1 is judged on this extracted netlist.
 

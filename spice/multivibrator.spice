@@ -23,8 +23,8 @@ xsn3 SN Y VDDA VSS sg13_hv_nmos w=0.6u l=1u
 * node took the outer devices' channel charge at each edge of T and left the rails by up to 176 mV.
 * Each hold also feeds back the state of Y, which widens the hysteresis. They are long, since at 0.5 um
 * that loop flipped so hard that the transient stopped on a collapsed step at some flips.
-xhn SN G VSS VSS sg13_hv_nmos w=1u l=2u
-xhp SP G VDDA VDDA sg13_hv_pmos w=1u l=2u
+xhn SN G VSS VSS sg13_hv_nmos w=1u l=1u
+xhp SP G VDDA VDDA sg13_hv_pmos w=1u l=1u
 
 * inner node capacitors, about 80 fF on SP, 40 fF on SN and Y, against the kick of the first
 * recharge from 0 V after EN

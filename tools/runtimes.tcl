@@ -1,7 +1,12 @@
 # minutes of every bench run of a signoff run, from the start of the run (its .cmd file)
 # to the last write of its log; with one ngspice thread a run on a core of its own this is its CPU time
-# usage: tclsh tools/runtimes.tcl build/signoff/tanseed/spec
+# usage: tclsh tools/runtimes.tcl ?--rst? build/signoff/tanseed/spec
 
+set format markdown
+if {[lindex $argv 0] eq "--rst"} {
+    set format rst
+    set argv [lrange $argv 1 end]
+}
 set spec [lindex $argv 0]
 if {![file isdirectory $spec]} {
     puts stderr "runtimes: no folder $spec"
@@ -32,12 +37,22 @@ if {![llength $rows]} {
     exit 1
 }
 
-puts "| Bench | Run | Minutes |"
-puts "|---|---|---|"
 set total 0.0
 foreach row $rows {
-    lassign $row bench run minutes
-    puts [format "| %s | %s | %.1f |" $bench $run $minutes]
-    set total [expr {$total + $minutes}]
+    set total [expr {$total + [lindex $row 2]}]
 }
-puts [format "| all | %d runs | %.1f |" [llength $rows] $total]
+lappend rows [list all "[llength $rows] runs" $total]
+
+if {$format eq "rst"} {
+    puts ".. list-table::\n   :header-rows: 1\n\n   * - Bench\n     - Run\n     - Minutes"
+    foreach row $rows {
+        lassign $row bench run minutes
+        puts [format "   * - %s\n     - %s\n     - %.1f" $bench $run $minutes]
+    }
+} else {
+    puts "| Bench | Run | Minutes |"
+    puts "|---|---|---|"
+    foreach row $rows {
+        puts [format "| %s | %s | %.1f |" {*}$row]
+    }
+}
