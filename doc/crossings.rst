@@ -3,6 +3,34 @@ Crossings
 
 Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on commit 6322125, whose circuits are those of the sign-off run. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C), so the rails post, which measures the device voltage, does not run there. The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD.
 
+Block 1 with the held Schmitt trigger (1 um holds, commit 6a8c80c) was run again through its start-up and rails benches by ``signoff sim`` at the three crossings of process, temperature and supplies. The passive swaps and the other blocks' benches were not run again, since their circuits did not change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Figure (limit)
+     - ss, 85 C, 3.0 V, 1.08 V
+     - ff, 0 C, 3.0 V, 1.08 V
+     - ff, 85 C, 3.0 V, 1.08 V
+   * - startup
+     - start_us (2)
+     - 0.492
+     - 0.382
+     - 0.385
+   * - rails
+     - over VDDA, under VSS, mV (300)
+     - 39, 64
+     - 31, 62
+     - 24, 58
+   * - rails
+     - device voltage, V (3.63)
+     - 3.039
+     - 3.031
+     - 3.024
+
+The table below is of the trigger before its inner nodes were held.
+
 The DAC rows (the periphery bench's DAC LSB, dac_start, dac_loop and offset) were run again on commit 2d6cfaa, whose string has 30 units in R1 and 7 below tap 0, by ``signoff sim`` with the script's options at the three crossings of process, temperature and supplies. The offset bench ran its nominal case only (``--samples 0``). The passive swaps were not run for these rows.
 
 .. list-table::
