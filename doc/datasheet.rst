@@ -1,7 +1,7 @@
 Tanseed datasheet
 =================
 
-Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at 7.16 MHz at tt, 6.69 MHz at slow and 7.84 MHz at fast (extracted block 1 after trim, orbit bench). The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch. B is held by a bottom-plate sampler at each rising clock edge and compared with the threshold of a 4-bit rppd string DAC by a StrongARM comparator. At start-up a calibrator in the logic domain searches the DAC code that makes ones and zeros equally likely.
+Tanseed delivers one calibrated raw random bit per 500 ns clock from a CMOS chaos multivibrator on IHP SG13G2. The multivibrator runs freely at 6.77 MHz at tt, 6.20 MHz at slow and 7.04 MHz at fast (extracted block 1 after trim, orbit bench). The state v_c held on C3 sets the discharge current of the timing capacitor C1 through Mpw, so it sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width. While v_c is above the switch point a, the follower Mc stays off and the sink Md lowers v_c by a step that grows as the pulse widens, which is the expanding branch of the map. Below a, the longer pulse lets B turn Mc on, and C3 is recharged from the sawtooth, which is the steep falling branch. B is held by a bottom-plate sampler at each rising clock edge and compared with the threshold of a 4-bit rppd string DAC by a StrongARM comparator. At start-up a calibrator in the logic domain searches the DAC code that makes ones and zeros equally likely.
 
 The analog blocks use sg13_hv devices on VDDA and the calibrator uses sg13g2_stdcell cells on VDDD.
 
@@ -115,7 +115,7 @@ Ports
 Operation
 ---------
 
-EN starts the bias and releases C1, C2 and C3. The multivibrator oscillates within 0.40 to 0.51 us of EN after a 10 us supply ramp (extracted block 1, startup bench). The calibrator waits eight clocks after EN and two after the release of RST_N, then runs a four-step binary search of the DAC code, most significant bit first. Each step drops the first sample after the code change and counts ones over 16 or 1,024 samples, as LONG selects. More than half ones keeps the bit. DONE rises after at most 8 + 4(N + 1) clocks, which is 38 us for N = 16 and 2.05 ms for N = 1,024, and BIT then carries one raw bit per clock.
+EN starts the bias and releases C1, C2 and C3. The multivibrator oscillates within 0.38 to 0.49 us of EN after a 10 us supply ramp (extracted block 1, startup bench). The calibrator waits eight clocks after EN and two after the release of RST_N, then runs a four-step binary search of the DAC code, most significant bit first. Each step drops the first sample after the code change and counts ones over 16 or 1,024 samples, as LONG selects. More than half ones keeps the bit. DONE rises after at most 8 + 4(N + 1) clocks, which is 38 us for N = 16 and 2.05 ms for N = 1,024, and BIT then carries one raw bit per clock.
 
 EN must rise no later than the release of RST_N. Released together, which is the latest order allowed and the one the top bench uses, they give DONE 38 us after reset, and an EN raised at least 4 us ahead of the release shortens this to 35 us. EN low holds the calibrator in reset and drops DONE at once, and every rise of EN repeats the wait and the whole search. RANGE flags a search that ended at code 0 or 15. The product uses LONG high.
 
@@ -156,11 +156,11 @@ Every code of the eight gives a chaotic map, and 50 pulses give a code's exponen
 
 .. figure:: plots/trim_codes.png
 
-   Lyapunov exponent of the pulse-width map and mean cycle rate at each of the eight I_bias trim codes, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 6 at tt, 7 at slow and 7 at fast. Sign-off run on e397152, drawn by tools/plots.tcl.
+   Lyapunov exponent of the pulse-width map and mean cycle rate at the three I_bias trim codes that the rule measures, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 7 at tt, 7 at slow and 4 at fast. Sign-off run on 86bd105, drawn by tools/plots.tcl.
 
 .. figure:: plots/return_map.png
 
-   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on e397152, drawn by tools/plots.tcl.
+   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on 86bd105, drawn by tools/plots.tcl.
 
 Calibration
 -----------
@@ -177,49 +177,49 @@ The table gives the model bench's figures, with the model fitted at each corner 
      - slow
      - fast
    * - trim code
-     - 6
      - 7
      - 7
+     - 4
    * - comparator offset at code 8, mV
      - -0.50
      - -0.50
      - -0.50
    * - B's time median, V (code)
-     - 0.4450 (7.61)
-     - 0.4371 (6.31)
-     - 0.4400 (9.12)
+     - 0.4945 (9.23)
+     - 0.5016 (8.27)
+     - 0.5116 (11.74)
    * - ones fraction before calibration (code 8)
-     - 0.4891
-     - 0.4627
-     - 0.5356
+     - 0.5306
+     - 0.4899
+     - 0.5627
    * - ones fraction after calibration (end code)
-     - 0.5131 (7)
-     - 0.5115 (6)
-     - 0.5117 (9)
+     - 0.5086 (9)
+     - 0.5346 (6)
+     - 0.4957 (11)
    * - threshold error left, mV
-     - -16.7
-     - -14.3
-     - -13.8
+     - -13.7
+     - -50.2
+     - 5.3
    * - with +35 mV offset: ones fraction (end code), error left in mV
-     - 0.5346 (5), -42.2
-     - 0.5370 (4), -44.5
-     - 0.5286 (7), -33.0
+     - 0.4865 (9), 21.8
+     - 0.5094 (6), -14.7
+     - 0.5111 (9), -13.8
    * - with -35 mV offset: ones fraction (end code), error left in mV
-     - 0.5165 (8), -20.7
-     - 0.5409 (6), -48.8
-     - 0.5181 (10), -21.0
+     - 0.5336 (9), -48.2
+     - 0.5122 (8), -18.9
+     - 0.5235 (11), -29.2
 
-The input-referred offset of the comparator with the sampler, over five mismatch samples a corner, is -14.5 to 0.5 mV at tt, -13.5 to 1.5 mV at slow and -15.5 to 0.5 mV at fast (schematic, offset bench), inside the plus and minus 35 mV that the calibration is shown to absorb. The LSB is 30.5 mV at tt, 32.9 mV at slow and 27.3 mV at fast, and one code moves the ones fraction by at most 2.88% at tt.
+The input-referred offset of the comparator with the sampler, over five mismatch samples a corner, is -14.5 to 0.5 mV at tt, -13.5 to 1.5 mV at slow and -15.5 to 0.5 mV at fast (schematic, offset bench), inside the plus and minus 35 mV that the calibration is shown to absorb. The LSB is 30.5 mV at tt, 32.9 mV at slow and 27.3 mV at fast, and one code moves the ones fraction by at most 2.52% at tt.
 
 .. figure:: plots/b_density.png
 
-   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.445 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.91 per volt moves the ones fraction by 2.8%. Sign-off run on e397152, drawn by tools/plots.tcl.
+   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.4945 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.85 per volt moves the ones fraction by 2.6%. Sign-off run on 86bd105, drawn by tools/plots.tcl.
 
 With LONG low the whole circuit calibrates in 37.98 us at every corner (extracted block 1, top bench), and each logged count matches the raw bits that the calibrator saw. A count of 16 samples decides on noise within a few codes of B's median, so its end code varies from part to part.
 
 .. figure:: plots/calibration_trace.png
 
-   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6, 5 and ends at 4, after counts of 6, 11, 6 and 8 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on e397152, drawn by tools/plots.tcl.
+   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6 and 7 and ends at 7, after counts of 7, 11, 11 and 12 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on 86bd105, drawn by tools/plots.tcl.
 
 Raw bits
 --------
@@ -234,25 +234,25 @@ BIT carries the comparator's decision of each clock, registered in the logic dom
      - slow
      - fast
    * - ones fraction of 65,536 bits (model)
-     - 0.5131
-     - 0.5115
-     - 0.5117
+     - 0.5086
+     - 0.5346
+     - 0.4957
    * - lag-1 of 65,536 bits (model)
-     - -0.048
-     - -0.160
-     - -0.034
+     - 0.016
+     - -0.097
+     - -0.035
    * - lag-1 of the record (extracted block 1), four segments
-     - -0.103 (-0.160 to -0.016)
-     - -0.189 (-0.232 to -0.128)
-     - -0.051 (-0.091 to -0.018)
+     - -0.019 (-0.054 to 0.006)
+     - -0.098 (-0.149 to -0.035)
+     - 0.078 (0.051 to 0.104)
    * - lag-1 of the last 100 cycles, transistors and model replay
-     - -0.050, -0.036
-     - -0.148, -0.144
-     - -0.067, -0.062
+     - -0.013, -0.004
+     - -0.131, -0.131
+     - 0.093, 0.093
    * - bits equal in that replay
-     - 98.98%
-     - 99.47%
-     - 99.28%
+     - 99.32%
+     - 99.33%
+     - 99.23%
 
 The transistor figure samples the 200-cycle record of extracted block 1 at 100 clock phases with the threshold at B's time median, and its range covers four disjoint segments of the record. The model's figure comes from 65,536 bits after calibration. The lag-1 stretch goal of 0.05 in magnitude is met at tt and fast and missed at slow.
 
@@ -279,7 +279,7 @@ The router left no violations (DRC and antenna). The least setup slack is on BIT
 Characteristics
 ---------------
 
-Every row as signoff judges it, from the sign-off run on e397152: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, or from the routed calibrator. A range covers the five mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times.
+Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on two cores. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, or from the routed calibrator. A range covers the five mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times.
 
 .. list-table::
    :header-rows: 1
@@ -293,30 +293,30 @@ Every row as signoff judges it, from the sign-off run on e397152: one run of .ci
      - From
    * - orbit_no_short_period
      - min 5
-     - 31.14 to 249.3
-     - 6.199 to 187.5
-     - 110.5 to 199.7
+     - 112.3 to 177.6
+     - 73.4 to 128.6
+     - 7.11 to 162
      - mV
      - extracted block 1
    * - map_lyapunov
      - min 0.25
-     - 0.4179
-     - 0.3688
-     - 0.4572
+     - 0.4227
+     - 0.4175
+     - 0.4935
      - 1/cycle
      - extracted block 1
    * - cycle_rate_slow
      - min 4
      - \-
-     - 6.692
+     - 6.196
      - \-
      - MHz
      - extracted block 1
    * - startup_time
      - max 2
-     - 0.4535
-     - 0.5105
-     - 0.4045
+     - 0.4346
+     - 0.4902
+     - 0.3849
      - us
      - extracted block 1
    * - calibration_time
@@ -335,58 +335,58 @@ Every row as signoff judges it, from the sign-off run on e397152: one run of .ci
      - extracted block 1
    * - bits_both_values
      - min 1, max 63
-     - 42
-     - 37
-     - 41
+     - 39
+     - 32
+     - 33
      - 
      - extracted block 1
    * - function_typical
      - min 0.25, max 0.75
-     - 0.6562
+     - 0.6094
      - \-
      - \-
      - 
      - extracted block 1
    * - supply_current
      - max 200
-     - 78.65
+     - 74.46
      - \-
      - \-
      - uA
      - extracted block 1
    * - model_ones_fraction
      - min 0.44, max 0.56
-     - 0.5131
-     - 0.5115
-     - 0.5117
+     - 0.5086
+     - 0.5346
+     - 0.4957
      - 
      - model, fitted to extracted block 1
    * - model_rate_agreement
      - max 5
-     - 2.767
-     - 0.865
-     - 3.024
+     - 1.089
+     - 4.781
+     - 5.232
      - %
      - model, fitted to extracted block 1
    * - dac_step
      - max 3
-     - 2.878
+     - 2.515
      - \-
      - \-
      - %
      - model, fitted to extracted block 1
    * - model_lag1_stretch
      - max 0.05
-     - 0.0477
-     - 0.1601
-     - 0.0344
+     - 0.016
+     - 0.0969
+     - 0.0355
      - 
      - model, fitted to extracted block 1
    * - model_ones_stretch
      - min 0.48, max 0.52
-     - 0.5131
-     - 0.5115
-     - 0.5117
+     - 0.5086
+     - 0.5346
+     - 0.4957
      - 
      - model, fitted to extracted block 1
    * - logic_bench
@@ -440,79 +440,79 @@ Every row as signoff judges it, from the sign-off run on e397152: one run of .ci
      - routed calibrator
    * - map_md_slope
      - min 1.3
-     - 1.249 to 1.786
-     - 1.802 to 1.966
-     - 1.353 to 1.538
+     - 1.634 to 2.064
+     - 1.909 to 2.264
+     - 1.472 to 1.837
      - 
      - extracted block 1
    * - map_contracting_zone
      - max 0.05
-     - 0 to 0.0175
-     - 0 to 0.009
-     - 0.0075 to 0.0255
+     - 0 to 0.0152
+     - 0 to 0.0074
+     - 0.0047 to 0.0244
      - 
      - extracted block 1
    * - model_replay_lag1
      - max 0.03
-     - 0.0139
-     - 0.004
-     - 0.0049
+     - 0.0088
+     - 0
+     - 0.0005
      - 
      - model, fitted to extracted block 1
    * - model_replay_bits
      - min 0.95
-     - 0.9898
-     - 0.9947
-     - 0.9928
+     - 0.9932
+     - 0.9933
+     - 0.9923
      - 
      - model, fitted to extracted block 1
    * - model_no_short_period
      - min 5
-     - 70.72
-     - 155.2
-     - 58.39
+     - 177.9
+     - 66.16
+     - 114.9
      - mV
      - model, fitted to extracted block 1
    * - model_ones_offset_high
      - min 0.44, max 0.56
-     - 0.5346
-     - 0.537
-     - 0.5286
+     - 0.4865
+     - 0.5094
+     - 0.5111
      - 
      - model, fitted to extracted block 1
    * - model_ones_offset_low
      - min 0.44, max 0.56
-     - 0.5165
-     - 0.5409
-     - 0.5181
+     - 0.5336
+     - 0.5122
+     - 0.5235
      - 
      - model, fitted to extracted block 1
    * - dac_window
      - min 0
-     - 191
-     - 171.9
-     - 126.3
+     - 141.5
+     - 186.8
+     - 54.7
      - mV
      - model, fitted to extracted block 1
    * - rails_over_vdda
      - max 300
-     - 156.3
-     - 141.1
-     - 174.9
+     - 33.85
+     - 46.29
+     - 22.16
      - mV
      - extracted block 1
    * - rails_under_vss
      - max 300
-     - 165.2
-     - 158.4
-     - 175.6
+     - 64.03
+     - 66.57
+     - 59.41
      - mV
      - extracted block 1
    * - rails_device_voltage
      - max 3.63
-     - 3.465
-     - 3.158
-     - 3.776
+     - 3.334
+     - 3.046
+     - 3.622
      - V
      - extracted block 1
    * - level_up_slow_high_vdda
@@ -579,16 +579,18 @@ Area and current
 
 .. figure:: multivibrator_layout.png
 
-   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds. The picture was drawn at commit 6322125. The layout script and block 1's netlist have not changed since, and a new render of the layout that ``make build`` writes from the sources of the sign-off run gives the same file.
+   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds. The picture was drawn at commit 86bd105, from the sources of the sign-off run.
 
-Block 1 exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
+Block 1 (10,811 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
-The mean current drawn from VDDA is 78.65 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
+The mean current drawn from VDDA is 74.47 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
 
 Known limitations
 -----------------
 
 * At 3.6 V the level shifter's own edge on EN_HB rises 22 mV above VDDA when EN rises, which leaves the disable switches of the multivibrator 8 mV inside the 3.63 V allowed across a device (extracted block 1, rails bench at fast). Its edge on EN_H dips 54 mV below VSS at the same instant, which puts about 3.65 V for well under a nanosecond across the bias block's enable switches, whose device voltages no bench measures.
-* The raw bits are anti-correlated (lag-1 down to -0.19 at slow on the transistors), so the stream must be conditioned before use as a nonce.
+* The raw bits are serially correlated (lag-1 from -0.15 at slow to +0.10 at fast over the segments of the transistor records), so the stream must be conditioned before use as a nonce.
+* The model's free-running cycle rate is 5.23% above the last 100 cycles of the transistor record at fast, over the 5% that model_rate_agreement allows. Figures from the model at fast carry that error.
+* B's median lies near code 11.7 at fast, so the window there has 54.7 mV left beyond the offset bounds, and a 16-sample search at fast ends inside codes 3 to 12 in about 87% of parts (binomial model of the search).
 * The 16-sample search (LONG low) decides on noise within a few codes of B's median, and its end code varies from part to part. The product uses 1,024 samples.
 * The calibrator is timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, which lie outside the 0 to 85 C range, and with one nominal set of wire parasitics.

@@ -198,14 +198,14 @@ Transient stopped at the flip of the held trigger
 
 With 0.5 um holds, four of the six orbit runs at fast (nominal and five mismatch samples) stopped once on a collapsed time step, and fast sample 4 stopped on both the 5 ns and the 2 ns step, so it gave no figure. Every stop named node IREF, and a rerun of sample 4 that saved every node placed it at the moment when Y starts to rise and the trigger regenerates, after a 2 to 5 ns step, with nothing unusual on IREF itself (2 mV peak to peak). The whole-circuit run at tt stopped in the same way at 6.17 us, while slow and fast ran through.
 
-Giving the bench reference its 1 pF of source capacitance in the orbit, rails and model decks, as the top, start-up and offset benches already had, did not cure it. Ten batch runs of 60 to 100 us at fast, five mismatch samples each with and without the 1 pF, stopped three times with 0.5 um holds and never with 2 um holds (about 800 us in all), because the weaker holds soften the loop from Y through G back onto SP and SN. The holds of the design are 1 um long (next entry). The 1 pF stays, since a bench source has it.
+Giving the bench reference its 1 pF of source capacitance in the orbit, rails and model decks, as the top, start-up and offset benches already had, did not cure it. Ten batch runs of 60 to 100 us at fast, five mismatch samples each with and without the 1 pF, stopped three times with 0.5 um holds and never with 2 um holds (about 800 us in all). These runs took the extracted netlist of the 0.5 um layout with only the hold lengths changed, because the weaker holds soften the loop from Y through G back onto SP and SN. The holds of the design are 1 um long (next entry). The 1 pF stays, since a bench source has it.
 
 Short orbits with weak holds
 ----------------------------
 
 The holds were first lengthened to 2 um and then to 3 um for the collapse above. Both versions ran every orbit and top run through, but each had one record of the eighteen that fell onto a short orbit. With 2 um holds tt sample 4 (trim code 7) held a period-4 orbit (about 1069, 1005, 925 and 805 mV) for eight periods and gave 1.64 mV, with 3 um holds fast sample 3 (code 7) held a period-5 orbit for twelve periods and gave 0.29 mV. Both orbits run down the Md branch to the bottom of the attractor and return from there on the follower branch, where the pulse widths flatten as the follower speeds the discharge, so their multiplier comes near one. Fitted slopes of the recorded map, which scatter about a one-dimensional map, put it near 4 for the first orbit, so the records are not explained by the fitted map alone.
 
-Fix: 1 um holds, with which every orbit run went through with no repeated step and the eighteen records gave 7.1 to 194 mV (orbit bench at tt, slow and fast on commit 6a8c80c). The flat bottom of the follower branch remains the weak part of the map, and the closest record (fast sample 5) keeps only 2.1 mV of margin.
+Fix: 1 um holds, with which five more batch runs of 100 us at fast (the same mismatch samples, with the 1 pF) and every orbit run went through with no collapse, and the eighteen records gave 7.1 to 194 mV (orbit bench at tt, slow and fast on commit 6a8c80c). The flat bottom of the follower branch remains the weak part of the map, and the closest record (fast sample 5) keeps only 2.1 mV of margin.
 
 Search ended below code 3 at fast
 ---------------------------------

@@ -1,16 +1,16 @@
 Verification
 ============
 
-The figures on this page come from the sign-off run of commit e397152, one whole run of .ci/run (``make check``) on a clean clone with an empty HOME, which ended with '174 passed, 0 failed', unless a section names another run. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The table of every row as signoff judged it in that run is given under Results on the project's front page.
+The figures on this page come from the sign-off run of commit 86bd105, one whole run of .ci/run (``make check``) on a clean clone with an empty HOME on two cores, which ended with '175 passed, 0 failed', unless a section names another run. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The table of every row as signoff judged it in that run is given under Results on the project's front page.
 
 Sign-off run
 ------------
 
-The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log. EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 4 at tt, 1 at slow and 5 at fast. A count of 16 samples decides on noise within a few codes of B's median, so this end code is a random figure of each run. ``tclsh tools/search_spread.tcl 7.5 0.028 16 20000 1``, a binomial model of the search alone with the median at code 7.5 and 2.8% a code (B's density of 0.91 per volt at tt against the 30.5 mV LSB), puts it inside codes 3 to 12 in 94% of runs. At slow B's median sits at code 6.3 (model bench), and the same model with 6.3 and 3.0% a code gives 88%, so an end at code 1 is a case of the remaining 12%. No centring does better than about 96%, since a tie clears the trial bit. The product's 1,024-sample search is modelled by the model bench (section Real-number model) and ends within two codes of the median.
+The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log. EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 7 at tt, 5 at slow and 12 at fast. A count of 16 samples decides on noise within a few codes of B's median, so this end code is a random figure of each run. ``tclsh tools/search_spread.tcl 9.23 0.026 16 20000 1``, a binomial model of the search alone with the median at code 9.23 and 2.6% a code (B's density of 0.85 per volt at tt against the 30.5 mV LSB), puts it inside codes 3 to 12 in 95% of runs. At fast B's median sits at code 11.7 (model bench), and the same model with 11.74 and 2.2% a code gives 87%. The held Schmitt trigger raised B's median by 50 to 70 mV, so the window is no longer centred at fast, although dac_window keeps 54.7 mV there. The product's 1,024-sample search is modelled by the model bench (section Real-number model) and ends within two codes of the median.
 
-The orbit bench prints the shape of each map. The Md branch's slope beside the switch point is 1.25 to 1.79 at tt, 1.80 to 1.97 at slow and 1.35 to 1.62 at fast, so it misses the 1.3 aimed at only at tt sample 4 (1.249, trim code 0), and at the top of the attractor it is 1.01 to 1.19, near the bound of this topology that Design failures derives in its section Map contracted near its minimum. The zone around the minimum where the slope is below 1 is at most 2.6% of the attractor, which is 318 to 536 mV wide. The C2 to C3 ratio is 1.50000 nominal and 1.49889 to 1.49973 over the samples. No orbit run repeated a step (retries 0 in all 18). At fast sample 5 the lyapunov figure, taken along a long orbit of the fitted map, is -0.032, because that orbit settles in a window of the fitted polynomials, while the record itself holds no orbit within 165 mV and the mean of ln|slope| over its recorded points is 0.49. The row map_lyapunov judges the nominal records.
+The orbit bench prints the shape of each map. The Md branch's slope beside the switch point is 1.45 to 2.26 over the eighteen records, above the 1.3 aimed at in every one, and at the top of the attractor it is 1.04 to 1.28, near the bound of this topology that Design failures derives in its section Map contracted near its minimum. The zone around the minimum where the slope is below 1 is at most 2.4% of the attractor, which is 316 to 446 mV wide. The C2 to C3 ratio is 1.50000 nominal and 1.49943 to 1.50106 over the samples. No orbit run repeated a step (retries 0 in all 18). The lyapunov figure, taken along a long orbit of the fitted map, is 0.35 to 0.51 over the records, and the row map_lyapunov judges the nominal ones.
 
-orbit_no_short_period is met on all eighteen records, the closest being slow sample 3 at 6.199 mV.
+orbit_no_short_period is met on all eighteen records, the closest being fast sample 5 at 7.11 mV. The trim chose code 7 at tt and slow and code 4 at fast.
 
 The offset bench takes its threshold from the DAC at code 8, biased by the bias block, and gives -15.5 to 1.5 mV of input-referred offset over the fifteen samples, against one LSB of 27.3 mV at fast.
 
@@ -18,8 +18,8 @@ Every planted fault is caught:
 
 * signoff/faults/iref_diode_width.patch by startup_time
 * signoff/faults/c3_unit_floating.patch by block 1's LVS
-* signoff/faults/dac_tap_long.patch (one string unit between codes 2 and 3 drawn 22.5 um long) by dac_step at 4.097%
-* signoff/faults/calibrator_first_sample.patch (the first sample after a code change counted) by logic_bench with 60 failed checks
+* signoff/faults/dac_tap_long.patch (one string unit between codes 2 and 3 drawn 22.5 um long) by dac_step at 3.677%
+* signoff/faults/calibrator_first_sample.patch (the first sample after a code change counted) by logic_bench with 57 failed checks
 
 Real-number model
 -----------------
@@ -61,7 +61,7 @@ The follower width is fitted last, at the switch point where its fit in the root
 
 tests/modelfit.test fits a map with known parameters and gets every parameter back within 2%, and a garbled or truncated record fails with an error that names it.
 
-The figures of the model bench in the sign-off run of commit e397152 are given per corner below. The model is fitted to extracted block 1 and the schematic periphery, and the transistor rows are the record of extracted block 1 itself.
+The figures of the model bench in the sign-off run of commit 86bd105 are given per corner below. The model is fitted to extracted block 1 and the schematic periphery, and the transistor rows are the record of extracted block 1 itself.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,9 @@ The figures of the model bench in the sign-off run of commit e397152 are given p
      - slow
      - fast
    * - trim code chosen
-     - 6
      - 7
      - 7
+     - 4
    * - comparator offset at code 8, mV (schematic, nominal)
      - -0.50
      - -0.50
@@ -87,72 +87,72 @@ The figures of the model bench in the sign-off run of commit e397152 are given p
      - 32.89
      - 27.33
    * - B's time median, V, and its code
-     - 0.4450, 7.61
-     - 0.4371, 6.31
-     - 0.4400, 9.12
+     - 0.4945, 9.23
+     - 0.5016, 8.27
+     - 0.5116, 11.74
    * - B's largest density about the median, per V (one-LSB bins)
-     - 0.913
-     - 0.933
-     - 0.906
+     - 0.854
+     - 0.859
+     - 0.799
    * - ones fraction before calibration (code 8)
-     - 0.4891
-     - 0.4627
-     - 0.5356
+     - 0.5306
+     - 0.4899
+     - 0.5627
    * - ones fraction after calibration, end code
-     - 0.5131, 7
-     - 0.5115, 6
-     - 0.5117, 9
+     - 0.5086, 9
+     - 0.5346, 6
+     - 0.4957, 11
    * - threshold error left after calibration, mV
-     - -16.7
-     - -14.3
-     - -13.8
+     - -13.7
+     - -50.2
+     - 5.3
    * - with +35 mV of offset: ones fraction, end code, error left in mV
-     - 0.5346, 5, -42.2
-     - 0.5370, 4, -44.5
-     - 0.5286, 7, -33.0
+     - 0.4865, 9, 21.8
+     - 0.5094, 6, -14.7
+     - 0.5111, 9, -13.8
    * - with -35 mV of offset: ones fraction, end code, error left in mV
-     - 0.5165, 8, -20.7
-     - 0.5409, 6, -48.8
-     - 0.5181, 10, -21.0
+     - 0.5336, 9, -48.2
+     - 0.5122, 8, -18.9
+     - 0.5235, 11, -29.2
    * - largest change of the ones fraction between codes, % (codes)
-     - 2.878 (3 to 4)
-     - 3.029 (1 to 2)
-     - 2.411 (2 to 3)
+     - 2.515 (3 to 4)
+     - 2.950 (1 to 2)
+     - 2.333 (2 to 3)
    * - model cycle rate, MHz
-     - 7.213
-     - 6.616
-     - 7.739
+     - 6.704
+     - 6.368
+     - 7.338
    * - transistor cycle rate over the last 100 cycles, MHz (four segments)
-     - 7.019 (6.66 to 7.40)
-     - 6.674 (6.34 to 7.07)
-     - 7.980 (7.56 to 8.45)
+     - 6.778 (6.33 to 7.43)
+     - 6.077 (5.87 to 6.36)
+     - 6.973 (6.82 to 7.40)
    * - lag-1 of the model's 65,536 bits
-     - -0.048
-     - -0.160
-     - -0.034
+     - 0.016
+     - -0.097
+     - -0.035
    * - lag-1 of the transistor record, 100 clock phases (four segments)
-     - -0.103 (-0.160 to -0.016)
-     - -0.189 (-0.232 to -0.128)
-     - -0.051 (-0.091 to -0.018)
+     - -0.019 (-0.054 to 0.006)
+     - -0.098 (-0.149 to -0.035)
+     - 0.078 (0.051 to 0.104)
    * - replay on the last 100 cycles: lag-1 of transistors and model
-     - -0.050, -0.036
-     - -0.148, -0.144
-     - -0.067, -0.062
+     - -0.013, -0.004
+     - -0.131, -0.131
+     - 0.093, 0.093
    * - replay: bits equal
-     - 98.98%
-     - 99.47%
-     - 99.28%
+     - 99.32%
+     - 99.33%
+     - 99.23%
    * - periodic fit of the model's 200-cycle free run, mV
-     - 70.7
-     - 155.2
-     - 58.4
+     - 177.9
+     - 66.2
+     - 114.9
 
-The threshold error left after calibration is the chosen code's level, plus the offset, less the level at which the model's held samples give half ones. It is negative because the search keeps the highest code with more than half ones, which leaves the ones fraction above one half by up to one step (0.51 to 0.54 here). The raw bits are anti-correlated in the transistors and in the model alike, as found in the Design review (section Review of the corners-and-layout delivery), with the cause given in Design failures, section Consecutive raw bits anti-correlated. The model's free-running lag-1 lies inside the spread of the transistor record's segments at every corner, and model_lag1_stretch is missed at slow (0.160). The rate row compares the model with 100 transistor cycles, whose own rate spreads by 10% over four segments of 25 cycles. The largest code step at slow (3.03%) is printed by the bench, but dac_step is a row of the typical corner alone.
+The threshold error left after calibration is the chosen code's level, plus the offset, less the level at which the model's held samples give half ones. It is mostly negative, because the search keeps the highest code with more than half ones, which leaves the ones fraction above one half by up to one step. At fast it came out at +5.3 mV with 0.4957 ones, since the 1,024 samples of the search's last step and the 65,536 bits after it disagree by more than the step there. The raw bits are anti-correlated in the transistors and in the model alike, as found in the Design review (section Review of the corners-and-layout delivery), with the cause given in Design failures, section Consecutive raw bits anti-correlated. The model's free-running lag-1 lies inside the spread of the transistor record's segments at slow, and model_lag1_stretch is missed at slow (0.097). The rate row compares the model with 100 transistor cycles, whose own rate spreads by 8 to 16% over four segments of 25 cycles, and it misses at fast (5.23%), where the transistor record holds a near-periodic stretch (orbit bench periodic fit 12.4 mV) that the model's chaotic run does not reproduce. The largest code step at slow (2.95%) is printed by the bench, but dac_step is a row of the typical corner alone.
 
 Logic bench
 -----------
 
-tb/calibrator_tb.sv runs rtl/calibrator.sv around the model and keeps its own reference of the search. Every step is checked against the bench's own count of BIT_RAW (LOG_COUNT, LOG_STROBE, the decision, CODE held during the step, DONE, RANGE and BIT). The cases are both sample counts, EN raised long before, three clocks before, together with and after the release of RST_N, EN dropped in the wait, during the first step and after DONE, RST_N asserted in the middle of a step, LONG raised and lowered during a step (it acts only at the next release), every DAC level above B (code 0 with RANGE) and below B (code 15 with RANGE) at both counts, and a tie from alternating bits. Every search is also checked for its start clock, its first counted sample at least eight clocks after EN and DONE within 8 + 4(N + 1) clocks. tb/reset_test.sv holds every input unknown before reset and counts unknown output bits after it, with EN low and with EN high. Both run in Icarus under signoff as the command bench logic (benches/logic.tcl), once, since no analog corner bears on them. In the sign-off run of commit e397152 they gave logic.failures = 0 and logic.reset_unknowns = 0.
+tb/calibrator_tb.sv runs rtl/calibrator.sv around the model and keeps its own reference of the search. Every step is checked against the bench's own count of BIT_RAW (LOG_COUNT, LOG_STROBE, the decision, CODE held during the step, DONE, RANGE and BIT). The cases are both sample counts, EN raised long before, three clocks before, together with and after the release of RST_N, EN dropped in the wait, during the first step and after DONE, RST_N asserted in the middle of a step, LONG raised and lowered during a step (it acts only at the next release), every DAC level above B (code 0 with RANGE) and below B (code 15 with RANGE) at both counts, and a tie from alternating bits. Every search is also checked for its start clock, its first counted sample at least eight clocks after EN and DONE within 8 + 4(N + 1) clocks. tb/reset_test.sv holds every input unknown before reset and counts unknown output bits after it, with EN low and with EN high. Both run in Icarus under signoff as the command bench logic (benches/logic.tcl), once, since no analog corner bears on them. In the sign-off run of commit 86bd105 they gave logic.failures = 0 and logic.reset_unknowns = 0.
 
 OpenROAD flow
 -------------
@@ -195,7 +195,7 @@ The flow repairs both corners at once, with a hold margin of 0.1 ns. Clock tree 
      - 40%, 0.6
      -
 
-violations is the detailed router's final DRC count plus the nets that fail the antenna check after routing. The figures below come from the extracted routed layout in the sign-off run of commit e397152. The platform has one set of extraction rules, which both corners use. The flow bench took 1.6 minutes in that run, with one thread.
+violations is the detailed router's final DRC count plus the nets that fail the antenna check after routing. The figures below come from the extracted routed layout in the sign-off run of commit 86bd105. The platform has one set of extraction rules, which both corners use. The flow bench took 1.2 minutes in that run, with one thread.
 
 .. list-table::
    :header-rows: 1
@@ -228,7 +228,7 @@ Block 1 is drawn by layout/multivibrator.py from the kit's SG13_dev PCells (sg13
 
 .. figure:: multivibrator_layout.png
 
-   Layout of block 1, drawn by layout/multivibrator.py and rendered by layout/render.py at commit 6322125.
+   Layout of block 1, drawn by layout/multivibrator.py and rendered by layout/render.py at commit 86bd105.
 
 The NMOS row sits above the MIM array, and the PMOS row above it in one NWell, each in the order of the netlist, so the functional groups stay together and xmd stands beside xmdc in the same orientation. A transistor wider than 8 um is split into fingers on the 10 nm grid. Between the two rows a channel holds one Metal3 track for each net: PMOS terminals drop to it on Metal2 and NMOS terminals rise on Metal4. The supplies take the outer tracks, and the tracks of B, C and T keep 1.2 um from their neighbours, since T's recharge edge coupled into the Schmitt trigger's inner node SP when they were packed at 0.32 um (320 mV over VDDA at tt in the rails bench).
 
@@ -246,7 +246,7 @@ A ptap strip lies under the NMOS row, so no N+ area outside the NWell is more th
    * - right
      - OSC_H, B, VBNI, VBNC, VBN, EN_HB, C
 
-signoff/multivibrator.toml is the analog configuration of block 1 alone. It repeats the three corners of the locked limits, which it can't include, since those set kind models. Its row runs the start-up bench on the extracted block, its goal holds the area to the budget, and its [[fault]] applies signoff/faults/c3_unit_floating.patch, which leaves one C3 unit's top plate floating. The results of ``signoff run signoff/multivibrator.toml`` in the sign-off run of commit e397152, which ended with SIGNOFF PASS, are given below.
+signoff/multivibrator.toml is the analog configuration of block 1 alone. It repeats the three corners of the locked limits, which it can't include, since those set kind models. Its row runs the start-up bench on the extracted block, its goal holds the area to the budget, and its [[fault]] applies signoff/faults/c3_unit_floating.patch, which leaves one C3 unit's top plate floating. The results of ``signoff run signoff/multivibrator.toml`` in the sign-off run on 86bd105, which ended with SIGNOFF PASS, are given below.
 
 .. list-table::
    :header-rows: 1
@@ -256,19 +256,19 @@ signoff/multivibrator.toml is the analog configuration of block 1 alone. It repe
    * - drc, main and extra rules of the kit's KLayout deck
      - no violation
    * - lvs
-     - match, 55 devices and 10 ports
+     - match, 55 devices and 9 ports
    * - area
-     - 11,141 um2 (103.3 x 107.9 um), against a target of 6,000 and a budget of 12,000
+     - 10,811 um2 (101.4 x 106.6 um), against a target of 6,000 and a budget of 12,000
    * - wiring
-     - 313.2 fF
+     - 306.4 fF
    * - startup_extracted (max 2 us)
-     - 0.377 to 0.470 us over tt, slow and fast
+     - 0.385 to 0.490 us over tt, slow and fast
    * - fault c3_unit_floating
      - caught by lvs
 
-In the sign-off run of commit e397152 its three start-up runs took 1.9 CPU-minutes, and DRC, LVS and extraction under 10 s together. ``signoff extract signoff/multivibrator.toml multivibrator`` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
+In the sign-off run on 86bd105 its three start-up runs and the fault took 78 s and 5 s, DRC 42 s and LVS and extraction under 3 s. ``signoff extract signoff/multivibrator.toml multivibrator`` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
 
-The extracted wire loads are far above the estimates that the schematic carried before the block was drawn. The extracted figures are those of the layout with the held Schmitt trigger (``signoff extract`` on the sources of the sign-off run below), whose G node no longer has the NAND's inner node GN.
+The extracted wire loads are far above the estimates that the schematic carried before the block was drawn. The extracted figures are those of the layout with the held Schmitt trigger (``signoff extract`` on the sources of the sign-off run on 86bd105), whose G node no longer has the NAND's inner node GN.
 
 .. list-table::
    :header-rows: 1
@@ -278,28 +278,28 @@ The extracted wire loads are far above the estimates that the schematic carried 
      - Extracted (fF)
    * - T
      - 4
-     - 51.4
+     - 51.0
    * - B
      - 10
-     - 79.3
+     - 78.8
    * - C
      - 6
-     - 60.7
+     - 62.5
    * - Y
      - 2
-     - 23.7
+     - 23.5
    * - G
      - 3
-     - 24.0
+     - 23.2
    * - R
      - 3
      - 16.2
    * - SP
      - 1
-     - 14.2
+     - 13.9
    * - SN
      - 1
-     - 21.0
+     - 20.9
    * - PD
      - 2
      - 38.9
@@ -316,7 +316,7 @@ The extracted wire loads are far above the estimates that the schematic carried 
      - 1
      - 5.1
 
-Of these, 13.7 fF couple B to C and 3.1 fF couple C to T. They load the timing, sawtooth and state nodes, so every row of the models configuration that simulates block 1 is judged on this extracted netlist.
+Of these, 13.6 fF couple B to C and 3.1 fF couple C to T. They load the timing, sawtooth and state nodes, so every row of the models configuration that simulates block 1 is judged on this extracted netlist.
 
 Rule measurement
 ~~~~~~~~~~~~~~~~

@@ -1,6 +1,6 @@
 # Tanseed
 
-Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs freely at about 7.2 MHz at typical. Its timing capacitor C1 is discharged by an NMOS whose gate is the held state v_c on C3, so the state of one cycle sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width and recharges C3 through a source follower, while a trimmed current sink lowers it. The return map of v_c is chaotic. Node B is sampled once per 500 ns clock, compared with the threshold of a 4-bit rppd DAC, and the decision leaves the IP as one raw bit per clock. At start-up the calibrator searches the DAC code that makes ones and zeros equally likely. A real-number SystemVerilog model, fitted to the transistors at each corner, carries what is too long for transistor runs: the product's calibration of 1,024 samples a step and 65,536 bits after it.
+Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs freely at about 6.8 MHz at typical. Its timing capacitor C1 is discharged by an NMOS whose gate is the held state v_c on C3, so the state of one cycle sets the width of the next pulse. The sawtooth on C2 (node B) peaks in proportion to that width and recharges C3 through a source follower, while a trimmed current sink lowers it. The return map of v_c is chaotic. Node B is sampled once per 500 ns clock, compared with the threshold of a 4-bit rppd DAC, and the decision leaves the IP as one raw bit per clock. At start-up the calibrator searches the DAC code that makes ones and zeros equally likely. A real-number SystemVerilog model, fitted to the transistors at each corner, carries what is too long for transistor runs: the product's calibration of 1,024 samples a step and 65,536 bits after it.
 
 The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is SystemVerilog for sg13g2_stdcell at VDDD (1.08 to 1.32 V), over 0 to 85 C.
 
@@ -17,26 +17,26 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit e397152 with an empty HOME, which ended with '174 passed, 0 failed'. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrator's RTL around the model, and the flow rows from the routed calibrator, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 86bd105 with an empty HOME, on two cores (`taskset -c 0,1`), which ended with '175 passed, 0 failed'. The whole check took 125.2 CPU-minutes and 64.7 minutes of wall time there ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrator's RTL around the model, and the flow rows from the routed calibrator, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
 
 The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. Stretch rows are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
 
 | Row | Limit | tt | slow | fast | Unit | From |
 |---|---|---|---|---|---|---|
-| orbit_no_short_period | min 5 | 31.14 to 249.3 | 6.199 to 187.5 | 110.5 to 199.7 | mV | extracted block 1 |
-| map_lyapunov | min 0.25 | 0.4179 | 0.3688 | 0.4572 | 1/cycle | extracted block 1 |
-| cycle_rate_slow | min 4 | - | 6.692 | - | MHz | extracted block 1 |
-| startup_time | max 2 | 0.4535 | 0.5105 | 0.4045 | us | extracted block 1 |
+| orbit_no_short_period | min 5 | 112.3 to 177.6 | 73.4 to 128.6 | 7.11 to 162 | mV | extracted block 1 |
+| map_lyapunov | min 0.25 | 0.4227 | 0.4175 | 0.4935 | 1/cycle | extracted block 1 |
+| cycle_rate_slow | min 4 | - | 6.196 | - | MHz | extracted block 1 |
+| startup_time | max 2 | 0.4346 | 0.4902 | 0.3849 | us | extracted block 1 |
 | calibration_time | max 40 | 37.98 | 37.98 | 37.98 | us | extracted block 1 |
 | calibration_decisions | max 0 | 0 | 0 | 0 |  | extracted block 1 |
-| bits_both_values | min 1, max 63 | 42 | 37 | 41 |  | extracted block 1 |
-| function_typical | min 0.25, max 0.75 | 0.6562 | - | - |  | extracted block 1 |
-| supply_current | max 200 | 78.65 | - | - | uA | extracted block 1 |
-| model_ones_fraction | min 0.44, max 0.56 | 0.5131 | 0.5115 | 0.5117 |  | model, fitted to extracted block 1 |
-| model_rate_agreement | max 5 | 2.767 | 0.865 | 3.024 | % | model, fitted to extracted block 1 |
-| dac_step | max 3 | 2.878 | - | - | % | model, fitted to extracted block 1 |
-| model_lag1_stretch | max 0.05 | 0.0477 | 0.1601 | 0.0344 |  | model, fitted to extracted block 1 |
-| model_ones_stretch | min 0.48, max 0.52 | 0.5131 | 0.5115 | 0.5117 |  | model, fitted to extracted block 1 |
+| bits_both_values | min 1, max 63 | 39 | 32 | 33 |  | extracted block 1 |
+| function_typical | min 0.25, max 0.75 | 0.6094 | - | - |  | extracted block 1 |
+| supply_current | max 200 | 74.46 | - | - | uA | extracted block 1 |
+| model_ones_fraction | min 0.44, max 0.56 | 0.5086 | 0.5346 | 0.4957 |  | model, fitted to extracted block 1 |
+| model_rate_agreement | max 5 | 1.089 | 4.781 | 5.232 | % | model, fitted to extracted block 1 |
+| dac_step | max 3 | 2.515 | - | - | % | model, fitted to extracted block 1 |
+| model_lag1_stretch | max 0.05 | 0.016 | 0.0969 | 0.0355 |  | model, fitted to extracted block 1 |
+| model_ones_stretch | min 0.48, max 0.52 | 0.5086 | 0.5346 | 0.4957 |  | model, fitted to extracted block 1 |
 | logic_bench | max 0 | 0 | - | - |  | model and RTL |
 | logic_reset | max 0 | 0 | - | - |  | model and RTL |
 | flow_violations | max 0 | 0 | - | - |  | routed calibrator |
@@ -44,17 +44,17 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | flow_hold_slow | min 0 | 0.3314 | - | - | ns | routed calibrator |
 | flow_setup_fast | min 0 | 149.5 | - | - | ns | routed calibrator |
 | flow_hold_fast | min 0 | 0.1106 | - | - | ns | routed calibrator |
-| map_md_slope | min 1.3 | 1.249 to 1.786 | 1.802 to 1.966 | 1.353 to 1.538 |  | extracted block 1 |
-| map_contracting_zone | max 0.05 | 0 to 0.0175 | 0 to 0.009 | 0.0075 to 0.0255 |  | extracted block 1 |
-| model_replay_lag1 | max 0.03 | 0.0139 | 0.004 | 0.0049 |  | model, fitted to extracted block 1 |
-| model_replay_bits | min 0.95 | 0.9898 | 0.9947 | 0.9928 |  | model, fitted to extracted block 1 |
-| model_no_short_period | min 5 | 70.72 | 155.2 | 58.39 | mV | model, fitted to extracted block 1 |
-| model_ones_offset_high | min 0.44, max 0.56 | 0.5346 | 0.537 | 0.5286 |  | model, fitted to extracted block 1 |
-| model_ones_offset_low | min 0.44, max 0.56 | 0.5165 | 0.5409 | 0.5181 |  | model, fitted to extracted block 1 |
-| dac_window | min 0 | 191 | 171.9 | 126.3 | mV | model, fitted to extracted block 1 |
-| rails_over_vdda | max 300 | 156.3 | 141.1 | 174.9 | mV | extracted block 1 |
-| rails_under_vss | max 300 | 165.2 | 158.4 | 175.6 | mV | extracted block 1 |
-| rails_device_voltage | max 3.63 | 3.465 | 3.158 | 3.776 | V | extracted block 1 |
+| map_md_slope | min 1.3 | 1.634 to 2.064 | 1.909 to 2.264 | 1.472 to 1.837 |  | extracted block 1 |
+| map_contracting_zone | max 0.05 | 0 to 0.0152 | 0 to 0.0074 | 0.0047 to 0.0244 |  | extracted block 1 |
+| model_replay_lag1 | max 0.03 | 0.0088 | 0 | 0.0005 |  | model, fitted to extracted block 1 |
+| model_replay_bits | min 0.95 | 0.9932 | 0.9933 | 0.9923 |  | model, fitted to extracted block 1 |
+| model_no_short_period | min 5 | 177.9 | 66.16 | 114.9 | mV | model, fitted to extracted block 1 |
+| model_ones_offset_high | min 0.44, max 0.56 | 0.4865 | 0.5094 | 0.5111 |  | model, fitted to extracted block 1 |
+| model_ones_offset_low | min 0.44, max 0.56 | 0.5336 | 0.5122 | 0.5235 |  | model, fitted to extracted block 1 |
+| dac_window | min 0 | 141.5 | 186.8 | 54.7 | mV | model, fitted to extracted block 1 |
+| rails_over_vdda | max 300 | 33.85 | 46.29 | 22.16 | mV | extracted block 1 |
+| rails_under_vss | max 300 | 64.03 | 66.57 | 59.41 | mV | extracted block 1 |
+| rails_device_voltage | max 3.63 | 3.334 | 3.046 | 3.622 | V | extracted block 1 |
 | level_up_slow_high_vdda | max 3 | - | 1.552 | - | ns | schematic |
 | level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | ns | schematic |
 | level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
@@ -62,7 +62,7 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | dac_loop_start | max 5 | 0 | 0 | 0 | us | schematic |
 | comparator_offset | min -35, max 35 | -14.5 to 0.5 | -13.5 to 1.5 | -15.5 to 0.5 | mV | schematic |
 
-One measured row is unmet. rails_device_voltage misses at fast, where SN falls 176 mV below VSS in the cycles after EN and puts 3.776 V between SN and VDDA. Its three recorded attempts are in [Design failures](doc/failures.rst), section "Device voltage above 3.63 V at fast".
+One measured row is unmet. model_rate_agreement misses at fast, where the model's free run gives 7.338 MHz against 6.973 MHz on the last 100 cycles of the transistor record (5.23% against 5%). That record spreads from 6.82 to 7.40 MHz over its four 25-cycle segments and holds a near-periodic stretch that the model's chaotic run does not reproduce, as [Design failures](doc/failures.rst) records. Every other row is met, rails_device_voltage among them (3.622 V at fast), since the Schmitt trigger of block 1 holds its inner nodes while it switches.
 
 The search's end codes, the shape of each map, the offset bench and the planted faults of this run are discussed in [Verification](doc/verification.rst), section "Sign-off run".
 
@@ -75,10 +75,10 @@ On a fresh machine of the chip kind, from the project's root:
 
 Then:
 
-    make demo         # the model bench at tt, about 7 minutes: search trace, ones fraction and first bits of the model
+    make demo         # the model bench at tt, about 4 minutes: search trace, ones fraction and first bits of the model
     make check        # the Tcl tests, then signoff run on every configuration in signoff/
 
-`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. On the clean clone of commit e397152 that made the results above, it took 6.1 CPU-minutes and ended on code 7 with a ones fraction of 0.5131.
+`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. On a clean clone of commit 86bd105, the commit of the results above, it took 3.8 CPU-minutes and ended on code 9 with a ones fraction of 0.5086.
 
 `make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
 
