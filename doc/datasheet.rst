@@ -165,7 +165,7 @@ Every code of the eight gives a chaotic map, and 50 pulses give a code's exponen
 Calibration
 -----------
 
-The search sets the threshold near B's time median, so it removes the comparator's offset together with the spread of B. Before calibration, with the DAC at its mid code 8, the ones fraction depends on where the median falls. After it, the threshold is left below the half-ones level by up to one step, because the search keeps the highest code with more than half ones. The threshold error left is the chosen code's level plus the offset, less the level at which the model's held samples give half ones.
+The search sets the threshold near B's time median, so it removes the comparator's offset together with the spread of B. Before calibration, with the DAC at its mid code 8, the ones fraction depends on where the median falls. After it, the threshold is usually left below the half-ones level by up to one step, because the search keeps the highest code with more than half ones. The threshold error left is the chosen code's level plus the offset, less the level at which the model's held samples give half ones.
 
 The table gives the model bench's figures, with the model fitted at each corner to extracted block 1 and to the schematic periphery, 1,024 samples a step and 65,536 bits after DONE. The offset at code 8 is the nominal comparator's, from a binary search of B against VTH in the periphery deck (schematic). The rows at plus and minus 35 mV repeat the calibration with that offset added to the comparator.
 
@@ -279,7 +279,7 @@ The router left no violations (DRC and antenna). The least setup slack is on BIT
 Characteristics
 ---------------
 
-Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on two cores. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, or from the routed calibrator. A range covers the five mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times.
+Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on two cores. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, or from the routed calibrator. A range covers the five mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. model_rate_agreement misses at fast (5.23% against 5%) and stands open in signoff/pending, so that run ended SIGNOFF OPEN.
 
 .. list-table::
    :header-rows: 1
@@ -568,7 +568,7 @@ Area and current
      - Area
      - Source
    * - block 1, the multivibrator with C1, C2 and C3
-     - 11,141 um2 (103.3 x 107.9 um)
+     - 10,811 um2 (101.4 x 106.6 um)
      - drawn layout, layout/multivibrator.py
    * - calibrator, 335 cells
      - 5,325 um2 of cells in a core of 11,634 um2 (40% utilisation)

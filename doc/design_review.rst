@@ -135,7 +135,7 @@ Review of the first delivery
      - The fast C1 recharge kicks the Schmitt trigger's inner nodes SP, SN and Y to 0.85 V beyond the rails, Y to about 4.0 V at fast.
      - major
      - Gate capacitors of 40 to 80 fF on SP, SN and Y take the channel charge of the input devices, and C1 is recharged by a current-limited charger of about 40 uA. The largest voltage across two terminals of any multivibrator device is to be held to 3.63 V.
-     - rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage on the rails bench at tt, slow and fast. The post script reads the devices from spice/multivibrator.spice at each run. SN puts 3.776 V across its devices to VDDA at fast after three attempts (doc/failures.rst), so rails_device_voltage is pending
+     - rows rails_over_vdda and rails_under_vss (300 mV) and rails_device_voltage on the rails bench at tt, slow and fast. The post script reads the devices from spice/multivibrator.spice at each run. With the held Schmitt trigger the largest device voltage at fast is 3.622 V (finding 28)
    * - 17
      - The Md branch's slope is about 1.1 and the minimum is rounded over 15 to 20 mV with slope below 1, so tt sample 1 locks onto a period-6 orbit and fast nominal sits in a periodic window.
      - major
