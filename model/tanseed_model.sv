@@ -4,7 +4,8 @@
 // sawtooth on B within each cycle, the bottom-plate sample of B at the rising
 // CLK edge, the StrongARM with its offset and input noise, and the sixteen DAC
 // levels. Voltages in volts, times in ns. The defaults are the model bench's
-// fit at tt (extracted block 1, the other blocks as schematics), with the DAC
+// fit at tt to the held trigger with 0.5 um holds (extracted block 1, the other
+// blocks as schematics), with the DAC
 // levels as a straight line through its codes 0 and 15. The model bench fits
 // every parameter again at its own corner and passes them in a file named by
 // +model=FILE, one "name value" pair a line.
