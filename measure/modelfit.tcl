@@ -92,7 +92,7 @@ namespace eval ::tanseed::measure {
     }
 
     # where the Md branch, with the square-law width, meets the follower branch
-    proc model_switch_point {model lo hi {variable root_below}} {
+    proc model_switch_point {model lo hi variable} {
         set gap {{model vc variable} {
             set follower [follower_width $model [$variable [dict get $model switch_point] $vc]]
             dict with model {
