@@ -22,10 +22,23 @@ set temp $env(SIGNOFF_TEMP)
 # the comparator_offset row's bounds, where the calibration must still hold
 set offset_bound 0.035
 
-# replay and transistor bits: clock phases over one period, and disjoint segments for the spread
+# replay and transistor bits: clock phases over one period
 set clock_period 500e-9
 set phases 100
-set segments 4
+
+# The model bench records longer than the orbit bench. The fit takes the first
+# 200 cycles and the comparison the 400 after them, because a 100-cycle window
+# of this map spreads by a few percent in rate and by about 0.03 in lag-1.
+set fit_cycles 200
+set compare_cycles 400
+set segment_cycles 100
+set record_cycles [expr {$fit_cycles + $compare_cycles}]
+
+# free-running model records of the compared length, for the spread of lag-1
+set model_records 64
+
+# runs of the model's map from spread start states, for the share near a loop
+set loop_runs 500
 
 # Periphery deck: bias, DAC, sampler, clock generator and comparator at VDDA,
 # with the code on pins through 10 k and one sampling edge at 100 ns. B is a
@@ -225,8 +238,7 @@ try {
     fail "$message, see [file join $folder ngspice.log]"
 }
 
-# fit on the first half of the record
-set half [expr {$record_cycles / 2}]
+# fit on the first part of the record
 try {
     set record [dict get $result record]
     set times [dict get $record time]
@@ -237,9 +249,10 @@ try {
     set states [dict get $cycles states]
     set periods [lmap start [lrange $starts 0 end-1] next [lrange $starts 1 end] {expr {($next - $start) * 1e9}}]
 
-    set model [fit_multivibrator [lrange $states 0 $half] [lrange $widths 0 $half-1] [lrange $periods 0 $half-1]]
-    set model [dict merge $model [fit_sawtooth $times [dict get $record b] [lrange $starts 0 $half] \
-        [lrange $widths 0 $half-1]]]
+    set model [fit_multivibrator [lrange $states 0 $fit_cycles] [lrange $widths 0 $fit_cycles-1] \
+        [lrange $periods 0 $fit_cycles-1]]
+    set model [dict merge $model [fit_sawtooth $times [dict get $record b] [lrange $starts 0 $fit_cycles] \
+        [lrange $widths 0 $fit_cycles-1]]]
 
     # v_c at the second cycle start after EN, the top of the start-up descent
     set after_enable [rises_from $times [dict get $record osc_h] [expr {$vdd / 2}] $en_delay]
@@ -266,32 +279,38 @@ try {
     set b_density [largest_density $grid $b_median 0.25 $lsb]
     unset grid
 
-    # transistor bits at every clock phase, thresholded at B's median
-    set whole [clock_times [lindex $starts 0] [lindex $starts end] $clock_period $phases]
-    set transistor_lag1 [lag1 [bits_above $times [dict get $record b] $whole $b_median]]
-    set span [expr {([lindex $starts end] - [lindex $starts 0]) / $segments}]
-    set segment_lag1 {}
+    # far end of the follower branch, from the recorded pairs and from the model at the same states
+    set pairs [return_map $states]
+    set far [far_end_slope $pairs [dict get $model switch_point]]
+    set model_far [far_end_slope [lmap pair $pairs {
+        list [lindex $pair 0] [model_next $model [lindex $pair 0]]
+    }] [dict get $model switch_point]]
+
+    # compared cycles: rate and lag-1 at 100 clock phases and B's median, with
+    # their spread over disjoint 100-cycle segments
+    set compared [lrange $starts $fit_cycles end]
+    set transistor_rate [cycle_rate_mhz $compared]
+    set compare_times [clock_times [lindex $compared 0] [lindex $compared end] $clock_period $phases]
+    set compare_bits [bits_above $times [dict get $record b] $compare_times $b_median]
+    set transistor_lag1 [lag1 $compare_bits]
     set segment_rate {}
-    for {set segment 0} {$segment < $segments} {incr segment} {
-        set begin [expr {[lindex $starts 0] + $segment * $span}]
-        set samples [clock_times $begin [expr {$begin + $span}] $clock_period $phases]
+    set segment_lag1 {}
+    for {set first 0} {$first < $compare_cycles} {incr first $segment_cycles} {
+        set segment [lrange $compared $first [expr {$first + $segment_cycles}]]
+        lappend segment_rate [cycle_rate_mhz $segment]
+        set samples [clock_times [lindex $segment 0] [lindex $segment end] $clock_period $phases]
         lappend segment_lag1 [lag1 [bits_above $times [dict get $record b] $samples $b_median]]
     }
+    set record_clocks [expr {int(([lindex $compared end] - [lindex $compared 0]) / $clock_period)}]
 
-    # second half: the rate, its spread over disjoint segments, and the replay
-    set second [lrange $starts $half end]
-    set transistor_rate [cycle_rate_mhz $second]
-    set length [expr {$half / $segments}]
-    for {set segment 0} {$segment < $segments} {incr segment} {
-        lappend segment_rate [cycle_rate_mhz [lrange $second [expr {$segment * $length}] [expr {($segment + 1) * $length}]]]
-    }
-    set replay_times [clock_times [lindex $second 0] [lindex $second end] $clock_period $phases]
-    set replay_bits [bits_above $times [dict get $record b] $replay_times $b_median]
-    set lines [lmap start $second state [lrange $states $half end] {format "%.6f %.9f" [expr {$start * 1e9}] $state}]
+    # the compared cycles replayed through the model's within-cycle equations
+    set lines [lmap start $compared state [lrange $states $fit_cycles end] {
+        format "%.6f %.9f" [expr {$start * 1e9}] $state
+    }]
     lappend lines samples
-    set longest [::tcl::mathfunc::max {*}[lmap list $replay_times {llength $list}]]
+    set longest [::tcl::mathfunc::max {*}[lmap list $compare_times {llength $list}]]
     for {set edge 0} {$edge < $longest} {incr edge} {
-        foreach list $replay_times {
+        foreach list $compare_times {
             if {$edge < [llength $list]} {
                 lappend lines [format %.6f [expr {[lindex $list $edge] * 1e9}]]
             }
@@ -309,7 +328,8 @@ if {[catch {exec iverilog -g2012 -o $image [file join $root model tanseed_model.
     fail "iverilog: $message"
 }
 if {[catch {exec vvp -n $image +model=[file join $folder model.txt] +out=[file join $folder model_] \
-        +replay=[file join $folder replay_cycles.txt] > [file join $folder model.log] 2>@1} message]} {
+        +replay=[file join $folder replay_cycles.txt] +loops=$loop_runs +phase_records=$model_records \
+        +record_clocks=$record_clocks +threshold=$b_median > [file join $folder model.log] 2>@1} message]} {
     fail "vvp: $message, see [file join $folder model.log]"
 }
 if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} [read_file [file join $folder model.log]] line]} {
@@ -344,22 +364,46 @@ try {
 
     # replayed cycles, back in phase order
     set held [string trim [read_file [file join $folder model_replay.txt]]]
-    set expected [::tcl::mathop::+ {*}[lmap list $replay_times {llength $list}]]
+    set expected [::tcl::mathop::+ {*}[lmap list $compare_times {llength $list}]]
     if {[llength $held] != $expected} {
         error "the replay gave [llength $held] samples for $expected times"
     }
-    set model_replay [lmap list $replay_times {list}]
+    set model_replay [lmap list $compare_times {list}]
     set index 0
     for {set edge 0} {$edge < $longest} {incr edge} {
         for {set phase 0} {$phase < $phases} {incr phase} {
-            if {$edge < [llength [lindex $replay_times $phase]]} {
+            if {$edge < [llength [lindex $compare_times $phase]]} {
                 lset model_replay $phase end+1 [expr {[lindex $held $index] > $b_median}]
                 incr index
             }
         }
     }
-    set replay_transistor [lag1 $replay_bits]
     set replay_model [lag1 $model_replay]
+
+    # lag-1 of free-running model records as long as the compared cycles
+    set lines [split [string trim [read_file [file join $folder model_phases.txt]]] \n]
+    if {[llength $lines] != $model_records * $record_clocks} {
+        error "the model logged [llength $lines] clocks of phases, [expr {$model_records * $record_clocks}] expected"
+    }
+    set record_lag1 [lmap phase_bits [phase_records $lines $record_clocks $phases] {lag1 $phase_bits}]
+    unset lines
+    lassign [spread $record_lag1] record_lag1_mean record_lag1_deviation
+
+    # share of map runs that come near a loop of period 16 or less
+    set runs [split [string trim [read_file [file join $folder model_loops.txt]]] \n]
+    if {[llength $runs] != $loop_runs} {
+        error "the model logged [llength $runs] loop runs, $loop_runs expected"
+    }
+    set near_5 0
+    set near_20 0
+    foreach run $runs {
+        if {[llength $run] != 200} {
+            error "a loop run of the model holds [llength $run] states, not 200"
+        }
+        set fit [periodic_fit_mv $run]
+        incr near_5 [expr {$fit < 5}]
+        incr near_20 [expr {$fit < 20}]
+    }
 
     lassign [largest_step $fractions] step_index step
 
@@ -387,6 +431,7 @@ try {
         transistor_rate_mhz [format %.4f $transistor_rate] \
         transistor_rate_low_mhz [format %.4f [::tcl::mathfunc::min {*}$segment_rate]] \
         transistor_rate_high_mhz [format %.4f [::tcl::mathfunc::max {*}$segment_rate]] \
+        transistor_rate_spread_pct [format %.3f [expr {100 * [lindex [spread $segment_rate] 1] / $transistor_rate}]] \
         rate_error_pct [format %.3f [expr {100 * abs($model_rate - $transistor_rate) / $transistor_rate}]] \
         dac_step_pct [format %.3f [expr {100 * $step}]] \
         dac_step_code $step_index \
@@ -395,10 +440,19 @@ try {
         transistor_lag1 [format %.4f $transistor_lag1] \
         transistor_lag1_low [format %.4f [::tcl::mathfunc::min {*}$segment_lag1]] \
         transistor_lag1_high [format %.4f [::tcl::mathfunc::max {*}$segment_lag1]] \
-        replay_transistor_lag1 [format %.4f $replay_transistor] \
+        transistor_lag1_spread [format %.4f [lindex [spread $segment_lag1] 1]] \
+        record_lag1_mean [format %.4f $record_lag1_mean] \
+        record_lag1_deviation [format %.4f $record_lag1_deviation] \
+        lag1_agreement_sd [format %.3f [expr {abs($transistor_lag1 - $record_lag1_mean) / $record_lag1_deviation}]] \
+        follower_slope_far [format %.4f [dict get $far slope]] \
+        follower_slope_far_error [format %.4f [dict get $far error]] \
+        model_follower_slope_far [format %.4f [dict get $model_far slope]] \
+        follower_far_pairs [dict get $far count] \
+        loop_share_5mv [format %.4f [expr {double($near_5) / $loop_runs}]] \
+        loop_share_20mv [format %.4f [expr {double($near_20) / $loop_runs}]] \
         replay_model_lag1 [format %.4f $replay_model] \
-        replay_lag1_error [format %.4f [expr {abs($replay_model - $replay_transistor)}]] \
-        replay_agreement [format %.4f [agreement $replay_bits $model_replay]] \
+        replay_lag1_error [format %.4f [expr {abs($replay_model - $transistor_lag1)}]] \
+        replay_agreement [format %.4f [agreement $compare_bits $model_replay]] \
         periodic_fit_mv [format %.3f [periodic_fit_mv $model_states]] \
         offset_mv [format %.2f [expr {1e3 * $offset}]] \
         noise_uv [format %.1f [expr {1e6 * $noise}]] \

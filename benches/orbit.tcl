@@ -21,6 +21,10 @@ set temp $env(SIGNOFF_TEMP)
 # bins of B's density, one DAC LSB at tt
 set lsb 0.030
 
+# bit clock and its phases
+set clock_period 500e-9
+set clock_phases 100
+
 # segments of the trim record at each code, more than one only to study the spread
 set segments 1
 if {[info exists env(TANSEED_TRIM_SEGMENTS)]} {
@@ -87,6 +91,12 @@ try {
     set b_median [median $grid]
     set b_density [largest_density $grid $b_median 0.25 $lsb]
     set zone [contracting_zone $pairs]
+    set far [far_end_slope $pairs [dict get $fit a]]
+
+    # bits of B at every clock phase over the recorded cycles, thresholded at its median
+    set edges [clock_times [lindex $starts 0] [lindex $starts end] $clock_period $clock_phases]
+    set bit_lag1 [lag1 [bits_above $times [dict get $record b] $edges $b_median]]
+
     set figures [list \
         periodic_fit_mv [format %.3f [periodic_fit_mv $vc]] \
         lyapunov [format %.4f [dict get [lyapunov $fit] exponent]] \
@@ -100,10 +110,14 @@ try {
         orientation_ok [expr {[check_orientation $fit] eq ""}] \
         md_slope_top [format %.4f [dict get $slopes md_top]] \
         md_slope_switch [format %.4f [dict get $slopes md_switch]] \
-        follower_slope_bottom [format %.4f [dict get $slopes follower_bottom]] \
+        follower_slope_far [format %.4f [dict get $far slope]] \
+        follower_slope_far_error [format %.4f [dict get $far error]] \
+        follower_far_pairs [dict get $far count] \
         follower_slope_switch [format %.4f [dict get $slopes follower_switch]] \
         zone_mv [format %.2f [expr {1e3 * [dict get $zone width]}]] \
         zone_fraction [format %.4f [dict get $zone fraction]] \
+        bit_lag1 [format %.4f $bit_lag1] \
+        bit_lag1_abs [format %.4f [expr {abs($bit_lag1)}]] \
         attractor_mv [format %.1f [expr {1e3 * ([dict get $fit hi] - [dict get $fit lo])}]] \
         c2_c3_ratio [format %.5f $c2_c3] \
         retries $retries]

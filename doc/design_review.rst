@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice by reading and hand calculation before circuits were drawn, the deliveries after it once each, and the plan for the work after the specification twice. The table keeps each failing case that held, its severity, the fix, and the test or run that covers it. A case marked not yet covered names the part that will bring its test.
+The plan was reviewed twice by reading and hand calculation before circuits were drawn, the deliveries after it once each, the plan for the work after the specification twice, and block 1's follower cycle with the model's comparisons once, on recorded waveforms and return maps. The table keeps each failing case that held, its severity, the fix, and the test or run that covers it. A case marked not yet covered names the part that will bring its test.
 
 Plan review
 -----------
@@ -285,3 +285,56 @@ Review of the work orders after the specification
      - major
      - Tanseed Dual is a top level of its own, its whole circuit runs at tt on one sample, its coupling bench is short, and the one-channel check is first cut to 120 CPU-minutes without cutting a cycle, sample, corner or row. The trim measures three codes instead of eight.
      - the CPU time page, measured on two cores
+
+Review of block 1's follower cycle and the model's comparisons
+---------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - Node C is Mpw's gate, so in a follower cycle C rises within the pulse and ends it early. The far end of the follower branch is flat at every corner (slopes of -0.48 to -1.54 over its lowest 20 mV), and a period-10 loop of fast sample 5 lands there.
+     - major
+     - The orbit bench prints the far end's slope from the recorded pairs and the model bench prints the model's beside it. Block 1 keeps its structure (findings 41 and 42).
+     - orbit bench (follower_slope_far at every corner and sample) and model bench (follower_slope_far, model_follower_slope_far)
+   * - 40
+     - The model's bits and rate seemed to differ from the transistors' at fast (rate 5.23% on cycles 100 to 200, which hold a period-16 loop within 12.4 mV), mostly through the short record's own spread. The model's far end reads flatter than the record's pairs.
+     - minor
+     - Rate and lag-1 compared out of sample on a longer record. The follower width is a quartic in the root, which steepens the model's far end at every corner.
+     - model_rate_agreement and model_lag1_agreement at every corner, the far-end slopes printed by the model bench
+   * - 41
+     - With Mpw's gate held, or with the follower deferred to the end of the pulse, the first pulse after EN never ends, because C3 starts discharged.
+     - critical
+     - Both structures dropped. A later structure must end the first pulse from the discharged state.
+     - startup_time at every corner on the drawn block
+   * - 42
+     - With Mpw's gate held, B's headroom, an Md slope of 1.3 and an exponent of 0.25 can't be had together at every corner.
+     - major
+     - Dropped with finding 41.
+     - none needed
+   * - 43
+     - follower_slope_bottom was the derivative of a polynomial over the whole branch (-2.59 at slow nominal, where the pairs give -0.57), so it hid the flat far end.
+     - major
+     - The slope is taken from the recorded pairs over the branch's lowest 20 mV, with its standard error.
+     - orbit bench, follower_slope_far; tests/shape.test
+   * - 44
+     - The two halves of a 200-cycle record differ in rate by 2.7% (one standard deviation) and by up to 5.1%, and a lag-1 over 200 cycles spreads by 0.025 to 0.034, so fixed comparisons on 100 cycles lie inside their own noise.
+     - major
+     - The model bench records 600 cycles, fits on the first 200 and compares rate and lag-1 on the 400 after them, with the spread of their 100-cycle segments. The transistor lag-1 is held within 2.6 standard deviations of 64 free-running model records of the same length.
+     - model_rate_agreement, model_lag1_agreement
+   * - 45
+     - One record's orbit margin is a chance draw. With the model fitted before this change, 1.0 to 3.2% of 200-cycle runs of its map come within 5 mV of a loop, so after any change of block 1 one of the eighteen orbit records falls under 5 mV in about a third of designs.
+     - major
+     - The model bench prints the share of 500 runs of its map, 200 cycles each, that come within 5 mV and 20 mV of a loop of period 16 or less, with a stretch row at 1%. Raising the map's weakest slope is later work.
+     - model_loop_share (stretch), loop_share_20mv printed
+   * - 46
+     - I/C2 is only 10 to 13 times I_bias/C3 since the larger step of v_c, so v_c falls noticeably while a pulse lasts.
+     - minor
+     - The model's Md branch takes the droop over the whole cycle, md_rate times the cycle time, and its follower branch lands from B's peak less the droop after it, both fitted.
+     - model bench at every corner

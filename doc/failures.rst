@@ -306,3 +306,43 @@ B sampled on a 500 ns clock is anti-correlated from one bit to the next. On the 
 
 The model carries B's sawtooth within each cycle, so it reproduces the effect rather than hiding it. Its free-running lag-1 over 65,536 bits is -0.048, -0.160 and -0.034 at tt, slow and fast, and replayed on the transistors' own cycles of the second half of each record its bits match the transistor bits in 99.0 to 99.5% of samples, with the two lag-1 figures within 0.014. No design change was made. A second, independent channel combined with the first by exclusive-or would multiply the two channels' lag-1, and it belongs to the work after the specification, so model_lag1_stretch stays a stretch figure that is missed at slow.
 
+
+Model rate compared on 100 cycles
+---------------------------------
+
+With the held Schmitt trigger, model_rate_agreement missed at fast (5.23%) in the sign-off run on 86bd105. The model was fitted on the first 100 cycles of a 200-cycle record and its free run was compared with the last 100. A rerun of that bench at fast on e90f401 reproduced the figure, and its record ran at 6.97 MHz over the last 100 cycles against 7.12 MHz over the first 100 and 7.04 MHz over all 200. The rate of 100 cycles of this map spreads by about 2.7% (one standard deviation) from window to window, and the follower cycle's flat far end makes the map linger near short loops for tens of cycles, so that comparison measured the window more than the model.
+
+Fix: the model bench records 600 cycles, fits on the first 200 and compares on the 400 after them, and prints the spread of the four 100-cycle segments beside the rate and the lag-1. The lag-1 of the compared cycles is held against 64 free-running model records of the same length, read at the same 100 clock phases and threshold. The model bench with these comparisons and the cubic width law of e90f401, run by ``signoff sim`` at tt, slow and fast, gave rate errors of 0.20, 0.32 and 0.54%, with segment spreads of 1.7, 3.2 and 1.2%.
+
+Model's far end flatter than the record
+---------------------------------------
+
+On the same runs the model's map was flatter than the recorded pairs over the lowest 20 mV of the follower branch at every corner: -0.42, -0.22 and -1.02 at tt, slow and fast against -0.670, -0.494 and -1.495 from the pairs (standard errors 0.036, 0.039 and 0.033). A flat far end is where the map comes near short loops, so such a model overstates the share of its runs that do (0.6, 8.6 and 3.2% within 5 mV). On the widths of the record, the width law predicts each follower width from v_c alone, and those widths scatter by 1 to 2.4 ns about any smooth law because the trigger's delay and Mc's lag carry state of their own. Four forms were fitted on the first 200 cycles of the three records and judged on the 400 after them, by the project's fit code run on the recorded cycles outside the bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Width law, follower next state
+     - Far-end slope, tt, slow, fast
+     - Rate error, %
+     - One-step follower error, mV
+   * - cubic in the root, linear in w (e90f401)
+     - -0.42, -0.22, -1.02
+     - 0.19, 0.50, 0.43
+     - 8.5, 13.5, 4.8
+   * - quartic in the root, linear in w
+     - -0.86, -0.70, -1.36
+     - 2.09, 0.16, 1.30
+     - 7.1, 11.7, 5.3
+   * - cubic in the root, quadratic in w
+     - -0.53, -0.25, -1.15
+     - 1.97, 1.18, 0.33
+     - 8.1, 14.2, 4.9
+   * - quartic in the root, quadratic in w
+     - -1.15, -0.82, -1.67
+     - 2.09, 0.07, 1.93
+     - not taken
+
+A quartic in the cube root of the distance came closest at tt and slow (-0.76 and -0.60) but found no switch point at fast. A quadratic next state in w fits the follower's landing within 1.4 to 1.6 mV rms given the true width, against 2.4 to 3.8 mV for the linear one, but with a fitted width it steepened the far end past the record.
+
+Fix: the follower width is a quartic in the root, with a linear landing. Its far end lies closer to the record's at every corner, though still outside the pairs' standard error (5.3, 5.4 and 4.2 errors at tt, slow and fast), and its widths of the compared cycles fit better at every corner. Both switch-point searches now take the first crossing above the lowest state on a grid before the bisection, because the quartic turns back beyond the data, where a bisection over the whole range found no sign change. The model bench with this law, run by ``signoff sim`` at each corner before the sign-off run, gave rate errors of 2.26, 0.31 and 1.12%, lag-1 within 0.45, 1.35 and 0.18 standard deviations of the model's records, and 1.8, 3.4 and 1.2% of its map's runs within 5 mV of a loop, over the 1% of the stretch row at every corner.

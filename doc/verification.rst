@@ -34,13 +34,13 @@ model/tanseed_model.sv describes each cycle of the multivibrator by its equation
    * - pulse width above the switch point a
      - w = width_floor + width_scale / (v_c - width_threshold)^2, Mpw in square law
    * - pulse width below a
-     - a cubic in sqrt(a - v_c), since C follows B during such a pulse and speeds the discharge, and the follower turns on in square law
+     - a quartic in sqrt(a - v_c), since C follows B during such a pulse and speeds the discharge, and the follower turns on in square law
    * - cycle time
      - T = w + charge_time
    * - Md branch, v_c >= a
      - v_c' = v_c - md_step - md_rate T, the trimmed sink over the whole cycle
    * - follower branch, v_c < a
-     - v_c' = follower_offset + follower_gain w, C3 settled a gate-source voltage below B's peak
+     - v_c' = follower_offset + follower_gain w, C3 settled a gate-source voltage below B's peak, less Md's droop for the rest of the cycle
    * - sawtooth within a cycle
      - B = sawtooth_start + sawtooth_slope t until the pulse ends, then reset_level
    * - held sample
@@ -53,11 +53,14 @@ The switch point is where the Md branch, with the square-law width, meets the fo
 The model bench (benches/model.tcl) fits every parameter at the corner it runs at, from runs of that corner alone:
 
 #. A periphery deck (bias, DAC, sampler, clock generator, comparator and level shifters as schematics) gives the sixteen DAC levels from operating points, the comparator's offset from a binary search of B against VTH at code 8, and the held noise.
-#. The orbit bench's trim rule and 200-cycle record from EN run on extracted block 1, from the same code (benches/multivibrator_runs.tcl).
-#. The map, widths and sawtooth are fitted on the first 100 cycles. The rate is compared on the last 100, and those cycles are also replayed through the model's within-cycle equations at 100 clock phases and B's time median, as the transistor record is sampled.
-#. Icarus runs three copies of the model with rtl/calibrator.sv (model/model_bench.sv), identical but for the comparator offset: as fitted, and at plus and minus 35 mV, the bounds of the comparator_offset row. Each calibrates with 1,024 samples a step and then delivers 65,536 bits.
+#. The orbit bench's trim rule runs on extracted block 1, from the same code (benches/multivibrator_runs.tcl), and the record from EN is 600 cycles long instead of 200.
+#. The map, widths and sawtooth are fitted on the first 200 cycles. The rate and the lag-1 of B at 100 clock phases and B's time median are compared on the 400 cycles after them, each with its spread over four segments of 100 cycles, and those cycles are also replayed through the model's within-cycle equations at the same clock phases.
+#. The slope of the follower branch over its lowest 20 mV is taken from the record's pairs, with its standard error, and from the model's map at the same states.
+#. Icarus runs three copies of the model with rtl/calibrator.sv (model/model_bench.sv), identical but for the comparator offset: as fitted, and at plus and minus 35 mV, the bounds of the comparator_offset row. Each calibrates with 1,024 samples a step and then delivers 65,536 bits. The nominal copy's free run is also read at the 100 clock phases and B's median in 64 records as long as the compared cycles, without the comparator's noise, and the model's map alone runs from 500 start states spread over the fitted range for 200 cycles each.
 
-The follower width is fitted last, at the switch point where its fit in the root meets the Md branch, which a bisection finds, because the root fits only about the right point.
+The follower width is fitted last, at the switch point where its fit in the root meets the Md branch, because the root fits only about the right point. The first such point above the lowest state is found on a grid and then by bisection, since the quartic turns back beyond the data.
+
+The comparisons with the transistors are out of sample, because a window of 100 cycles of this map spreads by a few percent in rate and by about 0.03 in lag-1. model.lag1_agreement_sd is the distance of the transistor lag-1 from the mean of the 64 model records, in their standard deviations, and model_lag1_agreement holds it within 2.6. model.loop_share_5mv is the share of the 500 map runs whose periodic fit (the orbit figure's definition) is under 5 mV, loop_share_20mv the share under 20 mV. It is the chance that one orbit record of the design falls near a short loop, and a stretch row aims it under 1%.
 
 tests/modelfit.test fits a map with known parameters and gets every parameter back within 2%, and a garbled or truncated record fails with an error that names it.
 

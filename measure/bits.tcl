@@ -1,6 +1,6 @@
 namespace eval ::tanseed::measure {
     namespace export uniform_samples density_bins largest_density clock_times bits_above lag1 agreement ones_fraction \
-        largest_step half_level
+        largest_step half_level phase_records spread
 
     # the signal interpolated linearly at from, from + step, ... while below to
     proc uniform_samples {times values from to step} {
@@ -172,5 +172,43 @@ namespace eval ::tanseed::measure {
             }
         }
         error "half_level: the ones fraction does not pass one half between [lindex $levels 0] and [lindex $levels end]"
+    }
+
+    # Lines of bits, one line a clock and one character a clock phase, cut into
+    # records of clocks lines each. Each record comes back as one bit list per phase.
+    proc phase_records {lines clocks phases} {
+        if {$clocks < 1 || [llength $lines] < $clocks || [llength $lines] % $clocks} {
+            error "phase_records: [llength $lines] lines do not make records of $clocks clocks"
+        }
+        set records {}
+        for {set first 0} {$first < [llength $lines]} {incr first $clocks} {
+            set record [lrepeat $phases {}]
+            foreach line [lrange $lines $first [expr {$first + $clocks - 1}]] {
+                if {[string length $line] != $phases || ![regexp {^[01]+$} $line]} {
+                    error "phase_records: \"[string range $line 0 40]\" is not a line of $phases bits"
+                }
+                set phase 0
+                foreach bit [split $line ""] {
+                    lset record $phase end+1 $bit
+                    incr phase
+                }
+            }
+            lappend records $record
+        }
+        return $records
+    }
+
+    # mean and sample standard deviation
+    proc spread {values} {
+        set count [llength $values]
+        if {$count < 2} {
+            error "spread: $count values, at least two are needed"
+        }
+        set mean [expr {[::tcl::mathop::+ {*}$values] / double($count)}]
+        set square 0.0
+        foreach value $values {
+            set square [expr {$square + ($value - $mean) ** 2}]
+        }
+        list $mean [expr {sqrt($square / ($count - 1))}]
     }
 }

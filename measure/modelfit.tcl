@@ -66,9 +66,16 @@ namespace eval ::tanseed::measure {
     }
 
     proc follower_width {model variable} {
-        dict with model {
-            expr {$follower_width0 + $variable * ($follower_width1 + $variable * ($follower_width2 + $variable * $follower_width3))}
+        set width 0.0
+        for {set power 4} {$power >= 0} {incr power -1} {
+            set width [expr {$width * $variable + [dict get $model follower_width$power]}]
         }
+        return $width
+    }
+
+    # C3 settles a gate-source voltage below B's peak
+    proc follower_next {model width} {
+        expr {[dict get $model follower_offset] + [dict get $model follower_gain] * $width}
     }
 
     # model equations, as tanseed_model.sv has them
@@ -83,35 +90,56 @@ namespace eval ::tanseed::measure {
 
     proc model_next {model vc} {
         set width [model_width $model $vc]
-        dict with model {
-            if {$vc >= $switch_point} {
-                return [expr {$vc - $md_step - $md_rate * ($width + $charge_time)}]
-            }
-            expr {$follower_offset + $follower_gain * $width}
+        if {$vc < [dict get $model switch_point]} {
+            return [follower_next $model $width]
         }
+        dict with model {
+            expr {$vc - $md_step - $md_rate * ($width + $charge_time)}
+        }
+    }
+
+    # Where a function first rises through zero from lo towards hi, on a grid of
+    # 100 points and then by bisection. The follower's polynomials can turn back
+    # beyond the data, so a later crossing is never taken. The function is a
+    # command prefix that takes the voltage last.
+    proc first_rise {function lo hi what} {
+        if {[{*}$function $lo] >= 0} {
+            error "fit_multivibrator: $what between $lo and $hi V"
+        }
+        set below $lo
+        set above ""
+        for {set index 1} {$index <= 100} {incr index} {
+            set point [expr {$lo + ($hi - $lo) * $index / 100.0}]
+            if {[{*}$function $point] > 0} {
+                set above $point
+                break
+            }
+            set below $point
+        }
+        if {$above eq ""} {
+            error "fit_multivibrator: $what between $lo and $hi V"
+        }
+        for {set step 0} {$step < 50} {incr step} {
+            set middle [expr {($below + $above) / 2}]
+            if {[{*}$function $middle] > 0} {
+                set above $middle
+            } else {
+                set below $middle
+            }
+        }
+        expr {($below + $above) / 2}
     }
 
     # where the Md branch, with the square-law width, meets the follower branch
     proc model_switch_point {model lo hi variable} {
-        set gap {{model vc variable} {
-            set follower [follower_width $model [$variable [dict get $model switch_point] $vc]]
+        set gap {{model variable vc} {
+            set follower [follower_next $model [follower_width $model [$variable [dict get $model switch_point] $vc]]]
             dict with model {
                 set square [expr {$width_floor + $width_scale / ($vc - $width_threshold) ** 2}]
-                expr {($vc - $md_step - $md_rate * ($square + $charge_time)) - ($follower_offset + $follower_gain * $follower)}
+                expr {($vc - $md_step - $md_rate * ($square + $charge_time)) - $follower}
             }
         } ::tanseed::measure}
-        if {[apply $gap $model $lo $variable] >= 0 || [apply $gap $model $hi $variable] <= 0} {
-            error "fit_multivibrator: the Md and follower branches do not cross between $lo and $hi V"
-        }
-        for {set step 0} {$step < 60} {incr step} {
-            set middle [expr {($lo + $hi) / 2}]
-            if {[apply $gap $model $middle $variable] > 0} {
-                set hi $middle
-            } else {
-                set lo $middle
-            }
-        }
-        expr {($lo + $hi) / 2}
+        first_rise [list apply $gap $model $variable] $lo $hi "the Md and follower branches do not cross"
     }
 
     # Map, pulse width and cycle time of the multivibrator from one run of cycles:
@@ -134,12 +162,13 @@ namespace eval ::tanseed::measure {
         }
         set lowest [::tcl::mathfunc::min {*}$states]
         set highest [::tcl::mathfunc::max {*}$states]
-        # The model's width law is a cubic in the root of the distance below the
-        # switch point, which keeps its slope down to the bottom of the attractor,
-        # where a cubic in the distance flattened and let the model settle on a
-        # short orbit. The root fits only about the right switch point, so the
-        # first passes use the distance, and the last ones search the switch point
-        # at which the root's fit meets the Md branch.
+        # The model's width law is a quartic in the root of the distance below
+        # the switch point, which keeps its slope down to the bottom of the
+        # attractor. A cubic in the distance flattened there and let the model
+        # settle on a short orbit, and a cubic in the root still came out too
+        # flat over the branch's lowest 20 mV. The root fits only about the
+        # right switch point, so the first passes use the distance, and the last
+        # ones search the switch point at which the root's fit meets the Md branch.
         set switch_point ""
         foreach variable {distance_below distance_below distance_below root_below root_below} {
             set md {}
@@ -175,39 +204,32 @@ namespace eval ::tanseed::measure {
         return $model
     }
 
-    # the follower width as a cubic in the variable about the model's switch point
+    # The follower width about the model's switch point, a quartic in the root
+    # and a cubic in the distance, whose higher terms run away beyond the data
     proc fit_follower_width {model follower_vc follower_width variable} {
         set switch_point [dict get $model switch_point]
-        lassign [least_squares [powers [lmap vc $follower_vc {$variable $switch_point $vc}] 3] $follower_width] coef rms
-        foreach power {0 1 2 3} value $coef {
-            dict set model follower_width$power $value
+        set degree [expr {$variable eq "root_below" ? 4 : 3}]
+        lassign [least_squares [powers [lmap vc $follower_vc {$variable $switch_point $vc}] $degree] $follower_width] coef rms
+        foreach power {0 1 2 3 4} {
+            dict set model follower_width$power [expr {$power <= $degree ? [lindex $coef $power] : 0.0}]
         }
         dict set model follower_width_rms $rms
     }
 
     # The switch point at which the follower width, fitted in its root about that
-    # point, continues the Md branch, by bisection between lo and hi.
+    # point, continues the Md branch, the first such point above lo.
     proc root_switch_point {model follower_vc follower_width lo hi} {
-        set gap {{model follower_vc follower_width switch_point} {
+        set refit {{model follower_vc follower_width switch_point} {
             dict set model switch_point $switch_point
-            set model [fit_follower_width $model $follower_vc $follower_width root_below]
-            list [expr {[model_next $model $switch_point] - [dict get $model follower_offset] \
-                - [dict get $model follower_gain] * [dict get $model follower_width0]}] $model
+            fit_follower_width $model $follower_vc $follower_width root_below
         } ::tanseed::measure}
-        if {[lindex [apply $gap $model $follower_vc $follower_width $lo] 0] >= 0
-            || [lindex [apply $gap $model $follower_vc $follower_width $hi] 0] <= 0} {
-            error "fit_multivibrator: the follower width does not meet the Md branch between $lo and $hi V"
-        }
-        for {set step 0} {$step < 50} {incr step} {
-            set middle [expr {($lo + $hi) / 2}]
-            lassign [apply $gap $model $follower_vc $follower_width $middle] difference
-            if {$difference > 0} {
-                set hi $middle
-            } else {
-                set lo $middle
-            }
-        }
-        lindex [apply $gap $model $follower_vc $follower_width [expr {($lo + $hi) / 2}]] 1
+        set gap {{refit model follower_vc follower_width switch_point} {
+            set model [apply $refit $model $follower_vc $follower_width $switch_point]
+            expr {[model_next $model $switch_point] - [follower_next $model [dict get $model follower_width0]]}
+        } ::tanseed::measure}
+        set switch_point [first_rise [list apply $gap $refit $model $follower_vc $follower_width] $lo $hi \
+            "the follower width does not meet the Md branch"]
+        apply $refit $model $follower_vc $follower_width $switch_point
     }
 
     # both branches from their cycles {v_c next width period}, the follower width
@@ -273,11 +295,7 @@ namespace eval ::tanseed::measure {
         set model [dict create width_threshold $width_threshold width_scale $width_scale \
             width_floor $width_floor md_step $md_step md_rate $md_rate \
             follower_offset $follower_offset follower_gain $follower_gain switch_point $centre width_rms $width_rms]
-        lassign [least_squares [powers [lmap vc $follower_vc {distance_below $centre $vc}] 3] $follower_width] coef
-        foreach power {0 1 2 3} value $coef {
-            dict set model follower_width$power $value
-        }
-        return $model
+        fit_follower_width $model $follower_vc $follower_width distance_below
     }
 
     proc median {values} {

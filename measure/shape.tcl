@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export branch_slopes contracting_zone
+    namespace export branch_slopes contracting_zone far_end_slope
 
     # slopes of the fitted branches at the attractor's ends and beside the switch
     # point, each taken a step inside its branch
@@ -61,6 +61,71 @@ namespace eval ::tanseed::measure {
         set span [expr {[lindex $points end 0] - [lindex $points 0 0]}]
         dict create width $width fraction [expr {$width / $span}] \
             from [lindex $points $first 0] to [lindex $points $last 0]
+    }
+
+    # Straight-line slope of the follower branch over its lowest span volts, from
+    # the recorded pairs, because the fitted polynomial bends where the pairs thin out.
+    proc far_end_slope {pairs switch_point {span 0.020}} {
+        foreach {name value} [list switch_point $switch_point span $span] {
+            if {![string is double -strict $value]} {
+                error "far_end_slope: $name is \"$value\", not a number"
+            }
+        }
+        if {$span <= 0} {
+            error "far_end_slope: span is $span V, it must be positive"
+        }
+
+        # follower branch
+        set below {}
+        foreach pair $pairs {
+            if {[llength $pair] != 2} {
+                error "far_end_slope: \"$pair\" is not a pair of x and y"
+            }
+            foreach value $pair {
+                if {![string is double -strict $value]} {
+                    error "far_end_slope: \"$pair\" holds \"$value\", not a number"
+                }
+            }
+            if {[lindex $pair 0] < $switch_point} {
+                lappend below $pair
+            }
+        }
+        if {![llength $below]} {
+            error "far_end_slope: no pair lies below the switch point $switch_point"
+        }
+
+        # far end of the branch
+        set lowest [::tcl::mathfunc::min {*}[lmap pair $below {lindex $pair 0}]]
+        set window [lmap pair $below {
+            if {[lindex $pair 0] - $lowest > $span} continue
+            set pair
+        }]
+        set count [llength $window]
+        if {$count < 3} {
+            error "far_end_slope: $count pairs within $span V of the lowest x $lowest, at least 3 are needed"
+        }
+
+        set highest [::tcl::mathfunc::max {*}[lmap pair $window {lindex $pair 0}]]
+        if {$highest == $lowest} {
+            error "far_end_slope: the $count pairs within $span V of the lowest x all have x = $lowest"
+        }
+
+        lassign [mean_point $window] x_mean y_mean
+        set sxx 0.0
+        set sxy 0.0
+        foreach pair $window {
+            lassign $pair x y
+            set sxx [expr {$sxx + ($x - $x_mean) ** 2}]
+            set sxy [expr {$sxy + ($x - $x_mean) * ($y - $y_mean)}]
+        }
+        set slope [expr {$sxy / $sxx}]
+        set rss 0.0
+        foreach pair $window {
+            lassign $pair x y
+            set rss [expr {$rss + ($y - $y_mean - $slope * ($x - $x_mean)) ** 2}]
+        }
+        dict create slope $slope error [expr {sqrt($rss / ($count - 2) / $sxx)}] count $count \
+            from $lowest to $highest
     }
 
     proc mean_point {pairs} {

@@ -136,8 +136,68 @@ module model_bench;
     $fclose(result);
   endtask
 
+  // the map alone from start states spread evenly over the fitted range, one
+  // line of states a run, for the share of runs that come near a short loop
+  task automatic loops(input int runs, input int length);
+    int  file;
+    real low;
+    real high;
+    real margin;
+    real state;
+    file = $fopen({out, "loops.txt"}, "w");
+    low = nominal.state_low;
+    high = nominal.state_high;
+    margin = 0.1 * (high - low);
+    for (int run = 0; run < runs; run++) begin
+      state = low + (run + 0.5) * (high - low) / runs;
+      for (int cycle = 0; cycle < length; cycle++) begin
+        if (state < low - margin || state > high + margin)
+          $fatal(1, "model_bench: loop run %0d left the fitted range at %f V", run, state);
+        $fwrite(file, "%.9f ", state);
+        state = nominal.next_state(state);
+      end
+      $fwrite(file, "\n");
+    end
+    $fclose(file);
+  endtask
+
+  // Free run of the nominal copy at 100 phases of the clock, B against
+  // +threshold, one line of phases a clock, in records of +record_clocks
+  // clocks from 3 us after EN. No comparator noise, as in the transistor bits.
+  localparam int PHASES = 100;
+  localparam int LOOP_CYCLES = 200;
+  int  phase_records = 0;
+  int  record_clocks = 0;
+  real threshold;
+  bit  phases_done = 0;
+
+  initial begin : free_phases
+    int phases_file;
+    if (!$value$plusargs("phase_records=%d", phase_records) || phase_records == 0) begin
+      phases_done = 1;
+    end else begin
+      if (!$value$plusargs("threshold=%f", threshold) || !$value$plusargs("record_clocks=%d", record_clocks)
+          || record_clocks < 2)
+        $fatal(1, "model_bench: +phase_records needs +threshold and +record_clocks of at least 2");
+      wait (en === 1'b1);
+      phases_file = $fopen({out, "phases.txt"}, "w");
+      #3000.0;
+      for (int clock = 0; clock < phase_records * record_clocks; clock++) begin
+        for (int phase = 0; phase < PHASES; phase++) begin
+          $fwrite(phases_file, "%0d",
+                  nominal.sawtooth($realtime - nominal.cycle_start, nominal.width) > threshold);
+          #(PERIOD / PHASES);
+        end
+        $fwrite(phases_file, "\n");
+      end
+      $fclose(phases_file);
+      phases_done = 1;
+    end
+  end
+
   string replay_path;
   bit    finished;
+  int    loop_runs = 0;
 
   initial begin
     if (!$value$plusargs("out=%s", out)) out = "";
@@ -154,6 +214,7 @@ module model_bench;
     high.offset = 0.035;
     low.offset = -0.035;
     if ($value$plusargs("replay=%s", replay_path)) replay(replay_path);
+    if ($value$plusargs("loops=%d", loop_runs)) loops(loop_runs, LOOP_CYCLES);
 
     // EN and RST_N released together, 1 us after start
     enable_time = 1000.0;
@@ -167,7 +228,7 @@ module model_bench;
       finished = 1;
       for (int copy = 0; copy < COPIES; copy++)
         if (bits_seen[copy] < bits_wanted) finished = 0;
-      if (held_count < bits_wanted) finished = 0;
+      if (held_count < bits_wanted || !phases_done) finished = 0;
       if ($realtime > 1000.0 + PERIOD * (8 + 4 * 1025 + bits_wanted + 100))
         $fatal(1, "model_bench: no calibration finished in time, DONE = %b", done);
     end

@@ -24,8 +24,8 @@ module tanseed_model (
   real width_floor     = 16.9;
 
   // pulse width below the switch point, where C follows B during the pulse:
-  // a cubic in sqrt(switch_point - v_c) fitted to the follower cycles
-  real follower_width [4] = '{192.8, 300.04, -395.72, 183.11};
+  // a quartic in sqrt(switch_point - v_c) fitted to the follower cycles
+  real follower_width [5] = '{192.8, 300.04, -395.72, 183.11, 0.0};
 
   // cycle time is the pulse plus the charge phase of C1
   real charge_time = 13.19;
@@ -95,6 +95,7 @@ module tanseed_model (
       "follower_width1": follower_width[1] = value;
       "follower_width2": follower_width[2] = value;
       "follower_width3": follower_width[3] = value;
+      "follower_width4": follower_width[4] = value;
       "charge_time":     charge_time = value;
       "md_step":         md_step = value;
       "md_rate":         md_rate = value;
@@ -139,13 +140,16 @@ module tanseed_model (
     if (vc >= switch_point)
       return width_floor + width_scale / ((vc - width_threshold) * (vc - width_threshold));
     root = $sqrt(switch_point - vc);
-    return follower_width[0] + root * (follower_width[1] + root * (follower_width[2] + root * follower_width[3]));
+    return follower_width[0] + root * (follower_width[1] + root * (follower_width[2]
+           + root * (follower_width[3] + root * follower_width[4])));
   endfunction
 
   function automatic real next_state(input real vc);
+    real width;
+    width = pulse_width(vc);
     if (vc >= switch_point)
-      return vc - md_step - md_rate * (pulse_width(vc) + charge_time);
-    return follower_offset + follower_gain * pulse_width(vc);
+      return vc - md_step - md_rate * (width + charge_time);
+    return follower_offset + follower_gain * width;
   endfunction
 
   function automatic real sawtooth(input real since_start, input real width);

@@ -63,4 +63,22 @@ test bits-10 {level of one half between two codes, and none in range} {
         [catch {half_level {0.1 0.2 0.3} {0.9 0.8 0.7}} message] $message
 } {1 1 1 {half_level: the ones fraction does not pass one half between 0.1 and 0.3}}
 
+
+test bits-12 {clock lines cut into records of phase lists} {
+    set records [phase_records {100 011 110 001} 2 3]
+    list [llength $records] [lindex $records 0] [lindex $records 1]
+} {2 {{1 0} {0 1} {0 1}} {{1 0} {1 0} {0 1}}}
+
+test bits-13 {lines that do not fill whole records, or are not bits, fail} {
+    list [catch {phase_records {100 011 110} 2 3} first] $first \
+        [catch {phase_records {100 0x1} 2 3} second] $second \
+        [catch {phase_records {100 0111} 2 3} third]
+} {1 {phase_records: 3 lines do not make records of 2 clocks} 1 {phase_records: "0x1" is not a line of 3 bits} 1}
+
+test bits-14 {mean and sample deviation} {
+    lassign [spread {2 4 4 4 5 5 7 9}] mean deviation
+    list [near $mean 5.0 1e-12] [near $deviation [expr {sqrt(32.0 / 7)}] 1e-12] \
+        [catch {spread {3}} message] $message
+} {1 1 1 {spread: 1 values, at least two are needed}}
+
 cleanupTests

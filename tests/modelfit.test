@@ -4,7 +4,7 @@ source [file join [file dirname [file normalize [info script]]] setup.tcl]
 proc known_model {} {
     set model [dict create width_threshold 0.6787 width_scale 8.365 width_floor 27.56 charge_time 12.16 \
         md_step -0.0014 md_rate 0.000758 follower_offset -0.6613 follower_gain 0.007109 switch_point 0.9066 \
-        follower_width1 285.1 follower_width2 -86.9 follower_width3 -378.6]
+        follower_width1 285.1 follower_width2 -86.9 follower_width3 -378.6 follower_width4 120.0]
     dict with model {
         set square [expr {$width_floor + $width_scale / ($switch_point - $width_threshold) ** 2}]
         set md [expr {$switch_point - $md_step - $md_rate * ($square + $charge_time)}]
@@ -56,7 +56,8 @@ test modelfit-2 {the fit returns the parameters of a known map within 2%} {
     set fit [fit_multivibrator $states $widths $periods]
     set wrong {}
     foreach name {width_threshold width_scale width_floor charge_time md_step md_rate follower_offset
-                  follower_gain switch_point follower_width0 follower_width1 follower_width2 follower_width3} {
+                  follower_gain switch_point follower_width0 follower_width1 follower_width2 follower_width3
+                  follower_width4} {
         if {abs([dict get $fit $name] - [dict get $model $name]) > 0.02 * abs([dict get $model $name])} {
             lappend wrong $name
         }
@@ -78,7 +79,8 @@ test modelfit-4 {model equations: the branch and the width law at both sides of 
     set above [model_width $model 1.0]
     set below [model_width $model 0.8]
     list [near $above [expr {27.56 + 8.365 / 0.3213 ** 2}] 1e-9] \
-        [near $below [expr {[dict get $model follower_width0] + sqrt(0.1066) * 285.1 - 0.1066 * 86.9 - 0.1066 ** 1.5 * 378.6}] 1e-6] \
+        [near $below [expr {[dict get $model follower_width0] + sqrt(0.1066) * 285.1 - 0.1066 * 86.9 - 0.1066 ** 1.5 * 378.6
+            + 0.1066 ** 2 * 120.0}] 1e-6] \
         [near [model_next $model 1.0] [expr {1.0 + 0.0014 - 0.000758 * ($above + 12.16)}] 1e-12] \
         [near [model_next $model 0.8] [expr {-0.6613 + 0.007109 * $below}] 1e-12]
 } {1 1 1 1}

@@ -65,4 +65,40 @@ test shape-9 {one-branch fit has no slopes to give} -body {
     branch_slopes [fit_map [sampled {expr {0.5 * $x + 0.1}} 0 1 0.05]]
 } -returnCodes error -match glob -result {branch_slopes: *}
 
+# follower of slope -0.8 up to 0.221 and -3 above, so 20 mV from 0.200 holds only the shallow part
+set follower [sampled {expr {$x < 0.221 ? 0.5 - 0.8 * ($x - 0.2) : 0.4832 - 3 * ($x - 0.221)}} 0.2 0.3 0.003]
+
+test shape-10 {far end slope from the lowest 20 mV} {
+    set far [far_end_slope $follower 0.32]
+    list [near [dict get $far slope] -0.8 0.01] [near [dict get $far error] 0 1e-6] [dict get $far count] \
+        [near [dict get $far from] 0.2 1e-9] [near [dict get $far to] 0.218 1e-9]
+} {1 1 7 1 1}
+
+test shape-11 {pairs in either order} {
+    set forward [far_end_slope [concat $follower {{0.2011 0.4996} {0.2149 0.4874}}] 0.32]
+    set backward [far_end_slope [lreverse [concat $follower {{0.2011 0.4996} {0.2149 0.4874}}]] 0.32]
+    list [near [dict get $forward slope] [dict get $backward slope] 1e-12] \
+        [near [dict get $forward error] [dict get $backward error] 1e-12] \
+        [expr {[dict get $forward count] == [dict get $backward count]}] [expr {[dict get $forward error] > 0}]
+} {1 1 1 1}
+
+test shape-12 {Md pairs above the switch point are left out} {
+    set md [sampled {expr {0.49 + 2 * ($x - 0.21)}} 0.2115 0.219 0.0025]
+    set far [far_end_slope [concat [lrange $follower 0 3] $md] 0.21]
+    list [near [dict get $far slope] -0.8 0.01] [dict get $far count]
+} {1 4}
+
+test shape-13 {too few pairs at the far end} -body {
+    far_end_slope {{0.2 0.5} {0.21 0.49} {0.25 0.4} {0.4 0.6}} 0.32
+} -returnCodes error -result {far_end_slope: 2 pairs within 0.020 V of the lowest x 0.2, at least 3 are needed}
+
+test shape-14 {pairs at one x} -body {
+    far_end_slope {{0.2 0.5} {0.2 0.49} {0.2 0.48}} 0.32
+} -returnCodes error -match glob -result {far_end_slope: the 3 pairs * all have x = 0.2}
+
+test shape-15 {garbled pair fails} -body {
+    list [catch {far_end_slope [concat $follower {{0.25 x}}] 0.32} message] $message \
+        [catch {far_end_slope [concat $follower {{0.25 0.4 0.1}}] 0.32} message] $message
+} -result {1 {far_end_slope: "0.25 x" holds "x", not a number} 1 {far_end_slope: "0.25 0.4 0.1" is not a pair of x and y}}
+
 cleanupTests

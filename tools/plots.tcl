@@ -114,9 +114,10 @@ foreach corner $corners {
     }
     check_figure $folder switch_point_v [dict get $fit a] 1e-4
     foreach {slope name} {md_top md_slope_top md_switch md_slope_switch
-            follower_bottom follower_slope_bottom follower_switch follower_slope_switch} {
+            follower_switch follower_slope_switch} {
         check_figure $folder $name [dict get $slopes $slope] 1e-3
     }
+    check_figure $folder follower_slope_far [dict get [far_end_slope $pairs [dict get $fit a]] slope] 1e-3
 
     # The legend takes the bench's exponent. An orbit of the map fitted to the
     # rounded pairs of return_map.txt drifts from the bench's by about 0.005.
