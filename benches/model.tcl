@@ -394,16 +394,7 @@ try {
     if {[llength $runs] != $loop_runs} {
         error "the model logged [llength $runs] loop runs, $loop_runs expected"
     }
-    set near_5 0
-    set near_20 0
-    foreach run $runs {
-        if {[llength $run] != 200} {
-            error "a loop run of the model holds [llength $run] states, not 200"
-        }
-        set fit [periodic_fit_mv $run]
-        incr near_5 [expr {$fit < 5}]
-        incr near_20 [expr {$fit < 20}]
-    }
+    lassign [loop_shares $runs 200 {5 20}] loop_share_5 loop_share_20
 
     lassign [largest_step $fractions] step_index step
 
@@ -448,8 +439,8 @@ try {
         follower_slope_far_error [format %.4f [dict get $far error]] \
         model_follower_slope_far [format %.4f [dict get $model_far slope]] \
         follower_far_pairs [dict get $far count] \
-        loop_share_5mv [format %.4f [expr {double($near_5) / $loop_runs}]] \
-        loop_share_20mv [format %.4f [expr {double($near_20) / $loop_runs}]] \
+        loop_share_5mv [format %.4f $loop_share_5] \
+        loop_share_20mv [format %.4f $loop_share_20] \
         replay_model_lag1 [format %.4f $replay_model] \
         replay_lag1_error [format %.4f [expr {abs($replay_model - $transistor_lag1)}]] \
         replay_agreement [format %.4f [agreement $compare_bits $model_replay]] \

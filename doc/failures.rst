@@ -345,4 +345,6 @@ On the same runs the model's map was flatter than the recorded pairs over the lo
 
 A quartic in the cube root of the distance came closest at tt and slow (-0.76 and -0.60) but found no switch point at fast. A quadratic next state in w fits the follower's landing within 1.4 to 1.6 mV rms given the true width, against 2.4 to 3.8 mV for the linear one, but with a fitted width it steepened the far end past the record.
 
+A model built from the cycle's own laws alone (Mpw's square law over the pulse, the droop with Md, and the state following B's ramp once B passes it) was not taken. The design review's least-squares fit of those laws predicted the second half of each nominal record within 3.7 to 8.2 mV rms with periods within 2.4 to 7.5 ns rms, where the width fit holds its periods within 0.35 to 1.2 ns, and its charge time of 21 to 45 ns against the records' 12 to 14 ns leaves the trigger's delay and Mc's lag out. That fit was read from the review and not rerun here.
+
 Fix: the follower width is a quartic in the root, with a linear landing. Its far end lies closer to the record's at every corner, though still outside the pairs' standard error (5.3, 5.4 and 4.2 errors at tt, slow and fast), and its widths of the compared cycles fit better at every corner. Both switch-point searches now take the first crossing above the lowest state on a grid before the bisection, because the quartic turns back beyond the data, where a bisection over the whole range found no sign change. The model bench with this law, run by ``signoff sim`` at each corner before the sign-off run, gave rate errors of 2.26, 0.31 and 1.12%, lag-1 within 0.45, 1.35 and 0.18 standard deviations of the model's records, and 1.8, 3.4 and 1.2% of its map's runs within 5 mV of a loop, over the 1% of the stretch row at every corner.

@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export return_map periodic_fit periodic_fit_mv period_of
+    namespace export return_map periodic_fit periodic_fit_mv period_of loop_shares
 
     proc return_map {sequence} {
         lmap x [lrange $sequence 0 end-1] y [lrange $sequence 1 end] {list $x $y}
@@ -56,5 +56,36 @@ namespace eval ::tanseed::measure {
             }
         }
         return ""
+    }
+
+    # Share of runs of v_c (volts, each of the given length) whose periodic fit comes
+    # under each limit in mV: a run comes near a loop of period 16 or less when some
+    # window of it fits that loop within the limit, the orbit figure's own definition.
+    proc loop_shares {runs length limits_mv} {
+        if {[llength $runs] == 0} {
+            error "loop_shares: no runs"
+        }
+        set near [lrepeat [llength $limits_mv] 0]
+        set index 0
+        foreach run $runs {
+            if {[llength $run] != $length} {
+                error "loop_shares: run $index holds [llength $run] states, not $length"
+            }
+            foreach value $run {
+                if {![string is double -strict $value] || $value != $value} {
+                    error "loop_shares: run $index holds \"$value\", not a number"
+                }
+            }
+            set fit [periodic_fit_mv $run]
+            set limit_index 0
+            foreach limit $limits_mv {
+                if {$fit < $limit} {
+                    lset near $limit_index [expr {[lindex $near $limit_index] + 1}]
+                }
+                incr limit_index
+            }
+            incr index
+        }
+        lmap count $near {expr {double($count) / [llength $runs]}}
     }
 }

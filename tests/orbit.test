@@ -49,4 +49,54 @@ test orbit-8 {record shorter than a window} -body {
     periodic_fit [lrepeat 31 1.0]
 } -returnCodes error -match glob -result {31 values, a window needs 32}
 
+
+# runs of a map from seeded start states in 0.05 to 0.95 V
+proc map_runs {step count length seed} {
+    expr {srand($seed)}
+    set runs {}
+    for {set index 0} {$index < $count} {incr index} {
+        set x [expr {0.05 + 0.9 * rand()}]
+        set run {}
+        for {set cycle 0} {$cycle < $length} {incr cycle} {
+            lappend run $x
+            set x [{*}$step $x]
+        }
+        lappend runs $run
+    }
+    return $runs
+}
+
+# five intervals of 0.2 V visited in turn, each step halving the distance from the
+# interval's centre: a stable period-5 orbit that every start state reaches
+proc period5_step {x} {
+    set interval [expr {min(4, int($x / 0.2))}]
+    set centre [expr {0.1 + 0.2 * $interval}]
+    expr {0.1 + 0.2 * (($interval + 1) % 5) + 0.5 * ($x - $centre)}
+}
+
+# tent of slopes 3.3 and -1.43, peak at 1 V
+proc steep_tent_step {x} {
+    expr {$x < 1 / 3.3 ? 3.3 * $x : 1 - 1.43 * ($x - 1 / 3.3)}
+}
+
+test orbit-9 {a stable period-5 orbit: every run comes near a loop} {
+    loop_shares [map_runs period5_step 40 200 3] 200 {5 20}
+} {1.0 1.0}
+
+test orbit-10 {a tent of slopes 3.3 and -1.43 comes near no loop} {
+    loop_shares [map_runs steep_tent_step 50 200 5] 200 {5 20}
+} {0.0 0.0}
+
+test orbit-11 {a run of the wrong length fails} -body {
+    set runs [map_runs period5_step 3 200 3]
+    lset runs 1 [lrange [lindex $runs 1] 0 198]
+    loop_shares $runs 200 {5}
+} -returnCodes error -result {loop_shares: run 1 holds 199 states, not 200}
+
+test orbit-12 {a garbled state fails} -body {
+    set runs [map_runs period5_step 3 200 3]
+    lset runs 2 17 0.4x
+    loop_shares $runs 200 {5}
+} -returnCodes error -result {loop_shares: run 2 holds "0.4x", not a number}
+
 cleanupTests
