@@ -6,16 +6,20 @@ JOBS ?= $(shell nproc)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := $(BUILD)/gds/multivibrator.gds
 
-.PHONY: setup build test signoff check demo demo-circuit render rules crossings trim-study plots flow clean
+.PHONY: setup build test signoff check demo demo-circuit dual-circuit render rules crossings trim-study plots flow clean
 
 setup:
 	bash tools/setup.sh
 
-build: $(BUILD)/cosim/calibrator_cosim.vvp $(LAYOUT)
+build: $(BUILD)/cosim/calibrator_cosim.vvp $(BUILD)/cosim/calibrator_dual_cosim.vvp $(LAYOUT)
 
 $(BUILD)/cosim/calibrator_cosim.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/calibrator.sv rtl/calibrator_cosim.sv
+
+$(BUILD)/cosim/calibrator_dual_cosim.vvp: rtl/calibrator.sv rtl/calibrator_dual.sv rtl/calibrator_dual_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ rtl/calibrator.sv rtl/calibrator_dual.sv rtl/calibrator_dual_cosim.sv
 
 $(LAYOUT): layout/multivibrator.py spice/multivibrator.spice
 	mkdir -p $(dir $@)
@@ -49,6 +53,15 @@ demo-circuit: build
 	    || { tail -n 20 $(BUILD)/demo-circuit.log; exit 1; }
 	@cat $(BUILD)/demo-circuit/spec/top/tt/post.log
 
+# Tanseed Dual's whole circuit on two mismatch samples at tt, outside make check for its
+# CPU time (about 100 CPU-minutes); its figures stand in signoff/pending
+dual-circuit: build
+	@echo "dual-circuit: Tanseed Dual's whole circuit at tt on two mismatch samples, about 55 minutes on two cores"
+	signoff run signoff/dual/tanseed_dual.toml -j 2 > $(BUILD)/dual-circuit.log 2>&1; status=$$?; \
+	    tail -n 30 $(BUILD)/dual-circuit.log; \
+	    for sample in $(BUILD)/signoff/tanseed_dual/spec/dual/tt_sample_*; do cat $$sample/post.log; done; \
+	    exit $$status
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build
 	tclsh tools/crossings.tcl
@@ -68,9 +81,10 @@ RUN_NAME ?= sign-off run in $(RUN)
 plots:
 	tclsh tools/plots.tcl $(RUN) "$(RUN_NAME)"
 
-# the calibrator through the stock OpenROAD flow, timed at slow and fast
+# the calibrator and the dual's logic through the stock OpenROAD flow, timed at slow and fast
 flow:
 	tclsh flow/flow.tcl
+	tclsh flow/flow.tcl dual
 
 rules:
 	@test -n "$(PYTHON_EXE)" || { echo "rules: PYTHON_EXE is not set"; exit 2; }

@@ -13,6 +13,8 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set benches {
     calibrator_tb {rtl/calibrator.sv model/tanseed_model.sv tb/calibrator_tb.sv} failures
     reset_test    {rtl/calibrator.sv model/tanseed_model.sv tb/reset_test.sv}    reset_unknowns
+    calibrator_dual_tb {rtl/calibrator.sv rtl/calibrator_dual.sv model/tanseed_model.sv tb/calibrator_dual_tb.sv} dual_failures
+    dual_reset_test    {rtl/calibrator.sv rtl/calibrator_dual.sv model/tanseed_model.sv tb/dual_reset_test.sv}    dual_reset_unknowns
 }
 
 set figures {}

@@ -226,7 +226,7 @@ Review of the plan after the specification
      - Two equal maps synchronise once the coupling exceeds about (1 - e^-lambda)/2, 0.11 at lambda = 0.25. The channels share clock, bias and VDDA, a model fitted to each channel alone shows no cross term, and a locked pair gives BIT all zeros.
      - major
      - A two-multivibrator transistor bench fits the cross term k, a row holds k to a quarter of (1 - e^-lambda), and k goes into the model. Drawn coupling lives inside its own cell.
-     - not yet covered: the coupling bench of Tanseed Dual
+     - coupling bench (coupling_cross_term at tt, slow and fast on two mismatch samples each) and its planted fault, a coupling capacitor four times too large; the model's share is not yet covered
    * - 30
      - At 2^-20 a sample and 2 Mbit/s the repetition test on BIT fires about once a second.
      - major
@@ -240,8 +240,8 @@ Review of the plan after the specification
    * - 32
      - One set of LOG_COUNT, LOG_STROBE, CODE and RANGE pins can't carry two searches, and a dead second channel raises no RANGE.
      - major
-     - Tanseed Dual has its own pins for each channel, the second strobe one clock later, and RANGE as the or of both.
-     - not yet covered: the dual top bench's audit of both channels
+     - Tanseed Dual has its own CODE, LOG_COUNT, LOG_STROBE and RANGE pins for each channel, and DONE rises when both searches have ended.
+     - dual logic bench (a dead channel on either side, EN and RST_N sequences, both sample counts) and the dual whole circuit's audit of both searches (make dual-circuit)
    * - 33
      - A two-channel whole-circuit run at every corner would take 223 to 290 CPU-minutes for the check against 190.
      - major
@@ -264,7 +264,7 @@ Review of the work orders after the specification
      - Without mismatch both channels are one circuit twice, enabled from the same state, so they follow one orbit up to round-off, both searches end on one code and BIT is 0 in all 64 bits. The model's copies have the same fault.
      - critical
      - Every two-channel transistor row runs on a fixed-seed mismatch sample, prints the time at which the two states first differ by 50 mV after EN, and fits k only after it. The model gives v_c a seeded noise per channel.
-     - not yet covered: the coupling bench, the dual top bench and the two-channel model bench
+     - coupling bench and dual whole circuit, both on mismatch samples alone with the parting printed; the model's noise is not yet covered
    * - 35
      - One channel's model lag-1 is -0.160 at slow, so BIT's is about 0.026, and a 0.02 row on 65,536 bits fails in nine runs of ten.
      - major
@@ -283,7 +283,7 @@ Review of the work orders after the specification
    * - 38
      - The second channel would cost 65 to 125 CPU-minutes, which takes the check to 205 to 265 against 190.
      - major
-     - Tanseed Dual is a top level of its own, its whole circuit runs at tt on one sample, its coupling bench is short, and the one-channel check is first cut to 120 CPU-minutes without cutting a cycle, sample, corner or row. The trim measures three codes instead of eight.
+     - Tanseed Dual is a top level of its own, its coupling bench is short, and the one-channel check was first cut to 120 CPU-minutes without cutting a cycle, sample, corner or row (the trim measures three codes instead of eight). Its whole circuit takes about 50 CPU-minutes a mismatch sample and signoff draws at least two, so it runs outside the check as make dual-circuit.
      - the CPU time page, measured on two cores
 
 Review of block 1's follower cycle and the model's comparisons

@@ -348,3 +348,19 @@ A quartic in the cube root of the distance came closest at tt and slow (-0.76 an
 A model built from the cycle's own laws alone (Mpw's square law over the pulse, the droop with Md, and the state following B's ramp once B passes it) was not taken. The design review's least-squares fit of those laws predicted the second half of each nominal record within 3.7 to 8.2 mV rms with periods within 2.4 to 7.5 ns rms, where the width fit holds its periods within 0.35 to 1.2 ns, and its charge time of 21 to 45 ns against the records' 12 to 14 ns leaves the trigger's delay and Mc's lag out. That fit was read from the review and not rerun here.
 
 Fix: the follower width is a quartic in the root, with a linear landing. Its far end lies closer to the record's at every corner, though still outside the pairs' standard error (5.3, 5.4 and 4.2 errors at tt, slow and fast), and its widths of the compared cycles fit better at every corner. Both switch-point searches now take the first crossing above the lowest state on a grid before the bisection, because the quartic turns back beyond the data, where a bisection over the whole range found no sign change. The model bench with this law, run by ``signoff sim`` at each corner before the sign-off run, gave rate errors of 2.26, 0.31 and 1.12%, lag-1 within 0.45, 1.35 and 0.18 standard deviations of the model's records, and 1.8, 3.4 and 1.2% of its map's runs within 5 mV of a loop, over the 1% of the stretch row at every corner.
+
+Dual co-simulation stalled on a wide port
+-----------------------------------------
+
+The dual calibrator's co-simulation image first passed its 36 outputs to ngspice as one vector. ngspice's Icarus shim for d_cosim carries at most 32 bits a port, and with the wider port the run hung at the first time step without an error. The image now returns its outputs in two ports of 18 bits (rtl/calibrator_dual_cosim.sv), and the deck still lists the 36 nodes in one order, BIT first. tests/cosim.test drives the image through both ports.
+
+Coupling cross term too noisy to judge
+--------------------------------------
+
+The coupling capacitor is 11.2 um square, about 190 fF, so a fifth of either state node's change reaches the other one. The coupling bench on two mismatch samples a corner (extracted block 1, 150 cycles of channel A after EN, ``signoff sim`` at each corner) gave the larger k ratio as 0.10 and 0.16 at tt, 0.18 and 0.26 at slow and 0.03 and 0.06 at fast, so coupling_cross_term missed at slow by 0.01. The fitted k has a standard error of 0.02 to 0.03 on these records, 0.06 to 0.1 of the ratio. Most of the coupling reaches a channel as a share of the partner's step on the rising branch, where C3 floats, rather than as the diffusive term of the fit, and that share is left in the residual (33 to 40 mV rms). The exponent of 125 coupled cycles is itself uncertain (0.24 to 0.54 for channel B at slow).
+
+Second attempt: one MIM unit of C3's own size, 8 um square (about 100 fF), which halves the share to 0.10 to 0.12. With the exponent taken along an orbit of the fitted map, as the first bench did, the bench stopped at tt sample 2 and fast sample 2, where the fitted own map of 125 cycles had a stable orbit (exponents of -0.056 and -0.078). Slow met the row with 0.07 and 0.11.
+
+Third attempt: the exponent over the channel's recorded states (recorded_exponent, which the orbit bench's trim rule uses for the same reason). Taken on the same one-unit records by the project's fit code outside the bench, channel B at fast sample 2 gave 0.029 and a ratio of 1.07, while every other run of one unit stayed within 0.16.
+
+The capacitor went back to two units, which is nearer the aim of an eighth, and the bench keeps the recorded exponent. The pair is far from synchronisation by the coupling's own physics. A shared capacitor leaves the common mode alone and scales the change of the difference mode by (1 - s) / (1 + s) while C3 floats, so the difference of the two states grows by 1 + (f' - 1) / (1 + s) a cycle against the channel's own slope. The bench prints the diffusive k that gives the same growth over the record (equivalent_k). On the records above it gave 0.05 to 0.17 of 1 - e^-lambda with two units, 0.04 to 0.09 with one, and 0.19 to 0.32 at tt with the four-times capacitor of two units, against the 0.5 at which two channels synchronise. That figure rests on a model that leaves the follower phase out, so it stands beside the row rather than replacing it, and coupling_cross_term stays in signoff/pending. The planted coupling fault waits until the row is met, since a fault must turn a met row into a missed one. Run by hand in a copy at tt, the four-times capacitor of two units gave k ratios of 0.39 to 0.78.

@@ -1,7 +1,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root measure]
 package require tanseed::measure
-namespace import ::tanseed::measure::worst_slack ::tanseed::measure::flow_metric ::tanseed::measure::setup_warnings
+namespace import ::tanseed::measure::worst_slack ::tanseed::measure::flow_metric \
+    ::tanseed::measure::flow_number ::tanseed::measure::setup_warnings
 
 proc fail {message} {
     puts stderr "flow: $message"
@@ -17,17 +18,28 @@ proc tail_of {path} {
     join [lrange $lines end-19 end] "\n"
 }
 
+# design: configuration, constraints and work folder outside signoff
+set designs {
+    calibrator {config.mk constraint.sdc flow}
+    dual {config_dual.mk constraint_dual.sdc flow-dual}
+}
+if {$argc > 1 || ($argc == 1 && ![dict exists $designs [lindex $argv 0]])} {
+    fail "usage: tclsh flow/flow.tcl ?[join [dict keys $designs] |]?"
+}
+set design [expr {$argc ? [lindex $argv 0] : "calibrator"}]
+lassign [dict get $designs $design] config_name sdc_name build_name
+
 if {![info exists env(FLOW_HOME)]} {
     fail "FLOW_HOME is not set"
 }
 if {[info exists env(SIGNOFF_DIR)]} {
     set folder [file normalize $env(SIGNOFF_DIR)]
 } else {
-    set folder [file join $root build flow]
+    set folder [file join $root build $build_name]
 }
 set work [file join $folder orfs]
-set config [file join $root flow config.mk]
-set sdc [file join $root flow constraint.sdc]
+set config [file join $root flow $config_name]
+set sdc [file join $root flow $sdc_name]
 
 # every run starts from synthesis
 file delete -force $work
@@ -91,6 +103,13 @@ if {[catch {
         set setup($corner) [worst_slack [file join $folder setup_$corner.rpt]]
         set hold($corner) [worst_slack [file join $folder hold_$corner.rpt]]
     }
+
+    # cell area of the finished design, fillers left out by the metric itself. Only the
+    # dual prints it, so the one-channel run keeps the figures that its rows read.
+    if {$design eq "dual"} {
+        set area [flow_number [file join $path(LOG_DIR) 6_report.json] \
+            finish__design__instance__area__stdcell]
+    }
 } message]} {
     fail $message
 }
@@ -99,4 +118,7 @@ puts "violations = $violations"
 foreach corner {slow fast} {
     puts "setup_slack_${corner}_ns = $setup($corner)"
     puts "hold_slack_${corner}_ns = $hold($corner)"
+}
+if {[info exists area]} {
+    puts "stdcell_area_um2 = $area"
 }

@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export read_text worst_slack flow_metric setup_warnings
+    namespace export read_text worst_slack flow_metric flow_number setup_warnings
 
     proc read_text {path} {
         if {![file isfile $path]} {
@@ -39,20 +39,34 @@ namespace eval ::tanseed::measure {
         return $worst
     }
 
-    # one integer metric of an ORFS stage's JSON file. A check run twice in a stage writes
-    # its metric twice, so the last entry wins, as in a JSON reader.
-    proc flow_metric {path key} {
+    # one metric of an ORFS stage's JSON file as written. A check run twice in a stage
+    # writes its metric twice, so the last entry wins, as in a JSON reader.
+    proc flow_entry {path key} {
         set text [read_text $path]
         set pattern "\"[string map {. \\.} $key]\"\\s*:\\s*(\[^,\}\\s\]+)"
         set found [regexp -all -inline $pattern $text]
         if {![llength $found]} {
             error "$path: no metric $key"
         }
-        set value [lindex $found end]
+        lindex $found end
+    }
+
+    # one integer metric
+    proc flow_metric {path key} {
+        set value [flow_entry $path $key]
         if {![string is digit -strict $value]} {
             error "$path: metric $key is '$value', not a count"
         }
         return [scan $value %d]
+    }
+
+    # one real metric that can't be negative, such as an area
+    proc flow_number {path key} {
+        set value [flow_entry $path $key]
+        if {![string is double -strict $value] || ![regexp {^[0-9]} $value]} {
+            error "$path: metric $key is '$value', not a number of zero or more"
+        }
+        expr {double($value)}
     }
 
     # lines of a check_setup report, which is empty when the constraints are whole

@@ -60,4 +60,19 @@ test flowreport-14 {a missing check_setup report} -body {
     setup_warnings [file join $cases flow_absent.rpt]
 } -returnCodes error -match glob -result {*flow_absent.rpt: no such report}
 
+test flowreport-15 {an area written twice, the last entry} {
+    set path [makeFile "{\"finish__design__instance__area__stdcell\": 4821.3,\n\"finish__design__instance__area__stdcell\": 9642.6768}" area.json]
+    flow_number $path finish__design__instance__area__stdcell
+} 9642.6768
+
+test flowreport-16 {an area that is negative} -body {
+    set path [makeFile "{\"finish__design__instance__area__stdcell\": -1.5}" negative_area.json]
+    flow_number $path finish__design__instance__area__stdcell
+} -returnCodes error -match glob -result {*metric finish__design__instance__area__stdcell is '-1.5', not a number of zero or more}
+
+test flowreport-17 {an area that is no number} -body {
+    set path [makeFile "{\"finish__design__instance__area__stdcell\": \"nan\"}" garbled_area.json]
+    flow_number $path finish__design__instance__area__stdcell
+} -returnCodes error -match glob -result {*metric finish__design__instance__area__stdcell is '"nan"', not a number of zero or more}
+
 cleanupTests

@@ -34,7 +34,9 @@ close $channel
 # row's source follows its bench: block 1 is extracted wherever it is simulated
 set sources {
     orbit "extracted block 1" startup "extracted block 1" top "extracted block 1" rails "extracted block 1"
+    coupling "extracted block 1, two channels"
     model "model, fitted to extracted block 1" logic "model and RTL" flow "routed calibrator"
+    flow_dual "routed dual logic"
     periphery schematic dac_loop schematic dac_start schematic offset schematic kickback schematic
 }
 
@@ -55,7 +57,7 @@ foreach file {signoff/tanseed.limits.toml signoff/tanseed.toml} {
     close $handle
 }
 
-set header {Row Limit tt slow fast Unit From}
+set header {Row Limit tt slow fast Margin Unit From}
 if {$format eq "rst"} {
     puts ".. list-table::\n   :header-rows: 1\n"
     puts "   * - [join $header "\n     - "]"
@@ -65,11 +67,22 @@ if {$format eq "rst"} {
 }
 dict for {row bounds} $limits {
     set cells {}
+    set margin ""
     foreach corner {tt slow fast} {
         set values {}
         if {[dict exists $figures $row]} {
             foreach {where value} [dict get $figures $row] {
                 if {$where eq $corner} {lappend values $value}
+            }
+        }
+        # margin at the worst value: distance inside the nearer bound, negative when missed
+        foreach value $values {
+            foreach bound $bounds {
+                lassign $bound side limit
+                set inside [expr {$side eq "min" ? $value - $limit : $limit - $value}]
+                if {$margin eq "" || $inside < $margin} {
+                    set margin $inside
+                }
             }
         }
         if {![llength $values]} {
@@ -90,7 +103,8 @@ dict for {row bounds} $limits {
         puts stderr "results: no source known for the bench of row $row"
         exit 1
     }
-    set line [list $row [join $bounds {, }] {*}$cells $unit $from]
+    set margin [expr {$margin eq "" ? "-" : [format %.4g $margin]}]
+    set line [list $row [join $bounds {, }] {*}$cells $margin $unit $from]
     if {$format eq "rst"} {
         # a lone dash would open a nested list
         puts "   * - [join [lmap cell $line {expr {$cell eq "-" ? "\\-" : $cell}}] "\n     - "]"

@@ -4,6 +4,8 @@ Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs f
 
 The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is SystemVerilog for sg13g2_stdcell at VDDD (1.08 to 1.32 V), over 0 to 85 C.
 
+Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the same blocks. Two channels, each with its own multivibrator, sampler, comparator, DAC and trimmed I_bias legs, share the clock generator, the bias reference and VDDA. A capacitor of about 190 fF joins the two state nodes, and BIT is the exclusive-or of the two calibrated decisions.
+
 ```
  IREF -> bias (mirrors, TRIM[2:0]) --VBP, VBN, VBNI, VBNC--> multivibrator (C1, C2, C3, Mpw, Mc, Md)
                                                                | B              | OSC_H
@@ -68,14 +70,14 @@ The search's end codes, the shape of each map, the offset bench and the planted 
 
 ## Set-up and use
 
-On a fresh machine of the chip kind, from the project's root:
+On a fresh machine, from the project's root:
 
     make setup        # Debian packages the project needs; checks the image's ngspice, Icarus, KLayout, OpenROAD, Yosys, signoff and kit
-    make build        # the calibrator's co-simulation image for ngspice and the layout of block 1
+    make build        # the co-simulation images of both calibrators for ngspice and the layout of block 1
 
 Then:
 
-    make demo         # the model bench at tt, about 4 minutes: search trace, ones fraction and first bits of the model
+    make demo         # the model bench at tt, about 7 minutes: search trace, ones fraction and first bits of the model
     make check        # the Tcl tests, then signoff run on every configuration in signoff/
 
 `make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. On a clean clone of commit 86bd105, the commit of the results above, it took 3.8 CPU-minutes and ended on code 9 with a ones fraction of 0.5086.
@@ -87,7 +89,8 @@ Other targets:
     make demo-circuit # the whole circuit at tt with the calibrator co-simulated, about 20 minutes: search trace and 64 bits
     make test         # the build, then the Tcl tests alone
     make signoff      # signoff run on every configuration, without the tests
-    make flow         # the calibrator through the stock OpenROAD flow, into build/flow
+    make dual-circuit # Tanseed Dual's whole circuit at tt on two mismatch samples, about 55 minutes on two cores
+    make flow         # the calibrator and the dual's logic through the stock OpenROAD flow, into build/flow and build/flow-dual
     make plots        # doc/plots/ from the spec folder of a sign-off run (RUN=folder RUN_NAME="text for the titles")
     make render       # doc/multivibrator_layout.png from the layout of block 1
     make rules        # the project's own LU.b and wide-metal measurement on block 1
