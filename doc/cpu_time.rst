@@ -1,7 +1,7 @@
 CPU time
 ========
 
-The budget is 190 CPU-minutes for the whole check on a two-core machine, and the one-channel check aims at 120 so that the second channel fits inside it. .ci/run was run once on a clean clone of commit 86bd105 with an empty HOME under ``taskset -c 0,1``, so signoff ran two simulations at a time, and ``/usr/bin/time`` around it measured the user and system time of the whole run. It ended with '175 passed, 0 failed'.
+The budget is 190 CPU-minutes for the whole check on a two-core machine, so that CI ends within its 120 minutes. .ci/run was run once on a clean clone of commit 7a279be with an empty HOME under ``taskset -c 0,1``, so signoff ran two simulations at a time, and ``/usr/bin/time`` around it measured the user and system time of the whole run. It ended with '217 passed, 0 failed'. Tanseed Dual's whole circuit ran on two other cores of the same machine for the first 90 minutes of it (``make dual-circuit``), and a top bench at tt on a fifth core for its last 20.
 
 .. list-table::
    :header-rows: 1
@@ -10,6 +10,14 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, and the
      - Cores
      - CPU-minutes
      - Wall time, minutes
+   * - 7a279be, with Tanseed Dual's benches, two runs at a time
+     - 2
+     - 220.6
+     - 115.5
+   * - 7a279be, make dual-circuit, outside the check
+     - 2
+     - 129.4
+     - 65.4
    * - 86bd105, two runs at a time
      - 2
      - 125.2
@@ -23,12 +31,14 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, and the
      - 207.8
      - 40.5
 
-The check is within the 190 CPU-minute budget and 5.2 CPU-minutes over the aim of 120, which signoff/pending keeps open. Two changes made the cut. The trim measures three of the eight codes (Tanseed datasheet, section Production trim of I_bias), so each orbit run and each model run takes 392 cycles instead of 677, and the orbit bench's 18 runs came down from 98.8 to 50.8 minutes and the model bench's three from 16.7 to 10.6. The top bench ends its transient 1 us earlier. No cycle of a record, sample, corner or row was cut. The top bench stays at 13.7 to 16.0 minutes a corner, and Design failures (section Top run over its CPU share) records the settings that would have made it cheaper and why none was kept.
+The check measured 220.6 CPU-minutes, over the 190 budget, and its 115.5 minutes of wall time leave CI little of its 120. signoff/pending keeps the budget open. Part of the excess is the machine: benches whose decks and circuits are unchanged since 86bd105 ran longer in this run, the orbit bench 67.1 minutes against 50.8 and the top bench 71.5 against 45.0. The top bench at tt alone on a core, while the check ran on two others, took 19.6 CPU-minutes against 24.0 in the check and 15.3 on 86bd105. Scaled by the orbit bench's ratio of 1.32, the check would take about 167 CPU-minutes on the machine of 86bd105, which a run on an otherwise idle machine has yet to confirm.
+
+Against 86bd105 the check gained the model bench's 600-cycle record (8.2 to 8.8 minutes a corner against 3.1 to 4.0), the coupling bench of Tanseed Dual (24.9 minutes for its six runs), the dual logic bench, the dual logic's flow (2.5 minutes) and the dual logic fault. The coupling bench's planted fault is not run while coupling_cross_term is unmet, and the dual's whole circuit, 129.4 CPU-minutes for its two mismatch samples, runs outside the check. No cycle, sample, corner or row of the specification was cut.
 
 Minutes per run
 ---------------
 
-The table gives the minutes of each run of tanseed.toml in the two-core run of 86bd105, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log. The three planted faults of tanseed.toml took 224 s more (the model bench at tt again for dac_tap_long, the start-up bench at three corners and the logic bench), and block 1's configuration (about 2 minutes), the Tcl tests, the build and the rule script the rest.
+The table gives the minutes of each run of tanseed.toml in the two-core run of 7a279be, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log. The four planted faults of tanseed.toml took 454 s more (the model bench at tt again for dac_tap_long, the start-up bench at three corners and the logic bench twice), and block 1's configuration (about 3 minutes), the Tcl tests, the build and the rule script the rest.
 
 .. list-table::
    :header-rows: 1
@@ -36,6 +46,24 @@ The table gives the minutes of each run of tanseed.toml in the two-core run of 8
    * - Bench
      - Run
      - Minutes
+   * - coupling
+     - fast_sample_1
+     - 3.5
+   * - coupling
+     - fast_sample_2
+     - 3.7
+   * - coupling
+     - slow_sample_1
+     - 3.9
+   * - coupling
+     - slow_sample_2
+     - 5.4
+   * - coupling
+     - tt_sample_1
+     - 4.2
+   * - coupling
+     - tt_sample_2
+     - 4.2
    * - dac_loop
      - fast
      - 0.0
@@ -56,151 +84,154 @@ The table gives the minutes of each run of tanseed.toml in the two-core run of 8
      - 0.1
    * - flow
      - tt
-     - 1.2
+     - 1.9
+   * - flow_dual
+     - tt
+     - 2.5
    * - logic
      - tt
-     - 0.0
+     - 0.1
    * - model
      - fast
-     - 3.1
+     - 8.3
    * - model
+     - slow
+     - 8.2
+   * - model
+     - tt
+     - 8.8
+   * - offset
+     - fast_sample_1
+     - 0.4
+   * - offset
+     - fast_sample_2
+     - 0.4
+   * - offset
+     - fast_sample_3
+     - 0.3
+   * - offset
+     - fast_sample_4
+     - 0.4
+   * - offset
+     - fast_sample_5
+     - 0.4
+   * - offset
+     - slow_sample_1
+     - 0.4
+   * - offset
+     - slow_sample_2
+     - 0.4
+   * - offset
+     - slow_sample_3
+     - 0.3
+   * - offset
+     - slow_sample_4
+     - 0.3
+   * - offset
+     - slow_sample_5
+     - 0.3
+   * - offset
+     - tt_sample_1
+     - 0.4
+   * - offset
+     - tt_sample_2
+     - 0.4
+   * - offset
+     - tt_sample_3
+     - 0.4
+   * - offset
+     - tt_sample_4
+     - 0.4
+   * - offset
+     - tt_sample_5
+     - 0.4
+   * - orbit
+     - fast
+     - 3.5
+   * - orbit
+     - fast_sample_1
+     - 3.4
+   * - orbit
+     - fast_sample_2
+     - 3.2
+   * - orbit
+     - fast_sample_3
+     - 3.6
+   * - orbit
+     - fast_sample_4
+     - 3.5
+   * - orbit
+     - fast_sample_5
+     - 3.5
+   * - orbit
      - slow
      - 3.5
-   * - model
-     - tt
-     - 4.0
-   * - offset
-     - fast_sample_1
-     - 0.3
-   * - offset
-     - fast_sample_2
-     - 0.3
-   * - offset
-     - fast_sample_3
-     - 0.2
-   * - offset
-     - fast_sample_4
-     - 0.3
-   * - offset
-     - fast_sample_5
-     - 0.3
-   * - offset
+   * - orbit
      - slow_sample_1
-     - 0.3
-   * - offset
+     - 4.1
+   * - orbit
      - slow_sample_2
-     - 0.3
-   * - offset
+     - 4.4
+   * - orbit
      - slow_sample_3
-     - 0.3
-   * - offset
+     - 3.8
+   * - orbit
      - slow_sample_4
-     - 0.3
-   * - offset
+     - 3.6
+   * - orbit
      - slow_sample_5
-     - 0.2
-   * - offset
+     - 3.6
+   * - orbit
+     - tt
+     - 4.5
+   * - orbit
      - tt_sample_1
-     - 0.3
-   * - offset
+     - 3.8
+   * - orbit
      - tt_sample_2
-     - 0.3
-   * - offset
+     - 3.8
+   * - orbit
      - tt_sample_3
-     - 0.2
-   * - offset
+     - 3.6
+   * - orbit
      - tt_sample_4
-     - 0.3
-   * - offset
-     - tt_sample_5
-     - 0.3
-   * - orbit
-     - fast
-     - 2.6
-   * - orbit
-     - fast_sample_1
-     - 2.7
-   * - orbit
-     - fast_sample_2
-     - 2.6
-   * - orbit
-     - fast_sample_3
-     - 2.5
-   * - orbit
-     - fast_sample_4
-     - 2.4
-   * - orbit
-     - fast_sample_5
-     - 2.4
-   * - orbit
-     - slow
-     - 2.5
-   * - orbit
-     - slow_sample_1
-     - 3.0
-   * - orbit
-     - slow_sample_2
      - 3.7
    * - orbit
-     - slow_sample_3
-     - 3.1
-   * - orbit
-     - slow_sample_4
-     - 2.7
-   * - orbit
-     - slow_sample_5
-     - 2.6
-   * - orbit
-     - tt
-     - 3.2
-   * - orbit
-     - tt_sample_1
-     - 3.1
-   * - orbit
-     - tt_sample_2
-     - 3.2
-   * - orbit
-     - tt_sample_3
-     - 2.9
-   * - orbit
-     - tt_sample_4
-     - 2.7
-   * - orbit
      - tt_sample_5
-     - 2.9
+     - 4.0
    * - periphery
      - fast_vdd_3.0_vdig_1.08
-     - 1.6
+     - 2.3
    * - periphery
      - slow_vdd_3.6_vdig_1.08
-     - 1.6
+     - 2.2
    * - rails
      - fast
-     - 0.4
+     - 0.5
    * - rails
      - slow
-     - 0.4
+     - 0.5
    * - rails
-     - tt
-     - 0.4
-   * - startup
-     - fast
-     - 0.6
-   * - startup
-     - slow
-     - 0.6
-   * - startup
      - tt
      - 0.5
+   * - startup
+     - fast
+     - 0.7
+   * - startup
+     - slow
+     - 0.8
+   * - startup
+     - tt
+     - 0.7
    * - top
      - fast
-     - 16.0
+     - 24.7
    * - top
      - slow
-     - 13.7
+     - 22.8
    * - top
      - tt
-     - 15.3
+     - 24.0
    * - all
-     - 55 runs
-     - 118.0
+     - 62 runs
+     - 207.8

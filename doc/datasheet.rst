@@ -152,15 +152,15 @@ The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whol
 3. Fit the return map of the widths (width n against width n + 1) with two branches, and take the exponent as the mean of ln|slope| of the fitted map over the recorded widths.
 4. Keep the code with the largest product of exponent and mean cycle rate. A code whose fit fails is never kept. Apply a reset after setting the code, since a TRIM change needs a new calibration.
 
-Every code of the eight gives a chaotic map, and 50 pulses give a code's exponent only within about 0.1 to 0.4, which is more than most codes differ by. The rule therefore measures three codes that span the range rather than all eight, so it chooses among fewer noisy estimates in less than half the test time. The orbit and model benches apply exactly this rule at the corner's process, each code from a set state inside the attractor (C1 charged, C2 reset, v_c at 0.9 V), and then record 200 cycles at the corner's own supply and temperature from EN, with the first 3 us dropped.
+Every code of the eight gives a chaotic map, and 50 pulses give a code's exponent only within about 0.1 to 0.4, which is more than most codes differ by. The rule therefore measures three codes that span the range rather than all eight, so it chooses among fewer noisy estimates in less than half the test time. The orbit and model benches apply exactly this rule at the corner's process, each code from a set state inside the attractor (C1 charged, C2 reset, v_c at 0.9 V), and then record 200 cycles (600 in the model bench) at the corner's own supply and temperature from EN, with the first 3 us dropped.
 
 .. figure:: plots/trim_codes.png
 
-   Lyapunov exponent of the pulse-width map and mean cycle rate at the three I_bias trim codes that the rule measures, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 7 at tt, 7 at slow and 4 at fast. Sign-off run on 86bd105, drawn by tools/plots.tcl.
+   Lyapunov exponent of the pulse-width map and mean cycle rate at the three I_bias trim codes that the rule measures, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 7 at tt, 7 at slow and 4 at fast. Sign-off run on 7a279be, drawn by tools/plots.tcl.
 
 .. figure:: plots/return_map.png
 
-   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on 86bd105, drawn by tools/plots.tcl.
+   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on 7a279be, drawn by tools/plots.tcl.
 
 Calibration
 -----------
@@ -185,41 +185,41 @@ The table gives the model bench's figures, with the model fitted at each corner 
      - -0.50
      - -0.50
    * - B's time median, V (code)
-     - 0.4945 (9.23)
-     - 0.5016 (8.27)
-     - 0.5116 (11.74)
+     - 0.4920 (9.15)
+     - 0.4934 (8.02)
+     - 0.4892 (10.92)
    * - ones fraction before calibration (code 8)
-     - 0.5306
-     - 0.4899
-     - 0.5627
+     - 0.5146
+     - 0.4943
+     - 0.5631
    * - ones fraction after calibration (end code)
-     - 0.5086 (9)
-     - 0.5346 (6)
-     - 0.4957 (11)
+     - 0.5146 (8)
+     - 0.5174 (7)
+     - 0.4953 (11)
    * - threshold error left, mV
-     - -13.7
-     - -50.2
-     - 5.3
+     - -20.1
+     - -24.7
+     - 5.4
    * - with +35 mV offset: ones fraction (end code), error left in mV
-     - 0.4865 (9), 21.8
-     - 0.5094 (6), -14.7
-     - 0.5111 (9), -13.8
+     - 0.5110 (7), -15.2
+     - 0.5155 (6), -22.1
+     - 0.4888 (10), 13.6
    * - with -35 mV offset: ones fraction (end code), error left in mV
-     - 0.5336 (9), -48.2
-     - 0.5122 (8), -18.9
-     - 0.5235 (11), -29.2
+     - 0.5177 (9), -24.1
+     - 0.5184 (8), -26.3
+     - 0.5012 (12), -1.7
 
-The input-referred offset of the comparator with the sampler, over five mismatch samples a corner, is -14.5 to 0.5 mV at tt, -13.5 to 1.5 mV at slow and -15.5 to 0.5 mV at fast (schematic, offset bench), inside the plus and minus 35 mV that the calibration is shown to absorb. The LSB is 30.5 mV at tt, 32.9 mV at slow and 27.3 mV at fast, and one code moves the ones fraction by at most 2.52% at tt.
+The input-referred offset of the comparator with the sampler, over five mismatch samples a corner, is -14.5 to 0.5 mV at tt, -13.5 to 1.5 mV at slow and -15.5 to 0.5 mV at fast (schematic, offset bench), inside the plus and minus 35 mV that the calibration is shown to absorb. The LSB is 30.5 mV at tt, 32.9 mV at slow and 27.3 mV at fast, and one code moves the ones fraction by at most 2.70% at tt.
 
 .. figure:: plots/b_density.png
 
-   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.4945 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.85 per volt moves the ones fraction by 2.6%. Sign-off run on 86bd105, drawn by tools/plots.tcl.
+   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.494 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.85 per volt moves the ones fraction by 2.6%. Sign-off run on 7a279be, drawn by tools/plots.tcl.
 
 With LONG low the whole circuit calibrates in 37.98 us at every corner (extracted block 1, top bench), and each logged count matches the raw bits that the calibrator saw. A count of 16 samples decides on noise within a few codes of B's median, so its end code varies from part to part.
 
 .. figure:: plots/calibration_trace.png
 
-   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6 and 7 and ends at 7, after counts of 7, 11, 11 and 12 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on 86bd105, drawn by tools/plots.tcl.
+   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6 and 7 and ends at 7, after counts of 7, 11, 11 and 12 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on 7a279be, drawn by tools/plots.tcl.
 
 Raw bits
 --------
@@ -234,27 +234,31 @@ BIT carries the comparator's decision of each clock, registered in the logic dom
      - slow
      - fast
    * - ones fraction of 65,536 bits (model)
-     - 0.5086
-     - 0.5346
-     - 0.4957
+     - 0.5146
+     - 0.5174
+     - 0.4953
    * - lag-1 of 65,536 bits (model)
-     - 0.016
-     - -0.097
-     - -0.035
-   * - lag-1 of the record (extracted block 1), four segments
-     - -0.019 (-0.054 to 0.006)
-     - -0.098 (-0.149 to -0.035)
-     - 0.078 (0.051 to 0.104)
-   * - lag-1 of the last 100 cycles, transistors and model replay
-     - -0.013, -0.004
-     - -0.131, -0.131
-     - 0.093, 0.093
+     - -0.009
+     - -0.094
+     - -0.020
+   * - lag-1 of cycles 200 to 600 of the record (extracted block 1), four segments
+     - 0.001 (-0.043 to 0.034)
+     - -0.118 (-0.176 to -0.037)
+     - -0.019 (-0.073 to 0.022)
+   * - lag-1 of 64 model records as long, mean and deviation
+     - -0.008, 0.020
+     - -0.090, 0.021
+     - -0.015, 0.024
+   * - lag-1 of the model replaying those cycles
+     - 0.004
+     - -0.116
+     - -0.022
    * - bits equal in that replay
-     - 99.32%
+     - 99.46%
      - 99.33%
-     - 99.23%
+     - 99.48%
 
-The transistor figure samples the 200-cycle record of extracted block 1 at 100 clock phases with the threshold at B's time median, and its range covers four disjoint segments of the record. The model's figure comes from 65,536 bits after calibration. The lag-1 stretch goal of 0.05 in magnitude is met at tt and fast and missed at slow.
+The transistor figure samples cycles 200 to 600 of a 600-cycle record of extracted block 1 at 100 clock phases with the threshold at B's time median, and its range covers four disjoint segments of 100 cycles. The model was fitted on the first 200 cycles of the same record, so these cycles are out of sample. The model's figure comes from 65,536 bits after calibration. The lag-1 stretch goal of 0.05 in magnitude is met at tt and fast and missed at slow. The orbit bench's eighteen 200-cycle records give 0.003 to 0.141 in magnitude, and their stretch row at 0.05 is missed at slow and fast.
 
 Logic implementation
 --------------------
@@ -276,10 +280,27 @@ The calibrator (rtl/calibrator.sv) is synthesised, placed and routed by the kit'
 
 The router left no violations (DRC and antenna). The least setup slack is on BIT, which the falling edge launches, and the least hold slack on LOG_STROBE at fast. The flow's own LVS is not run, since it fails as installed, and its GDS is not streamed.
 
+Tanseed Dual's logic (rtl/calibrator_dual.sv) goes through the same flow with the same constraints, BIT_RAW_A and BIT_RAW_B timed like BIT_RAW (flow/config_dual.mk, flow/constraint_dual.sdc).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+   * - setup slack, ns
+     - 148.90
+     - 149.43
+   * - hold slack, ns
+     - 0.3123
+     - 0.1030
+
+The router left no violations there, and the routed dual logic has 10,567 um2 of standard cells in a core of 23,442 um2, clock and repair buffers included, fill cells excluded.
+
 Characteristics
 ---------------
 
-Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on two cores. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, or from the routed calibrator. A range covers the five mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. model_rate_agreement misses at fast (5.23% against 5%) and stands open in signoff/pending, so that run ended SIGNOFF OPEN.
+Every row as signoff judges it, from the sign-off run on 7a279be: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on two cores, which ended with '217 passed, 0 failed'. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25) and stands open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -289,6 +310,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - tt
      - slow
      - fast
+     - Margin
      - Unit
      - From
    * - orbit_no_short_period
@@ -296,6 +318,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 112.3 to 177.6
      - 73.4 to 128.6
      - 7.11 to 162
+     - 2.11
      - mV
      - extracted block 1
    * - map_lyapunov
@@ -303,6 +326,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0.4227
      - 0.4175
      - 0.4935
+     - 0.1675
      - 1/cycle
      - extracted block 1
    * - cycle_rate_slow
@@ -310,6 +334,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - \-
      - 6.196
      - \-
+     - 2.196
      - MHz
      - extracted block 1
    * - startup_time
@@ -317,6 +342,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0.4346
      - 0.4902
      - 0.3849
+     - 1.51
      - us
      - extracted block 1
    * - calibration_time
@@ -324,10 +350,12 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 37.98
      - 37.98
      - 37.98
+     - 2.019
      - us
      - extracted block 1
    * - calibration_decisions
      - max 0
+     - 0
      - 0
      - 0
      - 0
@@ -338,6 +366,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 39
      - 32
      - 33
+     - 24
      - 
      - extracted block 1
    * - function_typical
@@ -345,6 +374,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0.6094
      - \-
      - \-
+     - 0.1406
      - 
      - extracted block 1
    * - supply_current
@@ -352,41 +382,47 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 74.46
      - \-
      - \-
+     - 125.5
      - uA
      - extracted block 1
    * - model_ones_fraction
      - min 0.44, max 0.56
-     - 0.5086
-     - 0.5346
-     - 0.4957
+     - 0.5146
+     - 0.5174
+     - 0.4953
+     - 0.0426
      - 
      - model, fitted to extracted block 1
    * - model_rate_agreement
      - max 5
-     - 1.089
-     - 4.781
-     - 5.232
+     - 2.262
+     - 0.305
+     - 1.124
+     - 2.738
      - %
      - model, fitted to extracted block 1
    * - dac_step
      - max 3
-     - 2.515
+     - 2.696
      - \-
      - \-
+     - 0.304
      - %
      - model, fitted to extracted block 1
    * - model_lag1_stretch
      - max 0.05
-     - 0.016
-     - 0.0969
-     - 0.0355
+     - 0.0085
+     - 0.094
+     - 0.0201
+     - -0.044
      - 
      - model, fitted to extracted block 1
    * - model_ones_stretch
      - min 0.48, max 0.52
-     - 0.5086
-     - 0.5346
-     - 0.4957
+     - 0.5146
+     - 0.5174
+     - 0.4953
+     - 0.0026
      - 
      - model, fitted to extracted block 1
    * - logic_bench
@@ -394,6 +430,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0
      - \-
      - \-
+     - 0
      - 
      - model and RTL
    * - logic_reset
@@ -401,6 +438,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0
      - \-
      - \-
+     - 0
      - 
      - model and RTL
    * - flow_violations
@@ -408,6 +446,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0
      - \-
      - \-
+     - 0
      - 
      - routed calibrator
    * - flow_setup_slow
@@ -415,6 +454,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 149
      - \-
      - \-
+     - 149
      - ns
      - routed calibrator
    * - flow_hold_slow
@@ -422,6 +462,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0.3314
      - \-
      - \-
+     - 0.3314
      - ns
      - routed calibrator
    * - flow_setup_fast
@@ -429,6 +470,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 149.5
      - \-
      - \-
+     - 149.5
      - ns
      - routed calibrator
    * - flow_hold_fast
@@ -436,6 +478,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0.1106
      - \-
      - \-
+     - 0.1106
      - ns
      - routed calibrator
    * - map_md_slope
@@ -443,6 +486,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 1.634 to 2.064
      - 1.909 to 2.264
      - 1.472 to 1.837
+     - 0.1724
      - 
      - extracted block 1
    * - map_contracting_zone
@@ -450,48 +494,95 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0 to 0.0152
      - 0 to 0.0074
      - 0.0047 to 0.0244
+     - 0.0256
      - 
      - extracted block 1
+   * - orbit_bit_lag1
+     - max 0.05
+     - 0.0123 to 0.0482
+     - 0.0427 to 0.1405
+     - 0.0027 to 0.1247
+     - -0.0905
+     - 
+     - extracted block 1
+   * - coupling_cross_term
+     - max 0.25
+     - 0.1359 to 0.185
+     - 0.231 to 0.2598
+     - 0.0369 to 0.0755
+     - -0.0098
+     - 
+     - extracted block 1, two channels
+   * - coupling_parting
+     - max 5
+     - 1.27 to 1.36
+     - 1.492 to 2.439
+     - 1.141 to 1.193
+     - 2.561
+     - us
+     - extracted block 1, two channels
    * - model_replay_lag1
      - max 0.03
-     - 0.0088
-     - 0
-     - 0.0005
+     - 0.0034
+     - 0.0021
+     - 0.0026
+     - 0.0266
      - 
      - model, fitted to extracted block 1
    * - model_replay_bits
      - min 0.95
-     - 0.9932
+     - 0.9946
      - 0.9933
-     - 0.9923
+     - 0.9948
+     - 0.0433
+     - 
+     - model, fitted to extracted block 1
+   * - model_lag1_agreement
+     - max 2.6
+     - 0.446
+     - 1.345
+     - 0.183
+     - 1.255
+     - 
+     - model, fitted to extracted block 1
+   * - model_loop_share
+     - max 0.01
+     - 0.018
+     - 0.034
+     - 0.012
+     - -0.024
      - 
      - model, fitted to extracted block 1
    * - model_no_short_period
      - min 5
-     - 177.9
-     - 66.16
-     - 114.9
+     - 154.2
+     - 56.73
+     - 128.4
+     - 51.73
      - mV
      - model, fitted to extracted block 1
    * - model_ones_offset_high
      - min 0.44, max 0.56
-     - 0.4865
-     - 0.5094
-     - 0.5111
+     - 0.511
+     - 0.5155
+     - 0.4888
+     - 0.0445
      - 
      - model, fitted to extracted block 1
    * - model_ones_offset_low
      - min 0.44, max 0.56
-     - 0.5336
-     - 0.5122
-     - 0.5235
+     - 0.5177
+     - 0.5184
+     - 0.5012
+     - 0.0416
      - 
      - model, fitted to extracted block 1
    * - dac_window
      - min 0
-     - 141.5
-     - 186.8
-     - 54.7
+     - 144
+     - 195
+     - 77
+     - 77
      - mV
      - model, fitted to extracted block 1
    * - rails_over_vdda
@@ -499,6 +590,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 33.85
      - 46.29
      - 22.16
+     - 253.7
      - mV
      - extracted block 1
    * - rails_under_vss
@@ -506,6 +598,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 64.03
      - 66.57
      - 59.41
+     - 233.4
      - mV
      - extracted block 1
    * - rails_device_voltage
@@ -513,6 +606,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 3.334
      - 3.046
      - 3.622
+     - 0.0078
      - V
      - extracted block 1
    * - level_up_slow_high_vdda
@@ -520,6 +614,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - \-
      - 1.552
      - \-
+     - 1.448
      - ns
      - schematic
    * - level_up_slow_high_vdda_rise
@@ -527,6 +622,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - \-
      - 0.835
      - \-
+     - 2.165
      - ns
      - schematic
    * - level_up_fast_low_vdda
@@ -534,6 +630,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - \-
      - \-
      - 1.313
+     - 1.687
      - ns
      - schematic
    * - dac_loop_stability
@@ -541,6 +638,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 72.84
      - 74.03
      - 71.77
+     - 26.77
      - deg
      - schematic
    * - dac_loop_start
@@ -548,6 +646,7 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - 0
      - 0
      - 0
+     - 5
      - us
      - schematic
    * - comparator_offset
@@ -555,8 +654,65 @@ Every row as signoff judges it, from the sign-off run on 86bd105: one run of .ci
      - -14.5 to 0.5
      - -13.5 to 1.5
      - -15.5 to 0.5
+     - 19.5
      - mV
      - schematic
+   * - dual_logic_bench
+     - max 0
+     - 0
+     - \-
+     - \-
+     - 0
+     - 
+     - model and RTL
+   * - dual_logic_reset
+     - max 0
+     - 0
+     - \-
+     - \-
+     - 0
+     - 
+     - model and RTL
+   * - dual_flow_violations
+     - max 0
+     - 0
+     - \-
+     - \-
+     - 0
+     - 
+     - routed dual logic
+   * - dual_flow_setup_slow
+     - min 0
+     - 148.9
+     - \-
+     - \-
+     - 148.9
+     - ns
+     - routed dual logic
+   * - dual_flow_hold_slow
+     - min 0
+     - 0.3123
+     - \-
+     - \-
+     - 0.3123
+     - ns
+     - routed dual logic
+   * - dual_flow_setup_fast
+     - min 0
+     - 149.4
+     - \-
+     - \-
+     - 149.4
+     - ns
+     - routed dual logic
+   * - dual_flow_hold_fast
+     - min 0
+     - 0.103
+     - \-
+     - \-
+     - 0.103
+     - ns
+     - routed dual logic
 
 Area and current
 ----------------
@@ -573,24 +729,137 @@ Area and current
    * - calibrator, 335 cells
      - 5,325 um2 of cells in a core of 11,634 um2 (40% utilisation)
      - routed by the stock OpenROAD flow
-   * - bias, clock generator, sampler, comparator, DAC and level shifters
+   * - dual logic (Tanseed Dual), 658 cells
+     - 10,567 um2 of cells in a core of 23,442 um2 (45% utilisation)
+     - routed by the stock OpenROAD flow
+   * - bias, clock generator, sampler, comparator, DAC, level shifters, channel B's bias legs and the coupling capacitor
      - not drawn
      -
 
 .. figure:: multivibrator_layout.png
 
-   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds. The picture was drawn at commit 86bd105, from the sources of the sign-off run.
+   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds. The picture was drawn at commit 86bd105, and block 1's layout script and schematic are unchanged up to 7a279be, the commit of the sign-off run.
 
 Block 1 (10,811 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
-The mean current drawn from VDDA is 74.47 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
+The mean current drawn from VDDA is 74.46 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
+
+Tanseed Dual
+------------
+
+Tanseed Dual is a second top level (spice/tanseed_dual.spice) built from the same blocks. It has two channels, A and B, each with its own multivibrator (block 1, the same drawn cell), sampler, comparator, DAC, level shifters and trimmed I_bias legs. The clock generator, the bias reference with its IREF input, and VDDA are shared. Channel B's legs (spice/bias_legs.spice) mirror the shared VBN through a 1 uA diode of their own, so each channel is trimmed by its own OSC output. Every device and every unit capacitor draws its own mismatch.
+
+A MIM capacitor of 11.2 um square (about 190 fF, twice a unit of C3 in area) joins the two state nodes (spice/coupling.spice), so a fifth of either node's change reaches the other one while C3 floats. A channel that mismatch or temperature moves into a periodic window is then forced by the other one, while the pair stays well short of synchronisation. BIT is the exclusive-or of the two calibrated decisions. For independent channels its lag-1 is the product of the two channels' lag-1 and its bias at most twice the product of their biases.
+
+Ports
+~~~~~
+
+The dual has the ports of Tanseed with these changes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Domain
+     - Function
+   * - TRIM_A[2:0], TRIM_B[2:0]
+     - VDDA, static
+     - each channel's I_bias = (4 + TRIM) x 62.5 nA
+   * - BIT
+     - VDDD
+     - exclusive-or of the two channels' calibrated decisions, valid while DONE is high
+   * - DONE
+     - VDDD
+     - both searches finished and EN high
+   * - RANGE_A, RANGE_B
+     - VDDD
+     - that channel's search ended at code 0 or 15
+   * - CODE_A[3:0], CODE_B[3:0]
+     - VDDD
+     - each channel's threshold code
+   * - LOG_COUNT_A[10:0], LOG_STROBE_A, LOG_COUNT_B[10:0], LOG_STROBE_B
+     - VDDD
+     - each channel's count of the step that just ended, and its strobe
+   * - OSC_A, OSC_B
+     - VDDD
+     - each multivibrator's output, for production trim and test
+
+Operation
+~~~~~~~~~
+
+The two calibrators (rtl/calibrator_dual.sv) run the search of Tanseed in parallel from the same EN, RST_N and LONG, so DONE rises after the same 8 + 4(N + 1) clocks. Each channel logs its own counts. A channel whose search ends at code 0 or 15 raises its RANGE pin. BIT then follows the live channel's decisions, inverted whenever the dead channel's decision is a one, so the product must treat either RANGE as a failed start.
+
+Characteristics of the dual
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both channels part soon after EN because their mismatch differs. The coupling bench (extracted block 1 for both multivibrators, shared bias, coupling block, 150 cycles of channel A after EN at code 7, two mismatch samples a corner) gives the figures below for samples 1 and 2, from the sign-off run on 7a279be. The parting time is the first instant after EN at which the two state nodes differ by 50 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - parting after EN, us
+     - 1.27, 1.36
+     - 2.44, 1.49
+     - 1.19, 1.14
+   * - share of the partner's step, channel A and B
+     - 0.194 and 0.189, 0.191 and 0.211
+     - 0.199 and 0.196, 0.196 and 0.188
+     - 0.187 and 0.192, 0.185 and 0.185
+   * - fitted k ratio, the larger channel (limit 0.25)
+     - 0.136, 0.185
+     - 0.260, 0.231
+     - 0.037, 0.076
+   * - equivalent k of the share, over 1 - e^-lambda
+     - 0.105, 0.104
+     - 0.171, 0.138
+     - 0.111, 0.074
+   * - coupling capacitance, fF
+     - 190
+     - 209
+     - 171
+
+The fitted k ratio is the larger channel's cross term over 1 - e^-lambda, with lambda taken over that channel's recorded states. Its standard error on 125 cycles is 0.06 to 0.1, so the row at 0.25, half the synchronisation bound of 0.5, is missed at slow sample 1 and stays open. The share's equivalent k, the diffusive coupling that gives the same growth of the difference between the two states, is far below the bound at every corner.
+
+The dual's whole circuit at tt (every analog block as transistors with extracted block 1, the dual calibrator co-simulated, 16-sample searches, two mismatch samples, ``make dual-circuit``) gives the following:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sample 1
+     - sample 2
+   * - DONE after the release of RST_N and EN, us
+     - 37.98
+     - 37.98
+   * - end codes, channel A and B
+     - 12 and 7
+     - 1 and 7
+   * - decision errors of both searches
+     - 0
+     - 0
+   * - ones in BIT's 64 bits after DONE
+     - 35
+     - 35
+   * - parting after EN, us
+     - 0.26
+     - 1.35
+   * - mean VDDA current, uA
+     - 140.97
+     - 142.25
+
+The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit 7a279be, which took 129.4 CPU-minutes for the two samples (65.4 minutes on two cores).
 
 Known limitations
 -----------------
 
 * At 3.6 V the level shifter's own edge on EN_HB rises 22 mV above VDDA when EN rises, which leaves the disable switches of the multivibrator 8 mV inside the 3.63 V allowed across a device (extracted block 1, rails bench at fast). Its edge on EN_H dips 54 mV below VSS at the same instant, which puts about 3.65 V for well under a nanosecond across the bias block's enable switches, whose device voltages no bench measures.
 * The raw bits are serially correlated (lag-1 from -0.15 at slow to +0.10 at fast over the segments of the transistor records), so the stream must be conditioned before use as a nonce.
-* The model's free-running cycle rate is 5.23% above the last 100 cycles of the transistor record at fast, over the 5% that model_rate_agreement allows. Figures from the model at fast carry that error.
+* In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.
+* The dual has no model of its second channel and no health test yet, so BIT's ones fraction and lag-1 are not characterised.
 * B's median lies near code 11.7 at fast, so the window there has 54.7 mV left beyond the offset bounds, and a 16-sample search at fast ends inside codes 3 to 12 in about 87% of parts (binomial model of the search).
 * The 16-sample search (LONG low) decides on noise within a few codes of B's median, and its end code varies from part to part. The product uses 1,024 samples.
 * The calibrator is timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, which lie outside the 0 to 85 C range, and with one nominal set of wire parasitics.

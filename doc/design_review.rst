@@ -283,8 +283,8 @@ Review of the work orders after the specification
    * - 38
      - The second channel would cost 65 to 125 CPU-minutes, which takes the check to 205 to 265 against 190.
      - major
-     - Tanseed Dual is a top level of its own, its coupling bench is short, and the one-channel check was first cut to 120 CPU-minutes without cutting a cycle, sample, corner or row (the trim measures three codes instead of eight). Its whole circuit takes about 50 CPU-minutes a mismatch sample and signoff draws at least two, so it runs outside the check as make dual-circuit.
-     - the CPU time page, measured on two cores
+     - Tanseed Dual is a top level of its own, its coupling bench is short, and the one-channel check was first cut to 120 CPU-minutes without cutting a cycle, sample, corner or row (the trim measures three codes instead of eight). Its whole circuit takes about 65 CPU-minutes a mismatch sample and signoff draws at least two, so it runs outside the check as make dual-circuit.
+     - the CPU time page, measured on two cores (220.6 CPU-minutes on 7a279be, still open in signoff/pending)
 
 Review of block 1's follower cycle and the model's comparisons
 ---------------------------------------------------------------

@@ -364,3 +364,8 @@ Second attempt: one MIM unit of C3's own size, 8 um square (about 100 fF), which
 Third attempt: the exponent over the channel's recorded states (recorded_exponent, which the orbit bench's trim rule uses for the same reason). Taken on the same one-unit records by the project's fit code outside the bench, channel B at fast sample 2 gave 0.029 and a ratio of 1.07, while every other run of one unit stayed within 0.16.
 
 The capacitor went back to two units, which is nearer the aim of an eighth, and the bench keeps the recorded exponent. The pair is far from synchronisation by the coupling's own physics. A shared capacitor leaves the common mode alone and scales the change of the difference mode by (1 - s) / (1 + s) while C3 floats, so the difference of the two states grows by 1 + (f' - 1) / (1 + s) a cycle against the channel's own slope. The bench prints the diffusive k that gives the same growth over the record (equivalent_k). On the records above it gave 0.05 to 0.17 of 1 - e^-lambda with two units, 0.04 to 0.09 with one, and 0.19 to 0.32 at tt with the four-times capacitor of two units, against the 0.5 at which two channels synchronise. That figure rests on a model that leaves the follower phase out, so it stands beside the row rather than replacing it, and coupling_cross_term stays in signoff/pending. The planted coupling fault waits until the row is met, since a fault must turn a met row into a missed one. Run by hand in a copy at tt, the four-times capacitor of two units gave k ratios of 0.39 to 0.78.
+
+Check over its CPU budget with Tanseed Dual
+-------------------------------------------
+
+Tanseed Dual's whole circuit takes about 65 CPU-minutes a mismatch sample (129.4 for the two samples that signoff needs at the least, ``make dual-circuit`` on 7a279be), against the 50 expected for one, so it can't be part of a 190 CPU-minute check. It runs outside the check, and its rows stand in signoff/pending with their figures. The coupling bench, planned at about 2.7 minutes a run, took 3.5 to 5.4, since two asynchronous multivibrators with their shared bias cost about as much a cycle of channel A as two orbit records. Looser tolerances were tried on it at tt in copies of the project: at reltol 1e-3 a run stopped on a collapsed time step and another fitted a non-chaotic map, and at 3e-4 a run fitted an exponent of -0.018, so the bench keeps the project's reltol of 1e-4. The sign-off run on 7a279be then took 220.6 CPU-minutes, with other runs on the machine, and signoff/pending keeps the budget open.

@@ -1,7 +1,7 @@
 Verification
 ============
 
-The figures on this page come from the sign-off run of commit 86bd105, one whole run of .ci/run (``make check``) on a clean clone with an empty HOME on two cores, which ended with '175 passed, 0 failed', unless a section names another run. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The table of every row as signoff judged it in that run is given under Results on the project's front page.
+The figures on this page come from the sign-off run of commit 7a279be, one whole run of .ci/run (``make check``) on a clean clone with an empty HOME on two cores, which ended with '217 passed, 0 failed', unless a section names another run. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The table of every row as signoff judged it in that run is given under Results on the project's front page.
 
 Sign-off run
 ------------
@@ -18,8 +18,11 @@ Every planted fault is caught:
 
 * signoff/faults/iref_diode_width.patch by startup_time
 * signoff/faults/c3_unit_floating.patch by block 1's LVS
-* signoff/faults/dac_tap_long.patch (one string unit between codes 2 and 3 drawn 22.5 um long) by dac_step at 3.677%
+* signoff/faults/dac_tap_long.patch (one string unit between codes 2 and 3 drawn 22.5 um long) by dac_step at 3.748%
 * signoff/faults/calibrator_first_sample.patch (the first sample after a code change counted) by logic_bench with 57 failed checks
+* signoff/faults/dual_copied_raw.patch (channel B's calibrator fed channel A's raw bit) by dual_logic_bench with 104 failed checks
+
+The planted coupling capacitor four times too large is not run while coupling_cross_term is unmet (section Tanseed Dual).
 
 Real-number model
 -----------------
@@ -64,7 +67,7 @@ The comparisons with the transistors are out of sample, because a window of 100 
 
 tests/modelfit.test fits a map with known parameters and gets every parameter back within 2%, and a garbled or truncated record fails with an error that names it.
 
-The figures of the model bench in the sign-off run of commit 86bd105 are given per corner below. The model is fitted to extracted block 1 and the schematic periphery, and the transistor rows are the record of extracted block 1 itself.
+The figures of the model bench in the sign-off run of commit 7a279be are given per corner below. The model is fitted to extracted block 1 and the schematic periphery, and the transistor rows are the record of extracted block 1 itself, cycles 200 to 600 where the row compares.
 
 .. list-table::
    :header-rows: 1
@@ -90,72 +93,84 @@ The figures of the model bench in the sign-off run of commit 86bd105 are given p
      - 32.89
      - 27.33
    * - B's time median, V, and its code
-     - 0.4945, 9.23
-     - 0.5016, 8.27
-     - 0.5116, 11.74
+     - 0.4920, 9.15
+     - 0.4934, 8.02
+     - 0.4892, 10.92
    * - B's largest density about the median, per V (one-LSB bins)
-     - 0.854
-     - 0.859
-     - 0.799
+     - 0.853
+     - 0.869
+     - 0.828
    * - ones fraction before calibration (code 8)
-     - 0.5306
-     - 0.4899
-     - 0.5627
+     - 0.5146
+     - 0.4943
+     - 0.5631
    * - ones fraction after calibration, end code
-     - 0.5086, 9
-     - 0.5346, 6
-     - 0.4957, 11
+     - 0.5146, 8
+     - 0.5174, 7
+     - 0.4953, 11
    * - threshold error left after calibration, mV
-     - -13.7
-     - -50.2
-     - 5.3
+     - -20.1
+     - -24.7
+     - 5.4
    * - with +35 mV of offset: ones fraction, end code, error left in mV
-     - 0.4865, 9, 21.8
-     - 0.5094, 6, -14.7
-     - 0.5111, 9, -13.8
+     - 0.5110, 7, -15.2
+     - 0.5155, 6, -22.1
+     - 0.4888, 10, 13.6
    * - with -35 mV of offset: ones fraction, end code, error left in mV
-     - 0.5336, 9, -48.2
-     - 0.5122, 8, -18.9
-     - 0.5235, 11, -29.2
+     - 0.5177, 9, -24.1
+     - 0.5184, 8, -26.3
+     - 0.5012, 12, -1.7
    * - largest change of the ones fraction between codes, % (codes)
-     - 2.515 (3 to 4)
-     - 2.950 (1 to 2)
-     - 2.333 (2 to 3)
+     - 2.696 (4 to 5)
+     - 2.882 (0 to 1)
+     - 2.303 (5 to 6)
    * - model cycle rate, MHz
-     - 6.704
-     - 6.368
-     - 7.338
-   * - transistor cycle rate over the last 100 cycles, MHz (four segments)
-     - 6.778 (6.33 to 7.43)
-     - 6.077 (5.87 to 6.36)
-     - 6.973 (6.82 to 7.40)
+     - 6.898
+     - 6.294
+     - 7.371
+   * - transistor cycle rate over cycles 200 to 600, MHz (four segments)
+     - 6.745 (6.60 to 6.88)
+     - 6.275 (5.99 to 6.45)
+     - 7.289 (7.22 to 7.42)
+   * - rate error, % (segment spread, %)
+     - 2.26 (1.67)
+     - 0.31 (3.22)
+     - 1.12 (1.22)
    * - lag-1 of the model's 65,536 bits
-     - 0.016
-     - -0.097
-     - -0.035
+     - -0.009
+     - -0.094
+     - -0.020
    * - lag-1 of the transistor record, 100 clock phases (four segments)
-     - -0.019 (-0.054 to 0.006)
-     - -0.098 (-0.149 to -0.035)
-     - 0.078 (0.051 to 0.104)
-   * - replay on the last 100 cycles: lag-1 of transistors and model
-     - -0.013, -0.004
-     - -0.131, -0.131
-     - 0.093, 0.093
-   * - replay: bits equal
-     - 99.32%
-     - 99.33%
-     - 99.23%
+     - 0.001 (-0.043 to 0.034)
+     - -0.118 (-0.176 to -0.037)
+     - -0.019 (-0.073 to 0.022)
+   * - lag-1 of 64 model records as long: mean, deviation, distance of the transistor figure
+     - -0.008, 0.020, 0.45
+     - -0.090, 0.021, 1.35
+     - -0.015, 0.024, 0.18
+   * - replay of cycles 200 to 600: lag-1 of the model, bits equal
+     - 0.004, 99.46%
+     - -0.116, 99.33%
+     - -0.022, 99.48%
+   * - slope of the follower branch over its lowest 20 mV: record (pairs), model
+     - -0.670 +- 0.036 (18), -0.862
+     - -0.494 +- 0.039 (17), -0.700
+     - -1.495 +- 0.033 (41), -1.357
+   * - share of 500 map runs within 5 mV and 20 mV of a loop
+     - 1.8%, 5.2%
+     - 3.4%, 11.4%
+     - 1.2%, 6.0%
    * - periodic fit of the model's 200-cycle free run, mV
-     - 177.9
-     - 66.2
-     - 114.9
+     - 154.2
+     - 56.7
+     - 128.4
 
-The threshold error left after calibration is the chosen code's level, plus the offset, less the level at which the model's held samples give half ones. It is mostly negative, because the search keeps the highest code with more than half ones, which leaves the ones fraction above one half by up to one step. At fast it came out at +5.3 mV with 0.4957 ones, since the 1,024 samples of the search's last step and the 65,536 bits after it disagree by more than the step there. The raw bits are anti-correlated in the transistors and in the model alike, as found in the Design review (section Review of the corners-and-layout delivery), with the cause given in Design failures, section Consecutive raw bits anti-correlated. The model's free-running lag-1 lies inside the spread of the transistor record's segments at slow, and model_lag1_stretch is missed at slow (0.097). The rate row compares the model with 100 transistor cycles, whose own rate spreads by 8 to 16% over four segments of 25 cycles, and it misses at fast (5.23%), where the transistor record holds a near-periodic stretch (orbit bench periodic fit 12.4 mV) that the model's chaotic run does not reproduce. The largest code step at slow (2.95%) is printed by the bench, but dac_step is a row of the typical corner alone.
+The threshold error left after calibration is the chosen code's level, plus the offset, less the level at which the model's held samples give half ones. It is mostly negative, because the search keeps the highest code with more than half ones, which leaves the ones fraction above one half by up to one step. At fast it came out at +5.4 mV with 0.4953 ones, since the 1,024 samples of the search's last step and the 65,536 bits after it disagree by more than the step there. The raw bits are anti-correlated in the transistors and in the model alike, as found in the Design review (section Review of the corners-and-layout delivery), with the cause given in Design failures, section Consecutive raw bits anti-correlated. model_lag1_stretch is missed at slow (0.094), where the transistor record's own lag-1 is -0.118. Every rate error is within the segments' spread or near it, and the model's far end lies outside the pairs' standard error at every corner, steeper than the record at tt and slow and flatter at fast (Design failures, section Model's far end flatter than the record). The shares of map runs near a loop miss the 1% stretch aim at every corner. The largest code step at slow (2.88%) is printed by the bench, but dac_step is a row of the typical corner alone.
 
 Logic bench
 -----------
 
-tb/calibrator_tb.sv runs rtl/calibrator.sv around the model and keeps its own reference of the search. Every step is checked against the bench's own count of BIT_RAW (LOG_COUNT, LOG_STROBE, the decision, CODE held during the step, DONE, RANGE and BIT). The cases are both sample counts, EN raised long before, three clocks before, together with and after the release of RST_N, EN dropped in the wait, during the first step and after DONE, RST_N asserted in the middle of a step, LONG raised and lowered during a step (it acts only at the next release), every DAC level above B (code 0 with RANGE) and below B (code 15 with RANGE) at both counts, and a tie from alternating bits. Every search is also checked for its start clock, its first counted sample at least eight clocks after EN and DONE within 8 + 4(N + 1) clocks. tb/reset_test.sv holds every input unknown before reset and counts unknown output bits after it, with EN low and with EN high. Both run in Icarus under signoff as the command bench logic (benches/logic.tcl), once, since no analog corner bears on them. In the sign-off run of commit 86bd105 they gave logic.failures = 0 and logic.reset_unknowns = 0.
+tb/calibrator_tb.sv runs rtl/calibrator.sv around the model and keeps its own reference of the search. Every step is checked against the bench's own count of BIT_RAW (LOG_COUNT, LOG_STROBE, the decision, CODE held during the step, DONE, RANGE and BIT). The cases are both sample counts, EN raised long before, three clocks before, together with and after the release of RST_N, EN dropped in the wait, during the first step and after DONE, RST_N asserted in the middle of a step, LONG raised and lowered during a step (it acts only at the next release), every DAC level above B (code 0 with RANGE) and below B (code 15 with RANGE) at both counts, and a tie from alternating bits. Every search is also checked for its start clock, its first counted sample at least eight clocks after EN and DONE within 8 + 4(N + 1) clocks. tb/reset_test.sv holds every input unknown before reset and counts unknown output bits after it, with EN low and with EN high. Both run in Icarus under signoff as the command bench logic (benches/logic.tcl), once, since no analog corner bears on them. In the sign-off run of commit 7a279be they gave logic.failures = 0 and logic.reset_unknowns = 0 (578 checks).
 
 OpenROAD flow
 -------------
@@ -198,7 +213,7 @@ The flow repairs both corners at once, with a hold margin of 0.1 ns. Clock tree 
      - 40%, 0.6
      -
 
-violations is the detailed router's final DRC count plus the nets that fail the antenna check after routing. The figures below come from the extracted routed layout in the sign-off run of commit 86bd105. The platform has one set of extraction rules, which both corners use. The flow bench took 1.2 minutes in that run, with one thread.
+violations is the detailed router's final DRC count plus the nets that fail the antenna check after routing. The figures below come from the extracted routed layout in the sign-off run of commit 7a279be. The platform has one set of extraction rules, which both corners use. The flow bench took 1.2 minutes in that run, with one thread.
 
 .. list-table::
    :header-rows: 1
@@ -269,7 +284,7 @@ signoff/multivibrator.toml is the analog configuration of block 1 alone. It repe
    * - fault c3_unit_floating
      - caught by lvs
 
-In the sign-off run on 86bd105 its three start-up runs and the fault took 78 s and 5 s, DRC 42 s and LVS and extraction under 3 s. ``signoff extract signoff/multivibrator.toml multivibrator`` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
+In the sign-off run on 7a279be its three start-up runs and the fault took 107 s and 6 s, DRC 66 s and LVS and extraction under 3 s. ``signoff extract signoff/multivibrator.toml multivibrator`` writes the extracted netlist to build/extracted/multivibrator.spice in 2 s.
 
 The extracted wire loads are far above the estimates that the schematic carried before the block was drawn. The extracted figures are those of the layout with the held Schmitt trigger (``signoff extract`` on the sources of the sign-off run on 86bd105), whose G node no longer has the NAND's inner node GN.
 
@@ -363,6 +378,17 @@ Rule measurement
 
 LU.b reports the parts of N+ Activ that lie farther than 20 um from every tie. The reach is a 64-sided polygon with its corners on the circle, so between the corners it falls up to 24 nm short and errs towards a violation. The parallel run is the overlap of two facing edges, so a neighbour broken into short edges is not counted as one run.
 
+Tanseed Dual
+------------
+
+Without mismatch the two channels are one circuit twice, started by the same EN from the same discharged state, and ngspice adds no noise in a transient, so they would follow one orbit. Every two-channel transistor run therefore runs on fixed-seed mismatch samples alone, and each prints the time after EN at which the two state nodes first differ by 50 mV.
+
+The coupling bench (benches/coupling.tcl) runs both extracted multivibrators with the shared bias, channel B's legs, the coupling block and each channel's loads for 150 cycles of channel A after EN, at code 7 on both channels. After the parting and the 3 us that the bias needs to settle, it fits each channel's return map together with its cross term k, the slope of the channel's next state on the partner's state at the same instant beyond what its own map predicts (measure/coupling.tcl). It also fits the share of the partner's step that reaches a channel on the rising branch, where C3 floats, and the diffusive k that this share alone is worth (equivalent_k). coupling_cross_term judges the larger fitted k over 1 - e^-lambda, with lambda taken over the channel's recorded states, and coupling_parting the parting time. signoff draws at least two samples for a row with mismatch, so each corner has two. In the sign-off run the larger fitted k ratio was 0.136 and 0.185 at tt, 0.260 and 0.231 at slow and 0.037 and 0.076 at fast, so the row misses at slow sample 1 and stands in signoff/pending. The share of the partner's step was 0.185 to 0.211 at every corner, and its equivalent k 0.074 to 0.171 of 1 - e^-lambda. The channels parted 1.14 to 2.44 us after EN, within the 5 us of coupling_parting. Design failures (section Coupling cross term too noisy to judge) gives the three attempts and why the fitted k is too noisy for the row. tests/coupling.test checks the fits on coupled logistic and tent maps with known k and a known share.
+
+The dual logic bench (tb/calibrator_dual_tb.sv) runs rtl/calibrator_dual.sv around two copies of the model, each with its own DAC levels, and checks both searches step by step against its own count of each channel's raw bits, with BIT as the exclusive-or of the two decisions after DONE. Its cases are both sample counts, EN raised before and together with the release of RST_N, EN dropped in the search and after DONE, RST_N in the middle of a step, a dead channel A or B (every level above or below its B, so that its search ends at code 0 or 15 with RANGE and BIT follows the live channel), and RANGE cleared by EN. tb/dual_reset_test.sv counts unknown outputs after reset. Both run in the logic bench. The planted fault signoff/faults/dual_copied_raw.patch feeds channel A's raw bit to both calibrators, and dual_logic_bench must catch it. flow/flow.tcl takes the dual's logic as well (``tclsh flow/flow.tcl dual``), from flow/config_dual.mk and flow/constraint_dual.sdc, with the same corners, derates and port delays as the calibrator.
+
+The dual's whole circuit (benches/dual.sp, spice/tanseed_dual.spice) runs every analog block of both channels as transistors, extracted block 1 for both multivibrators, with the dual calibrator co-simulated in Icarus and 16-sample searches. benches/dual_post.tcl audits both searches against their logged counts, counts the ones in BIT's 64 bits after DONE, and prints the parting time and the mean VDDA current. It takes about 65 CPU-minutes a sample, so it runs by ``make dual-circuit`` from signoff/dual/tanseed_dual.toml, outside the check, and its rows stand in signoff/pending. ``make dual-circuit`` on a clean clone of 7a279be ended with SIGNOFF PASS: both searches of both samples ended 37.98 us after reset with every logged count matching its channel's raw bits, BIT held 35 ones in 64 on each sample, the channels parted 0.26 and 1.35 us after EN, and VDDA drew 141.0 and 142.3 uA. It took 129.4 CPU-minutes on two cores.
+
 Studies outside CI
 ------------------
 
@@ -431,23 +457,23 @@ Folders
    * - Folder
      - Contents
    * - spice/
-     - one subcircuit a block, spice/dac.spice, which closes the replica loop of dac_core, and spice/tanseed.spice, which wires the IP with the calibrator in d_cosim
+     - one subcircuit a block, spice/dac.spice, which closes the replica loop of dac_core, spice/tanseed.spice, which wires the IP with the calibrator in d_cosim, and spice/tanseed_dual.spice, which wires Tanseed Dual with channel B's bias legs, the coupling block and the dual calibrator
    * - benches/
      - ngspice decks and Tcl command benches; multivibrator_runs.tcl holds the ngspice session, trim and record that the orbit and model benches share
    * - measure/
      - Tcl measurements: wrdata and binary raw readers, cycles, return map, periodic fit, map fit, branch slopes and contracting zone, Lyapunov exponent, trim rule, search audit, a subcircuit's devices and their terminal pairs, the model fit, bit statistics (time density, clock-phase sampling, lag-1), and the reports of the OpenROAD flow
    * - rtl/
-     - calibrator.sv and its d_cosim shell
+     - calibrator.sv, calibrator_dual.sv, which runs two of them and combines their bits, and their d_cosim shells
    * - flow/
-     - the OpenROAD flow script of the calibrator, its configuration, constraints and hooks, and the timing script of one corner
+     - the OpenROAD flow script of the calibrator and of the dual's logic, their configurations and constraints, the shared hooks, and the timing script of one corner
    * - model/
      - tanseed_model.sv, the real-number model, and model_bench.sv, the harness that the model bench runs in Icarus
    * - tb/
-     - calibrator_tb.sv, the self-checking logic bench around the calibrator and the model, and reset_test.sv
+     - calibrator_tb.sv and calibrator_dual_tb.sv, the self-checking logic benches around the calibrators and the model, and the reset tests of both
    * - layout/
      - the layout script of block 1, the script that renders it, and rules.py, which measures LU.b and the wide-metal spacing
    * - signoff/
-     - the configurations, the locked limits, the pending list and the planted fault patches
+     - the configurations, the locked limits, the pending list and the planted fault patches; signoff/dual/ holds the configuration of the dual's whole circuit, which make check does not run
    * - tests/
      - tcltest tests and tests/cases/
    * - doc/

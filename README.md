@@ -19,54 +19,76 @@ Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the sam
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 86bd105 with an empty HOME, on two cores (`taskset -c 0,1`), which ended with '175 passed, 0 failed'. The whole check took 125.2 CPU-minutes and 64.7 minutes of wall time there ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrator's RTL around the model, and the flow rows from the routed calibrator, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 7a279be with an empty HOME, on two cores (`taskset -c 0,1`), which ended with '217 passed, 0 failed'. The whole check took 220.6 CPU-minutes and 115.5 minutes of wall time there ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrators' RTL around the model, and the flow rows from the routed calibrator and the routed dual logic, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
 
-The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the five mismatch samples of a row that has them. Stretch rows are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
+The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the mismatch samples of a row that has them. The margin is the distance inside the nearer limit at the worst corner and sample, negative where the row is missed. Stretch rows (orbit_bit_lag1, model_lag1_stretch, model_ones_stretch, map_md_slope, map_contracting_zone, model_loop_share) are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
 
-| Row | Limit | tt | slow | fast | Unit | From |
-|---|---|---|---|---|---|---|
-| orbit_no_short_period | min 5 | 112.3 to 177.6 | 73.4 to 128.6 | 7.11 to 162 | mV | extracted block 1 |
-| map_lyapunov | min 0.25 | 0.4227 | 0.4175 | 0.4935 | 1/cycle | extracted block 1 |
-| cycle_rate_slow | min 4 | - | 6.196 | - | MHz | extracted block 1 |
-| startup_time | max 2 | 0.4346 | 0.4902 | 0.3849 | us | extracted block 1 |
-| calibration_time | max 40 | 37.98 | 37.98 | 37.98 | us | extracted block 1 |
-| calibration_decisions | max 0 | 0 | 0 | 0 |  | extracted block 1 |
-| bits_both_values | min 1, max 63 | 39 | 32 | 33 |  | extracted block 1 |
-| function_typical | min 0.25, max 0.75 | 0.6094 | - | - |  | extracted block 1 |
-| supply_current | max 200 | 74.46 | - | - | uA | extracted block 1 |
-| model_ones_fraction | min 0.44, max 0.56 | 0.5086 | 0.5346 | 0.4957 |  | model, fitted to extracted block 1 |
-| model_rate_agreement | max 5 | 1.089 | 4.781 | 5.232 | % | model, fitted to extracted block 1 |
-| dac_step | max 3 | 2.515 | - | - | % | model, fitted to extracted block 1 |
-| model_lag1_stretch | max 0.05 | 0.016 | 0.0969 | 0.0355 |  | model, fitted to extracted block 1 |
-| model_ones_stretch | min 0.48, max 0.52 | 0.5086 | 0.5346 | 0.4957 |  | model, fitted to extracted block 1 |
-| logic_bench | max 0 | 0 | - | - |  | model and RTL |
-| logic_reset | max 0 | 0 | - | - |  | model and RTL |
-| flow_violations | max 0 | 0 | - | - |  | routed calibrator |
-| flow_setup_slow | min 0 | 149 | - | - | ns | routed calibrator |
-| flow_hold_slow | min 0 | 0.3314 | - | - | ns | routed calibrator |
-| flow_setup_fast | min 0 | 149.5 | - | - | ns | routed calibrator |
-| flow_hold_fast | min 0 | 0.1106 | - | - | ns | routed calibrator |
-| map_md_slope | min 1.3 | 1.634 to 2.064 | 1.909 to 2.264 | 1.472 to 1.837 |  | extracted block 1 |
-| map_contracting_zone | max 0.05 | 0 to 0.0152 | 0 to 0.0074 | 0.0047 to 0.0244 |  | extracted block 1 |
-| model_replay_lag1 | max 0.03 | 0.0088 | 0 | 0.0005 |  | model, fitted to extracted block 1 |
-| model_replay_bits | min 0.95 | 0.9932 | 0.9933 | 0.9923 |  | model, fitted to extracted block 1 |
-| model_no_short_period | min 5 | 177.9 | 66.16 | 114.9 | mV | model, fitted to extracted block 1 |
-| model_ones_offset_high | min 0.44, max 0.56 | 0.4865 | 0.5094 | 0.5111 |  | model, fitted to extracted block 1 |
-| model_ones_offset_low | min 0.44, max 0.56 | 0.5336 | 0.5122 | 0.5235 |  | model, fitted to extracted block 1 |
-| dac_window | min 0 | 141.5 | 186.8 | 54.7 | mV | model, fitted to extracted block 1 |
-| rails_over_vdda | max 300 | 33.85 | 46.29 | 22.16 | mV | extracted block 1 |
-| rails_under_vss | max 300 | 64.03 | 66.57 | 59.41 | mV | extracted block 1 |
-| rails_device_voltage | max 3.63 | 3.334 | 3.046 | 3.622 | V | extracted block 1 |
-| level_up_slow_high_vdda | max 3 | - | 1.552 | - | ns | schematic |
-| level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | ns | schematic |
-| level_up_fast_low_vdda | max 3 | - | - | 1.313 | ns | schematic |
-| dac_loop_stability | min 45 | 72.84 | 74.03 | 71.77 | deg | schematic |
-| dac_loop_start | max 5 | 0 | 0 | 0 | us | schematic |
-| comparator_offset | min -35, max 35 | -14.5 to 0.5 | -13.5 to 1.5 | -15.5 to 0.5 | mV | schematic |
+| Row | Limit | tt | slow | fast | Margin | Unit | From |
+|---|---|---|---|---|---|---|---|
+| orbit_no_short_period | min 5 | 112.3 to 177.6 | 73.4 to 128.6 | 7.11 to 162 | 2.11 | mV | extracted block 1 |
+| map_lyapunov | min 0.25 | 0.4227 | 0.4175 | 0.4935 | 0.1675 | 1/cycle | extracted block 1 |
+| cycle_rate_slow | min 4 | - | 6.196 | - | 2.196 | MHz | extracted block 1 |
+| startup_time | max 2 | 0.4346 | 0.4902 | 0.3849 | 1.51 | us | extracted block 1 |
+| calibration_time | max 40 | 37.98 | 37.98 | 37.98 | 2.019 | us | extracted block 1 |
+| calibration_decisions | max 0 | 0 | 0 | 0 | 0 |  | extracted block 1 |
+| bits_both_values | min 1, max 63 | 39 | 32 | 33 | 24 |  | extracted block 1 |
+| function_typical | min 0.25, max 0.75 | 0.6094 | - | - | 0.1406 |  | extracted block 1 |
+| supply_current | max 200 | 74.46 | - | - | 125.5 | uA | extracted block 1 |
+| model_ones_fraction | min 0.44, max 0.56 | 0.5146 | 0.5174 | 0.4953 | 0.0426 |  | model, fitted to extracted block 1 |
+| model_rate_agreement | max 5 | 2.262 | 0.305 | 1.124 | 2.738 | % | model, fitted to extracted block 1 |
+| dac_step | max 3 | 2.696 | - | - | 0.304 | % | model, fitted to extracted block 1 |
+| model_lag1_stretch | max 0.05 | 0.0085 | 0.094 | 0.0201 | -0.044 |  | model, fitted to extracted block 1 |
+| model_ones_stretch | min 0.48, max 0.52 | 0.5146 | 0.5174 | 0.4953 | 0.0026 |  | model, fitted to extracted block 1 |
+| logic_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
+| logic_reset | max 0 | 0 | - | - | 0 |  | model and RTL |
+| flow_violations | max 0 | 0 | - | - | 0 |  | routed calibrator |
+| flow_setup_slow | min 0 | 149 | - | - | 149 | ns | routed calibrator |
+| flow_hold_slow | min 0 | 0.3314 | - | - | 0.3314 | ns | routed calibrator |
+| flow_setup_fast | min 0 | 149.5 | - | - | 149.5 | ns | routed calibrator |
+| flow_hold_fast | min 0 | 0.1106 | - | - | 0.1106 | ns | routed calibrator |
+| map_md_slope | min 1.3 | 1.634 to 2.064 | 1.909 to 2.264 | 1.472 to 1.837 | 0.1724 |  | extracted block 1 |
+| map_contracting_zone | max 0.05 | 0 to 0.0152 | 0 to 0.0074 | 0.0047 to 0.0244 | 0.0256 |  | extracted block 1 |
+| orbit_bit_lag1 | max 0.05 | 0.0123 to 0.0482 | 0.0427 to 0.1405 | 0.0027 to 0.1247 | -0.0905 |  | extracted block 1 |
+| coupling_cross_term | max 0.25 | 0.1359 to 0.185 | 0.231 to 0.2598 | 0.0369 to 0.0755 | -0.0098 |  | extracted block 1, two channels |
+| coupling_parting | max 5 | 1.27 to 1.36 | 1.492 to 2.439 | 1.141 to 1.193 | 2.561 | us | extracted block 1, two channels |
+| model_replay_lag1 | max 0.03 | 0.0034 | 0.0021 | 0.0026 | 0.0266 |  | model, fitted to extracted block 1 |
+| model_replay_bits | min 0.95 | 0.9946 | 0.9933 | 0.9948 | 0.0433 |  | model, fitted to extracted block 1 |
+| model_lag1_agreement | max 2.6 | 0.446 | 1.345 | 0.183 | 1.255 |  | model, fitted to extracted block 1 |
+| model_loop_share | max 0.01 | 0.018 | 0.034 | 0.012 | -0.024 |  | model, fitted to extracted block 1 |
+| model_no_short_period | min 5 | 154.2 | 56.73 | 128.4 | 51.73 | mV | model, fitted to extracted block 1 |
+| model_ones_offset_high | min 0.44, max 0.56 | 0.511 | 0.5155 | 0.4888 | 0.0445 |  | model, fitted to extracted block 1 |
+| model_ones_offset_low | min 0.44, max 0.56 | 0.5177 | 0.5184 | 0.5012 | 0.0416 |  | model, fitted to extracted block 1 |
+| dac_window | min 0 | 144 | 195 | 77 | 77 | mV | model, fitted to extracted block 1 |
+| rails_over_vdda | max 300 | 33.85 | 46.29 | 22.16 | 253.7 | mV | extracted block 1 |
+| rails_under_vss | max 300 | 64.03 | 66.57 | 59.41 | 233.4 | mV | extracted block 1 |
+| rails_device_voltage | max 3.63 | 3.334 | 3.046 | 3.622 | 0.0078 | V | extracted block 1 |
+| level_up_slow_high_vdda | max 3 | - | 1.552 | - | 1.448 | ns | schematic |
+| level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | 2.165 | ns | schematic |
+| level_up_fast_low_vdda | max 3 | - | - | 1.313 | 1.687 | ns | schematic |
+| dac_loop_stability | min 45 | 72.84 | 74.03 | 71.77 | 26.77 | deg | schematic |
+| dac_loop_start | max 5 | 0 | 0 | 0 | 5 | us | schematic |
+| comparator_offset | min -35, max 35 | -14.5 to 0.5 | -13.5 to 1.5 | -15.5 to 0.5 | 19.5 | mV | schematic |
+| dual_logic_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
+| dual_logic_reset | max 0 | 0 | - | - | 0 |  | model and RTL |
+| dual_flow_violations | max 0 | 0 | - | - | 0 |  | routed dual logic |
+| dual_flow_setup_slow | min 0 | 148.9 | - | - | 148.9 | ns | routed dual logic |
+| dual_flow_hold_slow | min 0 | 0.3123 | - | - | 0.3123 | ns | routed dual logic |
+| dual_flow_setup_fast | min 0 | 149.4 | - | - | 149.4 | ns | routed dual logic |
+| dual_flow_hold_fast | min 0 | 0.103 | - | - | 0.103 | ns | routed dual logic |
 
-One measured row is unmet. model_rate_agreement misses at fast, where the model's free run gives 7.338 MHz against 6.973 MHz on the last 100 cycles of the transistor record (5.23% against 5%). That record spreads from 6.82 to 7.40 MHz over its four 25-cycle segments and holds a near-periodic stretch that the model's chaotic run does not reproduce, as [Design failures](doc/failures.rst) records. Every other row is met, rails_device_voltage among them (3.622 V at fast), since the Schmitt trigger of block 1 holds its inner nodes while it switches.
+One binding row is unmet. coupling_cross_term, Tanseed Dual's cross term of the two channels, misses at slow sample 1 (0.2598 against 0.25 of 1 - e^-lambda). The fitted k of 125 coupled cycles has a standard error of 0.06 to 0.1 of that ratio, and the diffusive k that the capacitor's measured share is worth stays within 0.07 to 0.17 of it, far from the 0.5 at which two channels synchronise ([Design failures](doc/failures.rst), section "Coupling cross term too noisy to judge"). Every other binding row is met, rails_device_voltage among them (3.622 V at fast). Of the stretch rows, the bits' lag-1 is over 0.05 at slow in the model and at slow and fast in some orbit records, and 1.2 to 3.4% of the model map's runs come within 5 mV of a short loop, against the 1% aimed at.
 
-The search's end codes, the shape of each map, the offset bench and the planted faults of this run are discussed in [Verification](doc/verification.rst), section "Sign-off run".
+Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 130 CPU-minutes for its two mismatch samples). On a clean clone of 7a279be it ended with SIGNOFF PASS on its own configuration: both searches in 37.98 us with no decision error, 35 ones in BIT's 64 bits, the channels parted 0.26 and 1.35 us after EN, and 141.0 and 142.3 uA from VDDA.
+
+The open items of signoff/pending, with their reasons there:
+
+- coupling_cross_term, above, and the planted coupling fault, which waits until that row is met.
+- block 1's area, 10,811 um2 against its 6,000 um2 target, mostly the ring of dummy MIM units and the plate risers.
+- the model's second channel and BIT's rows, and the on-chip health test, which are later work.
+- Tanseed Dual's whole circuit, run by `make dual-circuit` for its CPU time.
+- the CPU budget: 220.6 CPU-minutes against 190 in the run above, measured beside other runs on the same machine.
+
+The search's end codes, the shape of each map, the offset bench, Tanseed Dual's benches and the planted faults of this run are discussed in [Verification](doc/verification.rst).
 
 ## Set-up and use
 
@@ -80,7 +102,7 @@ Then:
     make demo         # the model bench at tt, about 7 minutes: search trace, ones fraction and first bits of the model
     make check        # the Tcl tests, then signoff run on every configuration in signoff/
 
-`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. On a clean clone of commit 86bd105, the commit of the results above, it took 3.8 CPU-minutes and ended on code 9 with a ones fraction of 0.5086.
+`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. In the sign-off run above, the model bench at tt, which is what `make demo` runs, took 8.8 minutes and ended on code 8 with a ones fraction of 0.5146.
 
 `make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
 
@@ -89,7 +111,7 @@ Other targets:
     make demo-circuit # the whole circuit at tt with the calibrator co-simulated, about 20 minutes: search trace and 64 bits
     make test         # the build, then the Tcl tests alone
     make signoff      # signoff run on every configuration, without the tests
-    make dual-circuit # Tanseed Dual's whole circuit at tt on two mismatch samples, about 55 minutes on two cores
+    make dual-circuit # Tanseed Dual's whole circuit at tt on two mismatch samples, about 65 minutes on two cores
     make flow         # the calibrator and the dual's logic through the stock OpenROAD flow, into build/flow and build/flow-dual
     make plots        # doc/plots/ from the spec folder of a sign-off run (RUN=folder RUN_NAME="text for the titles")
     make render       # doc/multivibrator_layout.png from the layout of block 1
