@@ -749,7 +749,7 @@ Tanseed Dual
 
 Tanseed Dual is a second top level (spice/tanseed_dual.spice) built from the same blocks. It has two channels, A and B, each with its own multivibrator (block 1, the same drawn cell), sampler, comparator, DAC, level shifters and trimmed I_bias legs. The clock generator, the bias reference with its IREF input, and VDDA are shared. Channel B's legs (spice/bias_legs.spice) mirror the shared VBN through a 1 uA diode of their own, so each channel is trimmed by its own OSC output. Every device and every unit capacitor draws its own mismatch.
 
-A MIM capacitor of 11.2 um square (about 190 fF, twice a unit of C3 in area) joins the two state nodes (spice/coupling.spice), so a fifth of either node's change reaches the other one while C3 floats. A channel that mismatch or temperature moves into a periodic window is then forced by the other one, while the pair stays well short of synchronisation. BIT is the exclusive-or of the two calibrated decisions. For independent channels its lag-1 is the product of the two channels' lag-1 and its bias at most twice the product of their biases.
+A MIM capacitor of 11.2 um square (about 190 fF, twice a unit of C3 in area) joins the two state nodes (spice/coupling.spice), so a fifth of either node's change reaches the other one while C3 floats. The coupling is there to force a channel that mismatch or temperature moves into a periodic window out of it, while the pair stays well short of synchronisation. That case is not yet simulated, and the model's second channel will carry it. BIT is the exclusive-or of the two calibrated decisions. For independent channels its lag-1 is the product of the two channels' lag-1 and its bias at most twice the product of their biases.
 
 Ports
 ~~~~~

@@ -4,8 +4,6 @@ Tanseed is a random-bit source for IHP SG13G2. A CMOS chaos multivibrator runs f
 
 The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is SystemVerilog for sg13g2_stdcell at VDDD (1.08 to 1.32 V), over 0 to 85 C.
 
-Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the same blocks. Two channels, each with its own multivibrator, sampler, comparator, DAC and trimmed I_bias legs, share the clock generator, the bias reference and VDDA. A capacitor of about 190 fF joins the two state nodes, and BIT is the exclusive-or of the two calibrated decisions.
-
 ```
  IREF -> bias (mirrors, TRIM[2:0]) --VBP, VBN, VBNI, VBNC--> multivibrator (C1, C2, C3, Mpw, Mc, Md)
                                                                | B              | OSC_H
@@ -15,6 +13,17 @@ Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the sam
  CODE[3:0] <-- calibrator (SystemVerilog, VDDD) <-- level_down <-- comparator (StrongARM, SR latch)
  CODE --> level_up (x4) --> dac (rppd string, switch tree) --VTH--> sampler
  OSC_H --> level_down --> OSC
+```
+
+Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the same blocks. Two channels, each with its own multivibrator, sampler, comparator, DAC and trimmed I_bias legs, share the clock generator, the bias reference and VDDA. A capacitor of about 190 fF joins the two state nodes, and BIT is the exclusive-or of the two calibrated decisions.
+
+```
+ IREF -> bias (TRIM_A) --> multivibrator A --B_A--> sampler A --> comparator A --BIT_RAW_A--+
+          |                      | C_A                                                      |
+          VBN                    coupling, 190 fF                                           +--> calibrator_dual --> BIT = A xor B, DONE
+          |                      | C_B                                                      |     CODE_A, CODE_B --> DAC A, DAC B
+          +-> bias legs B (TRIM_B) --> multivibrator B --B_B--> sampler B --> comparator B --BIT_RAW_B--+
+ CLK --> level_up --> clkgen (shared by both samplers and comparators)
 ```
 
 ## Results
