@@ -857,9 +857,9 @@ Known limitations
 -----------------
 
 * At 3.6 V the level shifter's own edge on EN_HB rises 22 mV above VDDA when EN rises, which leaves the disable switches of the multivibrator 8 mV inside the 3.63 V allowed across a device (extracted block 1, rails bench at fast). Its edge on EN_H dips 54 mV below VSS at the same instant, which puts about 3.65 V for well under a nanosecond across the bias block's enable switches, whose device voltages no bench measures.
-* The raw bits are serially correlated (lag-1 from -0.15 at slow to +0.10 at fast over the segments of the transistor records), so the stream must be conditioned before use as a nonce.
+* The raw bits are serially correlated (lag-1 from -0.18 at slow to +0.03 at tt over the 100-cycle segments of the model bench's records, and up to 0.14 in magnitude in the orbit records), so the stream must be conditioned before use as a nonce.
 * In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.
 * The dual has no model of its second channel and no health test yet, so BIT's ones fraction and lag-1 are not characterised.
-* B's median lies near code 11.7 at fast, so the window there has 54.7 mV left beyond the offset bounds, and a 16-sample search at fast ends inside codes 3 to 12 in about 87% of parts (binomial model of the search).
+* B's median lies near code 10.9 at fast, so the window there has 77 mV left beyond the offset bounds, and a 16-sample search at fast ends inside codes 3 to 12 in about 90% of parts (binomial model of the search).
 * The 16-sample search (LONG low) decides on noise within a few codes of B's median, and its end code varies from part to part. The product uses 1,024 samples.
 * The calibrator is timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, which lie outside the 0 to 85 C range, and with one nominal set of wire parasitics.

@@ -332,7 +332,7 @@ Review of block 1's follower cycle and the model's comparisons
      - One record's orbit margin is a chance draw. With the model fitted before this change, 1.0 to 3.2% of 200-cycle runs of its map come within 5 mV of a loop, so after any change of block 1 one of the eighteen orbit records falls under 5 mV in about a third of designs.
      - major
      - The model bench prints the share of 500 runs of its map, 200 cycles each, that come within 5 mV and 20 mV of a loop of period 16 or less, with a stretch row at 1%. Raising the map's weakest slope is later work.
-     - model_loop_share (stretch), loop_share_20mv printed
+     - model_loop_share (stretch, missed at every corner in the sign-off run on 7a279be: 1.8, 3.4 and 1.2%), loop_share_20mv printed; tests/orbit.test (a stable period-5 map gives 1, a tent of slopes 3.3 and -1.43 gives 0)
    * - 46
      - I/C2 is only 10 to 13 times I_bias/C3 since the larger step of v_c, so v_c falls noticeably while a pulse lasts.
      - minor

@@ -6,7 +6,7 @@ The figures on this page come from the sign-off run of commit 7a279be, one whole
 Sign-off run
 ------------
 
-The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log. EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 7 at tt, 5 at slow and 12 at fast. A count of 16 samples decides on noise within a few codes of B's median, so this end code is a random figure of each run. ``tclsh tools/search_spread.tcl 9.23 0.026 16 20000 1``, a binomial model of the search alone with the median at code 9.23 and 2.6% a code (B's density of 0.85 per volt at tt against the 30.5 mV LSB), puts it inside codes 3 to 12 in 95% of runs. At fast B's median sits at code 11.7 (model bench), and the same model with 11.74 and 2.2% a code gives 87%. The held Schmitt trigger raised B's median by 50 to 70 mV, so the window is no longer centred at fast, although dac_window keeps 54.7 mV there. The product's 1,024-sample search is modelled by the model bench (section Real-number model) and ends within two codes of the median.
+The whole circuit runs at every corner with the calibrator co-simulated and no 'time reversal' line in any log. EN and RST_N are released together, the 16-sample search ends 37.98 us after reset with every logged count and decision matching the raw bit, and the 64 bits after DONE hold both values. The search ended at code 7 at tt, 5 at slow and 12 at fast. A count of 16 samples decides on noise within a few codes of B's median, so this end code is a random figure of each run. ``tclsh tools/search_spread.tcl 9.15 0.026 16 20000 1``, a binomial model of the search alone with the median at code 9.15 and 2.6% a code (B's density of 0.85 per volt at tt against the 30.5 mV LSB), puts it inside codes 3 to 12 in 95% of runs. At fast B's median sits at code 10.9 (model bench, fitted on the first 200 cycles of its 600-cycle record), and the same model with 10.92 and 2.2% a code gives 90%. The window is not centred at fast, although dac_window keeps 77 mV there. The product's 1,024-sample search is modelled by the model bench (section Real-number model) and ends within two codes of the median.
 
 The orbit bench prints the shape of each map. The Md branch's slope beside the switch point is 1.45 to 2.26 over the eighteen records, above the 1.3 aimed at in every one, and at the top of the attractor it is 1.04 to 1.28, near the bound of this topology that Design failures derives in its section Map contracted near its minimum. The zone around the minimum where the slope is below 1 is at most 2.4% of the attractor, which is 316 to 446 mV wide. The C2 to C3 ratio is 1.50000 nominal and 1.49943 to 1.50106 over the samples. No orbit run repeated a step (retries 0 in all 18). The lyapunov figure, taken along a long orbit of the fitted map, is 0.35 to 0.51 over the records, and the row map_lyapunov judges the nominal ones.
 
