@@ -3,20 +3,7 @@ package require tanseed::measure
 namespace import ::tanseed::measure::*
 source [file join [file dirname [file normalize [info script]]] multivibrator_runs.tcl]
 
-proc fail {message} {
-    puts stderr "coupling: $message"
-    exit 1
-}
-
-foreach name {HEADER NETLIST DIR CORNER VDD TEMP VDIG} {
-    if {![info exists env(SIGNOFF_$name)]} {
-        fail "SIGNOFF_$name is not set"
-    }
-}
-set folder [file normalize $env(SIGNOFF_DIR)]
-set vdd $env(SIGNOFF_VDD)
-set vdig $env(SIGNOFF_VDIG)
-set temp $env(SIGNOFF_TEMP)
+signoff_conditions
 
 # Both channels run at code 7, the code that the production rule chose at tt and slow
 # in the latest model bench runs, so the bench needs no trim search of its own.
@@ -131,6 +118,19 @@ proc record_coupled {} {
     list $lines $record $starts $parting $used
 }
 
+# A channel's fitted cross term against its synchronisation bound, with lambda over its
+# recorded states, and the diffusive k that its share of the partner's step is worth
+proc channel_coupling {name own partner} {
+    set fit [cross_term $own $partner]
+    set exponent [recorded_exponent [dict get $fit own_fit] [return_map $own]]
+    if {$exponent <= 0} {
+        error "channel $name's own map has the exponent [format %.4f $exponent], so its k has no synchronisation bound"
+    }
+    dict create fit $fit exponent $exponent \
+        ratio [expr {abs([dict get $fit k]) / (1 - exp(-$exponent))}] \
+        equivalent [equivalent_cross_term $own $partner]
+}
+
 # deck
 set deck [file join $folder coupling.sp]
 write_coupling_deck $deck $env(SIGNOFF_CORNER) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) $code
@@ -153,37 +153,15 @@ try {
     set times [dict get $record time]
     set threshold [expr {$vdd / 2}]
 
-    # A at its own cycle starts, B at A's
+    # A at its own cycle starts, B at A's, then B at its own over the same span
     lassign [states_at $record $used] own partner
-    set fit_a [cross_term $own $partner]
-    set lyapunov_a [recorded_exponent [dict get $fit_a own_fit] [return_map $own]]
-    if {$lyapunov_a <= 0} {
-        error "channel A's own map has the exponent [format %.4f $lyapunov_a], so k has no synchronisation bound"
-    }
-    set k [dict get $fit_a k]
-    set step_a [step_coupling $own $partner]
-
-    # B at its own cycle starts over the same span
+    set channel_a [channel_coupling A $own $partner]
     set starts_b [lmap start [rises_from $times [dict get $record osc_h_b] $threshold [lindex $used 0]] {
         if {$start > [lindex $used end]} break
         set start
     }]
     lassign [states_at $record $starts_b] partner_b own_b
-    set fit_b [cross_term $own_b $partner_b]
-    set lyapunov_b [recorded_exponent [dict get $fit_b own_fit] [return_map $own_b]]
-    if {$lyapunov_b <= 0} {
-        error "channel B's own map has the exponent [format %.4f $lyapunov_b], so its k has no synchronisation bound"
-    }
-    set k_b [dict get $fit_b k]
-    set step_b [step_coupling $own_b $partner_b]
-
-    # each cross term against its own synchronisation bound, the larger judged
-    set ratio_a [expr {abs($k) / (1 - exp(-$lyapunov_a))}]
-    set ratio_b [expr {abs($k_b) / (1 - exp(-$lyapunov_b))}]
-
-    # the diffusive k that the capacitive share alone is worth, beside the fitted one
-    set equivalent_a [equivalent_cross_term $own $partner]
-    set equivalent_b [equivalent_cross_term $own_b $partner_b]
+    set channel_b [channel_coupling B $own_b $partner_b]
 
     # correlation of the two states at A's cycle starts
     set count [llength $own]
@@ -198,23 +176,27 @@ try {
         set spread_b [expr {$spread_b + ($y - $mean_b) ** 2}]
     }
 
+    set fit_a [dict get $channel_a fit]
+    set fit_b [dict get $channel_b fit]
+    set equivalent_a [dict get $channel_a equivalent]
+    set equivalent_b [dict get $channel_b equivalent]
     set figures [list \
-        cross_term [format %.5f $k] \
+        cross_term [format %.5f [dict get $fit_a k]] \
         cross_term_error [format %.5f [dict get $fit_a error]] \
-        k_ratio [format %.4f [expr {max($ratio_a, $ratio_b)}]] \
-        k_ratio_a [format %.4f $ratio_a] \
-        lyapunov_a [format %.4f $lyapunov_a] \
-        cross_term_b [format %.5f $k_b] \
+        k_ratio [format %.4f [expr {max([dict get $channel_a ratio], [dict get $channel_b ratio])}]] \
+        k_ratio_a [format %.4f [dict get $channel_a ratio]] \
+        lyapunov_a [format %.4f [dict get $channel_a exponent]] \
+        cross_term_b [format %.5f [dict get $fit_b k]] \
         cross_term_b_error [format %.5f [dict get $fit_b error]] \
-        k_ratio_b [format %.4f $ratio_b] \
-        lyapunov_b [format %.4f $lyapunov_b] \
+        k_ratio_b [format %.4f [dict get $channel_b ratio]] \
+        lyapunov_b [format %.4f [dict get $channel_b exponent]] \
         equivalent_k [format %.5f [dict get $equivalent_a k]] \
         equivalent_k_b [format %.5f [dict get $equivalent_b k]] \
         equivalent_lyapunov [format %.4f [dict get $equivalent_a exponent]] \
         equivalent_lyapunov_b [format %.4f [dict get $equivalent_b exponent]] \
-        step_share [format %.4f [dict get $step_a share]] \
-        step_share_error [format %.4f [dict get $step_a error]] \
-        step_share_b [format %.4f [dict get $step_b share]] \
+        step_share [format %.4f [dict get $equivalent_a step share]] \
+        step_share_error [format %.4f [dict get $equivalent_a step error]] \
+        step_share_b [format %.4f [dict get $equivalent_b step share]] \
         parting_us [format %.3f [expr {($parting - $en_delay) * 1e6}]] \
         cycles [dict get $fit_a cycles] \
         cycles_b [dict get $fit_b cycles] \

@@ -3,21 +3,8 @@ package require tanseed::measure
 namespace import ::tanseed::measure::*
 source [file join [file dirname [file normalize [info script]]] multivibrator_runs.tcl]
 
-proc fail {message} {
-    puts stderr "model: $message"
-    exit 1
-}
-
-foreach name {HEADER NETLIST DIR CORNER VDD TEMP VDIG} {
-    if {![info exists env(SIGNOFF_$name)]} {
-        fail "SIGNOFF_$name is not set"
-    }
-}
+signoff_conditions
 set root [pwd]
-set folder [file normalize $env(SIGNOFF_DIR)]
-set vdd $env(SIGNOFF_VDD)
-set vdig $env(SIGNOFF_VDIG)
-set temp $env(SIGNOFF_TEMP)
 
 # the comparator_offset row's bounds, where the calibration must still hold
 set offset_bound 0.035

@@ -15,6 +15,26 @@ set en_delay 200e-9
 set record_skip 3e-6
 set record_cycles 200
 
+# a command bench stops under its own name, the script's
+proc fail {message} {
+    puts stderr "[file rootname [file tail $::argv0]]: $message"
+    exit 1
+}
+
+# the run's folder and conditions, which signoff sets for a command bench
+proc signoff_conditions {} {
+    global env folder vdd vdig temp
+    foreach name {HEADER NETLIST DIR CORNER VDD TEMP VDIG} {
+        if {![info exists env(SIGNOFF_$name)]} {
+            fail "SIGNOFF_$name is not set"
+        }
+    }
+    set folder [file normalize $env(SIGNOFF_DIR)]
+    set vdd $env(SIGNOFF_VDD)
+    set vdig $env(SIGNOFF_VDIG)
+    set temp $env(SIGNOFF_TEMP)
+}
+
 proc write_multivibrator_deck {path corner header netlist} {
     global env en_delay
     set stdcell [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]

@@ -3,20 +3,7 @@ package require tanseed::measure
 namespace import ::tanseed::measure::*
 source [file join [file dirname [file normalize [info script]]] multivibrator_runs.tcl]
 
-proc fail {message} {
-    puts stderr "orbit: $message"
-    exit 1
-}
-
-foreach name {HEADER NETLIST DIR CORNER VDD TEMP VDIG} {
-    if {![info exists env(SIGNOFF_$name)]} {
-        fail "SIGNOFF_$name is not set"
-    }
-}
-set folder [file normalize $env(SIGNOFF_DIR)]
-set vdd $env(SIGNOFF_VDD)
-set vdig $env(SIGNOFF_VDIG)
-set temp $env(SIGNOFF_TEMP)
+signoff_conditions
 
 # bins of B's density, one DAC LSB at tt
 set lsb 0.030

@@ -178,9 +178,11 @@ namespace eval ::tanseed::measure {
     # On the falling branch the follower drives C3 from B and the share is taken as 0.
     # k is the diffusive coupling that takes the same log of growth from every cycle,
     # tanh(delta / 2), and the exponent is that of the channel alone over its recorded states.
+    # The result carries step_coupling's own, so callers need not fit the share again.
     proc equivalent_cross_term {xs ys} {
         lassign [coupled_rows equivalent_cross_term $xs $ys] fit groups count
-        set share [dict get [step_coupling $xs $ys] share]
+        set step [step_coupling $xs $ys]
+        set share [dict get $step share]
         if {$share <= -1 || $share >= 1} {
             error "equivalent_cross_term: share $share of the partner's step is outside -1 to 1"
         }
@@ -200,6 +202,7 @@ namespace eval ::tanseed::measure {
             set apart [expr {$apart + log(max(abs($difference), 1e-300))}]
         }
         set delta [expr {($alone - $apart) / $count}]
-        dict create k [expr {tanh($delta / 2)}] exponent [expr {$alone / $count}] share $share cycles $count
+        dict create k [expr {tanh($delta / 2)}] exponent [expr {$alone / $count}] share $share \
+            cycles $count step $step
     }
 }

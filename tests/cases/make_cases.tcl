@@ -3,6 +3,7 @@
 # usage: tclsh make_cases.tcl
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here pwl.tcl]
 
 # known multivibrator record, in seconds and volts
 set step 2e-9
@@ -13,21 +14,6 @@ proc start_of {cycle} {expr {101.3e-9 + 200e-9 * $cycle}}
 proc width_of {cycle} {expr {30e-9 + 4e-9 * ($cycle % 3)}}
 proc peak_of {cycle} {expr {2.0 + 0.05 * ((3 * $cycle) % 5)}}
 
-proc pwl {points time} {
-    set last_time [lindex $points 0]
-    set last_value [lindex $points 1]
-    foreach {point value} $points {
-        if {$time <= $point} {
-            if {$point == $last_time} {
-                return $value
-            }
-            return [expr {$last_value + ($value - $last_value) * ($time - $last_time) / ($point - $last_time)}]
-        }
-        set last_time $point
-        set last_value $value
-    }
-    return $last_value
-}
 
 # osc falls through 0.6 V at each start and rises again one width later, 4 ns edges
 set osc {0 1.2}

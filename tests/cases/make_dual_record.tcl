@@ -4,6 +4,7 @@
 # usage: tclsh make_dual_record.tcl
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here pwl.tcl]
 set high 1.2
 set period 500e-9
 set first_edge 1e-6
@@ -29,21 +30,6 @@ proc logic {changes} {
     return $points
 }
 
-proc pwl {points time} {
-    set last_time [lindex $points 0]
-    set last_value [lindex $points 1]
-    foreach {point value} $points {
-        if {$time <= $point} {
-            if {$point == $last_time} {
-                return $value
-            }
-            return [expr {$last_value + ($value - $last_value) * ($time - $last_time) / ($point - $last_time)}]
-        }
-        set last_time $point
-        set last_value $value
-    }
-    return $last_value
-}
 
 # clock high for the first half of each period
 set changes {}
