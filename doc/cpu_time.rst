@@ -14,6 +14,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - 2
      - 220.6
      - 115.5
+   * - 1645516, the same benches after a clean-up of their code, eight runs at a time
+     - 8
+     - 243.0
+     - 45.6
    * - 7a279be, make dual-circuit, outside the check
      - 2
      - 129.4
@@ -31,9 +35,11 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - 207.8
      - 40.5
 
-The check measured 220.6 CPU-minutes, over the 190 budget, and its 115.5 minutes of wall time leave CI little of its 120. signoff/pending keeps the budget open. Part of the excess is the machine: benches whose decks and circuits are unchanged since 86bd105 ran longer in this run, the orbit bench 67.1 minutes against 50.8 and the top bench 71.5 against 45.0. The top bench at tt alone on a core, while the check ran on two others, took 19.6 CPU-minutes against 24.0 in the check and 15.3 on 86bd105. Scaled by the orbit bench's ratio of 1.32, the check would take about 167 CPU-minutes on the machine of 86bd105, which a run on an otherwise idle machine has yet to confirm.
+Commit 1645516 changed only how the benches' code is shared, and its run on eight cores ended with '217 passed, 0 failed' and the same values.csv, figure for figure, so the two-core figures below stand for it. The check measured 220.6 CPU-minutes, over the 190 budget, and its 115.5 minutes of wall time leave CI little of its 120. signoff/pending keeps the budget open. Part of the excess is the machine: benches whose decks and circuits are unchanged since 86bd105 ran longer in this run, the orbit bench 67.1 minutes against 50.8 and the top bench 71.5 against 45.0. The top bench at tt alone on a core, while the check ran on two others, took 19.6 CPU-minutes against 24.0 in the check and 15.3 on 86bd105. Scaled by the orbit bench's ratio of 1.32, the check would take about 167 CPU-minutes on the machine of 86bd105, which a run on an otherwise idle machine has yet to confirm.
 
 Against 86bd105 the check gained the model bench's 600-cycle record (8.2 to 8.8 minutes a corner against 3.1 to 4.0), the coupling bench of Tanseed Dual (24.9 minutes for its six runs), the dual logic bench, the dual logic's flow (2.5 minutes) and the dual logic fault. The coupling bench's planted fault is not run while coupling_cross_term is unmet, and the dual's whole circuit, 129.4 CPU-minutes for its two mismatch samples, runs outside the check. No cycle, sample, corner or row of the specification was cut.
+
+The dual's whole circuit ran its two samples side by side on two cores of its own: tt_sample_1 took 64.1 and tt_sample_2 65.3 minutes, from ``tclsh tools/runtimes.tcl build/signoff/tanseed_dual/spec`` on the clean clone of 7a279be.
 
 Minutes per run
 ---------------
