@@ -56,6 +56,16 @@ module tanseed_model (
   real decision_delay = 10;
   int  seed           = 1;
 
+  // state noise per cycle: kT/C of C3 and the follower's held noise, an
+  // estimate from .noise, drawn from the same seeded generator as the
+  // comparator's noise
+  real state_noise_rms = 0.000095;
+
+  // cross term of a coupled channel: a harness of two channels keeps
+  // partner_state at the other channel's v_c
+  real coupling      = 0.0;
+  real partner_state = 0.0;
+
   // DAC levels at codes 0 to 15
   real vth [16];
 
@@ -110,6 +120,8 @@ module tanseed_model (
       "reset_level":     reset_level = value;
       "offset":          offset = value;
       "noise_rms":       noise_rms = value;
+      "state_noise_rms": state_noise_rms = value;
+      "coupling":        coupling = value;
       "decision_delay":  decision_delay = value;
       "seed":            seed = int'(value);
       default: begin
@@ -181,7 +193,7 @@ module tanseed_model (
       #(width);
       OSC = 1'b0;
       #(charge_time);
-      state = next_state(state);
+      state = next_state(state) + coupling * (partner_state - state) + state_noise_rms * gaussian();
     end
   end
 
