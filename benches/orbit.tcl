@@ -82,7 +82,8 @@ try {
 
     # bits of B at every clock phase over the recorded cycles, thresholded at its median
     set edges [clock_times [lindex $starts 0] [lindex $starts end] $clock_period $clock_phases]
-    set bit_lag1 [lag1 [bits_above $times [dict get $record b] $edges $b_median]]
+    set bits [bits_above $times [dict get $record b] $edges $b_median]
+    set bit_lag1 [lag1 $bits]
 
     set figures [list \
         periodic_fit_mv [format %.3f [periodic_fit_mv $vc]] \
@@ -113,14 +114,22 @@ try {
 }
 
 # read_pairs takes a first line without numbers as a header, which here names the run
-set source "# vc_n vc_n+1 recorded by the orbit bench at corner $env(SIGNOFF_CORNER)"
+set run "recorded by the orbit bench at corner $env(SIGNOFF_CORNER)"
 if {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""} {
-    append source ", mismatch seed=$env(SIGNOFF_SEED)"
+    append run ", mismatch seed=$env(SIGNOFF_SEED)"
 }
 set channel [open [file join $folder return_map.txt] w]
-puts $channel $source
+puts $channel "# vc_n vc_n+1 $run"
 foreach pair $pairs {
     puts $channel [format "%.6f %.6f" {*}$pair]
+}
+close $channel
+
+# the same bits, a line a clock phase, for the health test's lag band
+set channel [open [file join $folder bits.txt] w]
+puts $channel "# bits of B at $clock_phases clock phases, a line a phase, $run"
+foreach phase $bits {
+    puts $channel [join $phase ""]
 }
 close $channel
 
