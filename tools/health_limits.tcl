@@ -117,9 +117,10 @@ proc lag_rate_log2 {correlations low_counts high_counts window} {
     expr {log($total) / log(2)}
 }
 
-set worst ""
-set worst_total -1
-dict for {name correlations} $records {
+proc alarm_rates {correlations} {
+    global samples_per_day channel_p bit_ones repetition_channel repetition_bit proportion_window \
+        proportion_channel proportion_bit long_window long_cutoff lag_window low_counts high_counts \
+        agreement_low agreement_high
     set r1 [lindex $correlations 0]
     set rates [dict create]
     dict set rates repetition_channel [expr {2 * $samples_per_day * 2 ** [run_probability_log2 $channel_p $r1 $repetition_channel]}]
@@ -135,6 +136,13 @@ dict for {name correlations} $records {
     set agreement_tail [expr {2 ** [binomial_tail_log2 $lag_window $bit_ones [expr {$agreement_high + 1}]] \
         + 2 ** [binomial_tail_log2 $lag_window [expr {1.0 - $bit_ones}] [expr {$lag_window - $agreement_low + 1}]]}]
     dict set rates agreement [expr {$samples_per_day / $lag_window * $agreement_tail}]
+    return $rates
+}
+
+set worst ""
+set worst_total -1
+dict for {name correlations} $records {
+    set rates [alarm_rates $correlations]
     set total [::tcl::mathop::+ {*}[dict values $rates]]
     if {$total > $worst_total} {
         set worst $name
@@ -142,6 +150,9 @@ dict for {name correlations} $records {
         set worst_rates $rates
     }
 }
+set independent_rates [alarm_rates [lrepeat $lags 0.0]]
+set independent_total [::tcl::mathop::+ {*}[dict values $independent_rates]]
+set worst_lag1 [lindex [dict get $records $worst] 0]
 
 # package for the logic
 proc packed {values} {
@@ -204,11 +215,11 @@ if {$rst} {
         puts [format "   * - %d\n     - %.3f\n     - %.3f\n     - %d to %d" [expr {$lag + 1}] [lindex $lowest $lag] \
             [lindex $highest $lag] [lindex $low_counts $lag] [lindex $high_counts $lag]]
     }
-    puts "\n.. list-table::\n   :header-rows: 1\n\n   * - Test\n     - False alarms a day"
+    puts "\n.. list-table::\n   :header-rows: 1\n\n   * - Test\n     - Independent bits\n     - Record $worst, lag-1 [format %+.3f $worst_lag1]"
     dict for {test rate} $worst_rates {
-        puts [format "   * - %s\n     - %.2g" [string map {_ " "} $test] $rate]
+        puts [format "   * - %s\n     - %.2g\n     - %.2g" [string map {_ " "} $test] [dict get $independent_rates $test] $rate]
     }
-    puts [format "   * - all tests\n     - %.2g" $worst_total]
+    puts [format "   * - all tests\n     - %.2g\n     - %.2g" $independent_total $worst_total]
 } else {
     foreach {test window cutoff} $cutoffs {
         puts [format "%-30s %-28s %s" $test $window $cutoff]
@@ -218,8 +229,8 @@ if {$rst} {
             [lindex $highest $lag] [lindex $low_counts $lag] [lindex $high_counts $lag]]
     }
     dict for {test rate} $worst_rates {
-        puts [format "%-20s %.3g a day" $test $rate]
+        puts [format "%-20s %.3g a day, %.3g with independent bits" $test $rate [dict get $independent_rates $test]]
     }
-    puts [format "records %d, worst %s, all tests %.3g false alarms a day at %.0f Mbit/s" [dict size $records] \
-        $worst $worst_total [expr {$clock_rate / 1e6}]]
+    puts [format "records %d, worst %s (lag-1 %+.3f), all tests %.3g false alarms a day at %.0f Mbit/s, %.3g with independent bits" \
+        [dict size $records] $worst $worst_lag1 $worst_total [expr {$clock_rate / 1e6}] $independent_total]
 }
