@@ -6,7 +6,7 @@ JOBS ?= $(shell nproc)
 KIT_KLAYOUT := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 LAYOUT := $(BUILD)/gds/multivibrator.gds
 
-.PHONY: setup build test signoff check demo demo-circuit dual-circuit render rules crossings trim-study plots flow clean
+.PHONY: setup build test signoff check demo demo-circuit dual-circuit health-long render rules crossings trim-study plots flow clean
 
 setup:
 	bash tools/setup.sh
@@ -61,6 +61,19 @@ dual-circuit: build
 	    tail -n 30 $(BUILD)/dual-circuit.log; \
 	    for sample in $(BUILD)/signoff/tanseed_dual/spec/dual/tt_sample_*; do cat $$sample/post.log; done; \
 	    exit $$status
+
+# The model bench at every corner with the pair at the coupling row's limit over 1,048,576 bits
+# through the dual's health test, outside make check for its CPU time
+health-long: build
+	@for corner in tt slow fast; do \
+	    echo "health-long: model bench at $$corner, 1,048,576 bits of the coupled pair"; \
+	    TANSEED_HEALTH_BITS=1048576 signoff sim signoff/tanseed.toml model --corner $$corner \
+	        --out $(BUILD)/health-long-$$corner > $(BUILD)/health-long-$$corner.log 2>&1 \
+	        || { tail -n 20 $(BUILD)/health-long-$$corner.log; exit 1; }; \
+	    grep -E '^(bit_|health_|channel_|coupling_k|model_lyapunov|state_noise_uv) ' \
+	        $(BUILD)/health-long-$$corner/spec/model/$$corner/command.log; \
+	    grep -E '^row model_(bit_lag1|health_alarms)' $(BUILD)/health-long-$$corner.log; \
+	done
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: build

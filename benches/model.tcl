@@ -27,6 +27,28 @@ set model_records 64
 # runs of the model's map from spread start states, for the share near a loop
 set loop_runs 500
 
+# Two channels through the dual's logic and its health test: BIT of the
+# uncoupled pair over 65,536 bits, and of the pair at the coupling row's limit
+# over the health run's bits, which make health-long raises.
+set uncoupled_bits 65536
+set coupled_bits 262144
+if {[info exists env(TANSEED_HEALTH_BITS)]} {
+    set coupled_bits $env(TANSEED_HEALTH_BITS)
+    if {![string is integer -strict $coupled_bits] || $coupled_bits < 262144} {
+        fail "TANSEED_HEALTH_BITS is $coupled_bits, not a count of at least 262,144"
+    }
+}
+set dual_lags 16
+
+# The window channel's map is moved by scaling the follower's pulse-width slope
+# at the switch point in steps of 0.5%, nearest first, up to half of it, until
+# its noise-free orbit from the start state settles within 10 uV on a loop of
+# period 16 or less inside the fitted range. The model's own map is robustly
+# chaotic in every other parameter that the fit sets.
+set window_parameter follower_width1
+set window_steps 100
+set window_step 0.005
+
 # Periphery deck: bias, DAC, sampler, clock generator and comparator at VDDA,
 # with the code on pins through 10 k and one sampling edge at 100 ns. B is a
 # source behind a short rppd and C2's capacitance, set against VTH.
@@ -175,6 +197,70 @@ proc held_noise {} {
     expr {$total / abs($gain)}
 }
 
+# State noise deck: block 1 with its bias at the chosen trim, held in its pulse
+# phase. T is held at VDDA through an rppd so that Mpw conducts and the
+# follower stays on, and B is held near its peak through another, so that Mc
+# follows it onto C3 while Md sinks I_bias. OSC_H drives its level shifter.
+proc write_noise_deck {path corner header netlist code b_peak} {
+    global env
+    set stdcell [file join $env(PDK_ROOT) ihp-sg13g2 libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
+    set channel [open $path w]
+    puts $channel [string map [list @corner $corner @header [file normalize $header] \
+        @netlist [file normalize $netlist] @stdcell $stdcell @b_peak $b_peak \
+        @t0 [lindex {0 vdda} [expr {$code & 1}]] @t1 [lindex {0 vdda} [expr {($code >> 1) & 1}]] \
+        @t2 [lindex {0 vdda} [expr {($code >> 2) & 1}]]] {* model bench state noise at @corner
+.include "@header"
+.include "@netlist"
+.include "@stdcell"
+
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdig}
+
+iref 0 iref 10u
+rref iref 0 10meg
+cref iref 0 1p
+ren en_h vdda 10k
+renb en_hb 0 10k
+rt0 trim0 @t0 10k
+rt1 trim1 @t1 10k
+rt2 trim2 @t2 10k
+xbias iref en_h en_hb trim0 trim1 trim2 vbp vbn vbni vbnc vdda 0 bias
+xmv b c osc_h en_hb vbn vbni vbnc vdda 0 multivibrator
+xlosc osc_h osc vdda vddd 0 level_down
+
+vb bsrc 0 dc @b_peak ac 1
+xrb bsrc b 0 rppd w=0.5u l=2u
+vt tsrc 0 {vdd}
+xrt tsrc xmv.t 0 rppd w=0.5u l=2u
+
+* probe for the capacitance at C, no current at dc
+iprobe 0 c dc 0 ac 0
+
+xw_osc osc 0 cparasitic c=5f
+.end}]
+    close $channel
+}
+
+# Held noise at C from .noise, integrated to 10 GHz, and the capacitance at C
+# from the imaginary part of its admittance at 1 MHz, both in the follower's
+# operating point. ngspice has no periodic noise analysis, so this is an estimate.
+proc state_noise {temp vdd vdig} {
+    set lines [send "op\nprint v(b) v(c) v(osc_h)"]
+    set b [printed $lines v(b)]
+    set c [printed $lines v(c)]
+    if {[printed $lines v(osc_h)] < $vdd / 2 || $c < 0.2 || $b - $c < 0.3} {
+        error "the noise deck is not in the follower phase: B at $b V, C at $c V"
+    }
+    check_conditions [send "noise v(c) vb dec 10 1k 10g"] $temp $vdd $vdig
+    set follower [printed [send "setplot noise2\nprint onoise_total"] onoise_total]
+    send "alter iprobe ac = 1\nalter vb ac = 0\nac lin 1 1meg 1meg\nlet capacitance = imag(1 / v(c)) / (2 * pi * 1e6)"
+    set capacitance [printed [send "print capacitance"] capacitance]
+    if {![string is double -strict $capacitance] || $capacitance < 100e-15 || $capacitance > 10e-12} {
+        error "the capacitance at C reads $capacitance F"
+    }
+    dict create follower $follower capacitance $capacitance b $b c $c
+}
+
 proc write_lines {path lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
@@ -225,7 +311,7 @@ try {
     fail "$message, see [file join $folder ngspice.log]"
 }
 
-# fit on the first part of the record
+# cycles of the record, and B's peak on the fitted cycles that raise v_c, where Mc follows B
 try {
     set record [dict get $result record]
     set times [dict get $record time]
@@ -235,7 +321,33 @@ try {
     set widths [dict get $cycles widths]
     set states [dict get $cycles states]
     set periods [lmap start [lrange $starts 0 end-1] next [lrange $starts 1 end] {expr {($next - $start) * 1e9}}]
+    set b_peaks [peaks $times [dict get $record b] [lrange $starts 0 $fit_cycles]]
+    set b_peak [median [lmap peak $b_peaks vc [lrange $states 0 $fit_cycles-1] next [lrange $states 1 $fit_cycles] {
+        if {$next <= $vc} continue
+        set peak
+    }]]
+} on error {message} {
+    fail "record: $message"
+}
 
+# State noise per cycle: the kT/C of the capacitance at C and the follower's
+# held noise, added as powers. Both hold Mc's sampled channel noise in part, so
+# the sum leans high.
+set deck [file join $folder noise.sp]
+write_noise_deck $deck $env(SIGNOFF_CORNER) $env(SIGNOFF_HEADER) $env(SIGNOFF_NETLIST) [dict get $result code] $b_peak
+try {
+    open_session $deck [file join $folder noise.log]
+    set noise_point [state_noise $temp $vdd $vdig]
+    close_session
+} on error {message} {
+    fail "$message, see [file join $folder noise.log]"
+}
+set c3 [dict get $noise_point capacitance]
+set ktc [expr {sqrt(1.380649e-23 * ($temp + 273.15) / $c3)}]
+set state_noise [expr {sqrt($ktc ** 2 + [dict get $noise_point follower] ** 2)}]
+
+# fit on the first part of the record
+try {
     set model [fit_multivibrator [lrange $states 0 $fit_cycles] [lrange $widths 0 $fit_cycles-1] \
         [lrange $periods 0 $fit_cycles-1]]
     set model [dict merge $model [fit_sawtooth $times [dict get $record b] [lrange $starts 0 $fit_cycles] \
@@ -246,6 +358,7 @@ try {
     dict set model start_state [lindex [values_at $times [dict get $record c] [lrange $after_enable 1 1]] 0]
     dict set model offset $offset
     dict set model noise_rms $noise
+    dict set model state_noise_rms $state_noise
     dict set model decision_delay 10.0
     dict set model seed 1
     for {set code 0} {$code < 16} {incr code} {
@@ -253,7 +366,7 @@ try {
     }
     set channel [open [file join $folder model.txt] w]
     dict for {name value} $model {
-        if {![string match *_rms $name] || $name eq "noise_rms"} {
+        if {![string match *_rms $name] || $name in {noise_rms state_noise_rms}} {
             puts $channel "$name $value"
         }
     }
@@ -308,6 +421,41 @@ try {
     fail "fit: $message"
 }
 
+# Cross term at the coupling row's limit, (1 - e^-lambda)/4, with lambda the mean
+# of ln|f'| along the model's own orbit with its state noise, and the window channel
+try {
+    set map [dict filter $model script {name value} {
+        expr {$name in {width_threshold width_scale width_floor charge_time md_step md_rate follower_offset
+            follower_gain switch_point} || [string match follower_width? $name]}
+    }]
+    set lambda [orbit_exponent [list model_next $map] [dict get $model start_state] 200 5000 $state_noise 1]
+    if {$lambda <= 0} {
+        error "the model's map has an exponent of [format %.3f $lambda], so it is not chaotic"
+    }
+    set coupling [expr {(1 - exp(-$lambda)) / 4}]
+
+    set fitted [dict get $model $window_parameter]
+    set values {}
+    for {set step 1} {$step <= $window_steps} {incr step} {
+        foreach sign {-1 1} {
+            lappend values [expr {$fitted * (1 + $sign * $step * $window_step)}]
+        }
+    }
+    set family [list apply {{map name value vc} {
+        dict set map $name $value
+        model_next $map $vc
+    } ::tanseed::measure} $map $window_parameter]
+    set window [periodic_window $family $values [dict get $model start_state] 400 64 1e-5 \
+        [dict get $model state_low] [dict get $model state_high]]
+    if {![llength $window]} {
+        error "no stable loop of period 16 or less within [expr {100 * $window_steps * $window_step}]% of\
+            $window_parameter = $fitted"
+    }
+    lassign $window window_value window_period
+} on error {message} {
+    fail "coupling: $message"
+}
+
 # the model in Icarus with the calibrator
 set image [file join $folder model.vvp]
 if {[catch {exec iverilog -g2012 -o $image [file join $root model tanseed_model.sv] \
@@ -320,6 +468,22 @@ if {[catch {exec vvp -n $image +model=[file join $folder model.txt] +out=[file j
     fail "vvp: $message, see [file join $folder model.log]"
 }
 if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} [read_file [file join $folder model.log]] line]} {
+    fail "vvp: $line"
+}
+
+# two channels with the dual's logic and its health test
+set image [file join $folder dual.vvp]
+set sources [lmap source {rtl/health_limits.sv rtl/health_test.sv rtl/calibrator.sv rtl/calibrator_dual.sv
+    model/tanseed_model.sv model/dual_bench.sv} {file join $root $source}]
+if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
+    fail "iverilog: $message"
+}
+if {[catch {exec vvp -n $image +model=[file join $folder model.txt] +out=[file join $folder dual_] \
+        +coupling=$coupling +window_parameter=$window_parameter +window_value=$window_value \
+        +bits_uncoupled=$uncoupled_bits +bits_coupled=$coupled_bits > [file join $folder dual.log] 2>@1} message]} {
+    fail "vvp: $message, see [file join $folder dual.log]"
+}
+if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} [read_file [file join $folder dual.log]] line]} {
     fail "vvp: $line"
 }
 
@@ -445,6 +609,85 @@ try {
         trim_code [dict get $result code]]
 } on error {message} {
     fail "figures: $message"
+}
+
+# figures of the two channels
+try {
+    set trace [read_file [file join $folder dual_trace.txt]]
+    set alarms 0
+    set dual_range 0
+    foreach pair {0 1} name {uncoupled coupled} count [list $uncoupled_bits $coupled_bits] {
+        if {![regexp -line "^final $pair (\\d+) (\\d+) (\\d) (\\d) $count (\\d+)\$" $trace -> \
+                code_a($name) code_b($name) range_a range_b pair_alarms]} {
+            error "the dual trace has no final line for pair $pair with $count bits"
+        }
+        incr dual_range [expr {$range_a + $range_b}]
+        incr alarms $pair_alarms
+        foreach channel {a b bit} {
+            set dual($name,$channel) [read_bits [file join $folder dual_${name}_$channel.txt] $count]
+        }
+    }
+    if {[regexp -all -line {^alarm } $trace] != $alarms} {
+        error "the dual trace logs [regexp -all -line {^alarm } $trace] alarms, its final lines $alarms"
+    }
+    foreach name {uncoupled coupled} {
+        foreach channel {a b bit} {
+            set ones($name,$channel) [ones_fraction [list $dual($name,$channel)]]
+            set lag($name,$channel) [lag_correlation [list $dual($name,$channel)] 1]
+        }
+    }
+    set worse [expr {max(abs($lag(uncoupled,bit)), abs($lag(coupled,bit)))}]
+    set largest {0 0.0}
+    for {set distance 2} {$distance <= $dual_lags} {incr distance} {
+        set value [lag_correlation [list $dual(coupled,bit)] $distance]
+        if {abs($value) > abs([lindex $largest 1])} {
+            set largest [list $distance $value]
+        }
+    }
+    unset dual
+
+    foreach name {uncoupled coupled} {
+        set path [file join $folder dual_window_$name.txt]
+        set window_states [string trim [read_file $path]]
+        if {[llength $window_states] != 200} {
+            error "$path holds [llength $window_states] states, 200 expected"
+        }
+        set window_fit($name) [periodic_fit_mv $window_states]
+    }
+
+    lappend figures \
+        bit_ones_uncoupled [format %.4f $ones(uncoupled,bit)] \
+        bit_lag1_uncoupled [format %.4f $lag(uncoupled,bit)] \
+        bit_ones_coupled [format %.4f $ones(coupled,bit)] \
+        bit_lag1_coupled [format %.4f $lag(coupled,bit)] \
+        bit_lag1_abs [format %.4f $worse] \
+        bit_lag_largest [format %.4f [lindex $largest 1]] \
+        bit_lag_largest_at [lindex $largest 0] \
+        coupling_k [format %.4f $coupling] \
+        model_lyapunov [format %.4f $lambda] \
+        dual_range $dual_range \
+        health_alarms $alarms \
+        health_bits [expr {$uncoupled_bits + $coupled_bits}]
+    foreach name {uncoupled coupled} {
+        foreach channel {a b} {
+            lappend figures \
+                channel_${channel}_ones_$name [format %.4f $ones($name,$channel)] \
+                channel_${channel}_lag1_$name [format %.4f $lag($name,$channel)] \
+                channel_${channel}_code_$name [set code_${channel}($name)]
+        }
+    }
+    lappend figures \
+        window_channel_scale [format %.3f [expr {$window_value / [dict get $model $window_parameter]}]] \
+        window_channel_period $window_period \
+        window_channel_fit_uncoupled_mv [format %.3f $window_fit(uncoupled)] \
+        window_channel_fit_coupled_mv [format %.3f $window_fit(coupled)] \
+        state_noise_uv [format %.1f [expr {1e6 * $state_noise}]] \
+        ktc_noise_uv [format %.1f [expr {1e6 * $ktc}]] \
+        follower_noise_uv [format %.1f [expr {1e6 * [dict get $noise_point follower]}]] \
+        c3_ff [format %.1f [expr {1e15 * $c3}]] \
+        noise_b_peak_v [format %.4f $b_peak]
+} on error {message} {
+    fail "dual figures: $message"
 }
 
 foreach {name value} $figures {

@@ -1,6 +1,7 @@
 namespace eval ::tanseed::measure {
     namespace export uniform_samples density_bins largest_density clock_times bits_above lag1 agreement ones_fraction \
-        largest_step half_level phase_records spread
+        largest_step half_level phase_records spread \
+        lag_correlation
 
     # the signal interpolated linearly at from, from + step, ... while below to
     proc uniform_samples {times values from to step} {
@@ -119,6 +120,42 @@ namespace eval ::tanseed::measure {
             error "lag1: every bit is $sum/$count, so the sequence has no variance"
         }
         expr {$product / $square}
+    }
+
+    # Autocorrelation at a lag of bit sequences taken together, about their common
+    # mean, as lag1 has it. Counted from pairs of ones, so that long records stay quick.
+    proc lag_correlation {sequences lag} {
+        if {![string is integer -strict $lag] || $lag < 1} {
+            error "lag_correlation: lag $lag"
+        }
+        set count 0
+        set ones 0
+        set pairs 0
+        set both 0
+        set ends 0
+        foreach sequence $sequences {
+            set length [llength $sequence]
+            if {![regexp {^[01]*$} [join $sequence ""]]} {
+                error "lag_correlation: a sequence holds more than bits"
+            }
+            incr count $length
+            incr ones [::tcl::mathop::+ 0 {*}$sequence]
+            if {$length <= $lag} continue
+            incr pairs [expr {$length - $lag}]
+            incr ends [::tcl::mathop::+ 0 {*}[lrange $sequence 0 end-$lag] {*}[lrange $sequence $lag end]]
+            foreach this [lrange $sequence 0 end-$lag] next [lrange $sequence $lag end] {
+                incr both [expr {$this & $next}]
+            }
+        }
+        if {$pairs < 2} {
+            error "lag_correlation: $count bits give $pairs pairs at lag $lag"
+        }
+        set mean [expr {double($ones) / $count}]
+        set square [expr {$ones * (1 - $mean) ** 2 + ($count - $ones) * $mean ** 2}]
+        if {$square == 0} {
+            error "lag_correlation: every bit is $ones/$count, so the sequence has no variance"
+        }
+        expr {($both - $mean * $ends + $pairs * $mean ** 2) / $square}
     }
 
     # share of positions where two sets of sequences hold the same bit

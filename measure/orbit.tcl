@@ -1,5 +1,5 @@
 namespace eval ::tanseed::measure {
-    namespace export return_map periodic_fit periodic_fit_mv period_of loop_shares
+    namespace export return_map periodic_fit periodic_fit_mv period_of loop_shares orbit_exponent periodic_window
 
     proc return_map {sequence} {
         lmap x [lrange $sequence 0 end-1] y [lrange $sequence 1 end] {list $x $y}
@@ -87,5 +87,80 @@ namespace eval ::tanseed::measure {
             incr index
         }
         lmap count $near {expr {double($count) / [llength $runs]}}
+    }
+
+    # Mean of ln|f'| along an orbit of a map given as a command prefix that takes
+    # x last, the slope by central difference over step. With noise, a seeded
+    # Gaussian of that rms is added to every iterate, as the model adds its state
+    # noise, so that the orbit can't settle on a marginal loop.
+    proc orbit_exponent {map start discard count {noise 0.0} {seed 1} {step 1e-6}} {
+        if {$count < 1 || $discard < 0} {
+            error "orbit_exponent: $count cycles after $discard"
+        }
+        set state [expr {$seed & 0xffffffff ? $seed & 0xffffffff : 1}]
+        set x $start
+        set sum 0.0
+        for {set cycle 0} {$cycle < $discard + $count} {incr cycle} {
+            set values [lmap point [list $x [expr {$x + $step}] [expr {$x - $step}]] {{*}$map $point}]
+            foreach value $values {
+                if {![finite $value]} {
+                    error "orbit_exponent: the map gave \"$value\" at cycle $cycle"
+                }
+            }
+            lassign $values x above below
+            if {$cycle >= $discard} {
+                set sum [expr {$sum + log(max(abs($above - $below) / (2 * $step), 1e-300))}]
+            }
+            if {$noise > 0} {
+                set first [xorshift state]
+                set second [xorshift state]
+                set x [expr {$x + $noise * sqrt(-2.0 * log($first)) * cos(6.283185307179586 * $second)}]
+            }
+        }
+        expr {$sum / $count}
+    }
+
+    # the model's uniform generator, on a 32-bit state held in the caller's variable
+    proc xorshift {name} {
+        upvar 1 $name state
+        set state [expr {($state ^ ($state << 13)) & 0xffffffff}]
+        set state [expr {$state ^ ($state >> 17)}]
+        set state [expr {($state ^ ($state << 5)) & 0xffffffff}]
+        expr {($state + 0.5) / 4294967296.0}
+    }
+
+    # The first of values at which a family of maps, a command prefix that takes
+    # the value and then x, holds a stable orbit of period 16 or less: from start,
+    # without noise, after settle cycles the next length states repeat within
+    # tolerance. Values whose settled orbit leaves low to high are passed over.
+    # The result is the value and the period, or an empty list.
+    proc periodic_window {map values start settle length tolerance low high} {
+        if {$length < 32} {
+            error "periodic_window: $length states, a periodic fit needs 32"
+        }
+        foreach value $values {
+            set x $start
+            set states {}
+            set inside 1
+            for {set cycle 0} {$cycle < $settle + $length} {incr cycle} {
+                set x [{*}$map $value $x]
+                if {![finite $x]} {
+                    error "periodic_window: the orbit at $value reached \"$x\""
+                }
+                if {$cycle >= $settle} {
+                    if {$x < $low || $x > $high} {
+                        set inside 0
+                        break
+                    }
+                    lappend states $x
+                }
+            }
+            if {!$inside} continue
+            set period [period_of $states $tolerance]
+            if {$period ne ""} {
+                return [list $value $period]
+            }
+        }
+        return {}
     }
 }

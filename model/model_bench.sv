@@ -173,6 +173,7 @@ module model_bench;
 
   initial begin : free_phases
     int phases_file;
+    logic [PHASES-1:0] line;
     if (!$value$plusargs("phase_records=%d", phase_records) || phase_records == 0) begin
       phases_done = 1;
     end else begin
@@ -183,12 +184,12 @@ module model_bench;
       phases_file = $fopen({out, "phases.txt"}, "w");
       #3000.0;
       for (int clock = 0; clock < phase_records * record_clocks; clock++) begin
+        // one write a clock, phase 0 first
         for (int phase = 0; phase < PHASES; phase++) begin
-          $fwrite(phases_file, "%0d",
-                  nominal.sawtooth($realtime - nominal.cycle_start, nominal.width) > threshold);
+          line[PHASES - 1 - phase] = nominal.sawtooth($realtime - nominal.cycle_start, nominal.width) > threshold;
           #(PERIOD / PHASES);
         end
-        $fwrite(phases_file, "\n");
+        $fwrite(phases_file, "%b\n", line);
       end
       $fclose(phases_file);
       phases_done = 1;

@@ -57,9 +57,9 @@ module tanseed_model (
   int  seed           = 1;
 
   // state noise per cycle: kT/C of C3 and the follower's held noise, an
-  // estimate from .noise, drawn from the same seeded generator as the
-  // comparator's noise
-  real state_noise_rms = 0.000095;
+  // estimate from .noise (the model bench's at tt), drawn from the same
+  // seeded generator as the comparator's noise
+  real state_noise_rms = 0.0001004;
 
   // cross term of a coupled channel: a harness of two channels keeps
   // partner_state at the other channel's v_c
@@ -70,8 +70,8 @@ module tanseed_model (
   real vth [16];
 
   // parameters
-  bit        loaded = 0;
-  bit [31:0] noise_state;
+  bit     loaded = 0;
+  integer noise_state;
 
   task automatic load(input string path);
     int           file;
@@ -142,12 +142,14 @@ module tanseed_model (
     for (int code = 0; code < 16; code++)
       vth[code] = 0.2135 + 0.03050 * code;
     if ($value$plusargs("model=%s", path)) load(path);
-    noise_state = (seed == 0) ? 32'h1 : seed;
+    noise_state = seed;
     loaded = 1;
   end
 
   // cycle equations
-  function automatic real pulse_width(input real vc);
+  // The functions are static, since an automatic call costs Icarus several
+  // times the arithmetic, and none of them waits.
+  function real pulse_width(input real vc);
     real root;
     if (vc >= switch_point)
       return width_floor + width_scale / ((vc - width_threshold) * (vc - width_threshold));
@@ -156,15 +158,17 @@ module tanseed_model (
            + root * (follower_width[3] + root * follower_width[4])));
   endfunction
 
-  function automatic real next_state(input real vc);
-    real width;
-    width = pulse_width(vc);
+  function real next_after(input real vc, input real width);
     if (vc >= switch_point)
       return vc - md_step - md_rate * (width + charge_time);
     return follower_offset + follower_gain * width;
   endfunction
 
-  function automatic real sawtooth(input real since_start, input real width);
+  function real next_state(input real vc);
+    return next_after(vc, pulse_width(vc));
+  endfunction
+
+  function real sawtooth(input real since_start, input real width);
     if (since_start < width) return sawtooth_start + sawtooth_slope * since_start;
     return reset_level;
   endfunction
@@ -176,15 +180,18 @@ module tanseed_model (
   real     width = 0.0;
   realtime cycle_start = 0;
   longint  cycles = 0;
+  real     lowest;
+  real     highest;
 
   always begin : multivibrator
     OSC = 1'b0;
     wait (loaded && EN === 1'b1);
     state = start_state;
+    // the descent from start_state lies above the attractor
+    lowest = state_low - 0.1 * (state_high - state_low);
+    highest = ((start_state > state_high) ? start_state : state_high) + 0.1 * (state_high - state_low);
     while (EN === 1'b1) begin
-      // the descent from start_state lies above the attractor
-      if (state < state_low - 0.1 * (state_high - state_low)
-          || state > ((start_state > state_high) ? start_state : state_high) + 0.1 * (state_high - state_low))
+      if (state < lowest || state > highest)
         $fatal(1, "tanseed_model: v_c = %f V left the fitted range %f to %f V", state, state_low, state_high);
       cycle_start = $realtime;
       width = pulse_width(state);
@@ -193,21 +200,33 @@ module tanseed_model (
       #(width);
       OSC = 1'b0;
       #(charge_time);
-      state = next_state(state) + coupling * (partner_state - state) + state_noise_rms * gaussian();
+      state = next_after(state, width) + coupling * (partner_state - state) + state_noise_rms * gaussian();
     end
   end
 
   // seeded noise source
+  // Box-Muller on the simulator's own seeded generator, two draws from each
+  // pair of uniforms. A generator written in vector operations cost Icarus more
+  // than the multivibrator itself.
+  int unsigned first;
+  int unsigned second;
+  bit          spare_ready = 0;
+  real         spare;
 
-  function automatic real uniform();
-    noise_state ^= noise_state << 13;
-    noise_state ^= noise_state >> 17;
-    noise_state ^= noise_state << 5;
-    return (noise_state + 0.5) / 4294967296.0;
-  endfunction
-
-  function automatic real gaussian();
-    return $sqrt(-2.0 * $ln(uniform())) * $cos(6.283185307179586 * uniform());
+  function real gaussian();
+    real radius;
+    real angle;
+    if (spare_ready) begin
+      spare_ready = 0;
+      return spare;
+    end
+    first = $random(noise_state);
+    second = $random(noise_state);
+    radius = $sqrt(-2.0 * $ln((first + 0.5) / 4294967296.0));
+    angle = 6.283185307179586 * (second + 0.5) / 4294967296.0;
+    spare = radius * $sin(angle);
+    spare_ready = 1;
+    return radius * $cos(angle);
   endfunction
 
   // sampler and comparator

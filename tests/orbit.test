@@ -100,3 +100,47 @@ test orbit-12 {a garbled state fails} -body {
 } -returnCodes error -result {loop_shares: run 2 holds "0.4x", not a number}
 
 cleanupTests
+
+proc tent {slope x} {
+    expr {$slope * min($x, 1.0 - $x)}
+}
+
+proc logistic_step {r x} {
+    expr {$r * $x * (1 - $x)}
+}
+
+test orbit-exponent-1 {exponent along an orbit: logistic map at r = 4 and a steep tent} {
+    list [near [orbit_exponent {logistic_step 4.0} 0.3 200 20000] [expr {log(2.0)}] [expr {0.02 * log(2.0)}]] \
+        [near [orbit_exponent {tent 1.8} 0.3 200 5000] [expr {log(1.8)}] 1e-6]
+} {1 1}
+
+test orbit-exponent-2 {a stable period-2 orbit gives a negative exponent, with noise too} {
+    set quiet [orbit_exponent {logistic_step 3.2} 0.3 200 2000]
+    set noisy [orbit_exponent {logistic_step 3.2} 0.3 200 2000 1e-4 7]
+    list [expr {$quiet < -0.5}] [expr {$noisy < -0.5}] [near $quiet $noisy 0.05]
+} {1 1 1}
+
+test orbit-exponent-3 {the seed fixes the noise} {
+    set first [orbit_exponent {tent 1.9} 0.3 10 500 1e-3 5]
+    set again [orbit_exponent {tent 1.9} 0.3 10 500 1e-3 5]
+    set other [orbit_exponent {logistic_step 3.9} 0.3 10 500 1e-3 6]
+    list [expr {$first == $again}] [expr {$other != [orbit_exponent {logistic_step 3.9} 0.3 10 500 1e-3 5]}]
+} {1 1}
+
+test orbit-exponent-4 {a map that returns no number fails} -body {
+    orbit_exponent {apply {{x} {return nan}}} 0.3 0 10
+} -returnCodes error -result {orbit_exponent: the map gave "nan" at cycle 0}
+
+test orbit-window-1 {the period-3 window of the logistic map, scanned up and down} {
+    list [periodic_window logistic_step {3.80 3.81 3.82 3.83 3.84} 0.3 2000 64 1e-6 0 1] \
+        [periodic_window logistic_step {3.84 3.83 3.82 3.81 3.80} 0.3 2000 64 1e-6 0 1]
+} {{3.83 3} {3.84 3}}
+
+test orbit-window-2 {no window on the grid, and a window outside the bounds passed over} {
+    list [periodic_window logistic_step {3.9 3.95 4.0} 0.3 2000 64 1e-6 0 1] \
+        [periodic_window logistic_step {3.83 3.2} 0.3 2000 64 1e-6 0 0.9]
+} {{} {3.2 2}}
+
+test orbit-window-3 {too short a record fails} -body {
+    periodic_window logistic_step {3.83} 0.3 100 20 1e-6 0 1
+} -returnCodes error -result {periodic_window: 20 states, a periodic fit needs 32}
