@@ -64,11 +64,14 @@ module model_bench;
       end
 
   // held samples of the nominal copy against every DAC level, over its bits
+  real referred;
+
   always @(posedge clk)
     if (done[0] === 1'b1 && held_count < bits_wanted) begin
       #1;
+      referred = nominal.held - nominal.offset;
       for (int level = 0; level < 16; level++)
-        if (nominal.held - nominal.offset > nominal.vth[level]) above[level]++;
+        if (referred > nominal.vth[level]) above[level]++;
       held_count++;
     end
 
