@@ -41,7 +41,7 @@ check:
 
 # the model bench at tt: trim and record of extracted block 1, fit, then the model in Icarus
 demo: build
-	@echo "demo: model bench at tt, about 7 minutes on one core (trim and 600-cycle record of block 1, fit, 65,536 bits of the model)"
+	@echo "demo: model bench at tt, about 10 minutes on one core (trim and 600-cycle record of block 1, fit, 65,536 bits of the model, two channels through the dual's logic)"
 	@signoff sim signoff/tanseed.toml model --corner tt --out $(BUILD)/demo > $(BUILD)/demo.log 2>&1 \
 	    || { tail -n 20 $(BUILD)/demo.log; exit 1; }
 	@tclsh tools/demo.tcl $(BUILD)/demo/spec/model/tt

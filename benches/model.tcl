@@ -638,6 +638,8 @@ try {
         }
     }
     set worse [expr {max(abs($lag(uncoupled,bit)), abs($lag(coupled,bit)))}]
+
+    # BIT at the limit over the health test's other lags
     set largest {0 0.0}
     for {set distance 2} {$distance <= $dual_lags} {incr distance} {
         set value [lag_correlation [list $dual(coupled,bit)] $distance]
