@@ -1,11 +1,8 @@
 `timescale 1ns / 1fs
 
-// Harness of the model bench's two-channel runs, from the same parameter file
-// as model_bench. Two calibrated pairs run through the dual's logic and its
-// health test, one with the channels uncoupled and one with the cross term
-// +coupling=K. Two window pairs run without logic: a channel whose map is moved
-// by +window_parameter=NAME +window_value=V, beside a chaotic partner, again
-// uncoupled and at +coupling=K.
+// Two-channel runs of the model bench: calibrated pairs through the dual's
+// logic and its health test, uncoupled and at the cross term +coupling=K, and
+// pairs of a channel moved into a periodic window beside a chaotic partner.
 module dual_bench;
 
   localparam real PERIOD = 500.0;
