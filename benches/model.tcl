@@ -41,12 +41,12 @@ if {[info exists env(TANSEED_HEALTH_BITS)]} {
 set dual_lags 16
 
 # The window channel's map is moved by scaling the follower's pulse-width term
-# in the root of the distance below the switch point, in steps of 0.5%, nearest
-# first, up to half of it. A smaller term flattens the map's minimum, which the
-# fit's corner at the switch point otherwise keeps steep. The first value whose
-# noise-free orbit from the start state settles within 10 uV on a loop of
+# linear in the distance below the switch point, in steps of 0.5%, nearest
+# first, up to half of it. A smaller term flattens the follower branch, which
+# the fit's corner at the switch point otherwise keeps steep. The first value
+# whose noise-free orbit from the start state settles within 10 uV on a loop of
 # period 16 or less inside the fitted range is taken.
-set window_parameter follower_width1
+set window_parameter follower_width2
 set window_steps 100
 set window_step 0.005
 
