@@ -70,7 +70,7 @@ health-long: build
 	    TANSEED_HEALTH_BITS=1048576 signoff sim signoff/tanseed.toml model --corner $$corner \
 	        --out $(BUILD)/health-long-$$corner > $(BUILD)/health-long-$$corner.log 2>&1 \
 	        || { tail -n 20 $(BUILD)/health-long-$$corner.log; exit 1; }; \
-	    grep -E '^(bit_|health_|channel_|coupling_k|model_lyapunov|state_noise_uv) ' \
+	    grep -E '^(bit_|health_|channel_|coupling_k|model_lyapunov|state_noise_uv)' \
 	        $(BUILD)/health-long-$$corner/spec/model/$$corner/command.log; \
 	    grep -E '^row model_(bit_lag1|health_alarms)' $(BUILD)/health-long-$$corner.log; \
 	done
