@@ -369,3 +369,13 @@ Check over its CPU budget with Tanseed Dual
 -------------------------------------------
 
 Tanseed Dual's whole circuit takes about 65 CPU-minutes a mismatch sample (129.4 for the two samples that signoff needs at the least, ``make dual-circuit`` on 7a279be), against the 50 expected for one, so it can't be part of a 190 CPU-minute check. It runs outside the check, and its rows stand in signoff/pending with their figures. The coupling bench, planned at about 2.7 minutes a run, took 3.5 to 5.4, since two asynchronous multivibrators with their shared bias cost about as much a cycle of channel A as two orbit records. Looser tolerances were tried on it at tt in copies of the project: at reltol 1e-3 a run stopped on a collapsed time step and another fitted a non-chaotic map, and at 3e-4 a run fitted an exponent of -0.018, so the bench keeps the project's reltol of 1e-4. The sign-off run on 7a279be then took 220.6 CPU-minutes, with other runs on the machine, and signoff/pending keeps the budget open.
+
+Window channel found no loop at fast
+------------------------------------
+
+The model bench moves one channel's map into a periodic window, by scaling one term of the fitted map in 0.5% steps until the noise-free orbit settles on a loop of period 16 or less. The first choice, the follower width's term in the root of the distance below the switch point, found a period-6 loop at 0.68 and 0.74 of the fitted term at tt and slow, but the fast fit holds that term at -14.8 (with 2045 for the term linear in the distance), so scaling it up to half either way found no loop and the bench stopped. Scaled by the same rule on the three fitted models, the Md branch's rate and step, the follower's offset, the square-law width and its threshold found no loop at any corner. The bench now scales the follower width's term linear in the distance, positive at every corner, which found loops at 0.90, 0.87 and 0.92 of the fitted term at tt, slow and fast.
+
+Model bench over its CPU budget on a shared machine
+----------------------------------------------------
+
+The two channels add about 65 s to the model bench at every corner (55 to 71 s of Icarus for 65,536 bits of the uncoupled pair and 262,144 of the coupled one, and a few seconds of Tcl for the figures, the state noise deck and the window scan). To make room, the model's noise source draws Box-Muller pairs from Icarus's own seeded generator instead of a 32-bit shift generator in vector operations, its equations are static functions, and the free-run phases are written once a clock. That cut the model's instructions per cycle by 44% (valgrind, one copy over 4,000 clocks) and the one-channel Icarus run at tt from 40 s to 24 to 29 s. Measured with ``/usr/bin/time`` under ``signoff sim`` while other benches shared the machine, the bench took 9.8, 9.3 and 10.1 CPU-minutes at tt, slow and fast, so fast is over the 10 minutes allowed. The bench before the two channels took 11.4 at tt in the same conditions, against the 8.2 to 8.8 measured earlier on a quieter machine, and the 600-cycle record alone took 5.7 to 7.2 minutes in three runs of the same tt deck.
