@@ -81,7 +81,6 @@ test bits-14 {mean and sample deviation} {
         [catch {spread {3}} message] $message
 } {1 1 1 {spread: 1 values, at least two are needed}}
 
-cleanupTests
 
 test bits-16 {autocorrelation at a lag, against lag1 and on constructed sequences} {
     set mixed {1 1 0 1 0 0 0 1 1 1 0 0 1 0 1 1 0 1 1 1}
@@ -97,3 +96,5 @@ test bits-17 {a lag as long as the bits, a constant, or not bits, fails} {
         [catch {lag_correlation {{1 1 1 1}} 1} flat] $flat \
         [catch {lag_correlation {{0 1 2 1}} 1} garbled] $garbled
 } {1 {lag_correlation: 3 bits give 0 pairs at lag 3} 1 {lag_correlation: every bit is 4/4, so the sequence has no variance} 1 {lag_correlation: a sequence holds more than bits}}
+
+cleanupTests

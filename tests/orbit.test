@@ -99,7 +99,6 @@ test orbit-12 {a garbled state fails} -body {
     loop_shares $runs 200 {5}
 } -returnCodes error -result {loop_shares: run 2 holds "0.4x", not a number}
 
-cleanupTests
 
 proc tent {slope x} {
     expr {$slope * min($x, 1.0 - $x)}
@@ -144,3 +143,5 @@ test orbit-window-2 {no window on the grid, and a window outside the bounds pass
 test orbit-window-3 {too short a record fails} -body {
     periodic_window logistic_step {3.83} 0.3 100 20 1e-6 0 1
 } -returnCodes error -result {periodic_window: 20 states, a periodic fit needs 32}
+
+cleanupTests
