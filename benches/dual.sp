@@ -39,7 +39,7 @@ vlong long_src 0 0
 rlong long_src long_in 1k
 xblong long long_in vddd 0 sg13g2_buf_1
 
-xip vdda vddd 0 iref en trim_a0 trim_a1 trim_a2 trim_b0 trim_b1 trim_b2 clk rst_n long bit done range_a range_b
+xip vdda vddd 0 iref en trim_a0 trim_a1 trim_a2 trim_b0 trim_b1 trim_b2 clk rst_n long bit done health range_a range_b
 + code_a0 code_a1 code_a2 code_a3 code_b0 code_b1 code_b2 code_b3 log_strobe_a log_strobe_b
 + log_count_a0 log_count_a1 log_count_a2 log_count_a3 log_count_a4 log_count_a5 log_count_a6 log_count_a7
 + log_count_a8 log_count_a9 log_count_a10 log_count_b0 log_count_b1 log_count_b2 log_count_b3 log_count_b4
@@ -52,6 +52,7 @@ xw_rst rst_n 0 cparasitic c=5f
 xw_long long 0 cparasitic c=5f
 cbit bit 0 50f
 cdone done 0 50f
+chealth health 0 50f
 cranga range_a 0 50f
 crangb range_b 0 50f
 ccodea0 code_a0 0 50f

@@ -1,18 +1,19 @@
 `timescale 1ns / 1ps
 
 // pins_in  = {CLK, RST_N, EN, LONG, BIT_RAW_A, BIT_RAW_B}, CLK in bit 5
-// pins_out = {BIT, DONE, RANGE_A, RANGE_B, CODE_A[3:0], CODE_B[3:0], LOG_STROBE_A, LOG_STROBE_B,
-//             LOG_COUNT_A[10:0], LOG_COUNT_B[10:0]}, BIT in bit 35
+// pins_out = {BIT, DONE, HEALTH, RANGE_A, RANGE_B, CODE_A[3:0], CODE_B[3:0], LOG_STROBE_A, LOG_STROBE_B,
+//             LOG_COUNT_A[10:0], LOG_COUNT_B[10:0]}, BIT in bit 36
 // ngspice's Icarus shim carries at most 32 bits a port and hangs on a wider one, so pins_out
-// leaves in two ports, bits 35 to 18 and 17 to 0. The deck still lists 36 nodes, BIT first.
+// leaves in two ports, bits 36 to 18 and 17 to 0. The deck still lists 37 nodes, BIT first.
 module calibrator_dual_cosim (
   input  wire [5:0]   pins_in,
-  output wire [35:18] pins_out_high,
+  output wire [36:18] pins_out_high,
   output wire [17:0]  pins_out_low
 );
 
   wire        bit_out;
   wire        done;
+  wire        health;
   wire        range_a;
   wire        range_b;
   wire [3:0]  code_a;
@@ -31,6 +32,7 @@ module calibrator_dual_cosim (
     .BIT_RAW_B    (pins_in[0]),
     .BIT          (bit_out),
     .DONE         (done),
+    .HEALTH       (health),
     .RANGE_A      (range_a),
     .RANGE_B      (range_b),
     .CODE_A       (code_a),
@@ -41,7 +43,7 @@ module calibrator_dual_cosim (
     .LOG_STROBE_B (log_strobe_b)
   );
 
-  assign {pins_out_high, pins_out_low} = {bit_out, done, range_a, range_b, code_a, code_b,
+  assign {pins_out_high, pins_out_low} = {bit_out, done, health, range_a, range_b, code_a, code_b,
                                           log_strobe_a, log_strobe_b, log_count_a, log_count_b};
 
 endmodule

@@ -5,7 +5,7 @@
 .include dac.spice
 
 .subckt tanseed_dual VDDA VDDD VSS IREF EN TRIM_A0 TRIM_A1 TRIM_A2 TRIM_B0 TRIM_B1 TRIM_B2 CLK RST_N LONG BIT DONE
-+ RANGE_A RANGE_B CODE_A0 CODE_A1 CODE_A2 CODE_A3 CODE_B0 CODE_B1 CODE_B2 CODE_B3 LOG_STROBE_A LOG_STROBE_B
++ HEALTH RANGE_A RANGE_B CODE_A0 CODE_A1 CODE_A2 CODE_A3 CODE_B0 CODE_B1 CODE_B2 CODE_B3 LOG_STROBE_A LOG_STROBE_B
 + LOG_COUNT_A0 LOG_COUNT_A1 LOG_COUNT_A2 LOG_COUNT_A3 LOG_COUNT_A4 LOG_COUNT_A5 LOG_COUNT_A6 LOG_COUNT_A7
 + LOG_COUNT_A8 LOG_COUNT_A9 LOG_COUNT_A10 LOG_COUNT_B0 LOG_COUNT_B1 LOG_COUNT_B2 LOG_COUNT_B3 LOG_COUNT_B4
 + LOG_COUNT_B5 LOG_COUNT_B6 LOG_COUNT_B7 LOG_COUNT_B8 LOG_COUNT_B9 LOG_COUNT_B10 OSC_A OSC_B
@@ -56,17 +56,17 @@ xbosca OSC_A OSC_LA VDDD VSS sg13g2_buf_1
 xloscb OSC_HB OSC_LB VDDA VDDD VSS level_down
 xboscb OSC_B OSC_LB VDDD VSS sg13g2_buf_1
 
-* calibrator: pins_in = {CLK, RST_N, EN, LONG, BIT_RAW_A, BIT_RAW_B}, pins_out = {BIT, DONE, RANGE_A, RANGE_B,
+* calibrator: pins_in = {CLK, RST_N, EN, LONG, BIT_RAW_A, BIT_RAW_B}, pins_out = {BIT, DONE, HEALTH, RANGE_A, RANGE_B,
 * CODE_A[3:0], CODE_B[3:0], LOG_STROBE_A, LOG_STROBE_B, LOG_COUNT_A[10:0], LOG_COUNT_B[10:0]}
 aclk [CLK] [dclk] tanseed_clock_to_logic
 aadc [RST_N EN LONG BIT_RAW_A BIT_RAW_B] [drst den dlong drawa drawb] tanseed_to_logic
 acal [dclk drst den dlong drawa drawb]
-+ [dbit ddone dranga drangb dca3 dca2 dca1 dca0 dcb3 dcb2 dcb1 dcb0 dstba dstbb
++ [dbit ddone dhealth dranga drangb dca3 dca2 dca1 dca0 dcb3 dcb2 dcb1 dcb0 dstba dstbb
 + dna10 dna9 dna8 dna7 dna6 dna5 dna4 dna3 dna2 dna1 dna0 dnb10 dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0]
 + tanseed_dual_calibrator
-adac [dbit ddone dranga drangb dca3 dca2 dca1 dca0 dcb3 dcb2 dcb1 dcb0 dstba dstbb
+adac [dbit ddone dhealth dranga drangb dca3 dca2 dca1 dca0 dcb3 dcb2 dcb1 dcb0 dstba dstbb
 + dna10 dna9 dna8 dna7 dna6 dna5 dna4 dna3 dna2 dna1 dna0 dnb10 dnb9 dnb8 dnb7 dnb6 dnb5 dnb4 dnb3 dnb2 dnb1 dnb0]
-+ [BIT DONE RANGE_A RANGE_B CA3_D CA2_D CA1_D CA0_D CB3_D CB2_D CB1_D CB0_D LOG_STROBE_A LOG_STROBE_B
++ [BIT DONE HEALTH RANGE_A RANGE_B CA3_D CA2_D CA1_D CA0_D CB3_D CB2_D CB1_D CB0_D LOG_STROBE_A LOG_STROBE_B
 + LOG_COUNT_A10 LOG_COUNT_A9 LOG_COUNT_A8 LOG_COUNT_A7 LOG_COUNT_A6 LOG_COUNT_A5 LOG_COUNT_A4 LOG_COUNT_A3
 + LOG_COUNT_A2 LOG_COUNT_A1 LOG_COUNT_A0 LOG_COUNT_B10 LOG_COUNT_B9 LOG_COUNT_B8 LOG_COUNT_B7 LOG_COUNT_B6
 + LOG_COUNT_B5 LOG_COUNT_B4 LOG_COUNT_B3 LOG_COUNT_B2 LOG_COUNT_B1 LOG_COUNT_B0] tanseed_to_analog

@@ -63,7 +63,7 @@ proc dual_shell_run {} {
 
     set logic {}
     set analog {}
-    for {set pin 35} {$pin >= 0} {incr pin -1} {
+    for {set pin 36} {$pin >= 0} {incr pin -1} {
         lappend logic d$pin
         lappend analog p$pin
     }
@@ -95,13 +95,13 @@ proc dual_shell_run {} {
 proc dual_shell_word {record time} {
     set times [dict get $record time]
     set bits {}
-    for {set pin 35} {$pin >= 0} {incr pin -1} {
+    for {set pin 36} {$pin >= 0} {incr pin -1} {
         set value [lindex [values_at $times [dict get $record p$pin] [list $time]] 0]
         lappend bits [expr {[undecided $value 1.2] ? "x" : $value > 0.6 ? 1 : 0}]
     }
     set fields {}
     set first 0
-    foreach width {1 1 1 1 4 4 1 1 11 11} {
+    foreach width {1 1 1 1 1 4 4 1 1 11 11} {
         lappend fields [join [lrange $bits $first [expr {$first + $width - 1}]] {}]
         incr first $width
     }
@@ -120,10 +120,10 @@ test cosim-3 {the dual shell's four strobes come at the search's own times} -bod
 test cosim-4 {after the second step each channel's code, strobe and count sit in their documented pins} -body {
     set record [dual_shell_run]
     dual_shell_word $record [expr {[lindex [dual_shell_strobes $record] 1] + 100e-9}]
-} -result {0 0 0 0 1110 1010 1 1 00000010000 00000000000}
+} -result {0 0 0 0 0 1110 1010 1 1 00000010000 00000000000}
 
-test cosim-5 {after DONE channel A sits at code 15 with its RANGE, channel B at code 8, and BIT is 1} -body {
+test cosim-5 {after DONE channel A sits at code 15 with its RANGE, channel B at code 8, BIT is 1, and HEALTH stays low with LONG low} -body {
     dual_shell_word [dual_shell_run] 39.9e-6
-} -result {1 1 1 0 1111 1000 0 0 00000010000 00000000000}
+} -result {1 1 0 1 0 1111 1000 0 0 00000010000 00000000000}
 
 cleanupTests
