@@ -9,17 +9,20 @@ if {![info exists env(SIGNOFF_DIR)]} {
 set folder [file normalize $env(SIGNOFF_DIR)]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
-# top module, sources and figure of each bench
-set benches {
-    calibrator_tb {rtl/calibrator.sv model/tanseed_model.sv tb/calibrator_tb.sv} failures
-    reset_test    {rtl/calibrator.sv model/tanseed_model.sv tb/reset_test.sv}    reset_unknowns
-    calibrator_dual_tb {rtl/calibrator.sv rtl/calibrator_dual.sv model/tanseed_model.sv tb/calibrator_dual_tb.sv} dual_failures
-    dual_reset_test    {rtl/calibrator.sv rtl/calibrator_dual.sv model/tanseed_model.sv tb/dual_reset_test.sv}    dual_reset_unknowns
-}
+# top module, sources, figure and plusargs of each bench
+set dual {rtl/health_limits.sv rtl/health_test.sv rtl/health_agreement.sv rtl/calibrator.sv rtl/calibrator_dual.sv}
+set benches [list \
+    calibrator_tb {rtl/calibrator.sv model/tanseed_model.sv tb/calibrator_tb.sv} failures {} \
+    reset_test    {rtl/calibrator.sv model/tanseed_model.sv tb/reset_test.sv}    reset_unknowns {} \
+    calibrator_dual_tb [list {*}$dual model/tanseed_model.sv tb/calibrator_dual_tb.sv] dual_failures {} \
+    dual_reset_test    [list {*}$dual model/tanseed_model.sv tb/dual_reset_test.sv]    dual_reset_unknowns {} \
+    health_tb          [list {*}$dual model/tanseed_model.sv tb/health_tb.sv]          health_failures \
+        [list +orbit=[file join $root tests cases period6_orbit.txt]] \
+]
 
 set figures {}
 set errors {}
-foreach {top sources figure} $benches {
+foreach {top sources figure arguments} $benches {
     set image [file join $folder $top.vvp]
     set log [file join $folder $top.log]
     set paths [lmap source $sources {file join $root $source}]
@@ -31,7 +34,7 @@ foreach {top sources figure} $benches {
 
     # vvp exits 0 after $finish even when checks failed, so the figure line is
     # read as well as the status
-    set status [catch {exec vvp -n $image >& $log}]
+    set status [catch {exec vvp -n $image {*}$arguments >& $log}]
     set channel [open $log]
     set text [string trimright [read $channel]]
     close $channel

@@ -5,6 +5,11 @@ include $(dir $(lastword $(MAKEFILE_LIST)))config.mk
 export DESIGN_NAME = calibrator_dual
 export DESIGN_NICKNAME = calibrator_dual
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/calibrator.sv $(DESIGN_DIR)/../rtl/calibrator_dual.sv
+# The package comes first, before the modules that import it. Yosys' own
+# Verilog reader takes no package import in a module header, so slang reads
+# the dual.
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/health_limits.sv $(DESIGN_DIR)/../rtl/health_test.sv \
+	$(DESIGN_DIR)/../rtl/health_agreement.sv $(DESIGN_DIR)/../rtl/calibrator.sv $(DESIGN_DIR)/../rtl/calibrator_dual.sv
 export SDC_FILE = $(DESIGN_DIR)/constraint_dual.sdc
 export CALIBRATOR_SDC = $(DESIGN_DIR)/constraint_dual.sdc

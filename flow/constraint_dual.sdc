@@ -31,9 +31,9 @@ set_output_delay {*}$outside -min 0 [all_outputs]
 
 # RST_N and EN are asynchronous to CLK and reach both channels. Each channel
 # resynchronises them by two registers, so their release needs no recovery or removal
-# check, and EN also reaches DONE and BIT through gates. Every path from them is
-# bounded to half a period instead, and the input delay only gives the bound a clock
-# to start from.
+# check, and EN also reaches DONE and BIT through gates and the health tests through
+# their run enable. Every path from them is bounded to half a period instead, and the
+# input delay only gives the bound a clock to start from.
 set asynchronous [get_ports {RST_N EN}]
 set_input_delay 0 -clock CLK $asynchronous
 set_max_delay -ignore_clock_latency -from $asynchronous [expr {0.5 * $clk_period}]

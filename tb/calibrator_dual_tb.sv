@@ -2,6 +2,8 @@
 
 module calibrator_dual_tb;
 
+  import health_limits::*;
+
   localparam real PERIOD = 500.0;
 
   logic             clk = 1'b0;
@@ -11,6 +13,7 @@ module calibrator_dual_tb;
   wire  [1:0]       raw;
   logic             bit_out;
   logic             done;
+  logic             health;
   wire  [1:0]       range_flag;
   wire  [1:0][3:0]  code;
   wire  [1:0][10:0] log_count;
@@ -18,12 +21,12 @@ module calibrator_dual_tb;
   wire  [1:0]       osc;
 
   // index 0 is channel A, index 1 channel B
-  wire [35:0] outputs = {bit_out, done, range_flag[0], range_flag[1], code[0], code[1],
+  wire [36:0] outputs = {bit_out, done, health, range_flag[0], range_flag[1], code[0], code[1],
                          log_strobe[0], log_strobe[1], log_count[0], log_count[1]};
 
   calibrator_dual dut (
     .CLK(clk), .RST_N(rst_n), .EN(en), .LONG(long_pin), .BIT_RAW_A(raw[0]), .BIT_RAW_B(raw[1]),
-    .BIT(bit_out), .DONE(done), .RANGE_A(range_flag[0]), .RANGE_B(range_flag[1]),
+    .BIT(bit_out), .DONE(done), .HEALTH(health), .RANGE_A(range_flag[0]), .RANGE_B(range_flag[1]),
     .CODE_A(code[0]), .CODE_B(code[1]), .LOG_COUNT_A(log_count[0]), .LOG_COUNT_B(log_count[1]),
     .LOG_STROBE_A(log_strobe[0]), .LOG_STROBE_B(log_strobe[1])
   );
@@ -174,15 +177,18 @@ module calibrator_dual_tb;
     end
   end
 
-  // DONE and BIT on every clock edge
+  // DONE, BIT and HEALTH on every clock edge
   // A search counts as ended once the bench has followed its fourth step;
-  // EN or RST_N low ends that. BIT must be the exclusive-or of the two
+  // EN or RST_N low ends that. DONE then follows until HEALTH, which only the
+  // cases that allow it may raise. BIT must be the exclusive-or of the two
   // decisions that the channels sampled at the last falling edge.
   bit         watch_combined = 0;
+  bit         allow_health = 0;
   logic [1:0] ended = 2'b00;
   logic [1:0] sampled = 2'b00;
   int         done_errors = 0;
   int         bit_errors = 0;
+  int         health_errors = 0;
 
   always @(en or rst_n)
     if (en !== 1'b1 || rst_n !== 1'b1) ended = 2'b00;
@@ -192,7 +198,8 @@ module calibrator_dual_tb;
   always @(clk) begin
     #2;
     if (watch_combined) begin
-      if (done !== (en === 1'b1 && ended == 2'b11)) done_errors++;
+      if (done !== (en === 1'b1 && ended == 2'b11 && health === 1'b0)) done_errors++;
+      if (health !== 1'b0 && !allow_health) health_errors++;
       if (bit_out !== ((done === 1'b1) ? sampled[0] ^ sampled[1] : 1'b0)) bit_errors++;
     end
   end
@@ -202,6 +209,8 @@ module calibrator_dual_tb;
   int    case_failed;
   int    case_done_errors;
   int    case_bit_errors;
+  int    case_health_errors;
+  int    health_clocks = 0;
   string summary [$];
 
   task automatic begin_case(input string name);
@@ -209,17 +218,23 @@ module calibrator_dual_tb;
     case_failed = failed;
     case_done_errors = done_errors;
     case_bit_errors = bit_errors;
+    case_health_errors = health_errors;
+    health_clocks = 0;
   endtask
 
   task automatic end_case(input int samples);
     string count;
     string ended_at [2];
     string clocks;
+    string health_text;
+    health_text = "-";
     check(done_errors == case_done_errors,
           $sformatf("%s: DONE differs from both searches ended %0d times", case_name, done_errors - case_done_errors));
     check(bit_errors == case_bit_errors,
           $sformatf("%s: BIT differs from the exclusive-or of the sampled decisions %0d times", case_name,
                     bit_errors - case_bit_errors));
+    check(health_errors == case_health_errors,
+          $sformatf("%s: HEALTH high on %0d clock edges", case_name, health_errors - case_health_errors));
     count = "-";
     clocks = "-";
     if (samples > 0) count.itoa(samples);
@@ -228,8 +243,9 @@ module calibrator_dual_tb;
       if (samples > 0 && !$isunknown(result[channel])) ended_at[channel] = $sformatf("%0d", result[channel]);
     end
     if (samples > 0 && done_clocks[0] > 0) clocks.itoa(done_clocks[0]);
-    summary.push_back($sformatf("  %-28s %5s %6s %6s %4b %4b %12s %7d", case_name, count, ended_at[0], ended_at[1],
-                                range_flag[0], range_flag[1], clocks, failed - case_failed));
+    if (health_clocks > 0) health_text.itoa(health_clocks);
+    summary.push_back($sformatf("  %-28s %5s %6s %6s %4b %4b %12s %6s %7d", case_name, count, ended_at[0],
+                                ended_at[1], range_flag[0], range_flag[1], clocks, health_text, failed - case_failed));
   endtask
 
   // stimulus helpers
@@ -240,12 +256,12 @@ module calibrator_dual_tb;
     rst_n = 1'b0;
     long_pin = long_value;
     #1;
-    check(!$isunknown(outputs) && outputs == 36'd0, "outputs not cleared at once by RST_N");
+    check(!$isunknown(outputs) && outputs == 37'd0, "outputs not cleared at once by RST_N");
     stray = 0;
     repeat (3) begin
       @(posedge clk);
       #1;
-      if (outputs !== 36'd0) stray++;
+      if (outputs !== 37'd0) stray++;
     end
     check(stray == 0, "outputs left the reset state while RST_N was low");
   endtask
@@ -282,7 +298,7 @@ module calibrator_dual_tb;
     repeat (clocks) begin
       @(posedge clk);
       #1;
-      if (outputs !== 36'd0) errors++;
+      if (outputs !== 37'd0) errors++;
     end
     check(errors == 0, $sformatf("%s: not held in the reset state while EN low", name));
   endtask
@@ -420,6 +436,30 @@ module calibrator_dual_tb;
     check(log_strobe === 2'b00, $sformatf("%s: LOG_STROBE longer than one clock", name));
   endtask
 
+  // decisions from DONE to HEALTH, which must come within limit of them and
+  // hold DONE and BIT low from then on
+
+  task automatic wait_health(input int limit, input int linger, input string name);
+    int clocks;
+    int wrong;
+    clocks = 0;
+    wrong = 0;
+    health_clocks = 0;
+    while (health !== 1'b1 && clocks < limit) begin
+      @(posedge clk);
+      #2;
+      clocks++;
+    end
+    check(health === 1'b1, $sformatf("%s: no HEALTH within %0d decisions after DONE", name, limit));
+    if (health === 1'b1) health_clocks = clocks;
+    repeat (linger) begin
+      @(posedge clk);
+      #2;
+      if (health !== 1'b1 || done !== 1'b0 || bit_out !== 1'b0) wrong++;
+    end
+    check(wrong == 0, $sformatf("%s: %0d clocks after HEALTH with HEALTH low or DONE or BIT high", name, wrong));
+  endtask
+
   // BIT over some clocks while DONE; the exclusive-or itself is watched above
   task automatic check_bits(input int clocks, input bit varied, input string name);
     int low;
@@ -462,7 +502,7 @@ module calibrator_dual_tb;
     release_reset();
     repeat (12) @(posedge clk);
     #1;
-    check(outputs === 36'd0, "outputs not in the reset state with EN low");
+    check(outputs === 37'd0, "outputs not in the reset state with EN low");
     watch_combined = 1;
     end_case(0);
 
@@ -591,12 +631,28 @@ module calibrator_dual_tb;
     check_bits(32, 1, "A's levels below its B");
     end_case(16);
 
+    // channel B dead with 1,024 samples: B ends at code 0, its constant
+    // decisions raise HEALTH within one window, and DONE drops then
+    begin_case("B dead, long");
+    place_median(0, 7.5);
+    set_levels(1, 3.0);
+    allow_health = 1;
+    start_reset(1'b1);
+    release_reset();
+    follow_search(1024, 40, "B dead, long");
+    check_end(0, 1024, "B dead, long");
+    check(result[1] === 4'd0, $sformatf("B dead, long: CODE_B %0d", result[1]));
+    check(range_flag === 2'b10, $sformatf("B dead, long: RANGE_A %b, RANGE_B %b", range_flag[0], range_flag[1]));
+    wait_health(PROPORTION_WINDOW, 16, "B dead, long");
+    end_case(1024);
+
     // RANGE clears with EN
     begin_case("RANGE cleared by EN");
     drop_enable();
     repeat (3) @(posedge clk);
     #1;
     check(range_flag === 2'b00, "RANGE_A or RANGE_B still high with EN low");
+    check(health === 1'b1, "HEALTH cleared by EN low");
     end_case(0);
 
     check(unknowns == 0, $sformatf("%0d unknown output samples after reset, first at %0.0f ns",
@@ -616,8 +672,8 @@ module calibrator_dual_tb;
     end
     $display("");
     $display("calibrator_dual around two copies of tanseed_model, %0d held samples of B in each", held_count());
-    $display("  %-28s %5s %6s %6s %4s %4s %12s %7s", "case", "N", "CODE_A", "CODE_B", "RA", "RB", "DONE clocks",
-             "failed");
+    $display("  %-28s %5s %6s %6s %4s %4s %12s %6s %7s", "case", "N", "CODE_A", "CODE_B", "RA", "RB", "DONE clocks",
+             "HEALTH", "failed");
     foreach (summary[i]) $display("%s", summary[i]);
     $display("%0d checks passed, %0d failed", passed, failed);
     $display("logic.dual_failures = %0d", failed);

@@ -5,13 +5,14 @@ module dual_reset_lane (
   input  logic        RST_N,
   input  logic        EN,
   input  logic        LONG,
-  output logic [35:0] OUTPUTS
+  output logic [36:0] OUTPUTS
 );
 
   logic        raw_a;
   logic        raw_b;
   logic        bit_out;
   logic        done;
+  logic        health;
   logic        range_a;
   logic        range_b;
   logic [3:0]  code_a;
@@ -25,14 +26,14 @@ module dual_reset_lane (
 
   calibrator_dual dut (
     .CLK(CLK), .RST_N(RST_N), .EN(EN), .LONG(LONG), .BIT_RAW_A(raw_a), .BIT_RAW_B(raw_b),
-    .BIT(bit_out), .DONE(done), .RANGE_A(range_a), .RANGE_B(range_b), .CODE_A(code_a), .CODE_B(code_b),
+    .BIT(bit_out), .DONE(done), .HEALTH(health), .RANGE_A(range_a), .RANGE_B(range_b), .CODE_A(code_a), .CODE_B(code_b),
     .LOG_COUNT_A(log_count_a), .LOG_COUNT_B(log_count_b), .LOG_STROBE_A(log_strobe_a), .LOG_STROBE_B(log_strobe_b)
   );
 
   tanseed_model model_a (.CLK(CLK), .EN(EN), .CODE(code_a), .BIT_RAW(raw_a), .OSC(osc_a));
   tanseed_model model_b (.CLK(CLK), .EN(EN), .CODE(code_b), .BIT_RAW(raw_b), .OSC(osc_b));
 
-  assign OUTPUTS = {bit_out, done, range_a, range_b, code_a, code_b, log_strobe_a, log_strobe_b,
+  assign OUTPUTS = {bit_out, done, health, range_a, range_b, code_a, code_b, log_strobe_a, log_strobe_b,
                     log_count_a, log_count_b};
 
 endmodule
@@ -54,8 +55,8 @@ module dual_reset_test;
   logic long_high = 1'bx;
   bit   clock_on = 0;
 
-  logic [35:0] disabled_outputs;
-  logic [35:0] enabled_outputs;
+  logic [36:0] disabled_outputs;
+  logic [36:0] enabled_outputs;
 
   // EN low with LONG high, and EN high with LONG low
   dual_reset_lane disabled (.CLK(clk), .RST_N(rst_n), .EN(en_low), .LONG(long_high), .OUTPUTS(disabled_outputs));
@@ -70,10 +71,10 @@ module dual_reset_test;
   realtime first_unknown = 0;
   int      strobes = 0;
 
-  function automatic int unknown_bits(input logic [35:0] value);
+  function automatic int unknown_bits(input logic [36:0] value);
     int count;
     count = 0;
-    for (int i = 0; i < 36; i++)
+    for (int i = 0; i < 37; i++)
       if ($isunknown(value[i])) count++;
     return count;
   endfunction
@@ -128,7 +129,7 @@ module dual_reset_test;
     if (looks < 2 * (HELD + WATCHED) || strobes == 0)
       $fatal(1, "dual reset test: %0d looks and %0d strobes, the watch did not run as planned", looks, strobes);
 
-    $display("dual reset test: %0d looks at 36 outputs of each lane over %0d clocks after the release", looks, WATCHED);
+    $display("dual reset test: %0d looks at 37 outputs of each lane over %0d clocks after the release", looks, WATCHED);
     $display("  EN low, LONG high    %0d unknown bits", disabled_unknowns);
     $display("  EN high, LONG low    %0d unknown bits", enabled_unknowns);
     if (unknowns > 0) $display("  first unknown at %0.0f ns", first_unknown);
