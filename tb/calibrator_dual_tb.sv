@@ -439,19 +439,20 @@ module calibrator_dual_tb;
   // decisions from DONE to HEALTH, which must come within limit of them and
   // hold DONE and BIT low from then on
 
+  int done_cycle = 0;
+
+  always @(posedge done) done_cycle = cycle;
+
   task automatic wait_health(input int limit, input int linger, input string name);
-    int clocks;
     int wrong;
-    clocks = 0;
     wrong = 0;
     health_clocks = 0;
-    while (health !== 1'b1 && clocks < limit) begin
+    while (health !== 1'b1 && cycle - done_cycle < limit) begin
       @(posedge clk);
       #2;
-      clocks++;
     end
     check(health === 1'b1, $sformatf("%s: no HEALTH within %0d decisions after DONE", name, limit));
-    if (health === 1'b1) health_clocks = clocks;
+    if (health === 1'b1) health_clocks = cycle - done_cycle;
     repeat (linger) begin
       @(posedge clk);
       #2;
