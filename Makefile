@@ -17,9 +17,12 @@ $(BUILD)/cosim/calibrator_cosim.vvp: rtl/calibrator.sv rtl/calibrator_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ rtl/calibrator.sv rtl/calibrator_cosim.sv
 
-$(BUILD)/cosim/calibrator_dual_cosim.vvp: rtl/calibrator.sv rtl/calibrator_dual.sv rtl/calibrator_dual_cosim.sv
+DUAL_SOURCES = rtl/health_limits.sv rtl/health_window.sv rtl/health_test.sv rtl/health_agreement.sv \
+	rtl/calibrator.sv rtl/calibrator_dual.sv rtl/calibrator_dual_cosim.sv
+
+$(BUILD)/cosim/calibrator_dual_cosim.vvp: $(DUAL_SOURCES)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ rtl/calibrator.sv rtl/calibrator_dual.sv rtl/calibrator_dual_cosim.sv
+	iverilog -g2012 -o $@ $(DUAL_SOURCES)
 
 $(LAYOUT): layout/multivibrator.py spice/multivibrator.spice
 	mkdir -p $(dir $@)

@@ -10,7 +10,7 @@ set folder [file normalize $env(SIGNOFF_DIR)]
 set root [file dirname [file dirname [file normalize [info script]]]]
 
 # top module, sources, figure and plusargs of each bench
-set dual {rtl/health_limits.sv rtl/health_test.sv rtl/health_agreement.sv rtl/calibrator.sv rtl/calibrator_dual.sv}
+set dual {rtl/health_limits.sv rtl/health_window.sv rtl/health_test.sv rtl/health_agreement.sv rtl/calibrator.sv rtl/calibrator_dual.sv}
 set benches [list \
     calibrator_tb {rtl/calibrator.sv model/tanseed_model.sv tb/calibrator_tb.sv} failures {} \
     reset_test    {rtl/calibrator.sv model/tanseed_model.sv tb/reset_test.sv}    reset_unknowns {} \

@@ -86,19 +86,28 @@ module calibrator_dual
   logic alarm_b;
   logic alarm_bit;
   logic alarm_agreement;
+  logic [$clog2(LONG_WINDOW)-1:0] position;
 
   assign testing = done_a & done_b & long_steps;
+
+  health_window window (
+    .CLK      (CLK),
+    .RESET_N  (reset_n),
+    .RUN      (testing),
+    .POSITION (position)
+  );
 
   health_test #(
     .REPETITION_CUTOFF (REPETITION_CUTOFF_CHANNEL),
     .PROPORTION_CUTOFF (PROPORTION_CUTOFF_CHANNEL),
     .CHANNEL           (1'b1)
   ) health_a (
-    .CLK     (CLK),
-    .RESET_N (reset_n),
-    .RUN     (testing),
-    .SAMPLE  (bit_a),
-    .ALARM   (alarm_a)
+    .CLK      (CLK),
+    .RESET_N  (reset_n),
+    .RUN      (testing),
+    .POSITION (position),
+    .SAMPLE   (bit_a),
+    .ALARM    (alarm_a)
   );
 
   health_test #(
@@ -106,11 +115,12 @@ module calibrator_dual
     .PROPORTION_CUTOFF (PROPORTION_CUTOFF_CHANNEL),
     .CHANNEL           (1'b1)
   ) health_b (
-    .CLK     (CLK),
-    .RESET_N (reset_n),
-    .RUN     (testing),
-    .SAMPLE  (bit_b),
-    .ALARM   (alarm_b)
+    .CLK      (CLK),
+    .RESET_N  (reset_n),
+    .RUN      (testing),
+    .POSITION (position),
+    .SAMPLE   (bit_b),
+    .ALARM    (alarm_b)
   );
 
   health_test #(
@@ -118,17 +128,19 @@ module calibrator_dual
     .PROPORTION_CUTOFF (PROPORTION_CUTOFF_BIT),
     .CHANNEL           (1'b0)
   ) health_bit (
-    .CLK     (CLK),
-    .RESET_N (reset_n),
-    .RUN     (testing),
-    .SAMPLE  (bit_a ^ bit_b),
-    .ALARM   (alarm_bit)
+    .CLK      (CLK),
+    .RESET_N  (reset_n),
+    .RUN      (testing),
+    .POSITION (position),
+    .SAMPLE   (bit_a ^ bit_b),
+    .ALARM    (alarm_bit)
   );
 
   health_agreement agreement (
     .CLK      (CLK),
     .RESET_N  (reset_n),
     .RUN      (testing),
+    .POSITION (position),
     .SAMPLE_A (bit_a),
     .SAMPLE_B (bit_b),
     .ALARM    (alarm_agreement)

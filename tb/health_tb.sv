@@ -68,13 +68,17 @@ module health_tb;
   logic channel_alarm;
   logic bit_alarm;
   logic agreement_alarm;
+  logic [$clog2(LONG_WINDOW)-1:0] unit_position;
+
+  health_window window_unit (.CLK(clk), .RESET_N(unit_reset_n), .RUN(unit_run), .POSITION(unit_position));
 
   health_test #(
     .REPETITION_CUTOFF (REPETITION_CUTOFF_CHANNEL),
     .PROPORTION_CUTOFF (PROPORTION_CUTOFF_CHANNEL),
     .CHANNEL           (1'b1)
   ) channel_unit (
-    .CLK(clk), .RESET_N(unit_reset_n), .RUN(unit_run), .SAMPLE(unit_sample), .ALARM(channel_alarm)
+    .CLK(clk), .RESET_N(unit_reset_n), .RUN(unit_run), .POSITION(unit_position),
+    .SAMPLE(unit_sample), .ALARM(channel_alarm)
   );
 
   health_test #(
@@ -82,11 +86,13 @@ module health_tb;
     .PROPORTION_CUTOFF (PROPORTION_CUTOFF_BIT),
     .CHANNEL           (1'b0)
   ) bit_unit (
-    .CLK(clk), .RESET_N(unit_reset_n), .RUN(unit_run), .SAMPLE(unit_sample), .ALARM(bit_alarm)
+    .CLK(clk), .RESET_N(unit_reset_n), .RUN(unit_run), .POSITION(unit_position),
+    .SAMPLE(unit_sample), .ALARM(bit_alarm)
   );
 
   health_agreement agreement_unit (
-    .CLK(clk), .RESET_N(unit_reset_n), .RUN(unit_run), .SAMPLE_A(unit_sample), .SAMPLE_B(unit_partner),
+    .CLK(clk), .RESET_N(unit_reset_n), .RUN(unit_run), .POSITION(unit_position),
+    .SAMPLE_A(unit_sample), .SAMPLE_B(unit_partner),
     .ALARM(agreement_alarm)
   );
 
@@ -246,13 +252,13 @@ module health_tb;
     play(name, CHANNEL_UNIT, expected, "long", 1'b1, first);
   endtask
 
-  // lag counts of the stream's first lag window
+  // lag counts of the stream's first lag window, over the pairs within it
   int lag_counts [1:LAGS];
 
   task automatic count_lags();
     for (int lag = 1; lag <= LAGS; lag++) begin
       lag_counts[lag] = 0;
-      for (int i = LAGS; i < LAGS + LAG_WINDOW; i++)
+      for (int i = lag; i < LAG_WINDOW; i++)
         if (stream[i] == stream[i - lag]) lag_counts[lag]++;
     end
   endtask
@@ -270,10 +276,11 @@ module health_tb;
   endfunction
 
   // A stream whose first lag window holds exactly target agreements at lag
-  // and keeps every other lag inside its band. Each sample of the window is
-  // the one lag earlier, inverted at 1,024 - target seeded places. That chain
-  // also moves the multiples of lag, so single flips that leave the count at
-  // lag alone then pull the other lags back into their bands.
+  // and keeps every other lag inside its band. Each sample of the window from
+  // sample lag on is the one lag earlier, inverted at LAG_WINDOW - lag - target
+  // seeded places. That chain also moves the multiples of lag, so single flips
+  // that leave the count at lag alone then pull the other lags back into their
+  // bands.
   task automatic build_lag_stream(input int lag, input int target, output bit built);
     int margin;
     int delta [1:LAGS];
@@ -282,25 +289,25 @@ module health_tb;
     int start;
     int position;
     bit moved;
-    stream = new[LAGS + LAG_WINDOW + 8];
+    stream = new[LAG_WINDOW + 8];
     partner = new[0];
-    random_bits(0, LAGS);
-    scatter(LAGS, LAG_WINDOW, LAG_WINDOW - target, 1'b1);
-    for (int i = LAGS; i < LAGS + LAG_WINDOW; i++) stream[i] = stream[i - lag] ^ stream[i];
-    random_bits(LAGS + LAG_WINDOW, 8);
+    random_bits(0, lag);
+    scatter(lag, LAG_WINDOW - lag, LAG_WINDOW - lag - target, 1'b1);
+    for (int i = lag; i < LAG_WINDOW; i++) stream[i] = stream[i - lag] ^ stream[i];
+    random_bits(LAG_WINDOW, 8);
 
     margin = 4;
     count_lags();
     current = excess(lag, margin);
     for (int pass = 0; pass < 20 && current > 0; pass++) begin
       moved = 0;
-      start = int'(uniform() * (LAGS + LAG_WINDOW));
-      for (int step = 0; step < LAGS + LAG_WINDOW && current > 0; step++) begin
-        position = (start + step) % (LAGS + LAG_WINDOW);
+      start = int'(uniform() * LAG_WINDOW);
+      for (int step = 0; step < LAG_WINDOW && current > 0; step++) begin
+        position = (start + step) % LAG_WINDOW;
         for (int other = 1; other <= LAGS; other++) begin
           delta[other] = 0;
-          if (position >= LAGS) delta[other] += (stream[position] == stream[position - other]) ? -1 : 1;
-          if (position + other >= LAGS && position + other < LAGS + LAG_WINDOW)
+          if (position >= other) delta[other] += (stream[position] == stream[position - other]) ? -1 : 1;
+          if (position + other < LAG_WINDOW)
             delta[other] += (stream[position + other] == stream[position]) ? -1 : 1;
         end
         if (delta[lag] == 0) begin
@@ -329,7 +336,7 @@ module health_tb;
     string name;
     string row;
     row = $sformatf("  lag %2d, band %0d to %0d, %0d samples:", lag, lag_low(lag), lag_high(lag),
-                    LAGS + LAG_WINDOW + 8);
+                    LAG_WINDOW + 8);
     for (int edge_index = 0; edge_index < 4; edge_index++) begin
       case (edge_index)
         0:       target = lag_low(lag) - 1;
@@ -342,7 +349,7 @@ module health_tb;
       check(built, $sformatf("%s: no stream holds that count with the other lags in their bands", name));
       first = -1;
       if (built)
-        play(name, CHANNEL_UNIT, (target < lag_low(lag) || target > lag_high(lag)) ? LAGS + LAG_WINDOW - 1 : -1,
+        play(name, CHANNEL_UNIT, (target < lag_low(lag) || target > lag_high(lag)) ? LAG_WINDOW - 1 : -1,
              "lag", 1'b0, first);
       if (first < 0) row = {row, $sformatf(" %0d none", target)};
       else row = {row, $sformatf(" %0d at %0d", target, first)};
@@ -699,10 +706,10 @@ module health_tb;
     picked.delete();
     if (channel == 0) foreach (decisions_a[i]) picked.push_back(decisions_a[i]);
     else foreach (decisions_b[i]) picked.push_back(decisions_b[i]);
-    for (int start = LAGS; start + LAG_WINDOW <= picked.size(); start += LAG_WINDOW)
+    for (int start = 0; start + LAG_WINDOW <= picked.size(); start += LAG_WINDOW)
       for (int lag = 1; lag <= LAGS; lag++) begin
         count = 0;
-        for (int i = start; i < start + LAG_WINDOW; i++)
+        for (int i = start + lag; i < start + LAG_WINDOW; i++)
           if (picked[i] == picked[i - lag]) count++;
         if (count < lowest) begin
           lowest = count;
@@ -809,7 +816,7 @@ module health_tb;
     stuck_b = 1;
     prepare(1'b0, 0, 1'b0, 1'b0);
     wait_done("stuck channel, LONG low", 80);
-    watch("stuck channel, LONG low", 2 * (LAGS + LAG_WINDOW) + 64, 0);
+    watch("stuck channel, LONG low", 2 * LAG_WINDOW + 64, 0);
     expect_quiet("stuck channel, LONG low");
     stuck_b = 0;
 
@@ -839,11 +846,11 @@ module health_tb;
       pinning = 1;
       prepare(1'b1, 512, 1'b1, 1'b1);
       wait_done("period-6 orbit", 4200);
-      watch("period-6 orbit", LAGS + LAG_WINDOW + 64, 16);
+      watch("period-6 orbit", LAG_WINDOW + 64, 16);
       check(orbit_cycles > 100 && orbit_error < 1e-6,
             $sformatf("period-6 orbit: over %0d cycles the model's map left the orbit by %g V", orbit_cycles,
                       orbit_error));
-      expect_alarm("period-6 orbit", LAGS + LAG_WINDOW);
+      expect_alarm("period-6 orbit", LAG_WINDOW);
       pinning = 0;
       drop_enable();
       model_a.state_noise_rms = model_b.state_noise_rms;
@@ -878,7 +885,7 @@ module health_tb;
     prepare(1'b1, 200, 1'b1, 1'b1);
     wait_done("healthy pair", 4200);
     keep_bits = 1;
-    watch("healthy pair", LONG_WINDOW + LAGS + 64, 0);
+    watch("healthy pair", LONG_WINDOW + 64, 0);
     keep_bits = 0;
     check(watched >= LONG_WINDOW, $sformatf("healthy pair: %0d decisions watched", watched));
     expect_quiet("healthy pair");
@@ -886,7 +893,7 @@ module health_tb;
       lag_extremes(channel, lowest, low_lag, highest, high_lag);
       dual_summary.push_back($sformatf("  healthy pair, channel %s: lag counts from %0d (lag %0d) to %0d (lag %0d) over %0d windows",
                                        channel_name[channel], lowest, low_lag, highest, high_lag,
-                                       (watched - LAGS) / LAG_WINDOW));
+                                       watched / LAG_WINDOW));
     end
 
     finish("");
