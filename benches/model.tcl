@@ -474,7 +474,8 @@ if {[regexp -line {^(FATAL|ERROR|VVP ERROR).*$} [read_file [file join $folder mo
 
 # two channels with the dual's logic and its health test
 set image [file join $folder dual.vvp]
-set sources [lmap source {rtl/health_limits.sv rtl/health_test.sv rtl/calibrator.sv rtl/calibrator_dual.sv
+set sources [lmap source {rtl/health_limits.sv rtl/health_window.sv rtl/health_test.sv rtl/health_agreement.sv
+    rtl/calibrator.sv rtl/calibrator_dual.sv
     model/tanseed_model.sv model/dual_bench.sv} {file join $root $source}]
 if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {
     fail "iverilog: $message"

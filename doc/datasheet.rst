@@ -749,7 +749,7 @@ Tanseed Dual
 
 Tanseed Dual is a second top level (spice/tanseed_dual.spice) built from the same blocks. It has two channels, A and B, each with its own multivibrator (block 1, the same drawn cell), sampler, comparator, DAC, level shifters and trimmed I_bias legs. The clock generator, the bias reference with its IREF input, and VDDA are shared. Channel B's legs (spice/bias_legs.spice) mirror the shared VBN through a 1 uA diode of their own, so each channel is trimmed by its own OSC output. Every device and every unit capacitor draws its own mismatch.
 
-A MIM capacitor of 11.2 um square (about 190 fF, twice a unit of C3 in area) joins the two state nodes (spice/coupling.spice), so a fifth of either node's change reaches the other one while C3 floats. The coupling is there to force a channel that mismatch or temperature moves into a periodic window out of it, while the pair stays well short of synchronisation. That case is not yet simulated, and the model's second channel will carry it. BIT is the exclusive-or of the two calibrated decisions. For independent channels its lag-1 is the product of the two channels' lag-1 and its bias at most twice the product of their biases.
+A MIM capacitor of 11.2 um square (about 190 fF, twice a unit of C3 in area) joins the two state nodes (spice/coupling.spice), so a fifth of either node's change reaches the other one while C3 floats. The coupling is there to force a channel that mismatch or temperature moves into a periodic window out of it, while the pair stays well short of synchronisation. BIT is the exclusive-or of the two calibrated decisions. For independent channels its lag-1 is the product of the two channels' lag-1 and its bias at most twice the product of their biases.
 
 Ports
 ~~~~~
@@ -770,7 +770,10 @@ The dual has the ports of Tanseed with these changes.
      - exclusive-or of the two channels' calibrated decisions, valid while DONE is high
    * - DONE
      - VDDD
-     - both searches finished and EN high
+     - both searches finished, EN high and HEALTH low
+   * - HEALTH
+     - VDDD
+     - a health test has alarmed since the last RST_N
    * - RANGE_A, RANGE_B
      - VDDD
      - that channel's search ended at code 0 or 15
@@ -787,7 +790,7 @@ The dual has the ports of Tanseed with these changes.
 Operation
 ~~~~~~~~~
 
-The two calibrators (rtl/calibrator_dual.sv) run the search of Tanseed in parallel from the same EN, RST_N and LONG, so DONE rises after the same 8 + 4(N + 1) clocks. Each channel logs its own counts. A channel whose search ends at code 0 or 15 raises its RANGE pin. BIT then follows the live channel's decisions, inverted whenever the dead channel's decision is a one, so the product must treat either RANGE as a failed start.
+The two calibrators (rtl/calibrator_dual.sv) run the search of Tanseed in parallel from the same EN, RST_N and LONG, so DONE rises after the same 8 + 4(N + 1) clocks. Each channel logs its own counts. A channel whose search ends at code 0 or 15 raises its RANGE pin. BIT then follows the live channel's decisions, inverted whenever the dead channel's decision is a one, so the product must treat either RANGE as a failed start. With 1,024-sample searches the health test catches a dead channel 49 decisions after DONE (see Health test below).
 
 Characteristics of the dual
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~

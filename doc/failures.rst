@@ -379,3 +379,18 @@ Model bench over its CPU budget on a shared machine
 ----------------------------------------------------
 
 The two channels add about 65 s to the model bench at every corner (55 to 71 s of Icarus for 65,536 bits of the uncoupled pair and 262,144 of the coupled one, and a few seconds of Tcl for the figures, the state noise deck and the window scan). To make room, the model's noise source draws Box-Muller pairs from Icarus's own seeded generator instead of a 32-bit shift generator in vector operations, its equations are static functions, and the free-run phases are written once a clock. That cut the model's instructions per cycle by 44% (valgrind, one copy over 4,000 clocks) and the one-channel Icarus run at tt from 40 s to 24 to 29 s. Measured with ``/usr/bin/time`` under ``signoff sim`` while other benches shared the machine, the bench took 9.8, 9.3 and 10.1 CPU-minutes at tt, slow and fast, so fast is over the 10 minutes allowed. The bench before the two channels took 11.4 at tt in the same conditions, against the 8.2 to 8.8 measured earlier on a quieter machine, and the 600-cycle record alone took 5.7 to 7.2 minutes in three runs of the same tt deck.
+
+Period-6 orbit caught after 1,040 decisions
+-------------------------------------------
+
+The first autocorrelation counts kept a history of 16 decisions across windows and filled it before their first window, so that every window held 1,024 pairs at every lag. A period-6 orbit present from DONE was then caught at decision 1,040, 16 past the first 1,024-bit window. The counts now take only the 1,024 - L pairs at lag L whose two decisions lie in the same window, and one position count frames every window of every test (rtl/health_window.sv). tools/health_limits.tcl sizes each lag's band for its own number of pairs, and the logic bench catches the orbit at decision 1,024. A copy that counted pairs across the window boundary failed 27 of the bench's band-edge checks.
+
+Dual flow three times slower with the health test
+-------------------------------------------------
+
+With the health test the dual logic grew from 658 cells to about 4,300, most of them the 32 lag counters, and the flow took 13.3 CPU-minutes against 2.5 at the core utilisation of the calibrator alone. Detailed routing took 553 s of it, with 933 violations left after its first pass. Raising the utilisation made it slower (14.2 minutes at 55%), while spreading the cells cut it (10.5 at 40%, 7.9 at 25%, 7.3 at 20%), because the router's time follows congestion rather than die size. flow/config_dual.mk now sets 20% utilisation with a placement density of 0.3 and ABC's area script, and the logic shares one window position count, one alarm flop for the sixteen lags and 10-bit lag counts. The flow then took 7.5 CPU-minutes with no violation and positive slack at both corners.
+
+Model has no stable period-6 window
+-----------------------------------
+
+The health test's logic bench needs a recorded period-6 orbit. Scans of the model's map at tt over one parameter at a time (Md's rate from 0.0006 to 0.0011 in 400 steps, and the follower's gain and offset, the square-law width scale, the charge time and Md's step) found no stable orbit of period 6, only a fixed point at follower gains below the fitted range. tests/cases/make_period6_orbit.tcl therefore records the least unstable of the nine period-6 orbits of the default map (an error grows 3.85 times a turn), and the bench gives its six states to a model copy in turn with the state noise off.

@@ -26,7 +26,8 @@ foreach corner $corners {
     }
 }
 lappend inputs [file join $run orbit tt record.txt] [file join $run orbit tt header.spice] \
-    [file join $run model tt model.txt] [file join $run top tt top.txt] [file join $run top tt run.sp]
+    [file join $run model tt model.txt] [file join $run top tt top.txt] [file join $run top tt run.sp] \
+    [file join $run model tt dual_coupled_a.txt] [file join $run model tt dual_coupled_bit.txt]
 foreach path $inputs {
     if {![file isfile $path] || ![file readable $path]} {
         fail "$path is missing or unreadable"
@@ -315,4 +316,39 @@ set label 'DONE' at [expr {$done * 1e6 + 0.5}], graph 0.95 textcolor rgb '#c0392
 set key top center opaque box spacing 1.4
 plot [quoted $trace] using 1:2 with steps linewidth 2 linecolor rgb '#1f4e9c' title 'CODE\[3:0\] at each falling clock edge' noenhanced,\
     [quoted $counts] using 1:2 axes x1y2 with points pointtype 7 pointsize 1.5 linecolor rgb '#2e8b3a' title 'count logged at LOG_STROBE' noenhanced
+"
+
+# autocorrelation of channel A and of BIT, the model's coupled pair at tt
+set folder [file join $run model tt]
+set lines {}
+if {[catch {
+    foreach name {a bit} {
+        set bits($name) [split [string trim [read_text [file join $folder dual_coupled_$name.txt]]] ""]
+    }
+    check_figure $folder bit_lag1_coupled [lag_correlation [list $bits(bit)] 1] 0.00006
+    for {set lag 1} {$lag <= 16} {incr lag} {
+        lappend lines [format "%d %.5f %.5f" $lag [lag_correlation [list $bits(a)] $lag] \
+            [lag_correlation [list $bits(bit)] $lag]]
+    }
+} message]} {
+    fail $message
+}
+set count [llength $bits(bit)]
+unset bits
+set lags [write_data autocorrelation.txt $lines]
+set band [expr {3.0 / sqrt($count)}]
+draw autocorrelation "
+set title [quoted "Autocorrelation of channel A's decisions and of BIT, model at tt, $count bits with k at the coupling limit\n$run_name"] noenhanced
+set xlabel 'lag (clocks)'
+set ylabel 'correlation'
+set xrange \[0.5:16.5\]
+set xtics 1,1,16
+set grid ytics
+set key bottom right opaque box
+set style fill solid 0.8
+set boxwidth 0.35
+plot [quoted $lags] using (\$1 - 0.18):2 with boxes linecolor rgb '#1f4e9c' title 'channel A',\
+    [quoted $lags] using (\$1 + 0.18):3 with boxes linecolor rgb '#c0392b' title 'BIT',\
+    $band with lines dashtype 2 linecolor rgb 'gray40' title 'three standard errors',\
+    -$band with lines dashtype 2 linecolor rgb 'gray40' notitle
 "
