@@ -856,13 +856,281 @@ The dual's whole circuit at tt (every analog block as transistors with extracted
 
 The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit 7a279be, which took 129.4 CPU-minutes for the two samples (65.4 minutes on two cores).
 
+Bits of the dual
+~~~~~~~~~~~~~~~~
+
+Two channels of the model (model/tanseed_model.sv) follow BIT over many more clocks than a transistor run can. Each channel's v_c carries a noise per cycle, the kT/C of the capacitance at node C and the follower's held noise, an estimate from .noise on extracted block 1 (the model bench holds B near its peak through an rppd so that Mc follows it, and integrates the noise at C from 1 kHz to 10 GHz). Each channel has its own seed, calibrator search and comparator offset (+35 mV for A, -35 mV for B). The cross term joins them as v_c,A(n+1) = f(v_c,A(n)) + k (v_c,B - v_c,A(n)) and likewise for B. The bench runs BIT once with k = 0 over 65,536 bits and once with k at the coupling row's limit, (1 - e^-lambda)/4 with lambda along the model's own orbit, over 262,144 bits, both after 1,024-sample searches in the dual's logic with its health test. The figures come from @RUN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - tt
+     - slow
+     - fast
+   * - state noise of v_c a cycle, uV (kT/C and follower)
+     - 100.4 (67.5 and 74.3)
+     - 91.8 (61.9 and 67.8)
+     - 115.4 (77.0 and 86.0)
+   * - capacitance at node C, fF
+     - 909.3
+     - 984.4
+     - 834.0
+   * - exponent lambda of the model's orbit
+     - 0.4453
+     - 0.4186
+     - 0.4972
+   * - k at the coupling limit, (1 - e^-lambda)/4
+     - 0.0898
+     - 0.0855
+     - 0.0979
+   * - end codes A and B, k = 0
+     - 8 and 9
+     - 6 and 8
+     - 10 and 12
+   * - ones fraction of A and B, k = 0
+     - 0.4887 and 0.5212
+     - 0.5147 and 0.5185
+     - 0.4893 and 0.4996
+   * - lag-1 of A and B, k = 0
+     - -0.0115 and -0.0092
+     - -0.0939 and -0.0970
+     - -0.0142 and -0.0226
+   * - BIT ones fraction, k = 0 (65,536 bits)
+     - 0.4991
+     - 0.5009
+     - 0.4999
+   * - BIT lag-1, k = 0
+     - -0.0027
+     - 0.0094
+     - 0.0023
+   * - ones fraction of A and B, k at the limit
+     - 0.5003 and 0.5287
+     - 0.4867 and 0.5319
+     - 0.5329 and 0.5018
+   * - lag-1 of A and B, k at the limit
+     - 0.0226 and 0.0192
+     - -0.0556 and -0.0622
+     - -0.0004 and 0.0154
+   * - BIT ones fraction, k at the limit (262,144 bits)
+     - 0.4897
+     - 0.4911
+     - 0.4897
+   * - BIT lag-1, k at the limit
+     - -0.0009
+     - 0.0027
+     - -0.0062
+   * - BIT's largest correlation at lags 2 to 16 (lag)
+     - 0.0077 (2)
+     - 0.0050 (2)
+     - -0.0055 (16)
+   * - health alarms over both pairs
+     - 0 in 327,680
+     - 0 in 327,680
+     - 0 in 327,680
+
+BIT's lag-1 stays within 0.05 at every corner for both ends of the coupling range, which meets its row, and within the stretch goal of 0.02. At the coupling limit BIT holds 0.490 ones at every corner, where the two channels' biases alone would leave it within 0.001 of 0.5, so the cross term makes the channels agree on about 51% of clocks. With both channels also at 0.56 ones the agreement count would then alarm about 0.2 times a day instead of 0.0035. The largest correlation of BIT at lags 2 to 16 and the plot below show no structure beyond the three-standard-error band of the bit count.
+
+.. image:: plots/autocorrelation.png
+   :alt: autocorrelation of channel A and of BIT at lags 1 to 16, model at tt
+
+The coupling exists for a channel that sits in a periodic window. The model bench moves channel A's map into one by scaling the follower width's term that is linear in the distance below the switch point, until the noise-free map settles on a loop of period 16 or less, and then runs that channel beside a chaotic partner with noise. The periodic fit of the window channel's 200 states (the orbit figure's definition) shows whether the partner forces it out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window channel (model)
+     - tt
+     - slow
+     - fast
+   * - scale of the follower width's linear term
+     - 0.900
+     - 0.870
+     - 0.920
+   * - period of the noise-free loop
+     - 4
+     - 8
+     - 6
+   * - periodic fit beside the partner, k = 0, mV
+     - 0.610
+     - 0.293
+     - 0.436
+   * - periodic fit beside the partner, k at the limit, mV
+     - 70.902
+     - 39.215
+     - 15.893
+
+Health test
+~~~~~~~~~~~
+
+The dual's logic tests the bit stream while it runs (rtl/health_test.sv, rtl/health_agreement.sv, rtl/health_window.sv). Each channel's calibrated decision and BIT pass the repetition count test and the adaptive proportion test of NIST SP 800-90B, section 4.4. Each channel also has a long proportion count and sixteen autocorrelation counts, and an agreement count compares the two channels. These look for the ways this source really fails: a bias that the 1,024-sample window is too short to see, a multivibrator caught in a periodic orbit, and two channels locked together. The tests start with the first decision after both searches end, and one position count frames every window from there. Any alarm sets HEALTH, which stays high until RST_N and holds DONE low, so BIT stops. EN low does not clear it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Stream
+     - Window
+     - Alarm
+   * - repetition count
+     - A, B
+     - none
+     - 49 equal decisions in a row
+   * - repetition count
+     - BIT
+     - none
+     - 41 equal bits in a row
+   * - adaptive proportion
+     - A, B
+     - 1,024
+     - 685 copies of the window's first decision
+   * - adaptive proportion
+     - BIT
+     - 1,024
+     - 625 copies of the window's first bit
+   * - long proportion
+     - A, B
+     - 65,536
+     - 37,596 ones or 37,596 zeros
+   * - autocorrelation count at lags 1 to 16
+     - A, B
+     - 1,024
+     - a lag's count of equal pairs outside its band at the end of the window
+   * - agreement count
+     - A with B
+     - 1,024
+     - fewer than 400 or more than 624 clocks on which A and B agree
+
+Every cutoff gives a false-alarm probability of 2^-40 at its entropy point. A channel is taken at p = 0.56, the highest ones fraction that the 1,024-sample calibration leaves, so H = -log2(0.56) = 0.837 bit, and BIT at H = 1. The repetition cutoff is C = 1 + ceil(40/H). A proportion cutoff is the smallest C with P(X >= C) <= 2^-40 for X binomial over the window at p, which is 1 + CRITBINOM(W, p, 1 - 2^-40) in the notation of section 4.4.2. The long count alarms on either value, so a channel at 0.60 (39,322 ones expected, 13.8 standard deviations above the cutoff) is caught in its first window whatever its first decision. The agreement count takes BIT's cutoff on both sides. tools/health_limits.tcl computes every cutoff from exact binomial tails and writes them into rtl/health_limits.sv.
+
+The autocorrelation count at lag L compares each decision with the one L clocks earlier within the same 1,024-bit window, which gives 1,024 - L pairs. Each lag's band is the range of that lag's correlation, in the same form (2a/N - 1 for a equal pairs of N), over the orbit bench's 18 records (B at 100 clock phases thresholded at its median over 200 cycles, tt, slow and fast, nominal and mismatch samples 1 to 5, extracted block 1), widened by 0.24 on each side. A count's standard deviation is about 16 pairs, 0.031 in correlation, so the widening is 7.6 standard deviations, 2^-40 a window over the 32 counts. The records come from ``signoff sim signoff/tanseed.toml orbit --corner C`` at each corner on commit d530fe7, whose orbit bench writes them to bits.txt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lag
+     - Records, correlation
+     - Allowed count of equal pairs
+   * - 1
+     - -0.143 to 0.127
+     - 316 to 699
+   * - 2
+     - -0.100 to 0.105
+     - 338 to 687
+   * - 3
+     - -0.062 to 0.092
+     - 357 to 679
+   * - 4
+     - -0.106 to 0.069
+     - 334 to 667
+   * - 5
+     - -0.076 to 0.092
+     - 349 to 678
+   * - 6
+     - -0.058 to 0.135
+     - 358 to 700
+   * - 7
+     - -0.092 to 0.057
+     - 340 to 659
+   * - 8
+     - -0.055 to 0.120
+     - 359 to 690
+   * - 9
+     - -0.084 to 0.078
+     - 344 to 668
+   * - 10
+     - -0.091 to 0.119
+     - 340 to 689
+   * - 11
+     - -0.065 to 0.112
+     - 353 to 685
+   * - 12
+     - -0.075 to 0.065
+     - 347 to 660
+   * - 13
+     - -0.100 to 0.082
+     - 334 to 668
+   * - 14
+     - -0.061 to 0.122
+     - 353 to 687
+   * - 15
+     - -0.095 to 0.090
+     - 336 to 671
+   * - 16
+     - -0.112 to 0.104
+     - 327 to 677
+
+Every health test is held in reset while LONG, as captured at the release of RST_N, is low. After a 16-sample search a channel sits near 0.66 ones, where runs of 49 occur several times a day, and the 16-sample mode is a test mode.
+
+False alarms at 2 Mbit/s follow from the cutoffs, the clock and the worst record. With independent bits at the entropy points the tests give about 0.35 false alarms a day, most of them from the repetition counts (about 2^-40 a decision each). A positive lag-1 lengthens the runs. The worst of the 18 records is fast sample 2, whose 200 cycles read a lag-1 of +0.127, and with that correlation on both channels at p = 0.56 the repetition count on a channel alone gives 15 alarms a day. That record's lag-1 has a standard error of about 0.1, and the 600-cycle records of the model bench read -0.02 to -0.12 at the nominal corners, so this is the bound that the records allow, not an expected rate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Test
+     - Independent bits, alarms a day
+     - Record fast sample 2, alarms a day
+   * - repetition count, a channel
+     - 0.16
+     - 15
+   * - repetition count, BIT
+     - 0.18
+     - 0.35
+   * - adaptive proportion, a channel
+     - 0.00024
+     - 0.11
+   * - adaptive proportion, BIT
+     - 0.0035
+     - 0.0069
+   * - long proportion, a channel
+     - 4.6e-06
+     - 0.0014
+   * - autocorrelation counts, a channel
+     - 1.7e-12
+     - 3.0e-06
+   * - agreement count
+     - 0.0035
+     - 0.0035
+   * - all tests
+     - 0.35
+     - 16
+
+The logic bench (tb/health_tb.sv) drives the test modules with constructed streams that put every cutoff and both edges of every band one count inside and exactly at the alarm, and replays five streams through the dual's logic with two copies of the model and 1,024-sample searches. It ended with 0 failed checks in @RUN.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stream
+     - HEALTH after DONE, decisions
+     - Test that fired
+   * - channel B stuck (its model's EN low)
+     - 49
+     - repetition count on B
+   * - period-6 orbit on channel A
+     - 1,024
+     - autocorrelation count on A
+   * - locked pair (both channels from one model)
+     - 41
+     - repetition count on BIT
+   * - channel B moved to 0.60 ones at DONE
+     - @SIXTY
+     - long proportion count on B
+   * - healthy pair (two seeds, no coupling), 65,536 decisions
+     - no alarm
+     - lag counts 447 to 571
+
+The model's map has no stable period-6 window under any single parameter the generator scanned, so the period-6 stream is the least unstable period-6 orbit of the default map (tests/cases/make_period6_orbit.tcl), given to a model copy state by state with its noise off. With LONG low a stuck channel raises no HEALTH.
+
+The model's bits raise no alarm: 327,680 bits a corner (65,536 uncoupled and 262,144 at the coupling limit) in the check, and 1,048,576 at the limit a corner in ``make health-long`` (@HEALTHLONG).
+
 Known limitations
 -----------------
 
 * At 3.6 V the level shifter's own edge on EN_HB rises 22 mV above VDDA when EN rises, which leaves the disable switches of the multivibrator 8 mV inside the 3.63 V allowed across a device (extracted block 1, rails bench at fast). Its edge on EN_H dips 54 mV below VSS at the same instant, which puts about 3.65 V for well under a nanosecond across the bias block's enable switches, whose device voltages no bench measures.
 * The raw bits are serially correlated (lag-1 from -0.18 at slow to +0.03 at tt over the 100-cycle segments of the model bench's records, and up to 0.14 in magnitude in the orbit records), so the stream must be conditioned before use as a nonce.
 * In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.
-* The dual has no model of its second channel and no health test yet, so BIT's ones fraction and lag-1 are not characterised.
+* The health test's cutoffs take each channel at 0.56 ones and independent decisions. A positive lag-1 lengthens the runs, and at the largest lag-1 of the orbit records (+0.127 at fast sample 2, from 200 cycles) the repetition counts would alarm about 15 times a day at 2 Mbit/s. The product should read HEALTH as a request to restart through RST_N rather than as a fault of the part.
+* The health test adds about 66,000 um2 of standard cells to the dual's logic, most of it the 32 lag counts.
 * B's median lies near code 10.9 at fast, so the window there has 77 mV left beyond the offset bounds, and a 16-sample search at fast ends inside codes 3 to 12 in about 90% of parts (binomial model of the search).
 * The 16-sample search (LONG low) decides on noise within a few codes of B's median, and its end code varies from part to part. The product uses 1,024 samples.
 * The calibrator is timed with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty files, which lie outside the 0 to 85 C range, and with one nominal set of wire parasitics.

@@ -226,17 +226,17 @@ Review of the plan after the specification
      - Two equal maps synchronise once the coupling exceeds about (1 - e^-lambda)/2, 0.11 at lambda = 0.25. The channels share clock, bias and VDDA, a model fitted to each channel alone shows no cross term, and a locked pair gives BIT all zeros.
      - major
      - A two-multivibrator transistor bench fits the cross term k, a row holds k to a quarter of (1 - e^-lambda), and k goes into the model. Drawn coupling lives inside its own cell.
-     - coupling bench (coupling_cross_term at tt, slow and fast on two mismatch samples each) and its planted fault, a coupling capacitor four times too large; the model's share is not yet covered
+     - coupling bench (coupling_cross_term at tt, slow and fast on two mismatch samples each; its planted fault, a coupling capacitor four times too large, waits for the row to be met) and the model bench, whose two channels run with k = 0 and with k at the row's limit (model_bit_lag1 at every corner)
    * - 30
      - At 2^-20 a sample and 2 Mbit/s the repetition test on BIT fires about once a second.
      - major
      - A false-alarm probability of 2^-40, entropy from the worst calibration mode, HEALTH latched, and the alarm rate per day in the datasheet.
-     - not yet covered: the health test's logic bench
+     - health_bench (the logic bench's cutoff edges, the stuck channel, the locked pair and the masked 16-sample mode), model_health_alarms at every corner, and the datasheet's false alarms a day
    * - 31
      - A period-6 orbit sampled every 500 ns gives bits with ones near 0.5 and short runs, so neither standard test fires.
      - major
      - Autocorrelation counts at lags 1 to 16 per channel and an agreement count of the two channels at lag 0, with a recorded period-6 orbit and a locked pair replayed in the logic bench.
-     - not yet covered: the health test's logic bench
+     - health_bench (a period-6 orbit caught at decision 1,024 by the autocorrelation count, a locked pair at decision 41, both edges of every lag band and of the agreement band)
    * - 32
      - One set of LOG_COUNT, LOG_STROBE, CODE and RANGE pins can't carry two searches, and a dead second channel raises no RANGE.
      - major
@@ -264,22 +264,22 @@ Review of the work orders after the specification
      - Without mismatch both channels are one circuit twice, enabled from the same state, so they follow one orbit up to round-off, both searches end on one code and BIT is 0 in all 64 bits. The model's copies have the same fault.
      - critical
      - Every two-channel transistor row runs on a fixed-seed mismatch sample, prints the time at which the two states first differ by 50 mV after EN, and fits k only after it. The model gives v_c a seeded noise per channel.
-     - coupling bench and dual whole circuit, both on mismatch samples alone with the parting printed; the model's noise is not yet covered
+     - coupling bench and dual whole circuit, both on mismatch samples alone with the parting printed, and the model bench, whose v_c noise per cycle comes from .noise and the capacitance at C (state_noise_uv at every corner) with a seed per channel
    * - 35
      - One channel's model lag-1 is -0.160 at slow, so BIT's is about 0.026, and a 0.02 row on 65,536 bits fails in nine runs of ten.
      - major
      - BIT's lag-1 row at 0.05, with 0.02 as a stretch row.
-     - not yet covered: the two-channel model bench
+     - model bench (model_bit_lag1 and model_bit_lag1_stretch at every corner, with k = 0 and k at the coupling limit)
    * - 36
      - The 1,024-sample proportion cutoff can't catch a channel at 0.60 in its window, and after a 16-sample search runs of 49 ones occur several times a day.
      - major
      - A long proportion count over 65,536 samples with a cutoff of 37,596, and every health test masked while LONG is low.
-     - not yet covered: the health test's logic bench
+     - health_bench (a channel moved to 0.60 caught by the long count within its first 65,536 decisions, and a stuck channel with LONG low raising no HEALTH)
    * - 37
      - An autocorrelation band of 0.16 on 1,024-bit windows alarms about 1,700 times a day, and a band from the model misses the transistor samples at slow.
      - critical
      - A band from the transistor records over every corner and mismatch sample, widened by 0.24.
-     - not yet covered: the health test's logic bench and the datasheet's alarm rate
+     - tools/health_limits.tcl on the orbit bench's 18 records (the band in rtl/health_limits.sv), health_bench at both edges of every lag band, and the datasheet's false alarms a day at the worst record
    * - 38
      - The second channel would cost 65 to 125 CPU-minutes, which takes the check to 205 to 265 against 190.
      - major

@@ -51,7 +51,7 @@ model/tanseed_model.sv describes each cycle of the multivibrator by its equation
    * - decision
      - one when B - VTH(code) - offset + noise > 0, 10 ns after the edge
 
-The switch point is where the Md branch, with the square-law width, meets the follower branch. The noise is a seeded Gaussian whose rms is the held noise of the two sampling paths from .noise in the track phase, an estimate: ngspice has no periodic noise analysis, and the StrongARM's own noise is not in it. The transistors are silent in transient, so the model adds no noise to the map either. Three simplifications are known: the map's rounded minimum becomes a corner at a, the sampler's lag on the ramp is not modelled (it shifts the threshold like an offset, which the calibration removes), and the model stops with an error if v_c leaves the fitted range by more than a tenth of its width.
+The switch point is where the Md branch, with the square-law width, meets the follower branch. The noise is a seeded Gaussian whose rms is the held noise of the two sampling paths from .noise in the track phase, an estimate: ngspice has no periodic noise analysis, and the StrongARM's own noise is not in it. The map itself gets a noise on v_c every cycle, the kT/C of the capacitance at node C added in power to the follower's held noise, also an estimate: the model bench runs .noise on extracted block 1 with its bias, T held at VDDA and B held near its peak through rppd resistors so that Mc follows B, and integrates the noise at C from 1 kHz to 10 GHz. The transistors are silent in transient, so this noise, drawn from each copy's own seeded generator, is what lets two channels of the model part. Three simplifications are known: the map's rounded minimum becomes a corner at a, the sampler's lag on the ramp is not modelled (it shifts the threshold like an offset, which the calibration removes), and the model stops with an error if v_c leaves the fitted range by more than a tenth of its width.
 
 The model bench (benches/model.tcl) fits every parameter at the corner it runs at, from runs of that corner alone:
 
@@ -60,6 +60,7 @@ The model bench (benches/model.tcl) fits every parameter at the corner it runs a
 #. The map, widths and sawtooth are fitted on the first 200 cycles. The rate and the lag-1 of B at 100 clock phases and B's time median are compared on the 400 cycles after them, each with its spread over four segments of 100 cycles, and those cycles are also replayed through the model's within-cycle equations at the same clock phases.
 #. The slope of the follower branch over its lowest 20 mV is taken from the record's pairs, with its standard error, and from the model's map at the same states.
 #. Icarus runs three copies of the model with rtl/calibrator.sv (model/model_bench.sv), identical but for the comparator offset: as fitted, and at plus and minus 35 mV, the bounds of the comparator_offset row. Each calibrates with 1,024 samples a step and then delivers 65,536 bits. The nominal copy's free run is also read at the 100 clock phases and B's median in 64 records as long as the compared cycles, without the comparator's noise, and the model's map alone runs from 500 start states spread over the fitted range for 200 cycles each.
+#. Two pairs of channels run through rtl/calibrator_dual.sv with its health test (model/dual_bench.sv), each channel with its own seed and one bound of the comparator offset, joined by the cross term k: one pair with k = 0 over 65,536 bits, one with k = (1 - e^-lambda)/4 over 262,144 bits, lambda along the model's own orbit. A third pair moves channel A's map into a periodic window and runs it beside a chaotic partner with k = 0 and with k at the limit.
 
 The follower width is fitted last, at the switch point where its fit in the root meets the Md branch, because the root fits only about the right point. The first such point above the lowest state is found on a grid and then by bisection, since the quartic turns back beyond the data.
 
@@ -385,7 +386,9 @@ Without mismatch the two channels are one circuit twice, started by the same EN 
 
 The coupling bench (benches/coupling.tcl) runs both extracted multivibrators with the shared bias, channel B's legs, the coupling block and each channel's loads for 150 cycles of channel A after EN, at code 7 on both channels. After the parting and the 3 us that the bias needs to settle, it fits each channel's return map together with its cross term k, the slope of the channel's next state on the partner's state at the same instant beyond what its own map predicts (measure/coupling.tcl). It also fits the share of the partner's step that reaches a channel on the rising branch, where C3 floats, and the diffusive k that this share alone is worth (equivalent_k). coupling_cross_term judges the larger fitted k over 1 - e^-lambda, with lambda taken over the channel's recorded states, and coupling_parting the parting time. signoff draws at least two samples for a row with mismatch, so each corner has two. In the sign-off run the larger fitted k ratio was 0.136 and 0.185 at tt, 0.260 and 0.231 at slow and 0.037 and 0.076 at fast, so the row misses at slow sample 1 and stands in signoff/pending. The share of the partner's step was 0.185 to 0.211 at every corner, and its equivalent k 0.074 to 0.171 of 1 - e^-lambda. The channels parted 1.14 to 2.44 us after EN, within the 5 us of coupling_parting. Design failures (section Coupling cross term too noisy to judge) gives the three attempts and why the fitted k is too noisy for the row. tests/coupling.test checks the fits on coupled logistic and tent maps with known k and a known share.
 
-The dual logic bench (tb/calibrator_dual_tb.sv) runs rtl/calibrator_dual.sv around two copies of the model, each with its own DAC levels, and checks both searches step by step against its own count of each channel's raw bits, with BIT as the exclusive-or of the two decisions after DONE. Its cases are both sample counts, EN raised before and together with the release of RST_N, EN dropped in the search and after DONE, RST_N in the middle of a step, a dead channel A or B (every level above or below its B, so that its search ends at code 0 or 15 with RANGE and BIT follows the live channel), and RANGE cleared by EN. tb/dual_reset_test.sv counts unknown outputs after reset. Both run in the logic bench. The planted fault signoff/faults/dual_copied_raw.patch feeds channel A's raw bit to both calibrators, and dual_logic_bench must catch it. flow/flow.tcl takes the dual's logic as well (``tclsh flow/flow.tcl dual``), from flow/config_dual.mk and flow/constraint_dual.sdc, with the same corners, derates and port delays as the calibrator.
+The dual logic bench (tb/calibrator_dual_tb.sv) runs rtl/calibrator_dual.sv around two copies of the model, each with its own DAC levels, and checks both searches step by step against its own count of each channel's raw bits, with BIT as the exclusive-or of the two decisions after DONE. Its cases are both sample counts, EN raised before and together with the release of RST_N, EN dropped in the search and after DONE, RST_N in the middle of a step, a dead channel A or B (every level above or below its B, so that its search ends at code 0 or 15 with RANGE and BIT follows the live channel, and with 1,024 samples HEALTH rises at the dead channel's 49th decision), and RANGE cleared by EN. tb/dual_reset_test.sv counts unknown outputs after reset. Both run in the logic bench. The planted fault signoff/faults/dual_copied_raw.patch feeds channel A's raw bit to both calibrators, and dual_logic_bench must catch it. The health bench (tb/health_tb.sv, figure logic.health_failures, row health_bench) first drives the health test's modules alone with constructed streams: a run one short of each repetition cutoff and one at it, the same for both proportion cutoffs and the long count, and both edges of all sixteen lag bands and of the agreement band, each one count inside and at the alarm, with the decision of the alarm checked exactly. It then replays five streams through the dual's logic with two copies of the model and 1,024-sample searches: a stuck channel, a period-6 orbit, a locked pair, a channel moved to 0.60 ones at DONE and a healthy pair (Datasheet, section Health test, gives the decisions at which each was caught). It also checks that LONG low masks every test, that HEALTH holds through EN low and a new search and clears only with RST_N, and that DONE and BIT stay low while HEALTH is high. The planted fault signoff/faults/health_proportion_kept.patch never restarts the adaptive proportion count at a window's start, and health_bench must catch it. tools/health_limits.tcl, which writes the cutoffs and bands into rtl/health_limits.sv, is tested by tests/health.test against the cutoffs of the review (49, 41, 685, 625 and 37,596) and known lag correlations.
+
+flow/flow.tcl takes the dual's logic as well (``tclsh flow/flow.tcl dual``), from flow/config_dual.mk and flow/constraint_dual.sdc, with the same corners, derates and port delays as the calibrator.
 
 The dual's whole circuit (benches/dual.sp, spice/tanseed_dual.spice) runs every analog block of both channels as transistors, extracted block 1 for both multivibrators, with the dual calibrator co-simulated in Icarus and 16-sample searches. benches/dual_post.tcl audits both searches against their logged counts, counts the ones in BIT's 64 bits after DONE, and prints the parting time and the mean VDDA current. It takes about 65 CPU-minutes a sample, so it runs by ``make dual-circuit`` from signoff/dual/tanseed_dual.toml, outside the check, and its rows stand in signoff/pending. ``make dual-circuit`` on a clean clone of 7a279be ended with SIGNOFF PASS: both searches of both samples ended 37.98 us after reset with every logged count matching its channel's raw bits, BIT held 35 ones in 64 on each sample, the channels parted 0.26 and 1.35 us after EN, and VDDA drew 141.0 and 142.3 uA. It took 129.4 CPU-minutes on two cores.
 

@@ -15,13 +15,14 @@ The analog blocks are sg13_hv devices at VDDA (3.0 to 3.6 V), the logic is Syste
  OSC_H --> level_down --> OSC
 ```
 
-Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the same blocks. Two channels, each with its own multivibrator, sampler, comparator, DAC and trimmed I_bias legs, share the clock generator, the bias reference and VDDA. A capacitor of about 190 fF joins the two state nodes, and BIT is the exclusive-or of the two calibrated decisions.
+Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the same blocks. Two channels, each with its own multivibrator, sampler, comparator, DAC and trimmed I_bias legs, share the clock generator, the bias reference and VDDA. A capacitor of about 190 fF joins the two state nodes, and BIT is the exclusive-or of the two calibrated decisions. A health test after NIST SP 800-90B, section 4.4, watches both channels and BIT, with autocorrelation and agreement counts for a periodic orbit or a locked pair, and raises HEALTH.
 
 ```
  IREF -> bias (TRIM_A) --> multivibrator A --B_A--> sampler A --> comparator A --BIT_RAW_A--+
           |                      | C_A                                                      |
           VBN                    coupling, 190 fF                                           +--> calibrator_dual --> BIT = A xor B, DONE
-          |                      | C_B                                                      |     CODE_A, CODE_B --> DAC A, DAC B
+          |                      | C_B                                                      |     health test --> HEALTH
+          |                      |                                                          |     CODE_A, CODE_B --> DAC A, DAC B
           +-> bias legs B (TRIM_B) --> multivibrator B --B_B--> sampler B --> comparator B --BIT_RAW_B--+
  CLK --> level_up --> clkgen (shared by both samplers and comparators)
 ```
@@ -121,6 +122,7 @@ Other targets:
     make test         # the build, then the Tcl tests alone
     make signoff      # signoff run on every configuration, without the tests
     make dual-circuit # Tanseed Dual's whole circuit at tt on two mismatch samples, about 65 minutes on two cores
+    make health-long  # the model bench at every corner with 1,048,576 bits of the coupled pair through the health test
     make flow         # the calibrator and the dual's logic through the stock OpenROAD flow, into build/flow and build/flow-dual
     make plots        # doc/plots/ from the spec folder of a sign-off run (RUN=folder RUN_NAME="text for the titles")
     make render       # doc/multivibrator_layout.png from the layout of block 1
