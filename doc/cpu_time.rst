@@ -1,7 +1,7 @@
 CPU time
 ========
 
-The budget is 190 CPU-minutes for the whole check on a two-core machine, so that CI ends within its 120 minutes. .ci/run was run once on a clean clone of commit 7a279be with an empty HOME under ``taskset -c 0,1``, so signoff ran two simulations at a time, and ``/usr/bin/time`` around it measured the user and system time of the whole run. It ended with '217 passed, 0 failed'. Tanseed Dual's whole circuit ran on two other cores of the same machine for the first 90 minutes of it (``make dual-circuit``), and a top bench at tt on a fifth core for its last 20.
+The budget is 190 CPU-minutes for the whole check on a two-core machine, so that CI ends within its 120 minutes. The last two-core measurement is of commit 7a279be, before the model's second channel and the health test, whose run on six cores is described below the table. .ci/run was run once on a clean clone of commit 7a279be with an empty HOME under ``taskset -c 0,1``, so signoff ran two simulations at a time, and ``/usr/bin/time`` around it measured the user and system time of the whole run. It ended with '217 passed, 0 failed'. Tanseed Dual's whole circuit ran on two other cores of the same machine for the first 90 minutes of it (``make dual-circuit``), and a top bench at tt on a fifth core for its last 20.
 
 .. list-table::
    :header-rows: 1
@@ -10,6 +10,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - Cores
      - CPU-minutes
      - Wall time, minutes
+   * - b340f60, with the model's two channels and the health test, six runs at a time
+     - 6
+     - 326.7
+     - 70.6
    * - 7a279be, with Tanseed Dual's benches, two runs at a time
      - 2
      - 220.6
@@ -41,10 +45,12 @@ Against 86bd105 the check gained the model bench's 600-cycle record (8.2 to 8.8 
 
 The dual's whole circuit ran its two samples side by side on two cores of its own: tt_sample_1 took 64.1 and tt_sample_2 65.3 minutes, from ``tclsh tools/runtimes.tcl build/signoff/tanseed_dual/spec`` on the clean clone of 7a279be.
 
+Commit b340f60 added the model's second channel with its health run (about 65 s of Icarus a model run, four model runs with the dac_tap_long fault), the health bench in the logic bench (about 1.5 minutes, run again by three logic faults), the health test in the dual flow (7.9 minutes against 2.5) and the health fault. Its .ci/run on a clean clone ran under ``taskset -c 0-5`` with signoff's six jobs, while ``make dual-circuit`` and ``make health-long`` kept the machine's other two cores busy, and took 326.7 CPU-minutes in 70.6 minutes of wall time. Every run took longer than on a quieter machine (the top bench 33.9 to 34.9 minutes a corner against 24.0 in the two-core run of 7a279be and 15.3 on 86bd105, the model bench 12.2 to 14.1 against 8.2 to 8.8 and 9.3 to 10.1 when measured alone), so the figure overstates the check on an idle two-core machine, which has yet to be measured. signoff/pending keeps the budget open.
+
 Minutes per run
 ---------------
 
-The table gives the minutes of each run of tanseed.toml in the two-core run of 7a279be, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log. The four planted faults of tanseed.toml took 454 s more (the model bench at tt again for dac_tap_long, the start-up bench at three corners and the logic bench twice), and block 1's configuration (about 3 minutes), the Tcl tests, the build and the rule script the rest.
+The table gives the minutes of each run of tanseed.toml in the six-core run of b340f60, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log, on a machine with every core busy. The five planted faults took 638 s more, and block 1's configuration, the Tcl tests, the build and the rule script the rest.
 
 .. list-table::
    :header-rows: 1
@@ -54,22 +60,22 @@ The table gives the minutes of each run of tanseed.toml in the two-core run of 7
      - Minutes
    * - coupling
      - fast_sample_1
-     - 3.5
+     - 7.0
    * - coupling
      - fast_sample_2
-     - 3.7
+     - 6.2
    * - coupling
      - slow_sample_1
-     - 3.9
+     - 5.6
    * - coupling
      - slow_sample_2
-     - 5.4
+     - 8.7
    * - coupling
      - tt_sample_1
-     - 4.2
+     - 5.5
    * - coupling
      - tt_sample_2
-     - 4.2
+     - 5.8
    * - dac_loop
      - fast
      - 0.0
@@ -81,163 +87,163 @@ The table gives the minutes of each run of tanseed.toml in the two-core run of 7
      - 0.0
    * - dac_start
      - fast
-     - 0.1
+     - 0.2
    * - dac_start
      - slow
-     - 0.1
+     - 0.3
    * - dac_start
      - tt
-     - 0.1
+     - 0.2
    * - flow
      - tt
-     - 1.9
+     - 2.6
    * - flow_dual
      - tt
-     - 2.5
+     - 7.9
    * - logic
      - tt
-     - 0.1
+     - 1.8
    * - model
      - fast
-     - 8.3
+     - 12.2
    * - model
      - slow
-     - 8.2
+     - 12.5
    * - model
      - tt
-     - 8.8
+     - 14.1
    * - offset
      - fast_sample_1
-     - 0.4
+     - 0.5
    * - offset
      - fast_sample_2
-     - 0.4
+     - 0.5
    * - offset
      - fast_sample_3
-     - 0.3
+     - 0.5
    * - offset
      - fast_sample_4
-     - 0.4
+     - 0.6
    * - offset
      - fast_sample_5
-     - 0.4
+     - 0.5
    * - offset
      - slow_sample_1
-     - 0.4
+     - 0.6
    * - offset
      - slow_sample_2
-     - 0.4
+     - 0.6
    * - offset
      - slow_sample_3
-     - 0.3
+     - 0.5
    * - offset
      - slow_sample_4
-     - 0.3
+     - 0.5
    * - offset
      - slow_sample_5
-     - 0.3
+     - 0.5
    * - offset
      - tt_sample_1
-     - 0.4
+     - 0.7
    * - offset
      - tt_sample_2
-     - 0.4
+     - 0.5
    * - offset
      - tt_sample_3
-     - 0.4
+     - 0.6
    * - offset
      - tt_sample_4
-     - 0.4
+     - 0.7
    * - offset
      - tt_sample_5
-     - 0.4
+     - 0.5
    * - orbit
      - fast
-     - 3.5
+     - 4.8
    * - orbit
      - fast_sample_1
-     - 3.4
+     - 5.5
    * - orbit
      - fast_sample_2
-     - 3.2
+     - 4.2
    * - orbit
      - fast_sample_3
-     - 3.6
+     - 5.0
    * - orbit
      - fast_sample_4
-     - 3.5
+     - 5.4
    * - orbit
      - fast_sample_5
-     - 3.5
+     - 5.0
    * - orbit
      - slow
-     - 3.5
+     - 5.0
    * - orbit
      - slow_sample_1
-     - 4.1
+     - 6.4
    * - orbit
      - slow_sample_2
-     - 4.4
+     - 5.1
    * - orbit
      - slow_sample_3
-     - 3.8
+     - 5.4
    * - orbit
      - slow_sample_4
-     - 3.6
+     - 5.6
    * - orbit
      - slow_sample_5
-     - 3.6
+     - 5.0
    * - orbit
      - tt
+     - 6.3
+   * - orbit
+     - tt_sample_1
+     - 4.3
+   * - orbit
+     - tt_sample_2
      - 4.5
    * - orbit
-     - tt_sample_1
-     - 3.8
-   * - orbit
-     - tt_sample_2
-     - 3.8
-   * - orbit
      - tt_sample_3
-     - 3.6
+     - 5.3
    * - orbit
      - tt_sample_4
-     - 3.7
+     - 5.2
    * - orbit
      - tt_sample_5
-     - 4.0
+     - 5.1
    * - periphery
      - fast_vdd_3.0_vdig_1.08
-     - 2.3
+     - 3.9
    * - periphery
      - slow_vdd_3.6_vdig_1.08
-     - 2.2
+     - 3.7
    * - rails
-     - fast
-     - 0.5
-   * - rails
-     - slow
-     - 0.5
-   * - rails
-     - tt
-     - 0.5
-   * - startup
      - fast
      - 0.7
-   * - startup
+   * - rails
      - slow
+     - 0.7
+   * - rails
+     - tt
      - 0.8
    * - startup
+     - fast
+     - 1.1
+   * - startup
+     - slow
+     - 1.0
+   * - startup
      - tt
-     - 0.7
+     - 1.0
    * - top
      - fast
-     - 24.7
+     - 34.9
    * - top
      - slow
-     - 22.8
+     - 34.3
    * - top
      - tt
-     - 24.0
+     - 33.9
    * - all
      - 62 runs
-     - 207.8
+     - 308.0

@@ -280,7 +280,7 @@ The calibrator (rtl/calibrator.sv) is synthesised, placed and routed by the kit'
 
 The router left no violations (DRC and antenna). The least setup slack is on BIT, which the falling edge launches, and the least hold slack on LOG_STROBE at fast. The flow's own LVS is not run, since it fails as installed, and its GDS is not streamed.
 
-Tanseed Dual's logic (rtl/calibrator_dual.sv) goes through the same flow with the same constraints, BIT_RAW_A and BIT_RAW_B timed like BIT_RAW (flow/config_dual.mk, flow/constraint_dual.sdc).
+Tanseed Dual's logic (rtl/calibrator_dual.sv with the health test) goes through the same flow with the same constraints, BIT_RAW_A and BIT_RAW_B timed like BIT_RAW (flow/config_dual.mk, flow/constraint_dual.sdc). Its core utilisation is 20% with a placement density of 0.3, since the router's time follows congestion rather than die size.
 
 .. list-table::
    :header-rows: 1
@@ -289,13 +289,13 @@ Tanseed Dual's logic (rtl/calibrator_dual.sv) goes through the same flow with th
      - slow (1.08 V, 125 C)
      - fast (1.32 V, -40 C)
    * - setup slack, ns
-     - 148.90
-     - 149.43
+     - 148.01
+     - 149.06
    * - hold slack, ns
-     - 0.3123
-     - 0.1030
+     - 0.2953
+     - 0.0962
 
-The router left no violations there, and the routed dual logic has 10,567 um2 of standard cells in a core of 23,442 um2, clock and repair buffers included, fill cells excluded.
+The router left no violations there. Synthesis gives 3,676 cells (53,911 um2), and the routed dual logic has 66,064 um2 of standard cells in a core of 266,746 um2, clock and repair buffers included, fill cells excluded. The health test takes most of it, chiefly the 32 lag counts. These figures come from the sign-off run of commit b340f60 (``make check`` on a clean clone).
 
 Characteristics
 ---------------
@@ -859,7 +859,7 @@ The mean VDDA current excludes the bench reference on IREF and is within the 200
 Bits of the dual
 ~~~~~~~~~~~~~~~~
 
-Two channels of the model (model/tanseed_model.sv) follow BIT over many more clocks than a transistor run can. Each channel's v_c carries a noise per cycle, the kT/C of the capacitance at node C and the follower's held noise, an estimate from .noise on extracted block 1 (the model bench holds B near its peak through an rppd so that Mc follows it, and integrates the noise at C from 1 kHz to 10 GHz). Each channel has its own seed, calibrator search and comparator offset (+35 mV for A, -35 mV for B). The cross term joins them as v_c,A(n+1) = f(v_c,A(n)) + k (v_c,B - v_c,A(n)) and likewise for B. The bench runs BIT once with k = 0 over 65,536 bits and once with k at the coupling row's limit, (1 - e^-lambda)/4 with lambda along the model's own orbit, over 262,144 bits, both after 1,024-sample searches in the dual's logic with its health test. The figures come from @RUN.
+Two channels of the model (model/tanseed_model.sv) follow BIT over many more clocks than a transistor run can. Each channel's v_c carries a noise per cycle, the kT/C of the capacitance at node C and the follower's held noise, an estimate from .noise on extracted block 1 (the model bench holds B near its peak through an rppd so that Mc follows it, and integrates the noise at C from 1 kHz to 10 GHz). Each channel has its own seed, calibrator search and comparator offset (+35 mV for A, -35 mV for B). The cross term joins them as v_c,A(n+1) = f(v_c,A(n)) + k (v_c,B - v_c,A(n)) and likewise for B. The bench runs BIT once with k = 0 over 65,536 bits and once with k at the coupling row's limit, (1 - e^-lambda)/4 with lambda along the model's own orbit, over 262,144 bits, both after 1,024-sample searches in the dual's logic with its health test. The figures come from the sign-off run of commit b340f60 (``make check`` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -929,7 +929,7 @@ Two channels of the model (model/tanseed_model.sv) follow BIT over many more clo
      - 0 in 327,680
      - 0 in 327,680
 
-BIT's lag-1 stays within 0.05 at every corner for both ends of the coupling range, which meets its row, and within the stretch goal of 0.02. At the coupling limit BIT holds 0.490 ones at every corner, where the two channels' biases alone would leave it within 0.001 of 0.5, so the cross term makes the channels agree on about 51% of clocks. With both channels also at 0.56 ones the agreement count would then alarm about 0.2 times a day instead of 0.0035. The largest correlation of BIT at lags 2 to 16 and the plot below show no structure beyond the three-standard-error band of the bit count.
+BIT's lag-1 stays within 0.05 at every corner for both ends of the coupling range, which meets its row, and within the stretch goal of 0.02. At the coupling limit BIT holds 0.490 ones at every corner, where the two channels' biases alone would leave it within 0.001 of 0.5, so the cross term makes the channels agree on about 51% of clocks. With both channels also at 0.56 ones the agreement count would then alarm about 0.2 times a day instead of 0.0035. BIT's correlations at lags 2 to 16 stay within 0.008 in magnitude at every corner, where channel A alone reaches -0.051 at lag 2 at tt. The largest, 0.0077 at lag 2 at tt, lies just outside three standard errors of 262,144 bits (0.0059), so some correlation of the coupled pair remains there.
 
 .. image:: plots/autocorrelation.png
    :alt: autocorrelation of channel A and of BIT at lags 1 to 16, model at tt
@@ -1095,7 +1095,7 @@ False alarms at 2 Mbit/s follow from the cutoffs, the clock and the worst record
      - 0.35
      - 16
 
-The logic bench (tb/health_tb.sv) drives the test modules with constructed streams that put every cutoff and both edges of every band one count inside and exactly at the alarm, and replays five streams through the dual's logic with two copies of the model and 1,024-sample searches. It ended with 0 failed checks in @RUN.
+The logic bench (tb/health_tb.sv) drives the test modules with constructed streams that put every cutoff and both edges of every band one count inside and exactly at the alarm, and replays five streams through the dual's logic with two copies of the model and 1,024-sample searches. It ended with 0 failed checks of 198 in the sign-off run of commit b340f60 (``make check`` on a clean clone).
 
 .. list-table::
    :header-rows: 1
@@ -1113,15 +1113,15 @@ The logic bench (tb/health_tb.sv) drives the test modules with constructed strea
      - 41
      - repetition count on BIT
    * - channel B moved to 0.60 ones at DONE
-     - @SIXTY
+     - 62,542
      - long proportion count on B
    * - healthy pair (two seeds, no coupling), 65,536 decisions
      - no alarm
-     - lag counts 447 to 571
+     - lag counts 440 to 573 of 1,024 - L pairs
 
 The model's map has no stable period-6 window under any single parameter the generator scanned, so the period-6 stream is the least unstable period-6 orbit of the default map (tests/cases/make_period6_orbit.tcl), given to a model copy state by state with its noise off. With LONG low a stuck channel raises no HEALTH.
 
-The model's bits raise no alarm: 327,680 bits a corner (65,536 uncoupled and 262,144 at the coupling limit) in the check, and 1,048,576 at the limit a corner in ``make health-long`` (@HEALTHLONG).
+The model's bits raise no alarm: 327,680 bits a corner (65,536 uncoupled and 262,144 at the coupling limit) in the check, and 1,048,576 at the limit a corner in ``make health-long``. That target, run once on the tree of commit b340f60, raised no alarm in 1,114,112 bits at each corner, with BIT at the limit holding 0.4898, 0.4899 and 0.4900 ones and a lag-1 of -0.0007, 0.0009 and -0.0061 at tt, slow and fast.
 
 Known limitations
 -----------------

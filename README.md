@@ -29,9 +29,9 @@ Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the sam
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit 7a279be with an empty HOME, on two cores (`taskset -c 0,1`), which ended with '217 passed, 0 failed'. The whole check took 220.6 CPU-minutes and 115.5 minutes of wall time there ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrators' RTL around the model, and the flow rows from the routed calibrator and the routed dual logic, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit b340f60 with an empty HOME on six cores (`taskset -c 0-5`), while Tanseed Dual's whole circuit and `make health-long` ran on the other two. It ended with '233 passed, 1 failed': every row and four of the five planted faults passed, and the fifth fault was refused because its patch did not yet say in its first lines that it is a deliberate test bug, which commit 02be4a6 mended ([CPU time](doc/cpu_time.rst) gives that run's time). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrators' and the health test's RTL around the model, and the flow rows from the routed calibrator and the routed dual logic, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
 
-The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the mismatch samples of a row that has them. The margin is the distance inside the nearer limit at the worst corner and sample, negative where the row is missed. Stretch rows (orbit_bit_lag1, model_lag1_stretch, model_ones_stretch, map_md_slope, map_contracting_zone, model_loop_share) are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
+The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the mismatch samples of a row that has them. The margin is the distance inside the nearer limit at the worst corner and sample, negative where the row is missed. Stretch rows (orbit_bit_lag1, model_lag1_stretch, model_ones_stretch, map_md_slope, map_contracting_zone, model_loop_share, model_bit_lag1_stretch) are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
 
 | Row | Limit | tt | slow | fast | Margin | Unit | From |
 |---|---|---|---|---|---|---|---|
@@ -44,11 +44,11 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | bits_both_values | min 1, max 63 | 39 | 32 | 33 | 24 |  | extracted block 1 |
 | function_typical | min 0.25, max 0.75 | 0.6094 | - | - | 0.1406 |  | extracted block 1 |
 | supply_current | max 200 | 74.46 | - | - | 125.5 | uA | extracted block 1 |
-| model_ones_fraction | min 0.44, max 0.56 | 0.5146 | 0.5174 | 0.4953 | 0.0426 |  | model, fitted to extracted block 1 |
-| model_rate_agreement | max 5 | 2.262 | 0.305 | 1.124 | 2.738 | % | model, fitted to extracted block 1 |
-| dac_step | max 3 | 2.696 | - | - | 0.304 | % | model, fitted to extracted block 1 |
-| model_lag1_stretch | max 0.05 | 0.0085 | 0.094 | 0.0201 | -0.044 |  | model, fitted to extracted block 1 |
-| model_ones_stretch | min 0.48, max 0.52 | 0.5146 | 0.5174 | 0.4953 | 0.0026 |  | model, fitted to extracted block 1 |
+| model_ones_fraction | min 0.44, max 0.56 | 0.5159 | 0.5181 | 0.5383 | 0.0217 |  | model, fitted to extracted block 1 |
+| model_rate_agreement | max 5 | 2.222 | 0.362 | 1.172 | 2.778 | % | model, fitted to extracted block 1 |
+| dac_step | max 3 | 2.725 | - | - | 0.275 | % | model, fitted to extracted block 1 |
+| model_lag1_stretch | max 0.05 | 0.0077 | 0.0934 | 0.0339 | -0.0434 |  | model, fitted to extracted block 1 |
+| model_ones_stretch | min 0.48, max 0.52 | 0.5159 | 0.5181 | 0.5383 | -0.0183 |  | model, fitted to extracted block 1 |
 | logic_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
 | logic_reset | max 0 | 0 | - | - | 0 |  | model and RTL |
 | flow_violations | max 0 | 0 | - | - | 0 |  | routed calibrator |
@@ -63,11 +63,14 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | coupling_parting | max 5 | 1.27 to 1.36 | 1.492 to 2.439 | 1.141 to 1.193 | 2.561 | us | extracted block 1, two channels |
 | model_replay_lag1 | max 0.03 | 0.0034 | 0.0021 | 0.0026 | 0.0266 |  | model, fitted to extracted block 1 |
 | model_replay_bits | min 0.95 | 0.9946 | 0.9933 | 0.9948 | 0.0433 |  | model, fitted to extracted block 1 |
-| model_lag1_agreement | max 2.6 | 0.446 | 1.345 | 0.183 | 1.255 |  | model, fitted to extracted block 1 |
+| model_lag1_agreement | max 2.6 | 0.381 | 1.652 | 0.363 | 0.948 |  | model, fitted to extracted block 1 |
 | model_loop_share | max 0.01 | 0.018 | 0.034 | 0.012 | -0.024 |  | model, fitted to extracted block 1 |
-| model_no_short_period | min 5 | 154.2 | 56.73 | 128.4 | 51.73 | mV | model, fitted to extracted block 1 |
-| model_ones_offset_high | min 0.44, max 0.56 | 0.511 | 0.5155 | 0.4888 | 0.0445 |  | model, fitted to extracted block 1 |
-| model_ones_offset_low | min 0.44, max 0.56 | 0.5177 | 0.5184 | 0.5012 | 0.0416 |  | model, fitted to extracted block 1 |
+| model_no_short_period | min 5 | 106.3 | 39.88 | 57.3 | 34.88 | mV | model, fitted to extracted block 1 |
+| model_ones_offset_high | min 0.44, max 0.56 | 0.4916 | 0.5161 | 0.5095 | 0.0439 |  | model, fitted to extracted block 1 |
+| model_ones_offset_low | min 0.44, max 0.56 | 0.5189 | 0.5193 | 0.4995 | 0.0407 |  | model, fitted to extracted block 1 |
+| model_bit_lag1 | max 0.05 | 0.0027 | 0.0094 | 0.0062 | 0.0406 |  | model, fitted to extracted block 1 |
+| model_bit_lag1_stretch | max 0.02 | 0.0027 | 0.0094 | 0.0062 | 0.0106 |  | model, fitted to extracted block 1 |
+| model_health_alarms | max 0 | 0 | 0 | 0 | 0 |  | model, fitted to extracted block 1 |
 | dac_window | min 0 | 144 | 195 | 77 | 77 | mV | model, fitted to extracted block 1 |
 | rails_over_vdda | max 300 | 33.85 | 46.29 | 22.16 | 253.7 | mV | extracted block 1 |
 | rails_under_vss | max 300 | 64.03 | 66.57 | 59.41 | 233.4 | mV | extracted block 1 |
@@ -80,25 +83,27 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | comparator_offset | min -35, max 35 | -14.5 to 0.5 | -13.5 to 1.5 | -15.5 to 0.5 | 19.5 | mV | schematic |
 | dual_logic_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
 | dual_logic_reset | max 0 | 0 | - | - | 0 |  | model and RTL |
+| health_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
 | dual_flow_violations | max 0 | 0 | - | - | 0 |  | routed dual logic |
-| dual_flow_setup_slow | min 0 | 148.9 | - | - | 148.9 | ns | routed dual logic |
-| dual_flow_hold_slow | min 0 | 0.3123 | - | - | 0.3123 | ns | routed dual logic |
-| dual_flow_setup_fast | min 0 | 149.4 | - | - | 149.4 | ns | routed dual logic |
-| dual_flow_hold_fast | min 0 | 0.103 | - | - | 0.103 | ns | routed dual logic |
+| dual_flow_setup_slow | min 0 | 148 | - | - | 148 | ns | routed dual logic |
+| dual_flow_hold_slow | min 0 | 0.2953 | - | - | 0.2953 | ns | routed dual logic |
+| dual_flow_setup_fast | min 0 | 149.1 | - | - | 149.1 | ns | routed dual logic |
+| dual_flow_hold_fast | min 0 | 0.0962 | - | - | 0.0962 | ns | routed dual logic |
 
-One binding row is unmet. coupling_cross_term, Tanseed Dual's cross term of the two channels, misses at slow sample 1 (0.2598 against 0.25 of 1 - e^-lambda). The fitted k of 125 coupled cycles has a standard error of 0.06 to 0.1 of that ratio, and the diffusive k that the capacitor's measured share is worth stays within 0.07 to 0.17 of it, far from the 0.5 at which two channels synchronise ([Design failures](doc/failures.rst), section "Coupling cross term too noisy to judge"). Every other binding row is met, rails_device_voltage among them (3.622 V at fast). Of the stretch rows, the bits' lag-1 is over 0.05 at slow in the model and at slow and fast in some orbit records, and 1.2 to 3.4% of the model map's runs come within 5 mV of a short loop, against the 1% aimed at.
+One binding row is unmet. coupling_cross_term, Tanseed Dual's cross term of the two channels, misses at slow sample 1 (0.2598 against 0.25 of 1 - e^-lambda). The fitted k of 125 coupled cycles has a standard error of 0.06 to 0.1 of that ratio, and the diffusive k that the capacitor's measured share is worth stays within 0.07 to 0.17 of it, far from the 0.5 at which two channels synchronise ([Design failures](doc/failures.rst), section "Coupling cross term too noisy to judge"). Every other binding row is met, rails_device_voltage among them (3.622 V at fast). BIT's lag-1 from the model's two channels is within 0.0094 at every corner with k = 0 and with k at the coupling row's limit, and the model's 327,680 bits a corner raise no alarm of the health test. Of the stretch rows, the bits' lag-1 of one channel is over 0.05 at slow in the model and at slow and fast in some orbit records, the model's ones fraction is 0.538 at fast after a search that ended a code low, and 1.2 to 3.4% of the model map's runs come within 5 mV of a short loop, against the 1% aimed at.
 
-Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 130 CPU-minutes for its two mismatch samples). On a clean clone of 7a279be it ended with SIGNOFF PASS on its own configuration: both searches in 37.98 us with no decision error, 35 ones in BIT's 64 bits, the channels parted 0.26 and 1.35 us after EN, and 141.0 and 142.3 uA from VDDA.
+The health test's cutoffs give 2^-40 a decision at the entropy point, about 0.35 false alarms a day at 2 Mbit/s with independent bits. The orbit records allow a lag-1 of up to +0.127, with which the repetition counts would alarm about 15 times a day ([Datasheet](doc/datasheet.rst), section "Health test").
+
+Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 130 CPU-minutes for its two mismatch samples). On a clean clone of 7a279be, before the health test, it ended with SIGNOFF PASS on its own configuration: both searches in 37.98 us with no decision error, 35 ones in BIT's 64 bits, the channels parted 0.26 and 1.35 us after EN, and 141.0 and 142.3 uA from VDDA.
 
 The open items of signoff/pending, with their reasons there:
 
 - coupling_cross_term, above, and the planted coupling fault, which waits until that row is met.
 - block 1's area, 10,811 um2 against its 6,000 um2 target, mostly the ring of dummy MIM units and the plate risers.
-- the model's second channel and BIT's rows, and the on-chip health test, which are later work.
 - Tanseed Dual's whole circuit, run by `make dual-circuit` for its CPU time.
-- the CPU budget: 220.6 CPU-minutes against 190 in the run above, measured beside other runs on the same machine.
+- the CPU budget: 326.7 CPU-minutes on six busy cores in the run above, and 220.6 on two cores for 7a279be, against 190.
 
-The search's end codes, the shape of each map, the offset bench, Tanseed Dual's benches and the planted faults of this run are discussed in [Verification](doc/verification.rst).
+The search's end codes, the shape of each map, the offset bench, Tanseed Dual's benches, the health bench and the planted faults of this run are discussed in [Verification](doc/verification.rst).
 
 ## Set-up and use
 
@@ -109,10 +114,10 @@ On a fresh machine, from the project's root:
 
 Then:
 
-    make demo         # the model bench at tt, about 7 minutes: search trace, ones fraction and first bits of the model
+    make demo         # the model bench at tt, about 10 minutes: search trace, ones fraction and first bits of the model
     make check        # the Tcl tests, then signoff run on every configuration in signoff/
 
-`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. In the sign-off run above, the model bench at tt, which is what `make demo` runs, took 8.8 minutes and ended on code 8 with a ones fraction of 0.5146.
+`make demo` says how long it will take before it starts and prints the model's calibration at 1,024 samples a step, its ones fraction over 65,536 bits and the first 64 bits, fitted to extracted block 1 at tt in the same run. In the sign-off run above, the model bench at tt, which is what `make demo` runs, took 14.1 minutes on a machine with every core busy (9.8 when measured with less load) and ended on code 8 with a ones fraction of 0.5159.
 
 `make check` is what CI runs (.ci/run). It ends with a line 'N passed, N failed' and prints the open items of signoff/pending.
 
