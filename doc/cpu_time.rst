@@ -22,6 +22,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - 8
      - 243.0
      - 45.6
+   * - b340f60, make dual-circuit, outside the check, beside the check of b340f60
+     - 2
+     - 158.0
+     - 109.2
    * - 7a279be, make dual-circuit, outside the check
      - 2
      - 129.4

@@ -854,7 +854,7 @@ The dual's whole circuit at tt (every analog block as transistors with extracted
      - 140.97
      - 142.25
 
-The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit 7a279be, which took 129.4 CPU-minutes for the two samples (65.4 minutes on two cores).
+The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit b340f60, with the health test in the co-simulated logic (masked by the 16-sample searches) and HEALTH on a pin, which took 158.0 CPU-minutes for the two samples on two cores shared with other runs. The run on 7a279be, before the health test, gave the same figures.
 
 Bits of the dual
 ~~~~~~~~~~~~~~~~
