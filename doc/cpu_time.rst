@@ -10,6 +10,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - Cores
      - CPU-minutes
      - Wall time, minutes
+   * - 02be4a6, the same benches with the health fault's patch mended, eight runs at a time beside make dual-circuit for its first 35 minutes
+     - 8
+     - 271.4
+     - 53.0
    * - b340f60, with the model's two channels and the health test, six runs at a time
      - 6
      - 326.7

@@ -21,7 +21,7 @@ Every planted fault that runs is caught:
 * signoff/faults/dac_tap_long.patch (one string unit between codes 2 and 3 drawn 22.5 um long) by dac_step at 3.937%
 * signoff/faults/calibrator_first_sample.patch (the first sample after a code change counted) by logic_bench with 55 failed checks
 * signoff/faults/dual_copied_raw.patch (channel B's calibrator fed channel A's raw bit) by dual_logic_bench with 127 failed checks
-* signoff/faults/health_proportion_kept.patch (the adaptive proportion count never restarted at a window) by health_bench (in the run of b340f60 signoff refused the patch for its missing first lines; applied by hand to a copy before the merge it failed 10 checks of the health bench)
+* signoff/faults/health_proportion_kept.patch (the adaptive proportion count never restarted at a window) by health_bench with 9 failed checks (in the run of 02be4a6, since signoff refused the patch of b340f60 for its missing first lines)
 
 The planted coupling capacitor four times too large is not run while coupling_cross_term is unmet (section Tanseed Dual).
 
