@@ -156,18 +156,18 @@ Every code of the eight gives a chaotic map, and 50 pulses give a code's exponen
 
 .. figure:: plots/trim_codes.png
 
-   Lyapunov exponent of the pulse-width map and mean cycle rate at the three I_bias trim codes that the rule measures, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 7 at tt, 7 at slow and 4 at fast. Sign-off run on 7a279be, drawn by tools/plots.tcl.
+   Lyapunov exponent of the pulse-width map and mean cycle rate at the three I_bias trim codes that the rule measures, extracted block 1 at 3.3 V and 27 C with each corner's process models. The circled codes are those the trim rule chose: 7 at tt, 7 at slow and 4 at fast. Sign-off run on b340f60, drawn by tools/plots.tcl.
 
 .. figure:: plots/return_map.png
 
-   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on 7a279be, drawn by tools/plots.tcl.
+   Return map of the held state v_c over the 200-cycle record of extracted block 1 after trim, at the corner's own supply and temperature, with the orbit bench's fitted two-branch map and its exponent. Sign-off run on b340f60, drawn by tools/plots.tcl.
 
 Calibration
 -----------
 
 The search sets the threshold near B's time median, so it removes the comparator's offset together with the spread of B. Before calibration, with the DAC at its mid code 8, the ones fraction depends on where the median falls. After it, the threshold is usually left below the half-ones level by up to one step, because the search keeps the highest code with more than half ones. The threshold error left is the chosen code's level plus the offset, less the level at which the model's held samples give half ones.
 
-The table gives the model bench's figures, with the model fitted at each corner to extracted block 1 and to the schematic periphery, 1,024 samples a step and 65,536 bits after DONE. The offset at code 8 is the nominal comparator's, from a binary search of B against VTH in the periphery deck (schematic). The rows at plus and minus 35 mV repeat the calibration with that offset added to the comparator.
+The table gives the model bench's figures in the sign-off run on b340f60, with the model fitted at each corner to extracted block 1 and to the schematic periphery, 1,024 samples a step and 65,536 bits after DONE. The offset at code 8 is the nominal comparator's, from a binary search of B against VTH in the periphery deck (schematic). The rows at plus and minus 35 mV repeat the calibration with that offset added to the comparator.
 
 .. list-table::
    :header-rows: 1
@@ -189,37 +189,37 @@ The table gives the model bench's figures, with the model fitted at each corner 
      - 0.4934 (8.02)
      - 0.4892 (10.92)
    * - ones fraction before calibration (code 8)
-     - 0.5146
-     - 0.4943
-     - 0.5631
+     - 0.5160
+     - 0.4961
+     - 0.5616
    * - ones fraction after calibration (end code)
-     - 0.5146 (8)
-     - 0.5174 (7)
-     - 0.4953 (11)
+     - 0.5159 (8)
+     - 0.5181 (7)
+     - 0.5383 (9)
    * - threshold error left, mV
-     - -20.1
-     - -24.7
-     - 5.4
+     - -23.0
+     - -27.0
+     - -47.3
    * - with +35 mV offset: ones fraction (end code), error left in mV
-     - 0.5110 (7), -15.2
-     - 0.5155 (6), -22.1
-     - 0.4888 (10), 13.6
+     - 0.4916 (8), 12.5
+     - 0.5161 (6), -24.4
+     - 0.5095 (9), -11.8
    * - with -35 mV offset: ones fraction (end code), error left in mV
-     - 0.5177 (9), -24.1
-     - 0.5184 (8), -26.3
-     - 0.5012 (12), -1.7
+     - 0.5189 (9), -27.0
+     - 0.5193 (8), -28.6
+     - 0.4995 (12), 0.2
 
-The input-referred offset of the comparator with the sampler, over five mismatch samples a corner, is -14.5 to 0.5 mV at tt, -13.5 to 1.5 mV at slow and -15.5 to 0.5 mV at fast (schematic, offset bench), inside the plus and minus 35 mV that the calibration is shown to absorb. The LSB is 30.5 mV at tt, 32.9 mV at slow and 27.3 mV at fast, and one code moves the ones fraction by at most 2.70% at tt.
+The input-referred offset of the comparator with the sampler, over five mismatch samples a corner, is -14.5 to 0.5 mV at tt, -13.5 to 1.5 mV at slow and -15.5 to 0.5 mV at fast (schematic, offset bench), inside the plus and minus 35 mV that the calibration is shown to absorb. The LSB is 30.5 mV at tt, 32.9 mV at slow and 27.3 mV at fast, and one code moves the ones fraction by at most 2.73% at tt (model bench, sign-off run on b340f60).
 
 .. figure:: plots/b_density.png
 
-   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.494 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.85 per volt moves the ones fraction by 2.6%. Sign-off run on 7a279be, drawn by tools/plots.tcl.
+   Time density of node B at tt in extracted block 1 on a 0.1 ns grid, in 30 mV bins, with B's median (0.494 V) and the sixteen DAC thresholds of the schematic periphery at tt. One LSB at a density of 0.85 per volt moves the ones fraction by 2.6%. Sign-off run on b340f60, drawn by tools/plots.tcl.
 
 With LONG low the whole circuit calibrates in 37.98 us at every corner (extracted block 1, top bench), and each logged count matches the raw bits that the calibrator saw. A count of 16 samples decides on noise within a few codes of B's median, so its end code varies from part to part.
 
 .. figure:: plots/calibration_trace.png
 
-   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6 and 7 and ends at 7, after counts of 7, 11, 11 and 12 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on 7a279be, drawn by tools/plots.tcl.
+   The whole circuit at tt (extracted block 1, schematic periphery, calibrator RTL in co-simulation) during the 16-sample search. The code goes 8, 4, 6 and 7 and ends at 7, after counts of 7, 11, 11 and 12 ones, and DONE rises 37.98 us after RST_N and EN are released. Sign-off run on b340f60, drawn by tools/plots.tcl.
 
 Raw bits
 --------
@@ -234,31 +234,31 @@ BIT carries the comparator's decision of each clock, registered in the logic dom
      - slow
      - fast
    * - ones fraction of 65,536 bits (model)
-     - 0.5146
-     - 0.5174
-     - 0.4953
+     - 0.5159
+     - 0.5181
+     - 0.5383
    * - lag-1 of 65,536 bits (model)
-     - -0.009
-     - -0.094
-     - -0.020
+     - -0.008
+     - -0.093
+     - -0.034
    * - lag-1 of cycles 200 to 600 of the record (extracted block 1), four segments
      - 0.001 (-0.043 to 0.034)
-     - -0.118 (-0.176 to -0.037)
+     - -0.118 (-0.176 to -0.036)
      - -0.019 (-0.073 to 0.022)
    * - lag-1 of 64 model records as long, mean and deviation
-     - -0.008, 0.020
-     - -0.090, 0.021
-     - -0.015, 0.024
+     - -0.007, 0.019
+     - -0.089, 0.018
+     - -0.011, 0.022
    * - lag-1 of the model replaying those cycles
      - 0.004
      - -0.116
-     - -0.022
+     - -0.021
    * - bits equal in that replay
      - 99.46%
      - 99.33%
      - 99.48%
 
-The transistor figure samples cycles 200 to 600 of a 600-cycle record of extracted block 1 at 100 clock phases with the threshold at B's time median, and its range covers four disjoint segments of 100 cycles. The model was fitted on the first 200 cycles of the same record, so these cycles are out of sample. The model's figure comes from 65,536 bits after calibration. The lag-1 stretch goal of 0.05 in magnitude is met at tt and fast and missed at slow. The orbit bench's eighteen 200-cycle records give 0.003 to 0.141 in magnitude, and their stretch row at 0.05 is missed at slow and fast.
+The transistor figure samples cycles 200 to 600 of a 600-cycle record of extracted block 1 at 100 clock phases with the threshold at B's time median, and its range covers four disjoint segments of 100 cycles. The model was fitted on the first 200 cycles of the same record, so these cycles are out of sample. The model's figure comes from 65,536 bits after calibration, in the sign-off run on b340f60, whose model carries the state noise per cycle. The lag-1 stretch goal of 0.05 in magnitude is met at tt and fast and missed at slow. The orbit bench's eighteen 200-cycle records give 0.003 to 0.141 in magnitude, and their stretch row at 0.05 is missed at slow and fast.
 
 Logic implementation
 --------------------
@@ -300,7 +300,7 @@ The router left no violations there. Synthesis gives 3,676 cells (53,911 um2), a
 Characteristics
 ---------------
 
-Every row as signoff judges it, from the sign-off run on 7a279be: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on two cores, which ended with '217 passed, 0 failed'. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25) and stands open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
+Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on six cores, which ended with '233 passed, 1 failed', the failure a planted fault's patch refused for its missing first lines. The run of 02be4a6, which mended that patch, ended with '234 passed, 0 failed' and the same values. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25) and stands open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -387,42 +387,42 @@ Every row as signoff judges it, from the sign-off run on 7a279be: one run of .ci
      - extracted block 1
    * - model_ones_fraction
      - min 0.44, max 0.56
-     - 0.5146
-     - 0.5174
-     - 0.4953
-     - 0.0426
+     - 0.5159
+     - 0.5181
+     - 0.5383
+     - 0.0217
      - 
      - model, fitted to extracted block 1
    * - model_rate_agreement
      - max 5
-     - 2.262
-     - 0.305
-     - 1.124
-     - 2.738
+     - 2.222
+     - 0.362
+     - 1.172
+     - 2.778
      - %
      - model, fitted to extracted block 1
    * - dac_step
      - max 3
-     - 2.696
+     - 2.725
      - \-
      - \-
-     - 0.304
+     - 0.275
      - %
      - model, fitted to extracted block 1
    * - model_lag1_stretch
      - max 0.05
-     - 0.0085
-     - 0.094
-     - 0.0201
-     - -0.044
+     - 0.0077
+     - 0.0934
+     - 0.0339
+     - -0.0434
      - 
      - model, fitted to extracted block 1
    * - model_ones_stretch
      - min 0.48, max 0.52
-     - 0.5146
-     - 0.5174
-     - 0.4953
-     - 0.0026
+     - 0.5159
+     - 0.5181
+     - 0.5383
+     - -0.0183
      - 
      - model, fitted to extracted block 1
    * - logic_bench
@@ -539,10 +539,10 @@ Every row as signoff judges it, from the sign-off run on 7a279be: one run of .ci
      - model, fitted to extracted block 1
    * - model_lag1_agreement
      - max 2.6
-     - 0.446
-     - 1.345
-     - 0.183
-     - 1.255
+     - 0.381
+     - 1.652
+     - 0.363
+     - 0.948
      - 
      - model, fitted to extracted block 1
    * - model_loop_share
@@ -555,26 +555,50 @@ Every row as signoff judges it, from the sign-off run on 7a279be: one run of .ci
      - model, fitted to extracted block 1
    * - model_no_short_period
      - min 5
-     - 154.2
-     - 56.73
-     - 128.4
-     - 51.73
+     - 106.3
+     - 39.88
+     - 57.3
+     - 34.88
      - mV
      - model, fitted to extracted block 1
    * - model_ones_offset_high
      - min 0.44, max 0.56
-     - 0.511
-     - 0.5155
-     - 0.4888
-     - 0.0445
+     - 0.4916
+     - 0.5161
+     - 0.5095
+     - 0.0439
      - 
      - model, fitted to extracted block 1
    * - model_ones_offset_low
      - min 0.44, max 0.56
-     - 0.5177
-     - 0.5184
-     - 0.5012
-     - 0.0416
+     - 0.5189
+     - 0.5193
+     - 0.4995
+     - 0.0407
+     - 
+     - model, fitted to extracted block 1
+   * - model_bit_lag1
+     - max 0.05
+     - 0.0027
+     - 0.0094
+     - 0.0062
+     - 0.0406
+     - 
+     - model, fitted to extracted block 1
+   * - model_bit_lag1_stretch
+     - max 0.02
+     - 0.0027
+     - 0.0094
+     - 0.0062
+     - 0.0106
+     - 
+     - model, fitted to extracted block 1
+   * - model_health_alarms
+     - max 0
+     - 0
+     - 0
+     - 0
+     - 0
      - 
      - model, fitted to extracted block 1
    * - dac_window
@@ -673,6 +697,14 @@ Every row as signoff judges it, from the sign-off run on 7a279be: one run of .ci
      - 0
      - 
      - model and RTL
+   * - health_bench
+     - max 0
+     - 0
+     - \-
+     - \-
+     - 0
+     - 
+     - model and RTL
    * - dual_flow_violations
      - max 0
      - 0
@@ -683,34 +715,34 @@ Every row as signoff judges it, from the sign-off run on 7a279be: one run of .ci
      - routed dual logic
    * - dual_flow_setup_slow
      - min 0
-     - 148.9
+     - 148
      - \-
      - \-
-     - 148.9
+     - 148
      - ns
      - routed dual logic
    * - dual_flow_hold_slow
      - min 0
-     - 0.3123
+     - 0.2953
      - \-
      - \-
-     - 0.3123
+     - 0.2953
      - ns
      - routed dual logic
    * - dual_flow_setup_fast
      - min 0
-     - 149.4
+     - 149.1
      - \-
      - \-
-     - 149.4
+     - 149.1
      - ns
      - routed dual logic
    * - dual_flow_hold_fast
      - min 0
-     - 0.103
+     - 0.0962
      - \-
      - \-
-     - 0.103
+     - 0.0962
      - ns
      - routed dual logic
 
