@@ -1,5 +1,6 @@
 namespace eval ::tanseed::measure {
-    namespace export read_subckt read_instance terminal_pairs pair_vector largest_pair_voltage
+    namespace export read_subckt read_level read_instance block_devices cell_pairs terminal_pairs pair_vector node_vector \
+        largest_pair_voltage rail_excursions slice_record
 
     # terminals of the kit's devices, in the order of their subcircuits
     variable terminals [dict create \
@@ -76,20 +77,11 @@ namespace eval ::tanseed::measure {
             if {[string index $keyword 0] ne "x"} {
                 error "$path line $number: \"[lindex $words 0]\" is neither a kit device instance nor an R or C element"
             }
-            set fields [lmap word $words {
-                if {[string first = $word] >= 0} continue
-                set word
-            }]
-            set model [string tolower [lindex $fields end]]
-            set nodes [lrange $fields 1 end-1]
+            lassign [instance_card $words] model nodes
             if {![dict exists $terminals $model]} {
                 error "$path line $number: model $model of [lindex $words 0] is not a known kit device"
             }
-            if {[llength $nodes] != [llength [dict get $terminals $model]]} {
-                error "$path line $number: [lindex $words 0] has [llength $nodes] nodes, $model takes\
-                    [llength [dict get $terminals $model]]"
-            }
-            lappend devices [list [lindex $words 0] $model $nodes]
+            lappend devices [kit_device $path $number $words]
         }
         if {$inside} {
             error "$path: subcircuit $name has no .ends"
@@ -109,6 +101,150 @@ namespace eval ::tanseed::measure {
             error "$path line $number: value $value of $element is not a number"
         }
         list $element $kind [list $one $other] $value
+    }
+
+    # model and nodes of an x card, parameters dropped
+    proc instance_card {words} {
+        set fields [lmap word $words {
+            if {[string first = $word] >= 0} continue
+            set word
+        }]
+        list [string tolower [lindex $fields end]] [lrange $fields 1 end-1]
+    }
+
+    # an x card of a kit device, as its name, model and nodes
+    proc kit_device {path number words} {
+        variable terminals
+        lassign [instance_card $words] model nodes
+        if {[llength $nodes] != [llength [dict get $terminals $model]]} {
+            error "$path line $number: [lindex $words 0] has [llength $nodes] nodes, $model takes\
+                [llength [dict get $terminals $model]]"
+        }
+        list [lindex $words 0] $model $nodes
+    }
+
+    # a level above the leaf blocks: kit devices, instances of other subcircuits and the number of
+    # XSPICE cards, which hold the co-simulated logic and its bridges; R and C elements and anything
+    # else fail
+    proc read_level {path name} {
+        variable terminals
+        set inside 0
+        set ports {}
+        set devices {}
+        set instances {}
+        set logic 0
+        foreach card [spice_cards $path] {
+            lassign $card number words
+            set keyword [string tolower [lindex $words 0]]
+            if {!$inside} {
+                if {$keyword eq ".subckt" && [string equal -nocase [lindex $words 1] $name]} {
+                    set inside 1
+                    set ports [lmap word [lrange $words 2 end] {
+                        if {[string first = $word] >= 0} break
+                        set word
+                    }]
+                }
+                continue
+            }
+            switch -- [string index $keyword 0] {
+                . {
+                    if {$keyword ne ".ends"} {
+                        error "$path line $number: $keyword inside subcircuit $name"
+                    }
+                    return [dict create ports $ports devices $devices instances $instances logic $logic]
+                }
+                a {
+                    incr logic
+                }
+                x {
+                    lassign [instance_card $words] model nodes
+                    if {[dict exists $terminals $model]} {
+                        lappend devices [kit_device $path $number $words]
+                    } else {
+                        lappend instances [list [lindex $words 0] $model $nodes]
+                    }
+                }
+                default {
+                    error "$path line $number: \"[lindex $words 0]\" is neither an x nor an XSPICE card"
+                }
+            }
+        }
+        if {$inside} {
+            error "$path: subcircuit $name has no .ends"
+        }
+        error "$path: no subcircuit $name"
+    }
+
+    # every kit device below one instance, as its leaf block, instance path, name, model and the raw
+    # vector of each terminal. A block is the subcircuit of the same name in folder/NAME.spice. The kit's
+    # standard cells run at VDDD and are left out, and any other subcircuit fails.
+    proc block_devices {folder cell path vectors} {
+        set file [file join $folder $cell.spice]
+        set level [read_level $file $cell]
+        set ports [dict get $level ports]
+        if {[llength $ports] != [llength $vectors]} {
+            error "$path has [llength $vectors] nets for the [llength $ports] ports of $cell"
+        }
+        set result {}
+        foreach device [dict get $level devices] {
+            lassign $device name model nodes
+            set terminals [lmap node $nodes {node_vector $ports $vectors $path $node}]
+            lappend result [list $cell $path $name $model $terminals]
+        }
+        foreach instance [dict get $level instances] {
+            lassign $instance name subckt nodes
+            if {[string match sg13g2_* $subckt]} {
+                continue
+            }
+            if {![file exists [file join $folder $subckt.spice]]} {
+                error "$file: $name is an instance of $subckt, neither a block in $folder nor a kit cell"
+            }
+            set inner [lmap node $nodes {node_vector $ports $vectors $path $node}]
+            lappend result {*}[block_devices $folder $subckt [string tolower $path.$name] $inner]
+        }
+        return $result
+    }
+
+    # terminal pairs of the devices of each block, keyed by block and then by the pair of raw vectors
+    proc cell_pairs {devices} {
+        set cells [dict create]
+        foreach device $devices {
+            lassign $device cell path name model vectors
+            dict lappend cells $cell [list $path.$name $model $vectors]
+        }
+        dict map {cell members} $cells {
+            terminal_pairs $members
+        }
+    }
+
+    # points first to last of every vector of a record
+    proc slice_record {record first last} {
+        dict map {name values} $record {
+            lrange $values $first $last
+        }
+    }
+
+    # highest rise above the supply vector and deepest fall below ground of any of the vectors, in
+    # volts, each with its vector; a vector inside the rails gives zero
+    proc rail_excursions {record vectors supply} {
+        set rail [dict get $record $supply]
+        set over {0.0 {}}
+        set under {0.0 {}}
+        foreach name $vectors {
+            if {$name eq "" || $name eq $supply} {
+                continue
+            }
+            set values [dict get $record $name]
+            lassign [pick max [lmap value $values top $rail {expr {$value - $top}}]] index high
+            lassign [pick min $values] index low
+            if {$high > [lindex $over 0]} {
+                set over [list $high $name]
+            }
+            if {-$low > [lindex $under 0]} {
+                set under [list [expr {-$low}] $name]
+            }
+        }
+        list $over $under
     }
 
     # nets and subcircuit of one instance line of a deck
@@ -153,15 +289,23 @@ namespace eval ::tanseed::measure {
 
     # raw vector of a subcircuit node seen from the deck; ground gives an empty name
     proc pair_vector {instance ports nets node} {
+        set vectors [lmap net $nets {
+            set net [string tolower $net]
+            expr {$net in {0 gnd} ? "" : "v($net)"}
+        }]
+        node_vector $ports $vectors $instance $node
+    }
+
+    # raw vector of a node of the subcircuit at path, given the vectors on its ports
+    proc node_vector {ports vectors path node} {
         set index [lsearch -exact [string tolower $ports] [string tolower $node]]
         if {$index >= 0} {
-            set net [string tolower [lindex $nets $index]]
-            return [expr {$net in {0 gnd} ? "" : "v($net)"}]
+            return [lindex $vectors $index]
         }
         if {[string tolower $node] in {0 gnd}} {
             return ""
         }
-        return "v([string tolower $instance.$node])"
+        return "v([string tolower $path.$node])"
     }
 
     # largest |v(a) - v(b)| over every pair and time point, as the volts, the pair, its devices and the time

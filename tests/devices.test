@@ -78,4 +78,54 @@ test devices-16 {a missing netlist} -body {
     read_subckt [file join $cases none.spice] extracted_block
 } -returnCodes error -match glob -result {couldn't open "*none.spice": no such file or directory}
 
+test devices-17 {a level: kit devices, instances of blocks and cells, XSPICE cards counted} {
+    set level [read_level [file join $cases pairs_level.spice] pairs_level]
+    list [dict get $level ports] [dict get $level devices] [dict get $level instances] [dict get $level logic]
+} {{IN OUT VDD VDDL VSS} {{xkeep sg13_hv_nmos {OUT INL VSS VSS}}} {{xbuf sg13g2_buf_1 {INL IN VDDL VSS}} {xblock pairs_block {INL OUT VDD VSS}}} 1}
+
+test devices-18 {a level with a plain resistor} -body {
+    read_level [file join $cases pairs_level_resistor.spice] pairs_level
+} -returnCodes error -match glob -result {*pairs_level_resistor.spice line 5: "rload" is neither an x nor an XSPICE card}
+
+test devices-19 {devices below a level with the raw vector of every terminal, the kit cell left out} -setup {
+    set folder [makeDirectory devices_level]
+    file copy -force [file join $cases pairs_level.spice] [file join $cases pairs_block.spice] $folder
+} -body {
+    lmap device [block_devices $folder pairs_level xtop {v(a) v(b) v(vdd) v(vddl) {}}] {
+        lassign $device cell path name model vectors
+        list $cell $path $name $vectors
+    }
+} -cleanup {
+    removeDirectory devices_level
+} -result {{pairs_level xtop xkeep {v(b) v(xtop.inl) {} {}}} {pairs_block xtop.xblock xp {v(xtop.xblock.y) v(xtop.inl) v(vdd) v(vdd)}} {pairs_block xtop.xblock xn {v(xtop.xblock.y) v(xtop.inl) {} {}}} {pairs_block xtop.xblock xc {v(xtop.xblock.y) {}}} {pairs_block xtop.xblock xw_b {v(b) {}}} {pairs_block xtop.xblock xg {{} v(b) {} {}}}}
+
+test devices-20 {an instance of a subcircuit with no file of its own} -setup {
+    set folder [makeDirectory devices_stranger]
+    file copy -force [file join $cases pairs_block.spice] $folder
+    file copy -force [file join $cases pairs_level_stranger.spice] [file join $folder pairs_level.spice]
+} -body {
+    block_devices $folder pairs_level xtop {v(a) v(b) v(vdd) v(vddl) {}}
+} -cleanup {
+    removeDirectory devices_stranger
+} -returnCodes error -match glob -result {*pairs_level.spice: xother is an instance of stranger, neither a block in * nor a kit cell}
+
+test devices-21 {pairs of each block keyed by their vectors} {
+    set devices [list {one xa xn sg13_hv_nmos {v(d) v(g) {} {}}} {two xb xc cap_cmim {v(d) {}}}]
+    set cells [cell_pairs $devices]
+    list [dict keys $cells] [dict get $cells one {{} v(d)}] [dict get $cells two]
+} {{one two} {xa.xn:d-s xa.xn:d-b} {{{} v(d)} xb.xc:plus-minus}}
+
+test devices-22 {rail excursions, the worst node found in either order} {
+    set record [dict create time {0 1 2} v(vdda) {3.0 3.3 3.3} v(a) {0.0 3.5 -0.1} v(b) {-0.3 3.31 0.0}]
+    list [rail_excursions $record {v(a) v(b) {}} v(vdda)] [rail_excursions $record {v(b) v(a)} v(vdda)]
+} {{{0.20000000000000018 v(a)} {0.3 v(b)}} {{0.20000000000000018 v(a)} {0.3 v(b)}}}
+
+test devices-23 {rail excursions of nodes inside the rails are zero} {
+    rail_excursions [dict create time {0 1} v(vdda) {3.3 3.3} v(a) {0.1 3.2}] {v(a)} v(vdda)
+} {{0.0 {}} {0.0 {}}}
+
+test devices-24 {a slice of a record keeps every vector's same points} {
+    slice_record [dict create time {0 1 2 3} v(a) {5 6 7 8}] 1 2
+} {time {1 2} v(a) {6 7}}
+
 cleanupTests

@@ -33,7 +33,7 @@ close $channel
 # signoff labels every run of a models configuration as schematic, so each
 # row's source follows its bench: block 1 is extracted wherever it is simulated
 set sources {
-    orbit "extracted block 1" startup "extracted block 1" top "extracted block 1" rails "extracted block 1"
+    orbit "extracted block 1" startup "extracted block 1" top "extracted block 1" rails "extracted block 1, schematic periphery"
     coupling "extracted block 1, two channels"
     model "model, fitted to extracted block 1" logic "model and RTL" flow "routed calibrator"
     flow_dual "routed dual logic"
