@@ -152,7 +152,7 @@ The trim is set once, at 3.3 V and 27 C, and held on the TRIM pins over the whol
 3. Fit the return map of the widths (width n against width n + 1) with two branches, and take the exponent as the mean of ln|slope| of the fitted map over the recorded widths.
 4. Keep the code with the largest product of exponent and mean cycle rate. A code whose fit fails is never kept. Apply a reset after setting the code, since a TRIM change needs a new calibration.
 
-Every code of the eight gives a chaotic map, and 50 pulses give a code's exponent only within about 0.1 to 0.4, which is more than most codes differ by. The rule therefore measures three codes that span the range rather than all eight, so it chooses among fewer noisy estimates in less than half the test time. The orbit and model benches apply exactly this rule at the corner's process, each code from a set state inside the attractor (C1 charged, C2 reset, v_c at 0.9 V), and then record 200 cycles (600 in the model bench) at the corner's own supply and temperature from EN, with the first 3 us dropped.
+Every code of the eight gives a chaotic map, and 50 pulses give a code's exponent only within about 0.1 to 0.4, which is more than most codes differ by. The rule therefore measures three codes that span the range rather than all eight, so it chooses among fewer noisy estimates in less than half the test time. The orbit and model benches apply exactly this rule at the corner's process, each code from a set state inside the attractor (C1 charged, C2 reset, v_c at 0.9 V), and then record 200 cycles (600 in the model bench) at the corner's own supply and temperature from EN, with the first 3 us dropped. The orbit figure takes v_c at the start of each pulse and, for each period p up to 16, the largest \|v_c(n + p) - v_c(n)\| with both cycles inside a window of 32 cycles. It is the least of these over every window and period.
 
 .. figure:: plots/trim_codes.png
 
