@@ -25,15 +25,15 @@ xsp1 SET OP VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 xsn2 RST OM VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 xsp2 RST OM VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 
-* nor SR latch: Q = nor(RST, QB), QB = nor(SET, Q)
-xqn1 Q RST VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xqn2 Q QB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xqp1 QS RST VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-xqp2 Q QB QS VDDA sg13_hv_pmos w=1u l=0.45u
-xbn1 QB SET VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xbn2 QB Q VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xbp1 BS SET VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-xbp2 QB Q BS VDDA sg13_hv_pmos w=1u l=0.45u
+* SR latch: cross-coupled inverters with nmos set and reset and no series stack, since a stack's
+* middle node floats after a decision and the latch's own edges kick it past VDDA
+xqn Q QB VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xqp Q QB VDDA VDDA sg13_hv_pmos w=0.5u l=1u
+xbn QB Q VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xbp QB Q VDDA VDDA sg13_hv_pmos w=0.5u l=1u
+* set and reset win against the weak latch pmos by about ten to one
+xset QB SET VSS VSS sg13_hv_nmos w=1u l=0.45u
+xrst Q RST VSS VSS sg13_hv_nmos w=1u l=0.45u
 
 * output buffer on QB, a matching dummy on Q keeps the latch balanced
 xon DEC QB VSS VSS sg13_hv_nmos w=1u l=0.45u
@@ -54,8 +54,6 @@ xw_set SET VSS cparasitic c=2f
 xw_rst RST VSS cparasitic c=2f
 xw_q Q VSS cparasitic c=2f
 xw_qb QB VSS cparasitic c=2f
-xw_qs QS VSS cparasitic c=0.5f
-xw_bs BS VSS cparasitic c=0.5f
 xw_qd QD VSS cparasitic c=1f
 xw_dec DEC VSS cparasitic c=5f
 
