@@ -9,10 +9,15 @@
 * clock input load: slows CLKH's edges and holds it at VSS against the level shifter's kick
 xc_clkh VDDA CLKH VDDA VDDA sg13_hv_pmos w=3u l=3u
 
-* clock inverter
-xckn CKB CLKH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xckp CKB CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u
-xc_ckb VSS CKB VSS VSS sg13_hv_nmos w=2u l=2u
+* CKB = nor(CLKH, CLKC): at the falling edge PHI2 waits for CLKC, so the comparator's reset
+* kicks the held sample while PHI2 still ties the bottom plates down
+* CLKH outermost, since CLKC rises while CLKH is high and would leave CS floating at VDDA
+xckn1 CKB CLKH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xckn2 CKB CLKC VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xckp1 CS CLKH VDDA VDDA sg13_hv_pmos w=1.5u l=0.45u
+xckp2 CKB CLKC CS VDDA sg13_hv_pmos w=1.5u l=0.45u
+xc_cs VSS CS VSS VSS sg13_hv_nmos w=2u l=1u
+xc_ckb VSS CKB VSS VSS sg13_hv_nmos w=3u l=2u
 
 * PHI1E = nor(CLKH, P2F): the bottom plates open first at the rising edge
 * CLKH outermost, since P2F rises while CLKH is high and would leave EP floating at VDDA
@@ -52,7 +57,7 @@ xqn1 PHI2 CKB VSS VSS sg13_hv_nmos w=1u l=0.45u
 xqn2 PHI2 P1F VSS VSS sg13_hv_nmos w=1u l=0.45u
 xqp1 QP CKB VDDA VDDA sg13_hv_pmos w=3u l=0.45u
 xqp2 PHI2 P1F QP VDDA sg13_hv_pmos w=3u l=0.45u
-xc_qp VSS QP VSS VSS sg13_hv_nmos w=2u l=1u
+xc_qp VSS QP VSS VSS sg13_hv_nmos w=3u l=1u
 
 * P2F holds PHI1E off until PHI2 has fallen
 xf2an P2W PHI2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
@@ -75,16 +80,16 @@ xd2cn D2C D2B VSS VSS sg13_hv_nmos w=0.3u l=1.5u
 xd2cp D2C D2B VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 xc_d2c VDDA D2C VDDA VDDA sg13_hv_pmos w=4.5u l=3u
 xd2dn D2D D2C VSS VSS sg13_hv_nmos w=1u l=0.45u
-* wide, since xkn1's channel lifts D2D when PHI2 falls
+* wide, since xkn1's channel lifts D2D when CLKH falls
 xd2dp D2D D2C VDDA VDDA sg13_hv_pmos w=4u l=0.45u
 
-* CLKC = and(PHI2, D2D): rises late, falls with PHI2
-* PHI2 outermost, since D2D falls while PHI2 is low and would push KS below VSS
+* CLKC = and(CLKH, D2D): rises late after PHI2, falls with CLKH ahead of PHI2
+* CLKH outermost, since D2D falls while CLKH is low and would push KS below VSS
 xkn1 KN D2D KS VSS sg13_hv_nmos w=0.5u l=0.45u
-xkn2 KS PHI2 VSS VSS sg13_hv_nmos w=0.5u l=0.45u
-xkp1 KN PHI2 VDDA VDDA sg13_hv_pmos w=1u l=0.45u
+xkn2 KS CLKH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+xkp1 KN CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 xkp2 KN D2D VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-xc_kn VSS KN VSS VSS sg13_hv_nmos w=1u l=1u
+xc_kn VSS KN VSS VSS sg13_hv_nmos w=2u l=1u
 xkon CLKC KN VSS VSS sg13_hv_nmos w=1.5u l=0.45u
 xkop CLKC KN VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 xc_clkc VSS CLKC VSS VSS sg13_hv_nmos w=3u l=1.5u
@@ -92,6 +97,7 @@ xc_clkc VSS CLKC VSS VSS sg13_hv_nmos w=3u l=1.5u
 * wire loads
 xw_clkh CLKH VSS cparasitic c=5f
 xw_ckb CKB VSS cparasitic c=2f
+xw_cs CS VSS cparasitic c=0.5f
 xw_ep EP VSS cparasitic c=0.5f
 xw_phi1e PHI1E VSS cparasitic c=10f
 xw_phi1e_b PHI1E_B VSS cparasitic c=5f

@@ -18,9 +18,7 @@ xi3p INBD IN VDDD VDDD sg13_lv_pmos w=0.15u l=0.3u
 * pull-downs: narrow, since their fast gate edges kick X and Y; the holders add the strength
 xpdn X IN VSS VSS sg13_hv_nmos w=0.7u l=0.45u
 xpdp Y INB VSS VSS sg13_hv_nmos w=0.7u l=0.45u
-* holders: keep X or Y at VSS through the other node's swing, then let go slowly. With 4 um
-* pull-downs alone the node just released took their gate charge and the other node's swing,
-* and fell 0.39 V below VSS at fast.
+* holders: keep X or Y at VSS through the other node's swing, then let go slowly
 xhn X INP VSS VSS sg13_hv_nmos w=4u l=0.45u
 xhp Y INBD VSS VSS sg13_hv_nmos w=4u l=0.45u
 

@@ -20,9 +20,9 @@ xstp VTHS PHI1_B VFT VDDA sg13_hv_pmos w=2u l=0.45u
 xcsb VS BPB cap_cmim w=11.5u l=11.5u
 xcst VTHS BPT cap_cmim w=11.5u l=11.5u
 
-* bottom plates: PHI1E opens them first, PHI2 ties them back for the decision.
-* B's reset edge reaches the plate through the closed input switch and C; at 2 um the plate fell
-* 0.09 V below VSS under PHI1E, and the comparator's kick 36 mV under PHI2, past the 3.63 V rating.
+* bottom plates: PHI1E opens them first, PHI2 ties them back for the decision. Wide, since B's
+* reset edge reaches the plate through the closed input switch and Cs under PHI1E, and the
+* comparator's kick under PHI2.
 xbeb BPB PHI1E VSS VSS sg13_hv_nmos w=10u l=0.45u
 xbhb BPB PHI2 VSS VSS sg13_hv_nmos w=4u l=0.45u
 xbet BPT PHI1E VSS VSS sg13_hv_nmos w=10u l=0.45u
