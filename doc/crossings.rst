@@ -1,9 +1,11 @@
 Crossings
 =========
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on commit 6322125, whose circuits are those of the sign-off run. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C), so the rails post, which measures the device voltage, does not run there. The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on commit 6322125. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C), so the rails post, which measures the device voltage, does not run there. The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD.
 
 Block 1 with the held Schmitt trigger (1 um holds, commit 6a8c80c) was run again through its start-up and rails benches by ``signoff sim`` at the three crossings of process, temperature and supplies. The passive swaps and the other blocks' benches were not run again, since their circuits did not change.
+
+The crossings were not run again after commit 54c8020, which changed the clock generator, the level shifters, the sampler's plate switches, the comparator's SR latch and block 1's disable switches for their device voltages, and whose rails bench covers the whole IP. The figures below are those of the earlier circuits.
 
 .. list-table::
    :header-rows: 1

@@ -130,17 +130,21 @@ Timing within one clock
    * - Event
      - Time after the CLK rise at tt (schematic, periphery bench)
    * - PHI1E opens the bottom plates
-     - 0.41 ns
+     - 0.79 ns
    * - PHI1 opens the input switches
-     - 1.77 ns after PHI1E
+     - 1.99 ns after PHI1E
    * - PHI2 ties the bottom plates to their hold node
-     - 3.4 ns
+     - 4.17 ns
    * - CLKC starts the comparator
-     - 8.5 ns
+     - 9.54 ns
    * - the SR latch holds the decision
-     - 1.0 ns after CLKC at 5 mV overdrive
-   * - CLK falls, the logic registers the decision, the sampler tracks again
+     - 1.47 ns after CLKC at 5 mV overdrive
+   * - CLK falls, the logic registers the decision, CLKC falls and resets the comparator
      - 250 ns
+   * - PHI2 falls once CLKC is low, then PHI1E and PHI1 rise and the sampler tracks again
+     - from 251 ns
+
+The times come from the periphery bench at 3.3 V and 1.2 V (``signoff sim`` on commit 54c8020). PHI2 falls only after CLKC, so the comparator's reset reaches the held sample while the bottom plates are still tied down.
 
 Production trim of I_bias
 -------------------------
@@ -1158,7 +1162,8 @@ The model's bits raise no alarm: 327,680 bits a corner (65,536 uncoupled and 262
 Known limitations
 -----------------
 
-* At 3.6 V the level shifter's own edge on EN_HB rises 22 mV above VDDA when EN rises, which leaves the disable switches of the multivibrator 8 mV inside the 3.63 V allowed across a device (extracted block 1, rails bench at fast). Its edge on EN_H dips 54 mV below VSS at the same instant, which puts about 3.65 V for well under a nanosecond across the bias block's enable switches, whose device voltages no bench measures.
+* Four blocks put more than the 3.63 V allowed across a device at fast (rails bench on commit 54c8020, extracted block 1 and schematic periphery). The comparator's StrongARM nodes OP, OM, XP and XM rise 0.12 to 0.18 V above VDDA at each edge of CLKC (3.781 V). Level_down's node INA rises 62 mV above VDDA when DEC switches (3.6622 V). The bias block reads 3.6354 V between IBS and PB at EN's rise, and the clock's level shifter 3.6343 V, as its node Y dips 34 mV below VSS. The clock generator (3.628 V), the sampler (3.6285 V) and block 1 (3.6258 V) meet the rating with less than 5 mV to spare, and level_up alone reads 3.6788 V at ss, 0 C, 3.6 V and 1.08 V, a condition that the rails rows don't cover.
+* The bias block's node NC3 falls 0.69 to 0.77 V below VSS at EN's fall, enough to forward-bias its junctions. No row judges it.
 * The raw bits are serially correlated (lag-1 from -0.18 at slow to +0.03 at tt over the 100-cycle segments of the model bench's records, and up to 0.14 in magnitude in the orbit records), so the stream must be conditioned before use as a nonce.
 * In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.
 * The health test's cutoffs take each channel at 0.56 ones and independent decisions. A positive lag-1 lengthens the runs, and at the largest lag-1 of the orbit records (+0.127 at fast sample 2, from 200 cycles) the repetition counts would alarm about 15 times a day at 2 Mbit/s. The product should read HEALTH as a request to restart through RST_N rather than as a fault of the part.

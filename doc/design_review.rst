@@ -338,3 +338,26 @@ Review of block 1's follower cycle and the model's comparisons
      - minor
      - The model's Md branch takes the droop over the whole cycle, md_rate times the cycle time, and its follower branch lands from B's peak less the droop after it, both fitted.
      - model bench at every corner
+
+Device voltages on the rails bench
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 47
+     - The clock generator's P1F is kicked to -1.08 V at every edge, 4.68 V across its devices at fast.
+     - critical
+     - Slow nodes buffered, stacks reordered, CLKC falls before PHI2.
+     - rails_clkgen_device_voltage
+   * - 48
+     - Level shifters, sampler plates and block 1 at EN's fall beyond the 3.63 V rating at fast.
+     - major
+     - Holders, wider plate switches, weak disable switches.
+     - the rails rows, level_up still open in signoff/pending

@@ -394,3 +394,20 @@ Model has no stable period-6 window
 -----------------------------------
 
 The health test's logic bench needs a recorded period-6 orbit. Scans of the model's map at tt over one parameter at a time (Md's rate from 0.0006 to 0.0011 in 400 steps, and the follower's gain and offset, the square-law width scale, the charge time and Md's step) found no stable orbit of period 6, only a fixed point at follower gains below the fitted range. tests/cases/make_period6_orbit.tcl therefore records the least unstable of the nine period-6 orbits of the default map (an error grows 3.85 times a turn), and the bench gives its six states to a model copy in turn with the state noise off.
+
+Device voltages across the IP
+-----------------------------
+
+The rails bench first read block 1 alone, from one rising edge of EN, and no bench read the other blocks' device voltages. It now runs the whole IP as the top level wires it (trim code 7, CLK through 500 ohm with 1 ns edges, every level shifter behind its kit buffer, the calibrator co-simulated) and raises, drops and raises EN twice. At 3.6 V no node may move more than 30 mV past the rail that a device ties to its other terminal. On commit f344f4b, before the mends below, it read 4.2133, 3.7379 and 4.6803 V at tt, slow and fast in the clock generator, 3.9884 V in level_up, 3.6957 V in the sampler, 3.643 V in the bias, 3.9276 V in the comparator and 3.6495 V in level_down at fast, and block 1's node MD 408.51, 453.04 and 359.27 mV below VSS.
+
+Clock generator. P1F, P2F and the PHI2 to CLKC delay nodes were driven by weak inverters 2 to 3 um long and were the gates of the inner PMOS of the PHI2 and PHI1E NORs. When PHI2 fell, xqp2's channel and stack node fell with it and dragged P1F to -1.08 V at fast, and P2F and D2A were kicked the same way through the gates they drive. Each slow node now drives only the gate of an inverter, its slow device is short and narrow into a gate capacitor, P1F and P2F have strong drivers, the input that rises while the other is high sits inner in each stack, and gate capacitors with small drivers slow the edges that lifted CKB, EP, QP and CLKC. Swapping xqp1 and xqp2 alone had left P1F at -0.38 V and P2F 0.65 V above VDDA. The same deck (the top level's drive and loads, 20 ps step) then showed a second fault at the falling edge: CLKC fell about 0.5 ns after PHI2, so the comparator's reset kicked the held sample while the bottom plates floated between PHI2 and PHI1E, and VS rose 0.64 V above VDDA at slow with B at 2.35 V. CKB is now nor(CLKH, CLKC) and CLKC is and(CLKH, D2D), so CLKC falls first and PHI2 waits for it (VS 0.11 V above VDDA at slow, 15 mV at fast). The block's largest device voltage in that deck is 3.329, 3.028 and 3.626 V at tt, slow and fast, and 3.630 V at ss, 3.6 V and 85 C. It draws about twice its former current, 6 uA at 3.3 V.
+
+Level shifters. With 4 um pull-downs and 0.5/1 um cross-coupled loads, the node just released took the pull-down's gate charge and the other node's 3.6 V swing while nothing held it, and X and Y fell 0.37 V below VSS at fast. Keepers gated by the opposite node raced that node's own swing and stopped at 3.661 V, a slower INB with keepers left INB itself below VSS (3.684 V), and a second inverter on the pull-down switched too late (3.78 to 3.90 V). The pull-downs are now 0.7 um, and a 4 um holder on each node, gated by a copy of the input that rises fast and falls slowly, holds it through the other node's swing and then lets go. The cross-coupled loads are 0.3/0.6 um. The falling edge is about 0.6 ns slower at slow. In a deck of the shifters alone the cell reads 3.6278 V at fast, and 3.6788 V at ss, 0 C, 3.6 V and 1.08 V, the condition of the level_up_slow_high_vdda row, which the rails rows do not cover.
+
+Sampler. While PHI1E holds the bottom plates, B's reset edge reaches them through the follower, the closed input switch and Cs, and the 2 um switch held BPB only to 70 to 100 mV below VSS (3.69 V across xbeb at fast). The PHI1E switches are now 10 um and the PHI2 switches 4 um on both paths, which adds about 5 mV of common pedestal (kickback bench at tt) and left the offset at code 8 unchanged at tt.
+
+Block 1 at EN's fall. The bias lines collapse within about 1 ns, Md and its cascode turn off, and their gate charge left MD floating 0.34 to 0.46 V below VSS, while the disable switch pulled T down at 1.5 V/ns and coupled Y 0.1 V below VSS (3.709 V between Y and VDDA at fast). The switches on T and C are now 0.3/3 um, so both fall over tens of nanoseconds as in a normal discharge, and a 0.3/0.5 um switch ties MD to C while the block is disabled. Placed at the end of the transistor row, that switch ran EN_HB's track along MD and kicked MD 0.31 V below VSS at each enable, so it is listed beside Md. A switch from MD to VSS beside Md put 3.633 V across itself at the fall, and without the slow fall of C the node PW reached 0.39 V below VSS at slow. The block grew to 11,587 um2.
+
+Comparator. The SR latch was two NOR gates with series PMOS. After a decision the middle node BS floated and Q's rising edge kicked it 0.33 V above VDDA (3.93 V across xbp2 at fast). The latch is now a pair of cross-coupled inverters set and reset by NMOS pull-downs, with no stacked node, which adds 0.2 ns to the decision at tt. The StrongARM's own nodes remain: the reset PMOS put their channel charge on XP, XM, OP and OM at each edge of CLKC, 0.12 to 0.18 V past VDDA (3.78 V at fast in a periphery deck at fast, 3.7833 V on the rails bench). Gate capacitors of 2/1 um on XP and XM gave 3.72 V, and with the reset PMOS narrowed to 0.3 um 3.70 V, in the same deck, and neither was kept, since both slow the decision and neither meets the rating.
+
+Level_down. Its input inverter's node INA rises 62 mV above VDDA when DEC switches at fast (3.6622 V across xia and the gates of xdn and xdp), and it has not been worked on. On commit 54c8020 the rails bench reads, at tt, slow and fast, 3.3205, 3.0163 and 3.6258 V in block 1 and 3.33, 3.0412 and 3.628 V in the clock generator, and at fast 3.6343 V in level_up, 3.6285 V in the sampler, 3.6354 V in the bias (IBS against PB at EN's rise), 3.781 V in the comparator, 3.6004 V in the DAC and 3.6622 V in level_down. Block 1's deepest node is now PW, 215.33, 236.91 and 159.31 mV below VSS.
