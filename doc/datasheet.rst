@@ -760,7 +760,7 @@ Area and current
      - Area
      - Source
    * - block 1, the multivibrator with C1, C2 and C3
-     - 11,587 um2 (108.7 x 106.6 um)
+     - 10,811 um2 (101.4 x 106.6 um)
      - drawn layout, layout/multivibrator.py
    * - calibrator, 335 cells
      - 5,325 um2 of cells in a core of 11,634 um2 (40% utilisation)
@@ -774,9 +774,9 @@ Area and current
 
 .. figure:: multivibrator_layout.png
 
-   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds. The picture was drawn from the layout of the sign-off run's commit, with the weak disable switches and the hold on MD.
+   Layout of block 1, drawn by layout/multivibrator.py from the kit's SG13_dev PCells and rendered by layout/render.py (make render). The transistor rows lie above the array of MIM units, which a ring of dummy units surrounds. The picture was drawn at commit 86bd105, and block 1's layout script and schematic are unchanged since.
 
-Block 1 (11,587 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
+Block 1 (10,811 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
 The mean current drawn from VDDA is 74.46 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
 

@@ -402,11 +402,11 @@ The rails bench first read block 1 alone, from one rising edge of EN, and no ben
 
 Clock generator. P1F, P2F and the PHI2 to CLKC delay nodes were driven by weak inverters 2 to 3 um long and were the gates of the inner PMOS of the PHI2 and PHI1E NORs. When PHI2 fell, xqp2's channel and stack node fell with it and dragged P1F to -1.08 V at fast, and P2F and D2A were kicked the same way through the gates they drive. Each slow node now drives only the gate of an inverter, its slow device is short and narrow into a gate capacitor, P1F and P2F have strong drivers, the input that rises while the other is high sits inner in each stack, and gate capacitors with small drivers slow the edges that lifted CKB, EP, QP and CLKC. Swapping xqp1 and xqp2 alone had left P1F at -0.38 V and P2F 0.65 V above VDDA. The same deck (the top level's drive and loads, 20 ps step) then showed a second fault at the falling edge: CLKC fell about 0.5 ns after PHI2, so the comparator's reset kicked the held sample while the bottom plates floated between PHI2 and PHI1E, and VS rose 0.64 V above VDDA at slow with B at 2.35 V. CKB is now nor(CLKH, CLKC) and CLKC is and(CLKH, D2D), so CLKC falls first and PHI2 waits for it (VS 0.11 V above VDDA at slow, 15 mV at fast). The block's largest device voltage in that deck is 3.329, 3.028 and 3.626 V at tt, slow and fast, and 3.630 V at ss, 3.6 V and 85 C. It draws about twice its former current, 6 uA at 3.3 V.
 
-Level shifters. With 4 um pull-downs and 0.5/1 um cross-coupled loads, the node just released took the pull-down's gate charge and the other node's 3.6 V swing while nothing held it, and X and Y fell 0.37 V below VSS at fast. Keepers gated by the opposite node raced that node's own swing and stopped at 3.661 V, a slower INB with keepers left INB itself below VSS (3.684 V), and a second inverter on the pull-down switched too late (3.78 to 3.90 V). The pull-downs are now 0.7 um, and a 4 um holder on each node, gated by a copy of the input that rises fast and falls slowly, holds it through the other node's swing and then lets go. The cross-coupled loads are 0.3/0.6 um. The falling edge is about 0.6 ns slower at slow. In a deck of the shifters alone the cell reads 3.6278 V at fast, and 3.6788 V at ss, 0 C, 3.6 V and 1.08 V, the condition of the level_up_slow_high_vdda row, which the rails rows do not cover.
+Level shifters. With 4 um pull-downs and 0.5/1 um cross-coupled loads, the node just released takes the pull-down's gate charge and the other node's 3.6 V swing while nothing holds it, and X and Y fall 0.37 V below VSS at fast. Four attempts, each in a deck of the shifters with the clock generator and bias as loads at fast. Keepers gated by the opposite node raced that node's own swing and stopped at 3.661 V. A slower INB with keepers left INB itself below VSS (3.684 V). A second inverter on the pull-down switched too late (3.78 to 3.90 V). Narrow 0.7 um pull-downs with a 4 um holder on each node, gated by a copy of the input that rises fast and falls slowly, gave 3.6278 V, and 3.6343 V on the rails bench. That last change was left out with block 1's below: with both, the EN shifter's new edge and block 1's new layout moved the chaotic records, and the model bench stopped at tt, where channel B of the coupled model pair left the fitted range (v_c 0.718 V against its lowest 0.760 V), and at slow, where the window scan found no loop within half the follower term. Twelve model rows, three of them locked, then had no value at those corners. The orbit rows all held (the lowest record 8.3 mV), and the coupling bench stopped at fast sample 1 on a negative fitted exponent of channel B, whose 135 states hold no loop within 101.68 mV.
 
 Sampler. While PHI1E holds the bottom plates, B's reset edge reaches them through the follower, the closed input switch and Cs, and the 2 um switch held BPB only to 70 to 100 mV below VSS (3.69 V across xbeb at fast). The PHI1E switches are now 10 um and the PHI2 switches 4 um on both paths, which adds about 5 mV of common pedestal (kickback bench at tt) and left the offset at code 8 unchanged at tt.
 
-Block 1 at EN's fall. The bias lines collapse within about 1 ns, Md and its cascode turn off, and their gate charge left MD floating 0.34 to 0.46 V below VSS, while the disable switch pulled T down at 1.5 V/ns and coupled Y 0.1 V below VSS (3.709 V between Y and VDDA at fast). The switches on T and C are now 0.3/3 um, so both fall over tens of nanoseconds as in a normal discharge, and a 0.3/0.5 um switch ties MD to C while the block is disabled. Placed at the end of the transistor row, that switch ran EN_HB's track along MD and kicked MD 0.31 V below VSS at each enable, so it is listed beside Md. A switch from MD to VSS beside Md put 3.633 V across itself at the fall, and without the slow fall of C the node PW reached 0.39 V below VSS at slow. The block grew to 11,587 um2.
+Block 1 at EN's fall. The bias lines collapse within about 1 ns, Md and its cascode turn off, and their gate charge leaves MD floating 0.34 to 0.46 V below VSS, while the disable switch pulls T down at 1.5 V/ns and couples Y 0.1 V below VSS (3.709 V between Y and VDDA at fast). Five attempts on the rails bench with EN dropped at seven phases of the oscillation. A switch from MD to VSS at the end of the transistor row ran EN_HB's track along MD and kicked it 0.31 V below VSS at each enable. Beside Md the same switch put 3.633 V across itself at the fall. Tying MD to C instead left PW floating when C fell ahead of T (0.39 V below VSS at slow). A hold from PW to C stretched the tracks of EN_HB or PW and lifted C to 3.634 V at the enable. The switches on T and C made 0.3/3 um, so that both fall over tens of nanoseconds as in a normal discharge, with MD tied to C beside Md, kept every node within the rails at fourteen falls a corner (3.624 V at fast). It grew the block to 11,587 um2 and was left out with the level shifters' change above, since together they stopped the model bench.
 
 Comparator. The SR latch was two NOR gates with series PMOS. After a decision the middle node BS floated and Q's rising edge kicked it 0.33 V above VDDA (3.93 V across xbp2 at fast). The latch is now a pair of cross-coupled inverters set and reset by NMOS pull-downs, with no stacked node, which adds 0.2 ns to the decision at tt. The StrongARM's own nodes remain: the reset PMOS put their channel charge on XP, XM, OP and OM at each edge of CLKC, 0.12 to 0.18 V past VDDA (3.78 V at fast in a periphery deck at fast, 3.7833 V on the rails bench). Gate capacitors of 2/1 um on XP and XM gave 3.72 V, and with the reset PMOS narrowed to 0.3 um 3.70 V, in the same deck, and neither was kept, since both slow the decision and neither meets the rating.
 

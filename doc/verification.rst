@@ -282,7 +282,7 @@ signoff/multivibrator.toml is the analog configuration of block 1 alone. It repe
    * - lvs
      - match, 55 devices and 9 ports
    * - area
-     - 11,587 um2 (108.7 x 106.6 um), against a target of 6,000 and a budget of 12,000
+     - 10,811 um2 (101.4 x 106.6 um), against a target of 6,000 and a budget of 12,000
    * - wiring
      - 306.4 fF
    * - startup_extracted (max 2 us)

@@ -89,15 +89,9 @@ xc3_8 C VSS cap_cmim w=8u l=8u
 * Md: cascoded sink of all of I_bias, one unit of the bias block's trimmed diode
 xmd MD VBNI VSS VSS sg13_hv_nmos w=1u l=8u
 xmdc C VBNC MD VSS sg13_hv_nmos w=1u l=2u
-* MD held to C while disabled, so the gate charge of Md and its cascode can't pull it below VSS as
-* the bias falls. Keep it beside Md: the layout places devices in this order, and an EN_HB track
-* along MD kicks MD at each enable.
-xdm MD EN_HB C VSS sg13_hv_nmos w=0.3u l=0.5u
 
-* disable: hold C1, C2 and C3 discharged. xdt and xdc are weak, so that T and C fall over tens of
-* ns as in a normal discharge, since a fast fall of T couples through the trigger's input devices
-* into Y, and C falling ahead of T would leave PW floating.
-xdt T EN_HB VSS VSS sg13_hv_nmos w=0.3u l=3u
+* disable: hold C1, C2 and C3 discharged
+xdt T EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 xdb B EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
-xdc C EN_HB VSS VSS sg13_hv_nmos w=0.3u l=3u
+xdc C EN_HB VSS VSS sg13_hv_nmos w=1u l=0.5u
 .ends multivibrator

@@ -99,7 +99,7 @@ Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 
 The open items of signoff/pending, with their reasons there:
 
 - coupling_cross_term, above, and the planted coupling fault, which waits until that row is met.
-- block 1's area, 11,587 um2 against its 6,000 um2 target, mostly the ring of dummy MIM units and the plate risers.
+- block 1's area, 10,811 um2 against its 6,000 um2 target, mostly the ring of dummy MIM units and the plate risers.
 - Tanseed Dual's whole circuit, run by `make dual-circuit` for its CPU time.
 - the CPU budget: 326.7 CPU-minutes on six busy cores in the run above, and 220.6 on two cores for 7a279be, against 190.
 
