@@ -5,7 +5,7 @@ Each block's shortest bench was run once outside CI at the crossings that the sp
 
 Block 1 with the held Schmitt trigger (1 um holds, commit 6a8c80c) was run again through its start-up and rails benches by ``signoff sim`` at the three crossings of process, temperature and supplies. The passive swaps and the other blocks' benches were not run again, since their circuits did not change.
 
-The crossings were not run again after commit 54c8020, which changed the clock generator, the level shifters, the sampler's plate switches, the comparator's SR latch and block 1's disable switches for their device voltages, and whose rails bench covers the whole IP. The figures below are those of the earlier circuits.
+The crossings were not run again after commit d062872, which changed the clock generator, the sampler's plate switches and the comparator's SR latch for their device voltages. The figures below are those of the earlier circuits.
 
 .. list-table::
    :header-rows: 1

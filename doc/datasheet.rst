@@ -144,7 +144,7 @@ Timing within one clock
    * - PHI2 falls once CLKC is low, then PHI1E and PHI1 rise and the sampler tracks again
      - from 251 ns
 
-The times come from the periphery bench at 3.3 V and 1.2 V (``signoff sim`` on commit 54c8020). PHI2 falls only after CLKC, so the comparator's reset reaches the held sample while the bottom plates are still tied down.
+The times come from the periphery bench at 3.3 V and 1.2 V (``signoff sim`` on commit d062872). PHI2 falls only after CLKC, so the comparator's reset reaches the held sample while the bottom plates are still tied down.
 
 Production trim of I_bias
 -------------------------
@@ -750,6 +750,95 @@ Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci
      - ns
      - routed dual logic
 
+Device voltages
+---------------
+
+Every sg13_hv device is rated for 3.63 V across any two of its terminals. The rails bench runs the whole IP as the top level wires it, with extracted block 1, the other blocks as schematics and the calibrator co-simulated, trim code 7 and CLK through 500 ohm with 1 ns edges. EN rises at 1.5 us, falls at 4.5 and 7.93 us and rises again at 5.5 and 8.9 us. The bench's post script reads every device of every block from the netlists and takes the largest voltage across any two of its terminals, separately in the 500 ns after each rise of EN, after each fall, and in the running stretches between them. The figures come from the rails bench of the sign-off run on commit d062872.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt: EN rise, EN fall, running, V
+     - slow
+     - fast
+   * - block 1 (extracted)
+     - 3.3322, 3.4005, 3.3324
+     - 3.0425, 3.0870, 3.0443
+     - 3.6199, 3.7108, 3.6182
+   * - bias
+     - 3.3304, 3.3054, 3.3015
+     - 3.0247, 3.0059, 3.0013
+     - 3.6430, 3.6046, 3.6018
+   * - clock generator
+     - 3.3322, 3.3281, 3.3341
+     - 3.0408, 3.0350, 3.0430
+     - 3.6305, 3.6268, 3.6268
+   * - sampler
+     - 3.3403, 3.3258, 3.3291
+     - 3.0381, 3.0314, 3.0251
+     - 3.6178, 3.6154, 3.6215
+   * - comparator
+     - 3.4757, 3.4623, 3.4710
+     - 3.1720, 3.1434, 3.1541
+     - 3.7780, 3.7807, 3.7799
+   * - DAC
+     - 3.3002, 3.3247, 3.3245
+     - 3.0002, 3.0230, 3.0229
+     - 3.6001, 3.6244, 3.6241
+   * - level_up (six)
+     - 3.6355, 3.6357, 3.6364
+     - 3.2735, 3.2740, 3.2754
+     - 3.9881, 3.9886, 3.9883
+   * - level_down (two)
+     - 3.3329, 3.3319, 3.3648
+     - 3.0425, 3.0432, 3.0623
+     - 3.6265, 3.6256, 3.6615
+
+The largest excursion of any node of each block past VDDA and below VSS, over the whole run, is given below. Only block 1's excursions have rows (rails_over_vdda and rails_under_vss, 300 mV).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - tt: over VDDA, under VSS, mV
+     - slow
+     - fast
+   * - block 1 (extracted)
+     - 32.4, 433.1
+     - 44.3, 484.9
+     - 19.9, 358.1
+   * - bias
+     - 24.3, 741.5
+     - 22.9, 767.5
+     - 24.1, 696.9
+   * - clock generator
+     - 23.2, 22.9
+     - 25.0, 32.9
+     - 23.3, 22.8
+   * - sampler
+     - 20.3, 548.3
+     - 22.1, 524.4
+     - 16.8, 223.8
+   * - comparator
+     - 164.7, 176.0
+     - 146.2, 172.4
+     - 180.7, 178.4
+   * - DAC
+     - 24.6, 33.3
+     - 23.0, 18.0
+     - 24.4, 50.4
+   * - level_up (six)
+     - 72.8, 336.4
+     - 70.3, 275.4
+     - 77.0, 388.6
+   * - level_down (two)
+     - 64.8, 312.3
+     - 62.3, 288.1
+     - 61.5, 313.5
+
+The level shifters, the bias block's enable switches, block 1 at EN's fall, the comparator, level_down and, once, the clock generator exceed the rating at fast, as section Known limitations describes. The sampler's bottom plate BPB falls 0.55 V below VSS at EN's fall at tt and the bias block's NC3 up to 0.77 V, which stays within the device rating but forward-biases their junctions.
+
 Area and current
 ----------------
 
@@ -890,7 +979,7 @@ The dual's whole circuit at tt (every analog block as transistors with extracted
      - 140.97
      - 142.25
 
-The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit b340f60, with the health test in the co-simulated logic (masked by the 16-sample searches) and HEALTH on a pin, which took 158.0 CPU-minutes for the two samples on two cores shared with other runs. The run on 7a279be, before the health test, gave the same figures.
+The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit b340f60, with the health test in the co-simulated logic (masked by the 16-sample searches) and HEALTH on a pin, which took 158.0 CPU-minutes for the two samples on two cores shared with other runs. The run on 7a279be, before the health test, gave the same figures. The dual was not run again on the clock generator, sampler and comparator mended for their device voltages.
 
 Bits of the dual
 ~~~~~~~~~~~~~~~~
@@ -1162,7 +1251,7 @@ The model's bits raise no alarm: 327,680 bits a corner (65,536 uncoupled and 262
 Known limitations
 -----------------
 
-* Four blocks put more than the 3.63 V allowed across a device at fast (rails bench on commit 54c8020, extracted block 1 and schematic periphery). The comparator's StrongARM nodes OP, OM, XP and XM rise 0.12 to 0.18 V above VDDA at each edge of CLKC (3.781 V). Level_down's node INA rises 62 mV above VDDA when DEC switches (3.6622 V). The bias block reads 3.6354 V between IBS and PB at EN's rise, and the clock's level shifter 3.6343 V, as its node Y dips 34 mV below VSS. The clock generator (3.628 V), the sampler (3.6285 V) and block 1 (3.6258 V) meet the rating with less than 5 mV to spare, and level_up alone reads 3.6788 V at ss, 0 C, 3.6 V and 1.08 V, a condition that the rails rows don't cover.
+* Six blocks put more than the 3.63 V allowed across a device (rails bench on commit d062872, extracted block 1 and schematic periphery). Level_up's nodes X and Y dip below VSS as the input falls (3.9886 V at fast, 3.6364 V at tt), and the EN shifter's edge takes EN_H below VSS, which puts 3.643 V across the bias block's enable switches at fast. At EN's fall block 1's node Y dips below VSS (3.7108 V at fast) and MD floats 358 to 485 mV below VSS. The comparator's StrongARM nodes OP, OM, XP and XM rise 0.12 to 0.18 V above VDDA at each edge of CLKC (3.7807 V at fast), and level_down's node INA rises 62 mV above VDDA when DEC switches (3.6615 V at fast). The clock generator reads 3.6305 V once at fast, where EN's rise meets a rising CLK edge, and 3.6268 V at every other edge. Mends of the level shifter and block 1 that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at tt and slow.
 * The bias block's node NC3 falls 0.69 to 0.77 V below VSS at EN's fall, enough to forward-bias its junctions. No row judges it.
 * The raw bits are serially correlated (lag-1 from -0.18 at slow to +0.03 at tt over the 100-cycle segments of the model bench's records, and up to 0.14 in magnitude in the orbit records), so the stream must be conditioned before use as a nonce.
 * In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.

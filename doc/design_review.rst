@@ -359,5 +359,5 @@ Device voltages on the rails bench
    * - 48
      - Level shifters, sampler plates and block 1 at EN's fall beyond the 3.63 V rating at fast.
      - major
-     - Holders, wider plate switches, weak disable switches.
-     - the rails rows, level_up still open in signoff/pending
+     - Wider plate switches. Holders and weak disable switches met the rating but moved block 1's records, and the model bench stopped, so they were left out.
+     - the rails rows, level_up, bias and block 1 open in signoff/pending

@@ -408,6 +408,8 @@ Sampler. While PHI1E holds the bottom plates, B's reset edge reaches them throug
 
 Block 1 at EN's fall. The bias lines collapse within about 1 ns, Md and its cascode turn off, and their gate charge leaves MD floating 0.34 to 0.46 V below VSS, while the disable switch pulls T down at 1.5 V/ns and couples Y 0.1 V below VSS (3.709 V between Y and VDDA at fast). Five attempts on the rails bench with EN dropped at seven phases of the oscillation. A switch from MD to VSS at the end of the transistor row ran EN_HB's track along MD and kicked it 0.31 V below VSS at each enable. Beside Md the same switch put 3.633 V across itself at the fall. Tying MD to C instead left PW floating when C fell ahead of T (0.39 V below VSS at slow). A hold from PW to C stretched the tracks of EN_HB or PW and lifted C to 3.634 V at the enable. The switches on T and C made 0.3/3 um, so that both fall over tens of nanoseconds as in a normal discharge, with MD tied to C beside Md, kept every node within the rails at fourteen falls a corner (3.624 V at fast). It grew the block to 11,587 um2 and was left out with the level shifters' change above, since together they stopped the model bench.
 
-Comparator. The SR latch was two NOR gates with series PMOS. After a decision the middle node BS floated and Q's rising edge kicked it 0.33 V above VDDA (3.93 V across xbp2 at fast). The latch is now a pair of cross-coupled inverters set and reset by NMOS pull-downs, with no stacked node, which adds 0.2 ns to the decision at tt. The StrongARM's own nodes remain: the reset PMOS put their channel charge on XP, XM, OP and OM at each edge of CLKC, 0.12 to 0.18 V past VDDA (3.78 V at fast in a periphery deck at fast, 3.7833 V on the rails bench). Gate capacitors of 2/1 um on XP and XM gave 3.72 V, and with the reset PMOS narrowed to 0.3 um 3.70 V, in the same deck, and neither was kept, since both slow the decision and neither meets the rating.
+Comparator. The SR latch was two NOR gates with series PMOS. After a decision the middle node BS floated and Q's rising edge kicked it 0.33 V above VDDA (3.93 V across xbp2 at fast). The latch is now a pair of cross-coupled inverters set and reset by NMOS pull-downs, with no stacked node, which adds 0.2 ns to the decision at tt. The StrongARM's own nodes remain: the reset PMOS put their channel charge on XP, XM, OP and OM at each edge of CLKC, 0.12 to 0.18 V past VDDA (3.78 V in a periphery deck at fast, 3.7807 V on the rails bench). Gate capacitors of 2/1 um on XP and XM gave 3.72 V, and with the reset PMOS narrowed to 0.3 um 3.70 V, in the same deck, and neither was kept, since both slow the decision and neither meets the rating.
 
-Level_down. Its input inverter's node INA rises 62 mV above VDDA when DEC switches at fast (3.6622 V across xia and the gates of xdn and xdp), and it has not been worked on. On commit 54c8020 the rails bench reads, at tt, slow and fast, 3.3205, 3.0163 and 3.6258 V in block 1 and 3.33, 3.0412 and 3.628 V in the clock generator, and at fast 3.6343 V in level_up, 3.6285 V in the sampler, 3.6354 V in the bias (IBS against PB at EN's rise), 3.781 V in the comparator, 3.6004 V in the DAC and 3.6622 V in level_down. Block 1's deepest node is now PW, 215.33, 236.91 and 159.31 mV below VSS.
+Level_down. Its input inverter's node INA rises 62 mV above VDDA when DEC switches at fast (3.6615 V across xia and the gates of xdn and xdp), and it has not been worked on.
+
+On commit d062872, with the clock generator, sampler and comparator mended and the level shifters and block 1 as they were, the rails bench reads 3.3341, 3.043 and 3.6305 V in the clock generator at tt, slow and fast. The fast figure comes once, between KN and KS across xkn1 where EN's rise at 5.5 us meets a rising CLK edge, and every other edge gives 3.6268 V. At fast the sampler reads 3.6215 V, the DAC 3.6244 V, level_up 3.9886 V, the bias 3.643 V (EN_H below VSS), the comparator 3.7807 V and level_down 3.6615 V, and block 1 3.7108 V, with MD 433.05, 484.86 and 358.07 mV below VSS at tt, slow and fast.
