@@ -867,7 +867,7 @@ Area and current
 
 Block 1 (10,811 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
-The mean current drawn from VDDA is 74.46 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench). Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
+The mean current drawn from VDDA is 78.06 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench of the sign-off run on d062872). Of the rise from 74.46 uA, about 3 uA is the clock generator's gate capacitors. Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
 
 Tanseed Dual
 ------------
@@ -1252,6 +1252,7 @@ Known limitations
 -----------------
 
 * Six blocks put more than the 3.63 V allowed across a device (rails bench on commit d062872, extracted block 1 and schematic periphery). Level_up's nodes X and Y dip below VSS as the input falls (3.9886 V at fast, 3.6364 V at tt), and the EN shifter's edge takes EN_H below VSS, which puts 3.643 V across the bias block's enable switches at fast. At EN's fall block 1's node Y dips below VSS (3.7108 V at fast) and MD floats 358 to 485 mV below VSS. The comparator's StrongARM nodes OP, OM, XP and XM rise 0.12 to 0.18 V above VDDA at each edge of CLKC (3.7807 V at fast), and level_down's node INA rises 62 mV above VDDA when DEC switches (3.6615 V at fast). The clock generator reads 3.6305 V once at fast, where EN's rise meets a rising CLK edge, and 3.6268 V at every other edge. Mends of the level shifter and block 1 that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at tt and slow.
+* The offset deck stopped on 'timestep too small' at the first point of a transient in fast mismatch sample 3, so comparator_offset has no value there (sign-off run on d062872). The other 14 samples give -3.5 to 10.5 mV.
 * The bias block's node NC3 falls 0.69 to 0.77 V below VSS at EN's fall, enough to forward-bias its junctions. No row judges it.
 * The raw bits are serially correlated (lag-1 from -0.18 at slow to +0.03 at tt over the 100-cycle segments of the model bench's records, and up to 0.14 in magnitude in the orbit records), so the stream must be conditioned before use as a nonce.
 * In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.

@@ -90,9 +90,11 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | dual_flow_setup_fast | min 0 | 149.1 | - | - | 149.1 | ns | routed dual logic |
 | dual_flow_hold_fast | min 0 | 0.0962 | - | - | 0.0962 | ns | routed dual logic |
 
-Eight binding rows are unmet. coupling_cross_term, Tanseed Dual's cross term of the two channels, misses at slow sample 1 (0.2598 against 0.25 of 1 - e^-lambda). The fitted k of 125 coupled cycles has a standard error of 0.06 to 0.1 of that ratio, and the diffusive k that the capacitor's measured share is worth stays within 0.07 to 0.17 of it, far from the 0.5 at which two channels synchronise ([Design failures](doc/failures.rst), section "Coupling cross term too noisy to judge").
+Nine binding rows are unmet. coupling_cross_term, Tanseed Dual's cross term of the two channels, misses at slow sample 1 (0.2598 against 0.25 of 1 - e^-lambda). The fitted k of 125 coupled cycles has a standard error of 0.06 to 0.1 of that ratio, and the diffusive k that the capacitor's measured share is worth stays within 0.07 to 0.17 of it, far from the 0.5 at which two channels synchronise ([Design failures](doc/failures.rst), section "Coupling cross term too noisy to judge").
 
 Seven rows of the rails bench fail. The bench runs the whole IP as the top level wires it, raises, drops and raises EN twice, and reads every device of every block ([Datasheet](doc/datasheet.rst), section "Device voltages"). Each sg13_hv device is rated for 3.63 V across any two terminals. At fast, level_up puts 3.9886 V across its devices (3.6364 V at tt), as X and Y dip below VSS when the input falls, and the EN shifter's dip takes the bias block's enable switches to 3.643 V. Block 1 reads 3.7108 V between Y and VDDA at EN's fall, and its node MD floats 433.05, 484.86 and 358.07 mV below VSS at tt, slow and fast, against the 300 mV of rails_under_vss. The comparator's StrongARM nodes rise 0.18 V above VDDA at each edge of CLKC (3.7807 V), level_down's INA rises 62 mV above VDDA (3.6615 V), and the clock generator reads 3.6305 V once, where EN's rise meets a rising CLK edge. Mends of the level shifter and of block 1 that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at tt and slow ([Design failures](doc/failures.rst), section "Device voltages across the IP"). The clock generator, which put 4.68 V across its devices at fast before its mend, reads 3.6268 V at every other edge, the sampler 3.6215 V and the DAC 3.6244 V.
+
+comparator_offset has no value at fast sample 3, where a transient of the offset deck's search stopped at its first point on 'timestep too small'. The other 14 samples give -3.5 to 10.5 mV against 35 mV.
 
 Every other binding row is met. BIT's lag-1 from the model's two channels is within 0.0093 at every corner with k = 0 and with k at the coupling row's limit, and the model's 327,680 bits a corner raise no alarm of the health test. Of the stretch rows, the bits' lag-1 of one channel is over 0.05 at slow in the model and at slow and fast in some orbit records, the model's ones fraction is 0.538 at fast after a search that ended a code low, and 1.2 to 3.4% of the model map's runs come within 5 mV of a short loop, against the 1% aimed at.
 
@@ -103,7 +105,7 @@ Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 
 The open items of signoff/pending, with their reasons there:
 
 - coupling_cross_term, above, and the planted coupling fault, which waits until that row is met.
-- the seven rails rows above, each with its figure.
+- the seven rails rows and comparator_offset above, each with its figure.
 - block 1's area, 10,811 um2 against its 6,000 um2 target, mostly the ring of dummy MIM units and the plate risers.
 - Tanseed Dual's whole circuit, run by `make dual-circuit` for its CPU time.
 - the CPU budget: 326.7 CPU-minutes on six busy cores in the run above, and 220.6 on two cores for 7a279be, against 190.
