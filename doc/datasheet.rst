@@ -367,31 +367,31 @@ Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci
      - extracted block 1
    * - bits_both_values
      - min 1, max 63
-     - 39
-     - 32
      - 33
-     - 24
+     - 39
+     - 41
+     - 22
      - 
      - extracted block 1
    * - function_typical
      - min 0.25, max 0.75
-     - 0.6094
+     - 0.5156
      - \-
      - \-
-     - 0.1406
+     - 0.2344
      - 
      - extracted block 1
    * - supply_current
      - max 200
-     - 74.46
+     - 78.06
      - \-
      - \-
-     - 125.5
+     - 121.9
      - uA
      - extracted block 1
    * - model_ones_fraction
      - min 0.44, max 0.56
-     - 0.5159
+     - 0.516
      - 0.5181
      - 0.5383
      - 0.0217
@@ -415,7 +415,7 @@ Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci
      - model, fitted to extracted block 1
    * - model_lag1_stretch
      - max 0.05
-     - 0.0077
+     - 0.0079
      - 0.0934
      - 0.0339
      - -0.0434
@@ -423,7 +423,7 @@ Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci
      - model, fitted to extracted block 1
    * - model_ones_stretch
      - min 0.48, max 0.52
-     - 0.5159
+     - 0.516
      - 0.5181
      - 0.5383
      - -0.0183
@@ -568,33 +568,33 @@ Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci
    * - model_ones_offset_high
      - min 0.44, max 0.56
      - 0.4916
-     - 0.5161
+     - 0.5162
      - 0.5095
-     - 0.0439
+     - 0.0438
      - 
      - model, fitted to extracted block 1
    * - model_ones_offset_low
      - min 0.44, max 0.56
      - 0.5189
-     - 0.5193
+     - 0.5194
      - 0.4995
-     - 0.0407
+     - 0.0406
      - 
      - model, fitted to extracted block 1
    * - model_bit_lag1
      - max 0.05
      - 0.0027
-     - 0.0094
+     - 0.0093
      - 0.0062
-     - 0.0406
+     - 0.0407
      - 
      - model, fitted to extracted block 1
    * - model_bit_lag1_stretch
      - max 0.02
      - 0.0027
-     - 0.0094
+     - 0.0093
      - 0.0062
-     - 0.0106
+     - 0.0107
      - 
      - model, fitted to extracted block 1
    * - model_health_alarms
@@ -615,50 +615,106 @@ Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci
      - model, fitted to extracted block 1
    * - rails_over_vdda
      - max 300
-     - 33.85
-     - 46.29
-     - 22.16
-     - 253.7
+     - 32.38
+     - 44.29
+     - 19.91
+     - 255.7
      - mV
-     - extracted block 1
+     - extracted block 1, schematic periphery
    * - rails_under_vss
      - max 300
-     - 64.03
-     - 66.57
-     - 59.41
-     - 233.4
+     - 433.1
+     - 484.9
+     - 358.1
+     - -184.9
      - mV
-     - extracted block 1
+     - extracted block 1, schematic periphery
    * - rails_device_voltage
      - max 3.63
-     - 3.334
-     - 3.046
-     - 3.622
-     - 0.0078
+     - 3.401
+     - 3.087
+     - 3.711
+     - -0.0808
      - V
-     - extracted block 1
+     - extracted block 1, schematic periphery
+   * - rails_clkgen_device_voltage
+     - max 3.63
+     - 3.334
+     - 3.043
+     - 3.631
+     - -0.0005
+     - V
+     - extracted block 1, schematic periphery
+   * - rails_level_up_device_voltage
+     - max 3.63
+     - 3.636
+     - 3.275
+     - 3.989
+     - -0.3586
+     - V
+     - extracted block 1, schematic periphery
+   * - rails_sampler_device_voltage
+     - max 3.63
+     - 3.34
+     - 3.038
+     - 3.622
+     - 0.0085
+     - V
+     - extracted block 1, schematic periphery
+   * - rails_bias_device_voltage
+     - max 3.63
+     - 3.33
+     - 3.025
+     - 3.643
+     - -0.013
+     - V
+     - extracted block 1, schematic periphery
+   * - rails_comparator_device_voltage
+     - max 3.63
+     - 3.476
+     - 3.172
+     - 3.781
+     - -0.1507
+     - V
+     - extracted block 1, schematic periphery
+   * - rails_dac_device_voltage
+     - max 3.63
+     - 3.325
+     - 3.023
+     - 3.624
+     - 0.0056
+     - V
+     - extracted block 1, schematic periphery
+   * - rails_level_down_device_voltage
+     - max 3.63
+     - 3.365
+     - 3.062
+     - 3.662
+     - -0.0315
+     - V
+     - extracted block 1, schematic periphery
    * - level_up_slow_high_vdda
      - max 3
      - \-
-     - 1.552
+     - 1.689
      - \-
-     - 1.448
+     - 1.311
      - ns
      - schematic
    * - level_up_slow_high_vdda_rise
      - max 3
      - \-
-     - 0.835
+     - 1.03
      - \-
-     - 2.165
+     - 1.97
      - ns
      - schematic
    * - level_up_fast_low_vdda
      - max 3
      - \-
      - \-
-     - 1.313
-     - 1.687
+     - 1.475
+     - 1.525
      - ns
      - schematic
    * - dac_loop_stability
@@ -679,12 +735,12 @@ Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci
      - schematic
    * - comparator_offset
      - min -35, max 35
-     - -14.5 to 0.5
-     - -13.5 to 1.5
-     - -15.5 to 0.5
-     - 19.5
-     - mV
-     - schematic
+     - \-
+     - \-
+     - \-
+     - \-
+     - 
+     - not run
    * - dual_logic_bench
      - max 0
      - 0

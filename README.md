@@ -41,14 +41,14 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | startup_time | max 2 | 0.4346 | 0.4902 | 0.3849 | 1.51 | us | extracted block 1 |
 | calibration_time | max 40 | 37.98 | 37.98 | 37.98 | 2.019 | us | extracted block 1 |
 | calibration_decisions | max 0 | 0 | 0 | 0 | 0 |  | extracted block 1 |
-| bits_both_values | min 1, max 63 | 39 | 32 | 33 | 24 |  | extracted block 1 |
-| function_typical | min 0.25, max 0.75 | 0.6094 | - | - | 0.1406 |  | extracted block 1 |
-| supply_current | max 200 | 74.46 | - | - | 125.5 | uA | extracted block 1 |
-| model_ones_fraction | min 0.44, max 0.56 | 0.5159 | 0.5181 | 0.5383 | 0.0217 |  | model, fitted to extracted block 1 |
+| bits_both_values | min 1, max 63 | 33 | 39 | 41 | 22 |  | extracted block 1 |
+| function_typical | min 0.25, max 0.75 | 0.5156 | - | - | 0.2344 |  | extracted block 1 |
+| supply_current | max 200 | 78.06 | - | - | 121.9 | uA | extracted block 1 |
+| model_ones_fraction | min 0.44, max 0.56 | 0.516 | 0.5181 | 0.5383 | 0.0217 |  | model, fitted to extracted block 1 |
 | model_rate_agreement | max 5 | 2.222 | 0.362 | 1.172 | 2.778 | % | model, fitted to extracted block 1 |
 | dac_step | max 3 | 2.725 | - | - | 0.275 | % | model, fitted to extracted block 1 |
-| model_lag1_stretch | max 0.05 | 0.0077 | 0.0934 | 0.0339 | -0.0434 |  | model, fitted to extracted block 1 |
-| model_ones_stretch | min 0.48, max 0.52 | 0.5159 | 0.5181 | 0.5383 | -0.0183 |  | model, fitted to extracted block 1 |
+| model_lag1_stretch | max 0.05 | 0.0079 | 0.0934 | 0.0339 | -0.0434 |  | model, fitted to extracted block 1 |
+| model_ones_stretch | min 0.48, max 0.52 | 0.516 | 0.5181 | 0.5383 | -0.0183 |  | model, fitted to extracted block 1 |
 | logic_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
 | logic_reset | max 0 | 0 | - | - | 0 |  | model and RTL |
 | flow_violations | max 0 | 0 | - | - | 0 |  | routed calibrator |
@@ -66,21 +66,28 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | model_lag1_agreement | max 2.6 | 0.381 | 1.652 | 0.363 | 0.948 |  | model, fitted to extracted block 1 |
 | model_loop_share | max 0.01 | 0.018 | 0.034 | 0.012 | -0.024 |  | model, fitted to extracted block 1 |
 | model_no_short_period | min 5 | 106.3 | 39.88 | 57.3 | 34.88 | mV | model, fitted to extracted block 1 |
-| model_ones_offset_high | min 0.44, max 0.56 | 0.4916 | 0.5161 | 0.5095 | 0.0439 |  | model, fitted to extracted block 1 |
-| model_ones_offset_low | min 0.44, max 0.56 | 0.5189 | 0.5193 | 0.4995 | 0.0407 |  | model, fitted to extracted block 1 |
-| model_bit_lag1 | max 0.05 | 0.0027 | 0.0094 | 0.0062 | 0.0406 |  | model, fitted to extracted block 1 |
-| model_bit_lag1_stretch | max 0.02 | 0.0027 | 0.0094 | 0.0062 | 0.0106 |  | model, fitted to extracted block 1 |
+| model_ones_offset_high | min 0.44, max 0.56 | 0.4916 | 0.5162 | 0.5095 | 0.0438 |  | model, fitted to extracted block 1 |
+| model_ones_offset_low | min 0.44, max 0.56 | 0.5189 | 0.5194 | 0.4995 | 0.0406 |  | model, fitted to extracted block 1 |
+| model_bit_lag1 | max 0.05 | 0.0027 | 0.0093 | 0.0062 | 0.0407 |  | model, fitted to extracted block 1 |
+| model_bit_lag1_stretch | max 0.02 | 0.0027 | 0.0093 | 0.0062 | 0.0107 |  | model, fitted to extracted block 1 |
 | model_health_alarms | max 0 | 0 | 0 | 0 | 0 |  | model, fitted to extracted block 1 |
 | dac_window | min 0 | 144 | 195 | 77 | 77 | mV | model, fitted to extracted block 1 |
-| rails_over_vdda | max 300 | 33.85 | 46.29 | 22.16 | 253.7 | mV | extracted block 1 |
-| rails_under_vss | max 300 | 64.03 | 66.57 | 59.41 | 233.4 | mV | extracted block 1 |
-| rails_device_voltage | max 3.63 | 3.334 | 3.046 | 3.622 | 0.0078 | V | extracted block 1 |
-| level_up_slow_high_vdda | max 3 | - | 1.552 | - | 1.448 | ns | schematic |
-| level_up_slow_high_vdda_rise | max 3 | - | 0.835 | - | 2.165 | ns | schematic |
-| level_up_fast_low_vdda | max 3 | - | - | 1.313 | 1.687 | ns | schematic |
+| rails_over_vdda | max 300 | 32.38 | 44.29 | 19.91 | 255.7 | mV | extracted block 1, schematic periphery |
+| rails_under_vss | max 300 | 433.1 | 484.9 | 358.1 | -184.9 | mV | extracted block 1, schematic periphery |
+| rails_device_voltage | max 3.63 | 3.401 | 3.087 | 3.711 | -0.0808 | V | extracted block 1, schematic periphery |
+| rails_clkgen_device_voltage | max 3.63 | 3.334 | 3.043 | 3.631 | -0.0005 | V | extracted block 1, schematic periphery |
+| rails_level_up_device_voltage | max 3.63 | 3.636 | 3.275 | 3.989 | -0.3586 | V | extracted block 1, schematic periphery |
+| rails_sampler_device_voltage | max 3.63 | 3.34 | 3.038 | 3.622 | 0.0085 | V | extracted block 1, schematic periphery |
+| rails_bias_device_voltage | max 3.63 | 3.33 | 3.025 | 3.643 | -0.013 | V | extracted block 1, schematic periphery |
+| rails_comparator_device_voltage | max 3.63 | 3.476 | 3.172 | 3.781 | -0.1507 | V | extracted block 1, schematic periphery |
+| rails_dac_device_voltage | max 3.63 | 3.325 | 3.023 | 3.624 | 0.0056 | V | extracted block 1, schematic periphery |
+| rails_level_down_device_voltage | max 3.63 | 3.365 | 3.062 | 3.662 | -0.0315 | V | extracted block 1, schematic periphery |
+| level_up_slow_high_vdda | max 3 | - | 1.689 | - | 1.311 | ns | schematic |
+| level_up_slow_high_vdda_rise | max 3 | - | 1.03 | - | 1.97 | ns | schematic |
+| level_up_fast_low_vdda | max 3 | - | - | 1.475 | 1.525 | ns | schematic |
 | dac_loop_stability | min 45 | 72.84 | 74.03 | 71.77 | 26.77 | deg | schematic |
 | dac_loop_start | max 5 | 0 | 0 | 0 | 5 | us | schematic |
-| comparator_offset | min -35, max 35 | -14.5 to 0.5 | -13.5 to 1.5 | -15.5 to 0.5 | 19.5 | mV | schematic |
+| comparator_offset | min -35, max 35 | - | - | - | - |  | not run |
 | dual_logic_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
 | dual_logic_reset | max 0 | 0 | - | - | 0 |  | model and RTL |
 | health_bench | max 0 | 0 | - | - | 0 |  | model and RTL |
