@@ -10,6 +10,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - Cores
      - CPU-minutes
      - Wall time, minutes
+   * - d062872, with the rails bench on the whole IP, eight runs at a time
+     - 8
+     - 399.6
+     - 70.5
    * - 02be4a6, the same benches with the health fault's patch mended, eight runs at a time beside make dual-circuit for its first 35 minutes
      - 8
      - 271.4
@@ -55,10 +59,12 @@ The dual's whole circuit ran its two samples side by side on two cores of its ow
 
 Commit b340f60 added the model's second channel with its health run (about 65 s of Icarus a model run, four model runs with the dac_tap_long fault), the health bench in the logic bench (about 1.5 minutes, run again by three logic faults), the health test in the dual flow (7.9 minutes against 2.5) and the health fault. Its .ci/run on a clean clone ran under ``taskset -c 0-5`` with signoff's six jobs, while ``make dual-circuit`` and ``make health-long`` kept the machine's other two cores busy, and took 326.7 CPU-minutes in 70.6 minutes of wall time. Every run took longer than on a quieter machine (the top bench 33.9 to 34.9 minutes a corner against 24.0 in the two-core run of 7a279be and 15.3 on 86bd105, the model bench 12.2 to 14.1 against 8.2 to 8.8 and 9.3 to 10.1 when measured alone), so the figure overstates the check on an idle two-core machine, which has yet to be measured. signoff/pending keeps the budget open.
 
+Commit d062872 ran the rails bench on the whole IP with the calibrator co-simulated and EN dropped twice, which takes 6.8 to 7.7 minutes a corner against 0.7 for block 1 alone, and added 17 devices to the clock generator. Its run of .ci/run on a clean clone on eight cores ended with '244 passed, 1 failed' (comparator_offset had no value at fast sample 3) in 399.6 CPU-minutes and 70.5 minutes of wall time, with two model benches beside it for its first ten minutes. No two-core run of it was made.
+
 Minutes per run
 ---------------
 
-The table gives the minutes of each run of tanseed.toml in the six-core run of b340f60, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log, on a machine with every core busy. The five planted faults took 638 s more, and block 1's configuration, the Tcl tests, the build and the rule script the rest.
+The table gives the minutes of each run of tanseed.toml in the eight-core run of d062872, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log, with eight runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -68,22 +74,22 @@ The table gives the minutes of each run of tanseed.toml in the six-core run of b
      - Minutes
    * - coupling
      - fast_sample_1
-     - 7.0
+     - 6.1
    * - coupling
      - fast_sample_2
-     - 6.2
+     - 5.8
    * - coupling
      - slow_sample_1
-     - 5.6
+     - 6.3
    * - coupling
      - slow_sample_2
      - 8.7
    * - coupling
      - tt_sample_1
-     - 5.5
+     - 8.2
    * - coupling
      - tt_sample_2
-     - 5.8
+     - 7.3
    * - dac_loop
      - fast
      - 0.0
@@ -95,43 +101,43 @@ The table gives the minutes of each run of tanseed.toml in the six-core run of b
      - 0.0
    * - dac_start
      - fast
-     - 0.2
+     - 0.1
    * - dac_start
      - slow
-     - 0.3
+     - 0.1
    * - dac_start
      - tt
-     - 0.2
+     - 0.1
    * - flow
      - tt
-     - 2.6
+     - 3.0
    * - flow_dual
      - tt
-     - 7.9
+     - 8.0
    * - logic
      - tt
-     - 1.8
+     - 1.7
    * - model
      - fast
-     - 12.2
+     - 17.0
    * - model
      - slow
-     - 12.5
+     - 16.6
    * - model
      - tt
-     - 14.1
+     - 17.2
    * - offset
      - fast_sample_1
-     - 0.5
+     - 0.6
    * - offset
      - fast_sample_2
-     - 0.5
+     - 0.6
    * - offset
      - fast_sample_3
-     - 0.5
+     - 0.9
    * - offset
      - fast_sample_4
-     - 0.6
+     - 0.8
    * - offset
      - fast_sample_5
      - 0.5
@@ -143,97 +149,97 @@ The table gives the minutes of each run of tanseed.toml in the six-core run of b
      - 0.6
    * - offset
      - slow_sample_3
-     - 0.5
+     - 0.6
    * - offset
      - slow_sample_4
-     - 0.5
+     - 0.6
    * - offset
      - slow_sample_5
-     - 0.5
+     - 0.6
    * - offset
      - tt_sample_1
      - 0.7
    * - offset
      - tt_sample_2
-     - 0.5
-   * - offset
-     - tt_sample_3
-     - 0.6
-   * - offset
-     - tt_sample_4
      - 0.7
    * - offset
+     - tt_sample_3
+     - 0.7
+   * - offset
+     - tt_sample_4
+     - 0.6
+   * - offset
      - tt_sample_5
-     - 0.5
+     - 0.7
    * - orbit
      - fast
-     - 4.8
+     - 5.9
    * - orbit
      - fast_sample_1
-     - 5.5
+     - 5.8
    * - orbit
      - fast_sample_2
-     - 4.2
+     - 6.2
    * - orbit
      - fast_sample_3
-     - 5.0
-   * - orbit
-     - fast_sample_4
-     - 5.4
-   * - orbit
-     - fast_sample_5
-     - 5.0
-   * - orbit
-     - slow
-     - 5.0
-   * - orbit
-     - slow_sample_1
-     - 6.4
-   * - orbit
-     - slow_sample_2
-     - 5.1
-   * - orbit
-     - slow_sample_3
-     - 5.4
-   * - orbit
-     - slow_sample_4
-     - 5.6
-   * - orbit
-     - slow_sample_5
-     - 5.0
-   * - orbit
-     - tt
      - 6.3
    * - orbit
+     - fast_sample_4
+     - 5.5
+   * - orbit
+     - fast_sample_5
+     - 5.6
+   * - orbit
+     - slow
+     - 6.0
+   * - orbit
+     - slow_sample_1
+     - 7.1
+   * - orbit
+     - slow_sample_2
+     - 8.0
+   * - orbit
+     - slow_sample_3
+     - 7.1
+   * - orbit
+     - slow_sample_4
+     - 6.4
+   * - orbit
+     - slow_sample_5
+     - 5.6
+   * - orbit
+     - tt
+     - 7.0
+   * - orbit
      - tt_sample_1
-     - 4.3
+     - 7.0
    * - orbit
      - tt_sample_2
-     - 4.5
+     - 7.0
    * - orbit
      - tt_sample_3
-     - 5.3
+     - 7.0
    * - orbit
      - tt_sample_4
-     - 5.2
+     - 6.7
    * - orbit
      - tt_sample_5
-     - 5.1
+     - 6.8
    * - periphery
      - fast_vdd_3.0_vdig_1.08
-     - 3.9
+     - 3.8
    * - periphery
      - slow_vdd_3.6_vdig_1.08
-     - 3.7
+     - 3.9
    * - rails
      - fast
-     - 0.7
+     - 6.8
    * - rails
      - slow
-     - 0.7
+     - 6.8
    * - rails
      - tt
-     - 0.8
+     - 7.7
    * - startup
      - fast
      - 1.1
@@ -242,16 +248,16 @@ The table gives the minutes of each run of tanseed.toml in the six-core run of b
      - 1.0
    * - startup
      - tt
-     - 1.0
+     - 1.4
    * - top
      - fast
-     - 34.9
+     - 40.3
    * - top
      - slow
-     - 34.3
+     - 37.9
    * - top
      - tt
-     - 33.9
+     - 39.2
    * - all
      - 62 runs
-     - 308.0
+     - 382.6

@@ -304,7 +304,7 @@ The router left no violations there. Synthesis gives 3,676 cells (53,911 um2), a
 Characteristics
 ---------------
 
-Every row as signoff judges it, from the sign-off run on b340f60: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on six cores, which ended with '233 passed, 1 failed', the failure a planted fault's patch refused for its missing first lines. The run of 02be4a6, which mended that patch, ended with '234 passed, 0 failed' and the same values. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25) and stands open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
+Every row as signoff judges it, from the sign-off run on d062872: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on eight cores, which ended with '244 passed, 1 failed', the failure comparator_offset's missing value at fast sample 3, which signoff/pending lists since that run. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25), and seven rails rows miss at fast (section Device voltages). All stand open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
 
 .. list-table::
    :header-rows: 1

@@ -29,7 +29,7 @@ Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the sam
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit b340f60 with an empty HOME on six cores (`taskset -c 0-5`), while Tanseed Dual's whole circuit and `make health-long` ran on the other two. It ended with '233 passed, 1 failed': every row and four of the five planted faults passed, and the fifth fault was refused because its patch did not yet say in its first lines that it is a deliberate test bug, which commit 02be4a6 mended. .ci/run on a clean clone of 02be4a6 on all eight cores then ended with '234 passed, 0 failed' and the same values.csv, figure for figure, in 271.4 CPU-minutes and 53.0 minutes of wall time ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrators' and the health test's RTL around the model, and the flow rows from the routed calibrator and the routed dual logic, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit d062872 with an empty HOME on eight cores, which ended with '244 passed, 1 failed' in 399.6 CPU-minutes, the failure comparator_offset's missing value at fast sample 3, which signoff/pending lists since that run, and 70.5 minutes of wall time ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrators' and the health test's RTL around the model, and the flow rows from the routed calibrator and the routed dual logic, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
 
 The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the mismatch samples of a row that has them. The margin is the distance inside the nearer limit at the worst corner and sample, negative where the row is missed. Stretch rows (orbit_bit_lag1, model_lag1_stretch, model_ones_stretch, map_md_slope, map_contracting_zone, model_loop_share, model_bit_lag1_stretch) are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
 
