@@ -2,9 +2,9 @@
 
 .subckt clkgen CLKH PHI1E PHI1E_B PHI1 PHI1_B PHI2 CLKC VDDA VSS
 
-* every node stays within 30 mV of the rails at 3.6 V: each slow node drives only the gate of an
-* inverter, nodes held by one device get gate capacitors, and small drivers into large loads keep
-* the edges slow enough that coupling through the gates does not lift a node past a rail
+* nodes are kept near the rails, since at 3.6 V a device takes only 30 mV beyond them. Each slow
+* node drives only the gate of an inverter, nodes held by one device get gate capacitors, and small
+* drivers into large loads keep the edges slow enough that gate coupling stays small.
 
 * clock input load: slows CLKH's edges and holds it at VSS against the level shifter's kick
 xc_clkh VDDA CLKH VDDA VDDA sg13_hv_pmos w=3u l=3u
