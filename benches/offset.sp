@@ -17,6 +17,11 @@
 
 .option method=gear reltol=1e-4
 
+* a start for the comparator in reset with DEC low, since its output latch is bistable and the
+* operating point failed at fast sample 3 after gmin and source stepping
+.nodeset v(xc.op)={vdd} v(xc.om)={vdd} v(xc.xp)={vdd} v(xc.xm)={vdd} v(xc.set)=0 v(xc.rst)=0
+.nodeset v(xc.q)=0 v(xc.qb)={vdd} v(xc.qd)={vdd} v(dec)=0 v(decl)=0
+
 * supplies
 VDDA vdda 0 {vdd}
 VDDD vddd 0 {vdig}

@@ -400,7 +400,7 @@ Device voltages across the IP
 
 The rails bench first read block 1 alone, from one rising edge of EN, and no bench read the other blocks' device voltages. It now runs the whole IP as the top level wires it (trim code 7, CLK through 500 ohm with 1 ns edges, every level shifter behind its kit buffer, the calibrator co-simulated) and raises, drops and raises EN twice. At 3.6 V no node may move more than 30 mV past the rail that a device ties to its other terminal. On commit f344f4b, before the mends below, it read 4.2133, 3.7379 and 4.6803 V at tt, slow and fast in the clock generator, 3.9884 V in level_up, 3.6957 V in the sampler, 3.643 V in the bias, 3.9276 V in the comparator and 3.6495 V in level_down at fast, and block 1's node MD 408.51, 453.04 and 359.27 mV below VSS.
 
-Clock generator. P1F, P2F and the PHI2 to CLKC delay nodes were driven by weak inverters 2 to 3 um long and were the gates of the inner PMOS of the PHI2 and PHI1E NORs. When PHI2 fell, xqp2's channel and stack node fell with it and dragged P1F to -1.08 V at fast, and P2F and D2A were kicked the same way through the gates they drive. Each slow node now drives only the gate of an inverter, its slow device is short and narrow into a gate capacitor, P1F and P2F have strong drivers, the input that rises while the other is high sits inner in each stack, and gate capacitors with small drivers slow the edges that lifted CKB, EP, QP and CLKC. Swapping xqp1 and xqp2 alone had left P1F at -0.38 V and P2F 0.65 V above VDDA. The same deck (the top level's drive and loads, 20 ps step) then showed a second fault at the falling edge: CLKC fell about 0.5 ns after PHI2, so the comparator's reset kicked the held sample while the bottom plates floated between PHI2 and PHI1E, and VS rose 0.64 V above VDDA at slow with B at 2.35 V. CKB is now nor(CLKH, CLKC) and CLKC is and(CLKH, D2D), so CLKC falls first and PHI2 waits for it (VS 0.11 V above VDDA at slow, 15 mV at fast). The block's largest device voltage in that deck is 3.329, 3.028 and 3.626 V at tt, slow and fast, and 3.630 V at ss, 3.6 V and 85 C. It draws about twice its former current, 6 uA at 3.3 V.
+Clock generator. P1F, P2F and the PHI2 to CLKC delay nodes were driven by weak inverters 2 to 3 um long and were the gates of the inner PMOS of the PHI2 and PHI1E NORs. When PHI2 fell, xqp2's channel and stack node fell with it and dragged P1F to -1.08 V at fast, and P2F and D2A were kicked the same way through the gates they drive. Each slow node now drives only the gate of an inverter, its slow device is short and narrow into a gate capacitor, P1F and P2F have strong drivers, the input that rises while the other is high sits inner in each stack, and gate capacitors with small drivers slow the edges that lifted CKB, EP, QP and CLKC. Swapping xqp1 and xqp2 alone had left P1F at -0.38 V and P2F 0.65 V above VDDA. The same deck (the top level's drive and loads, 20 ps step) then showed a second fault at the falling edge: CLKC fell about 0.5 ns after PHI2, so the comparator's reset kicked the held sample while the bottom plates floated between PHI2 and PHI1E, and VS rose 0.64 V above VDDA at slow with B at 2.35 V. CKB is now nor(CLKH, CLKC) and CLKC is and(CLKH, D2D), so CLKC falls first and PHI2 waits for it (VS 0.11 V above VDDA at slow, 15 mV at fast). The block's largest device voltage in that deck is 3.329, 3.028 and 3.626 V at tt, slow and fast, and 3.630 V at ss, 3.6 V and 85 C. It draws about twice its former current, 6 uA at 3.3 V. On the rails bench KS still dipped 30.5 mV below VSS once, where EN's rise at 5.5 us met a rising CLK edge and CLKH fell with D2D low (3.6305 V across xkn1 at fast). A gate capacitor of 2/2 um on KS now holds it against xkn2's gate charge, and the block reads 3.6261 V at fast and 3.6295 V at ss, 3.6 V and 85 C, where one of 1/1 um had left KS 38 mV below VSS (3.6375 V).
 
 Level shifters. With 4 um pull-downs and 0.5/1 um cross-coupled loads, the node just released takes the pull-down's gate charge and the other node's 3.6 V swing while nothing holds it, and X and Y fall 0.37 V below VSS at fast. Four attempts, each in a deck of the shifters with the clock generator and bias as loads at fast. Keepers gated by the opposite node raced that node's own swing and stopped at 3.661 V. A slower INB with keepers left INB itself below VSS (3.684 V). A second inverter on the pull-down switched too late (3.78 to 3.90 V). Narrow 0.7 um pull-downs with a 4 um holder on each node, gated by a copy of the input that rises fast and falls slowly, gave 3.6278 V, and 3.6343 V on the rails bench. That last change was left out with block 1's below: with both, the EN shifter's new edge and block 1's new layout moved the chaotic records, and the model bench stopped at tt, where channel B of the coupled model pair left the fitted range (v_c 0.718 V against its lowest 0.760 V), and at slow, where the window scan found no loop within half the follower term. Twelve model rows, three of them locked, then had no value at those corners. The orbit rows all held (the lowest record 8.3 mV), and the coupling bench stopped at fast sample 1 on a negative fitted exponent of channel B, whose 135 states hold no loop within 101.68 mV.
 
@@ -410,6 +410,11 @@ Block 1 at EN's fall. The bias lines collapse within about 1 ns, Md and its casc
 
 Comparator. The SR latch was two NOR gates with series PMOS. After a decision the middle node BS floated and Q's rising edge kicked it 0.33 V above VDDA (3.93 V across xbp2 at fast). The latch is now a pair of cross-coupled inverters set and reset by NMOS pull-downs, with no stacked node, which adds 0.2 ns to the decision at tt. The StrongARM's own nodes remain: the reset PMOS put their channel charge on XP, XM, OP and OM at each edge of CLKC, 0.12 to 0.18 V past VDDA (3.78 V in a periphery deck at fast, 3.7807 V on the rails bench). Gate capacitors of 2/1 um on XP and XM gave 3.72 V, and with the reset PMOS narrowed to 0.3 um 3.70 V, in the same deck, and neither was kept, since both slow the decision and neither meets the rating.
 
-Level_down. Its input inverter's node INA rises 62 mV above VDDA when DEC switches at fast (3.6615 V across xia and the gates of xdn and xdp), and it has not been worked on.
+Level_down. Its input inverter's node INA rose 62 mV above VDDA when DEC switched at fast (3.6615 V across xia and the gates of xdn and xdp): the comparator's 1/2 um output inverter drove DEC's 10 fF in 0.12 to 0.28 ns, and that edge reached INA through the input devices' gate-drain capacitance. The OSC_H shifter, the same cell, takes the slower edges of block 1 and stays within 27 mV. The mend is in the comparator, so that level_down, which block 1 drives, keeps its load on OSC_H. Output devices 2 um long slowed DEC to 1.0 to 1.5 ns, but their gate-drain capacitance kicked DEC 0.52 V and the dummy's QD 1.42 V below VSS (a deck of the comparator into level_down at fast). Narrow 0.3/0.6 um drivers into gate capacitors of 3/3 um on DEC and 3/4 um on QD give edges of 1.2 to 1.3 ns with INA 21 mV above VDDA. Their smaller gates left Q and QB 0.24 V below VSS when the latch flips, against 0.17 V before, so gate capacitors of 1.5/1.5 um now hold both (0.13 V). The rails bench reads 3.6267 V in level_down at fast, at the OSC_H shifter, but 3.6349 V at ss, 3.6 V and 85 C, where OSC_H's own edge lifts that shifter's INA 35 mV above VDDA; a mend there changes block 1's load and so its chaotic records, like the level shifters' mend above.
 
 On commit d062872, with the clock generator, sampler and comparator mended and the level shifters and block 1 as they were, the rails bench reads 3.3341, 3.043 and 3.6305 V in the clock generator at tt, slow and fast. The fast figure comes once, between KN and KS across xkn1 where EN's rise at 5.5 us meets a rising CLK edge, and every other edge gives 3.6268 V. At fast the sampler reads 3.6215 V, the DAC 3.6244 V, level_up 3.9886 V, the bias 3.643 V (EN_H below VSS), the comparator 3.7807 V and level_down 3.6615 V, and block 1 3.7108 V, with MD 433.05, 484.86 and 358.07 mV below VSS at tt, slow and fast.
+
+Offset deck without a value at fast sample 3
+--------------------------------------------
+
+In the sign-off run on d062872 the offset deck stopped at fast sample 3: the operating point before a transient of the search failed after gmin and source stepping, with 'timestep too small' at vdda#branch, so comparator_offset had no value there. It came with the comparator's latch of two cross-coupled inverters, which is bistable, and nothing in the deck chose its state. A nodeset on Q and QB alone converged with the former output buffer but not with the narrow one; ITL1 and ITL6 of 1,000 made the first operating point fail as well. The deck now starts the comparator in reset with DEC low: OP, OM, XP and XM at VDDA, SET, RST and Q low, QB and QD high. Fast sample 3 still reaches each operating point by source stepping after gmin stepping fails, and gives -3.5 mV; every other sample converges at once.

@@ -87,6 +87,8 @@ xd2dp D2D D2C VDDA VDDA sg13_hv_pmos w=4u l=0.45u
 * CLKH outermost, since D2D falls while CLKH is low and would push KS below VSS
 xkn1 KN D2D KS VSS sg13_hv_nmos w=0.5u l=0.45u
 xkn2 KS CLKH VSS VSS sg13_hv_nmos w=0.5u l=0.45u
+* holds KS against xkn2's gate charge when CLKH falls with D2D low
+xc_ks VSS KS VSS VSS sg13_hv_nmos w=2u l=2u
 xkp1 KN CLKH VDDA VDDA sg13_hv_pmos w=1u l=0.45u
 xkp2 KN D2D VDDA VDDA sg13_hv_pmos w=2u l=0.45u
 xc_kn VSS KN VSS VSS sg13_hv_nmos w=2u l=1u

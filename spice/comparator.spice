@@ -35,11 +35,20 @@ xbp QB Q VDDA VDDA sg13_hv_pmos w=0.5u l=1u
 xset QB SET VSS VSS sg13_hv_nmos w=1u l=0.45u
 xrst Q RST VSS VSS sg13_hv_nmos w=1u l=0.45u
 
+* gate capacitors hold Q and QB against the gate charge of the set and reset devices
+xc_q VSS Q VSS VSS sg13_hv_nmos w=1.5u l=1.5u
+xc_qb VSS QB VSS VSS sg13_hv_nmos w=1.5u l=1.5u
+
 * output buffer on QB, a matching dummy on Q keeps the latch balanced
-xon DEC QB VSS VSS sg13_hv_nmos w=1u l=0.45u
-xop DEC QB VDDA VDDA sg13_hv_pmos w=2u l=0.45u
-xdn QD Q VSS VSS sg13_hv_nmos w=1u l=0.45u
-xdp QD Q VDDA VDDA sg13_hv_pmos w=2u l=0.45u
+* narrow drivers into gate capacitors give DEC edges of about a nanosecond, since a sharper edge
+* couples through level_down's input gates and lifts its inner node past VDDA
+xon DEC QB VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xop DEC QB VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u
+xc_dec VSS DEC VSS VSS sg13_hv_nmos w=3u l=3u
+xdn QD Q VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+xdp QD Q VDDA VDDA sg13_hv_pmos w=0.6u l=0.45u
+* larger than DEC's, since QD has no wire or level_down behind it
+xc_qd VSS QD VSS VSS sg13_hv_nmos w=3u l=4u
 
 * wire loads
 xw_inp INP VSS cparasitic c=5f
