@@ -10,6 +10,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - Cores
      - CPU-minutes
      - Wall time, minutes
+   * - b61e7f2, the clock generator and comparator mended, eight runs at a time beside make dual-circuit and make crossings
+     - 8
+     - 376.0
+     - 82.5
    * - d062872, with the rails bench on the whole IP, eight runs at a time
      - 8
      - 399.6
@@ -61,10 +65,12 @@ Commit b340f60 added the model's second channel with its health run (about 65 s 
 
 Commit d062872 ran the rails bench on the whole IP with the calibrator co-simulated and EN dropped twice, which takes 6.8 to 7.7 minutes a corner against 0.7 for block 1 alone, and added 17 devices to the clock generator. Its run of .ci/run on a clean clone on eight cores ended with '244 passed, 1 failed' (comparator_offset had no value at fast sample 3) in 399.6 CPU-minutes and 70.5 minutes of wall time, with two model benches beside it for its first ten minutes. No two-core run of it was made.
 
+Commit b61e7f2 added gate capacitors to the clock generator and the comparator and nodesets to the offset deck. Its run of .ci/run on a clean clone on eight cores ended with '245 passed, 0 failed' in 376.0 CPU-minutes and 82.5 minutes of wall time, while ``make dual-circuit`` (two runs) and ``make crossings`` (one run) shared the machine for the whole of it, eleven simulations on eight cores at the busiest. Every run took longer than in the run of d062872, the top bench 49.9 to 52.3 minutes a corner against 37.9 to 40.3, which leaves it 8 minutes inside the 60 that its bench allows. No two-core run of it was made.
+
 Minutes per run
 ---------------
 
-The table gives the minutes of each run of tanseed.toml in the eight-core run of d062872, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log, with eight runs at a time.
+The table gives the minutes of each run of tanseed.toml in the eight-core run of b61e7f2, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log, with eight runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -74,22 +80,22 @@ The table gives the minutes of each run of tanseed.toml in the eight-core run of
      - Minutes
    * - coupling
      - fast_sample_1
-     - 6.1
-   * - coupling
-     - fast_sample_2
-     - 5.8
-   * - coupling
-     - slow_sample_1
-     - 6.3
-   * - coupling
-     - slow_sample_2
      - 8.7
    * - coupling
+     - fast_sample_2
+     - 8.3
+   * - coupling
+     - slow_sample_1
+     - 8.8
+   * - coupling
+     - slow_sample_2
+     - 12.0
+   * - coupling
      - tt_sample_1
-     - 8.2
+     - 8.6
    * - coupling
      - tt_sample_2
-     - 7.3
+     - 8.5
    * - dac_loop
      - fast
      - 0.0
@@ -104,160 +110,160 @@ The table gives the minutes of each run of tanseed.toml in the eight-core run of
      - 0.1
    * - dac_start
      - slow
-     - 0.1
+     - 0.4
    * - dac_start
      - tt
-     - 0.1
+     - 0.2
    * - flow
      - tt
-     - 3.0
+     - 3.8
    * - flow_dual
      - tt
-     - 8.0
+     - 10.4
    * - logic
      - tt
-     - 1.7
+     - 2.2
    * - model
      - fast
-     - 17.0
+     - 18.6
    * - model
      - slow
-     - 16.6
+     - 18.0
    * - model
      - tt
-     - 17.2
+     - 19.3
    * - offset
      - fast_sample_1
-     - 0.6
+     - 1.1
    * - offset
      - fast_sample_2
-     - 0.6
+     - 1.1
    * - offset
      - fast_sample_3
-     - 0.9
+     - 2.2
    * - offset
      - fast_sample_4
+     - 1.7
+   * - offset
+     - fast_sample_5
+     - 1.5
+   * - offset
+     - slow_sample_1
+     - 1.1
+   * - offset
+     - slow_sample_2
      - 0.8
    * - offset
-     - fast_sample_5
-     - 0.5
-   * - offset
-     - slow_sample_1
-     - 0.6
-   * - offset
-     - slow_sample_2
-     - 0.6
-   * - offset
      - slow_sample_3
-     - 0.6
+     - 0.9
    * - offset
      - slow_sample_4
-     - 0.6
+     - 1.1
    * - offset
      - slow_sample_5
-     - 0.6
+     - 1.5
    * - offset
      - tt_sample_1
-     - 0.7
+     - 1.3
    * - offset
      - tt_sample_2
-     - 0.7
+     - 1.1
    * - offset
      - tt_sample_3
-     - 0.7
+     - 1.3
    * - offset
      - tt_sample_4
-     - 0.6
+     - 1.1
    * - offset
      - tt_sample_5
-     - 0.7
+     - 1.2
    * - orbit
      - fast
-     - 5.9
+     - 6.5
    * - orbit
      - fast_sample_1
-     - 5.8
-   * - orbit
-     - fast_sample_2
-     - 6.2
-   * - orbit
-     - fast_sample_3
      - 6.3
    * - orbit
+     - fast_sample_2
+     - 5.9
+   * - orbit
+     - fast_sample_3
+     - 5.9
+   * - orbit
      - fast_sample_4
-     - 5.5
+     - 5.7
    * - orbit
      - fast_sample_5
-     - 5.6
-   * - orbit
-     - slow
      - 6.0
    * - orbit
+     - slow
+     - 6.2
+   * - orbit
      - slow_sample_1
-     - 7.1
+     - 6.9
    * - orbit
      - slow_sample_2
-     - 8.0
+     - 8.7
    * - orbit
      - slow_sample_3
-     - 7.1
+     - 6.8
    * - orbit
      - slow_sample_4
-     - 6.4
-   * - orbit
-     - slow_sample_5
      - 5.6
    * - orbit
+     - slow_sample_5
+     - 6.1
+   * - orbit
      - tt
-     - 7.0
+     - 7.1
    * - orbit
      - tt_sample_1
-     - 7.0
+     - 6.8
    * - orbit
      - tt_sample_2
-     - 7.0
-   * - orbit
-     - tt_sample_3
-     - 7.0
-   * - orbit
-     - tt_sample_4
      - 6.7
    * - orbit
-     - tt_sample_5
+     - tt_sample_3
      - 6.8
+   * - orbit
+     - tt_sample_4
+     - 6.5
+   * - orbit
+     - tt_sample_5
+     - 6.5
    * - periphery
      - fast_vdd_3.0_vdig_1.08
-     - 3.8
+     - 7.5
    * - periphery
      - slow_vdd_3.6_vdig_1.08
-     - 3.9
-   * - rails
-     - fast
-     - 6.8
-   * - rails
-     - slow
-     - 6.8
-   * - rails
-     - tt
      - 7.7
+   * - rails
+     - fast
+     - 12.1
+   * - rails
+     - slow
+     - 11.9
+   * - rails
+     - tt
+     - 11.9
    * - startup
      - fast
-     - 1.1
+     - 1.2
    * - startup
      - slow
-     - 1.0
+     - 1.6
    * - startup
      - tt
-     - 1.4
+     - 1.3
    * - top
      - fast
-     - 40.3
+     - 52.0
    * - top
      - slow
-     - 37.9
+     - 49.9
    * - top
      - tt
-     - 39.2
+     - 52.3
    * - all
      - 62 runs
-     - 382.6
+     - 473.4

@@ -138,13 +138,13 @@ Timing within one clock
    * - CLKC starts the comparator
      - 9.54 ns
    * - the SR latch holds the decision
-     - 1.47 ns after CLKC at 5 mV overdrive
+     - 1.46 ns after CLKC at 5 mV overdrive
    * - CLK falls, the logic registers the decision, CLKC falls and resets the comparator
      - 250 ns
    * - PHI2 falls once CLKC is low, then PHI1E and PHI1 rise and the sampler tracks again
      - from 251 ns
 
-The times come from the periphery bench at 3.3 V and 1.2 V (``signoff sim`` on commit d062872). PHI2 falls only after CLKC, so the comparator's reset reaches the held sample while the bottom plates are still tied down.
+The times come from the periphery bench at 3.3 V and 1.2 V (``signoff sim`` on commit d5b54b5). PHI2 falls only after CLKC, so the comparator's reset reaches the held sample while the bottom plates are still tied down.
 
 Production trim of I_bias
 -------------------------
@@ -304,7 +304,7 @@ The router left no violations there. Synthesis gives 3,676 cells (53,911 um2), a
 Characteristics
 ---------------
 
-Every row as signoff judges it, from the sign-off run on d062872: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on eight cores, which ended with '244 passed, 1 failed', the failure comparator_offset's missing value at fast sample 3, which signoff/pending lists since that run. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25), and seven rails rows miss at fast (section Device voltages). All stand open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
+Every row as signoff judges it, from the sign-off run on b61e7f2: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on eight cores, which ended with '245 passed, 0 failed'. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25), and five rails rows miss (section Device voltages). All stand open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -367,23 +367,23 @@ Every row as signoff judges it, from the sign-off run on d062872: one run of .ci
      - extracted block 1
    * - bits_both_values
      - min 1, max 63
-     - 33
-     - 39
-     - 41
-     - 22
+     - 44
+     - 28
+     - 31
+     - 19
      - 
      - extracted block 1
    * - function_typical
      - min 0.25, max 0.75
-     - 0.5156
+     - 0.6875
      - \-
      - \-
-     - 0.2344
+     - 0.0625
      - 
      - extracted block 1
    * - supply_current
      - max 200
-     - 78.06
+     - 78.08
      - \-
      - \-
      - 121.9
@@ -615,34 +615,34 @@ Every row as signoff judges it, from the sign-off run on d062872: one run of .ci
      - model, fitted to extracted block 1
    * - rails_over_vdda
      - max 300
-     - 32.38
-     - 44.29
-     - 19.91
-     - 255.7
+     - 32.99
+     - 44.03
+     - 19.21
+     - 256
      - mV
      - extracted block 1, schematic periphery
    * - rails_under_vss
      - max 300
-     - 433.1
-     - 484.9
-     - 358.1
-     - -184.9
+     - 434
+     - 485.4
+     - 358.8
+     - -185.4
      - mV
      - extracted block 1, schematic periphery
    * - rails_device_voltage
      - max 3.63
      - 3.401
      - 3.087
-     - 3.711
-     - -0.0808
+     - 3.712
+     - -0.082
      - V
      - extracted block 1, schematic periphery
    * - rails_clkgen_device_voltage
      - max 3.63
-     - 3.334
-     - 3.043
-     - 3.631
-     - -0.0005
+     - 3.329
+     - 3.027
+     - 3.626
+     - 0.0039
      - V
      - extracted block 1, schematic periphery
    * - rails_level_up_device_voltage
@@ -650,15 +650,15 @@ Every row as signoff judges it, from the sign-off run on d062872: one run of .ci
      - 3.636
      - 3.275
      - 3.989
-     - -0.3586
+     - -0.3589
      - V
      - extracted block 1, schematic periphery
    * - rails_sampler_device_voltage
      - max 3.63
      - 3.34
      - 3.038
-     - 3.622
-     - 0.0085
+     - 3.621
+     - 0.0086
      - V
      - extracted block 1, schematic periphery
    * - rails_bias_device_voltage
@@ -671,10 +671,10 @@ Every row as signoff judges it, from the sign-off run on d062872: one run of .ci
      - extracted block 1, schematic periphery
    * - rails_comparator_device_voltage
      - max 3.63
-     - 3.476
-     - 3.172
-     - 3.781
-     - -0.1507
+     - 3.474
+     - 3.169
+     - 3.779
+     - -0.1493
      - V
      - extracted block 1, schematic periphery
    * - rails_dac_device_voltage
@@ -682,15 +682,15 @@ Every row as signoff judges it, from the sign-off run on d062872: one run of .ci
      - 3.325
      - 3.023
      - 3.624
-     - 0.0056
+     - 0.0055
      - V
      - extracted block 1, schematic periphery
    * - rails_level_down_device_voltage
      - max 3.63
-     - 3.365
-     - 3.062
-     - 3.662
-     - -0.0315
+     - 3.333
+     - 3.044
+     - 3.627
+     - 0.0033
      - V
      - extracted block 1, schematic periphery
    * - level_up_slow_high_vdda
@@ -735,12 +735,12 @@ Every row as signoff judges it, from the sign-off run on d062872: one run of .ci
      - schematic
    * - comparator_offset
      - min -35, max 35
-     - \-
-     - \-
-     - \-
-     - \-
-     - 
-     - not run
+     - -4.5 to 3.5
+     - -4.5 to 4.5
+     - -4.5 to 2.5
+     - 30.5
+     - mV
+     - schematic
    * - dual_logic_bench
      - max 0
      - 0
@@ -809,7 +809,7 @@ Every row as signoff judges it, from the sign-off run on d062872: one run of .ci
 Device voltages
 ---------------
 
-Every sg13_hv device is rated for 3.63 V across any two of its terminals. The rails bench runs the whole IP as the top level wires it, with extracted block 1, the other blocks as schematics and the calibrator co-simulated, trim code 7 and CLK through 500 ohm with 1 ns edges. EN rises at 1.5 us, falls at 4.5 and 7.93 us and rises again at 5.5 and 8.9 us. The bench's post script reads every device of every block from the netlists and takes the largest voltage across any two of its terminals, separately in the 500 ns after each rise of EN, after each fall, and in the running stretches between them. The figures come from the rails bench of the sign-off run on commit d062872.
+Every sg13_hv device is rated for 3.63 V across any two of its terminals. The rails bench runs the whole IP as the top level wires it, with extracted block 1, the other blocks as schematics and the calibrator co-simulated, trim code 7 and CLK through 500 ohm with 1 ns edges. EN rises at 1.5 us, falls at 4.5 and 7.93 us and rises again at 5.5 and 8.9 us. The bench's post script reads every device of every block from the netlists and takes the largest voltage across any two of its terminals, separately in the 500 ns after each rise of EN, after each fall, and in the running stretches between them. The figures come from the rails bench of the sign-off run on commit b61e7f2.
 
 .. list-table::
    :header-rows: 1
@@ -820,36 +820,36 @@ Every sg13_hv device is rated for 3.63 V across any two of its terminals. The ra
      - fast
    * - block 1 (extracted)
      - 3.3322, 3.4005, 3.3324
-     - 3.0425, 3.0870, 3.0443
-     - 3.6199, 3.7108, 3.6182
+     - 3.0435, 3.0871, 3.0439
+     - 3.6192, 3.7120, 3.6182
    * - bias
-     - 3.3304, 3.3054, 3.3015
-     - 3.0247, 3.0059, 3.0013
-     - 3.6430, 3.6046, 3.6018
+     - 3.3304, 3.3055, 3.3015
+     - 3.0248, 3.0060, 3.0013
+     - 3.6430, 3.6049, 3.6018
    * - clock generator
-     - 3.3322, 3.3281, 3.3341
-     - 3.0408, 3.0350, 3.0430
-     - 3.6305, 3.6268, 3.6268
+     - 3.3278, 3.3278, 3.3285
+     - 3.0268, 3.0267, 3.0268
+     - 3.6261, 3.6261, 3.6261
    * - sampler
-     - 3.3403, 3.3258, 3.3291
-     - 3.0381, 3.0314, 3.0251
-     - 3.6178, 3.6154, 3.6215
+     - 3.3403, 3.3258, 3.3287
+     - 3.0380, 3.0314, 3.0250
+     - 3.6178, 3.6148, 3.6214
    * - comparator
-     - 3.4757, 3.4623, 3.4710
-     - 3.1720, 3.1434, 3.1541
-     - 3.7780, 3.7807, 3.7799
+     - 3.4735, 3.4619, 3.4671
+     - 3.1689, 3.1448, 3.1509
+     - 3.7749, 3.7793, 3.7783
    * - DAC
-     - 3.3002, 3.3247, 3.3245
+     - 3.3002, 3.3247, 3.3244
      - 3.0002, 3.0230, 3.0229
-     - 3.6001, 3.6244, 3.6241
+     - 3.6001, 3.6245, 3.6243
    * - level_up (six)
-     - 3.6355, 3.6357, 3.6364
-     - 3.2735, 3.2740, 3.2754
-     - 3.9881, 3.9886, 3.9883
+     - 3.6353, 3.6358, 3.6361
+     - 3.2735, 3.2729, 3.2747
+     - 3.9880, 3.9889, 3.9885
    * - level_down (two)
-     - 3.3329, 3.3319, 3.3648
-     - 3.0425, 3.0432, 3.0623
-     - 3.6265, 3.6256, 3.6615
+     - 3.3328, 3.3330, 3.3331
+     - 3.0435, 3.0440, 3.0441
+     - 3.6267, 3.6167, 3.6267
 
 The largest excursion of any node of each block past VDDA and below VSS, over the whole run, is given below. Only block 1's excursions have rows (rails_over_vdda and rails_under_vss, 300 mV).
 
@@ -861,39 +861,39 @@ The largest excursion of any node of each block past VDDA and below VSS, over th
      - slow
      - fast
    * - block 1 (extracted)
-     - 32.4, 433.1
-     - 44.3, 484.9
-     - 19.9, 358.1
+     - 33.0, 434.0
+     - 44.0, 485.4
+     - 19.2, 358.8
    * - bias
-     - 24.3, 741.5
+     - 24.2, 741.5
      - 22.9, 767.5
-     - 24.1, 696.9
+     - 23.7, 696.4
    * - clock generator
-     - 23.2, 22.9
-     - 25.0, 32.9
+     - 22.8, 18.3
+     - 23.7, 15.3
      - 23.3, 22.8
    * - sampler
-     - 20.3, 548.3
-     - 22.1, 524.4
-     - 16.8, 223.8
+     - 20.3, 500.6
+     - 22.2, 522.0
+     - 16.1, 245.3
    * - comparator
-     - 164.7, 176.0
-     - 146.2, 172.4
-     - 180.7, 178.4
+     - 164.2, 173.8
+     - 145.1, 169.3
+     - 179.3, 175.0
    * - DAC
-     - 24.6, 33.3
-     - 23.0, 18.0
-     - 24.4, 50.4
+     - 24.7, 32.0
+     - 23.0, 18.8
+     - 24.5, 47.4
    * - level_up (six)
-     - 72.8, 336.4
-     - 70.3, 275.4
-     - 77.0, 388.6
+     - 73.0, 336.1
+     - 70.1, 274.7
+     - 77.7, 388.9
    * - level_down (two)
-     - 64.8, 312.3
-     - 62.3, 288.1
-     - 61.5, 313.5
+     - 33.0, 287.2
+     - 44.0, 261.6
+     - 26.7, 285.9
 
-The level shifters, the bias block's enable switches, block 1 at EN's fall, the comparator, level_down and, once, the clock generator exceed the rating at fast, as section Known limitations describes. The sampler's bottom plate BPB falls 0.55 V below VSS at EN's fall at tt and the bias block's NC3 up to 0.77 V, which stays within the device rating but forward-biases their junctions.
+The level shifters, the bias block's enable switches, block 1 at EN's fall and the comparator exceed the rating at fast, as section Known limitations describes. At ss, 3.6 V and 85 C, outside the rows' corners, the rails bench (``signoff sim`` on commit d5b54b5) reads 3.6295 V in the clock generator, 3.63 V in the sampler and 3.6301 V in the bias, and 3.6349 V in level_down, where OSC_H's own edge lifts the OSC shifter's node INA 35 mV above VDDA. The sampler's bottom plate BPB falls 0.50 V below VSS at EN's fall at tt and the bias block's NC3 up to 0.77 V, which stays within the device rating but forward-biases their junctions.
 
 Area and current
 ----------------
@@ -923,7 +923,7 @@ Area and current
 
 Block 1 (10,811 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
-The mean current drawn from VDDA is 78.06 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench of the sign-off run on d062872). Of the rise from 74.46 uA, about 3 uA is the clock generator's gate capacitors. Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
+The mean current drawn from VDDA is 78.08 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench of the sign-off run on b61e7f2). Of the rise from 74.46 uA, about 3 uA is the clock generator's gate capacitors. Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
 
 Tanseed Dual
 ------------
@@ -1307,8 +1307,7 @@ The model's bits raise no alarm: 327,680 bits a corner (65,536 uncoupled and 262
 Known limitations
 -----------------
 
-* Six blocks put more than the 3.63 V allowed across a device (rails bench on commit d062872, extracted block 1 and schematic periphery). Level_up's nodes X and Y dip below VSS as the input falls (3.9886 V at fast, 3.6364 V at tt), and the EN shifter's edge takes EN_H below VSS, which puts 3.643 V across the bias block's enable switches at fast. At EN's fall block 1's node Y dips below VSS (3.7108 V at fast) and MD floats 358 to 485 mV below VSS. The comparator's StrongARM nodes OP, OM, XP and XM rise 0.12 to 0.18 V above VDDA at each edge of CLKC (3.7807 V at fast), and level_down's node INA rises 62 mV above VDDA when DEC switches (3.6615 V at fast). The clock generator reads 3.6305 V once at fast, where EN's rise meets a rising CLK edge, and 3.6268 V at every other edge. Mends of the level shifter and block 1 that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at tt and slow.
-* The offset deck stopped on 'timestep too small' at the first point of a transient in fast mismatch sample 3, so comparator_offset has no value there (sign-off run on d062872). The other 14 samples give -3.5 to 10.5 mV.
+* Four blocks put more than the 3.63 V allowed across a device (rails bench of the sign-off run on b61e7f2, extracted block 1 and schematic periphery). Level_up's nodes X and Y dip below VSS as the input falls (3.9889 V at fast, 3.6361 V at tt), and the EN shifter's edge takes EN_H below VSS, which puts 3.643 V across the bias block's enable switches at fast. At EN's fall block 1's node Y dips below VSS (3.712 V at fast) and MD floats 359 to 485 mV below VSS. The comparator's StrongARM nodes OP, OM, XP and XM rise 0.12 to 0.18 V above VDDA at each edge of CLKC (3.7793 V at fast). Mends of the level shifter and block 1 that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at tt and slow. At ss, 3.6 V and 85 C, level_down's OSC shifter also reads 3.6349 V (section Device voltages).
 * The bias block's node NC3 falls 0.69 to 0.77 V below VSS at EN's fall, enough to forward-bias its junctions. No row judges it.
 * The raw bits are serially correlated (lag-1 from -0.18 at slow to +0.03 at tt over the 100-cycle segments of the model bench's records, and up to 0.14 in magnitude in the orbit records), so the stream must be conditioned before use as a nonce.
 * In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.

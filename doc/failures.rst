@@ -412,7 +412,7 @@ Comparator. The SR latch was two NOR gates with series PMOS. After a decision th
 
 Level_down. Its input inverter's node INA rose 62 mV above VDDA when DEC switched at fast (3.6615 V across xia and the gates of xdn and xdp): the comparator's 1/2 um output inverter drove DEC's 10 fF in 0.12 to 0.28 ns, and that edge reached INA through the input devices' gate-drain capacitance. The OSC_H shifter, the same cell, takes the slower edges of block 1 and stays within 27 mV. The mend is in the comparator, so that level_down, which block 1 drives, keeps its load on OSC_H. Output devices 2 um long slowed DEC to 1.0 to 1.5 ns, but their gate-drain capacitance kicked DEC 0.52 V and the dummy's QD 1.42 V below VSS (a deck of the comparator into level_down at fast). Narrow 0.3/0.6 um drivers into gate capacitors of 3/3 um on DEC and 3/4 um on QD give edges of 1.2 to 1.3 ns with INA 21 mV above VDDA. Their smaller gates left Q and QB 0.24 V below VSS when the latch flips, against 0.17 V before, so gate capacitors of 1.5/1.5 um now hold both (0.13 V). The rails bench reads 3.6267 V in level_down at fast, at the OSC_H shifter, but 3.6349 V at ss, 3.6 V and 85 C, where OSC_H's own edge lifts that shifter's INA 35 mV above VDDA; a mend there changes block 1's load and so its chaotic records, like the level shifters' mend above.
 
-On commit d062872, with the clock generator, sampler and comparator mended and the level shifters and block 1 as they were, the rails bench reads 3.3341, 3.043 and 3.6305 V in the clock generator at tt, slow and fast. The fast figure comes once, between KN and KS across xkn1 where EN's rise at 5.5 us meets a rising CLK edge, and every other edge gives 3.6268 V. At fast the sampler reads 3.6215 V, the DAC 3.6244 V, level_up 3.9886 V, the bias 3.643 V (EN_H below VSS), the comparator 3.7807 V and level_down 3.6615 V, and block 1 3.7108 V, with MD 433.05, 484.86 and 358.07 mV below VSS at tt, slow and fast.
+On commit d062872, with the clock generator, sampler and comparator mended and the level shifters and block 1 as they were, the rails bench reads 3.3341, 3.043 and 3.6305 V in the clock generator at tt, slow and fast. The fast figure comes once, between KN and KS across xkn1 where EN's rise at 5.5 us meets a rising CLK edge, and every other edge gives 3.6268 V. At fast the sampler reads 3.6215 V, the DAC 3.6244 V, level_up 3.9886 V, the bias 3.643 V (EN_H below VSS), the comparator 3.7807 V and level_down 3.6615 V, and block 1 3.7108 V, with MD 433.05, 484.86 and 358.07 mV below VSS at tt, slow and fast. In the sign-off run on b61e7f2, with KS's capacitor and the comparator's slower DEC, the clock generator reads 3.3285, 3.0268 and 3.6261 V at tt, slow and fast and level_down 3.6267 V at fast, the comparator 3.7793 V, level_up 3.9889 V, the bias 3.643 V and block 1 3.712 V, with MD 434.03, 485.44 and 358.76 mV below VSS.
 
 Offset deck without a value at fast sample 3
 --------------------------------------------
