@@ -400,7 +400,7 @@ The dual's whole circuit (benches/dual.sp, spice/tanseed_dual.spice) runs every 
 Studies outside CI
 ------------------
 
-``make crossings`` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there and meets its bench's rows, as recorded in Crossings.
+``make crossings`` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there, and of the rows that its benches carry only rails_under_vss, open at the corners, misses there too, as recorded in Crossings (commit b61e7f2).
 
 ``make trim-study`` repeats the orbit bench's trim with four disjoint 50-cycle segments at each code, at the tt and fast processes with 3.3 V and 27 C (extracted block 1, commit 6322125, whose circuits and benches are those of the sign-off run of commit e397152). The table gives the exponent of each segment, taken over its recorded widths as the trim takes it.
 
