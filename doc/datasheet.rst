@@ -1035,7 +1035,7 @@ The dual's whole circuit at tt (every analog block as transistors with extracted
      - 140.97
      - 142.25
 
-The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit b340f60, with the health test in the co-simulated logic (masked by the 16-sample searches) and HEALTH on a pin, which took 158.0 CPU-minutes for the two samples on two cores shared with other runs. The run on 7a279be, before the health test, gave the same figures. It was run again on a clean clone of b61e7f2, with the clock generator, sampler and comparator mended for their device voltages: beside that commit's check and crossings its two samples had not finished after the 120 minutes that the bench allows, and alone on two cores they had not finished after 100 minutes, when the run was stopped, against 64 to 65 minutes on 7a279be. It has no figures on the mended blocks.
+The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit b340f60, with the health test in the co-simulated logic (masked by the 16-sample searches) and HEALTH on a pin, which took 158.0 CPU-minutes for the two samples on two cores shared with other runs. The run on 7a279be, before the health test, gave the same figures. It was run again on a clean clone of b61e7f2, with the clock generator, sampler and comparator mended for their device voltages: beside that commit's check and crossings its two samples had not finished after the 120 minutes that the bench allows, and on two cores, beside one other run for its first 35 minutes, they had not finished after 100 minutes, when the run was stopped, against 64 to 65 minutes on 7a279be. It has no figures on the mended blocks.
 
 Bits of the dual
 ~~~~~~~~~~~~~~~~

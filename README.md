@@ -105,7 +105,7 @@ Every other binding row is met. BIT's lag-1 from the model's two channels is wit
 
 The health test's cutoffs give 2^-40 a decision at the entropy point, about 0.35 false alarms a day at 2 Mbit/s with independent bits. The orbit records allow a lag-1 of up to +0.127, with which the repetition counts would alarm about 15 times a day ([Datasheet](doc/datasheet.rst), section "Health test").
 
-Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 130 CPU-minutes for its two mismatch samples). On a clean clone of b340f60, with HEALTH on its pins and the health test masked by its 16-sample searches, it ended with SIGNOFF PASS on its own configuration: both searches in 37.98 us with no decision error, 35 ones in BIT's 64 bits, the channels parted 0.26 and 1.35 us after EN, and 141.0 and 142.3 uA from VDDA, the same figures as on 7a279be before the health test. It was run again on a clean clone of b61e7f2, with the clock generator, sampler and comparator mended for their device voltages: beside that commit's check and crossings its two samples had not finished after the 120 minutes that the bench allows, and alone on two cores they had not finished after 100 minutes, when the run was stopped, against 64 to 65 minutes on 7a279be. It has no figures on the mended blocks.
+Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 130 CPU-minutes for its two mismatch samples). On a clean clone of b340f60, with HEALTH on its pins and the health test masked by its 16-sample searches, it ended with SIGNOFF PASS on its own configuration: both searches in 37.98 us with no decision error, 35 ones in BIT's 64 bits, the channels parted 0.26 and 1.35 us after EN, and 141.0 and 142.3 uA from VDDA, the same figures as on 7a279be before the health test. It was run again on a clean clone of b61e7f2, with the clock generator, sampler and comparator mended for their device voltages: beside that commit's check and crossings its two samples had not finished after the 120 minutes that the bench allows, and on two cores, beside one other run for its first 35 minutes, they had not finished after 100 minutes, when the run was stopped, against 64 to 65 minutes on 7a279be. It has no figures on the mended blocks.
 
 The open items of signoff/pending, with their reasons there:
 
