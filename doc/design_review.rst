@@ -352,12 +352,7 @@ Device voltages on the rails bench
      - Fix
      - Covered by
    * - 47
-     - The clock generator's P1F is kicked to -1.08 V at every edge, 4.68 V across its devices at fast.
+     - Clock generator, shifters, sampler, bias, comparator, level_down and block 1 exceed 3.63 V at fast.
      - critical
-     - Slow nodes buffered, stacks reordered, CLKC falls before PHI2, KS held by a gate capacitor.
-     - rails_clkgen_device_voltage
-   * - 48
-     - Level shifters, sampler plates, level_down and block 1 at EN's fall exceed 3.63 V at fast.
-     - major
-     - Wider plate switches, slower DEC edges. Holders and disable switches that met the rating moved block 1's records and stopped the model bench, so were left out.
-     - the rails rows, level_up, bias and block 1 open in signoff/pending
+     - Clock nodes buffered, plate switches widened, DEC slowed; other mends moved block 1's records and stopped the model bench.
+     - rails rows; misses in signoff/pending

@@ -22,11 +22,13 @@ xcst VTHS BPT cap_cmim w=11.5u l=11.5u
 
 * bottom plates: PHI1E opens them first, PHI2 ties them back for the decision. Wide, since B's
 * reset edge reaches the plate through the closed input switch and Cs under PHI1E, and the
-* comparator's kick under PHI2.
+* comparator's kick under PHI2: the StrongARM's inputs pull VS down about 0.15 V as CLKC rises,
+* more for a higher sample, and a 4 um PHI2 switch let the plate follow 40 mV below VSS at the
+* top of the range (3.64 V across it at fast); 10 um keeps that within 15 mV.
 xbeb BPB PHI1E VSS VSS sg13_hv_nmos w=10u l=0.45u
-xbhb BPB PHI2 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xbhb BPB PHI2 VSS VSS sg13_hv_nmos w=10u l=0.45u
 xbet BPT PHI1E VSS VSS sg13_hv_nmos w=10u l=0.45u
-xbht BPT PHI2 VSS VSS sg13_hv_nmos w=4u l=0.45u
+xbht BPT PHI2 VSS VSS sg13_hv_nmos w=10u l=0.45u
 
 * wire loads
 xw_b B VSS cparasitic c=10f
