@@ -10,6 +10,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - Cores
      - CPU-minutes
      - Wall time, minutes
+   * - db774a4, the sampler's PHI2 switches widened, six runs at a time on six cores, make dual-circuit on the other two
+     - 6
+     - 389.0
+     - 86.6
    * - b61e7f2, the clock generator and comparator mended, eight runs at a time beside make dual-circuit and make crossings
      - 8
      - 376.0
@@ -67,10 +71,12 @@ Commit d062872 ran the rails bench on the whole IP with the calibrator co-simula
 
 Commit b61e7f2 added gate capacitors to the clock generator and the comparator and nodesets to the offset deck. Its run of .ci/run on a clean clone on eight cores ended with '245 passed, 0 failed' in 376.0 CPU-minutes and 82.5 minutes of wall time, while ``make dual-circuit`` (two runs) and ``make crossings`` (one run) shared the machine for the whole of it, eleven simulations on eight cores at the busiest. Every run took longer than in the run of d062872, the top bench 49.9 to 52.3 minutes a corner against 37.9 to 40.3, which leaves it 8 minutes inside the 60 that its bench allows. No two-core run of it was made.
 
+Commit db774a4 widened the sampler's PHI2 switches. Its run of .ci/run on a clean clone ran under ``taskset -c 0-5``, so signoff ran six simulations at a time, while ``make dual-circuit`` ran its two samples on the other two cores, with a rails bench and a periphery bench beside them for the first 30 minutes. It ended with '245 passed, 0 failed' in 389.0 CPU-minutes and 86.6 minutes of wall time. The top bench took 37.4 to 39.9 minutes a corner. The top bench at tt, run by ``signoff sim`` on clean clones of af956b9 (the circuits of b61e7f2) and of d062872, whose comparator had neither the gate capacitors nor the narrow drivers, side by side on one core each while other runs shared the machine, took 45.0 and 43.3 minutes. No two-core run was made.
+
 Minutes per run
 ---------------
 
-The table gives the minutes of each run of tanseed.toml in the eight-core run of b61e7f2, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log, with eight runs at a time.
+The table gives the minutes of each run of tanseed.toml in the six-core run of db774a4, from ``tclsh tools/runtimes.tcl --rst build/signoff/tanseed/spec``: the time from the start of the run to the last write of its log, with six runs at a time.
 
 .. list-table::
    :header-rows: 1
@@ -80,22 +86,22 @@ The table gives the minutes of each run of tanseed.toml in the eight-core run of
      - Minutes
    * - coupling
      - fast_sample_1
-     - 8.7
+     - 6.1
    * - coupling
      - fast_sample_2
-     - 8.3
+     - 6.9
    * - coupling
      - slow_sample_1
-     - 8.8
+     - 6.2
    * - coupling
      - slow_sample_2
-     - 12.0
+     - 9.2
    * - coupling
      - tt_sample_1
-     - 8.6
+     - 6.3
    * - coupling
      - tt_sample_2
-     - 8.5
+     - 5.9
    * - dac_loop
      - fast
      - 0.0
@@ -107,163 +113,163 @@ The table gives the minutes of each run of tanseed.toml in the eight-core run of
      - 0.0
    * - dac_start
      - fast
-     - 0.1
+     - 0.2
    * - dac_start
      - slow
-     - 0.4
+     - 0.3
    * - dac_start
      - tt
      - 0.2
    * - flow
      - tt
-     - 3.8
+     - 2.9
    * - flow_dual
      - tt
-     - 10.4
+     - 11.6
    * - logic
      - tt
-     - 2.2
+     - 1.4
    * - model
      - fast
-     - 18.6
+     - 13.7
    * - model
      - slow
-     - 18.0
+     - 13.4
    * - model
      - tt
-     - 19.3
+     - 14.5
    * - offset
      - fast_sample_1
-     - 1.1
+     - 1.0
    * - offset
      - fast_sample_2
      - 1.1
    * - offset
      - fast_sample_3
-     - 2.2
-   * - offset
-     - fast_sample_4
-     - 1.7
-   * - offset
-     - fast_sample_5
-     - 1.5
-   * - offset
-     - slow_sample_1
-     - 1.1
-   * - offset
-     - slow_sample_2
-     - 0.8
-   * - offset
-     - slow_sample_3
      - 0.9
    * - offset
+     - fast_sample_4
+     - 0.8
+   * - offset
+     - fast_sample_5
+     - 0.8
+   * - offset
+     - slow_sample_1
+     - 0.7
+   * - offset
+     - slow_sample_2
+     - 0.9
+   * - offset
+     - slow_sample_3
+     - 0.8
+   * - offset
      - slow_sample_4
-     - 1.1
+     - 0.9
    * - offset
      - slow_sample_5
-     - 1.5
+     - 0.8
    * - offset
      - tt_sample_1
-     - 1.3
+     - 1.2
    * - offset
      - tt_sample_2
-     - 1.1
+     - 0.9
    * - offset
      - tt_sample_3
-     - 1.3
+     - 0.8
    * - offset
      - tt_sample_4
-     - 1.1
+     - 0.7
    * - offset
      - tt_sample_5
-     - 1.2
+     - 0.8
    * - orbit
      - fast
-     - 6.5
+     - 4.3
    * - orbit
      - fast_sample_1
-     - 6.3
-   * - orbit
-     - fast_sample_2
-     - 5.9
-   * - orbit
-     - fast_sample_3
-     - 5.9
-   * - orbit
-     - fast_sample_4
-     - 5.7
-   * - orbit
-     - fast_sample_5
-     - 6.0
-   * - orbit
-     - slow
      - 6.2
    * - orbit
+     - fast_sample_2
+     - 6.2
+   * - orbit
+     - fast_sample_3
+     - 4.5
+   * - orbit
+     - fast_sample_4
+     - 4.5
+   * - orbit
+     - fast_sample_5
+     - 4.5
+   * - orbit
+     - slow
+     - 4.4
+   * - orbit
      - slow_sample_1
-     - 6.9
-   * - orbit
-     - slow_sample_2
-     - 8.7
-   * - orbit
-     - slow_sample_3
-     - 6.8
-   * - orbit
-     - slow_sample_4
-     - 5.6
-   * - orbit
-     - slow_sample_5
      - 6.1
    * - orbit
+     - slow_sample_2
+     - 6.4
+   * - orbit
+     - slow_sample_3
+     - 5.9
+   * - orbit
+     - slow_sample_4
+     - 6.2
+   * - orbit
+     - slow_sample_5
+     - 6.0
+   * - orbit
      - tt
-     - 7.1
+     - 5.9
    * - orbit
      - tt_sample_1
-     - 6.8
+     - 5.9
    * - orbit
      - tt_sample_2
-     - 6.7
+     - 5.8
    * - orbit
      - tt_sample_3
-     - 6.8
+     - 6.0
    * - orbit
      - tt_sample_4
-     - 6.5
+     - 5.8
    * - orbit
      - tt_sample_5
-     - 6.5
+     - 5.7
    * - periphery
      - fast_vdd_3.0_vdig_1.08
-     - 7.5
+     - 5.0
    * - periphery
      - slow_vdd_3.6_vdig_1.08
-     - 7.7
+     - 5.7
    * - rails
      - fast
-     - 12.1
+     - 7.4
    * - rails
      - slow
-     - 11.9
+     - 7.0
    * - rails
      - tt
-     - 11.9
+     - 7.2
    * - startup
      - fast
-     - 1.2
+     - 0.9
    * - startup
      - slow
-     - 1.6
+     - 0.9
    * - startup
      - tt
-     - 1.3
+     - 0.9
    * - top
      - fast
-     - 52.0
+     - 39.9
    * - top
      - slow
-     - 49.9
+     - 37.4
    * - top
      - tt
-     - 52.3
+     - 39.1
    * - all
      - 62 runs
-     - 473.4
+     - 363.7

@@ -1,7 +1,7 @@
 Crossings
 =========
 
-Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on a clean clone of commit b61e7f2, beside that commit's sign-off run. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C). The rails bench on the whole IP prints no figure of its own, since its post script reads the waveforms, so it has none at the swapped passives. The periphery bench runs at VDDA 3.0 V and, where its rows ask, at 3.6 V as well (in brackets). The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD.
+Each block's shortest bench was run once outside CI at the crossings that the specification's ranges allow, by ``make crossings`` (tools/crossings.tcl) on a clean clone of commit b61e7f2, beside that commit's sign-off run. Commit db774a4 then widened the sampler's PHI2 switches from 4 to 10 um, and the crossings have not been run on it. Block 1 is its extracted netlist, the other blocks are schematics. Process, temperature and supplies go through ``signoff sim``. For the passives at the opposite extreme to the transistors, the deck that signoff wrote at the slow or fast corner is run again with the resistor and capacitor libraries swapped (res and cap bcs with ss at 3.0 V and 0 C, wcs with ff at 3.6 V and 85 C). The rails bench on the whole IP prints no figure of its own, since its post script reads the waveforms, so it has none at the swapped passives. The periphery bench runs at VDDA 3.0 V and, where its rows ask, at 3.6 V as well (in brackets). The DAC loop has no VDDD, so it runs at VDDA 3.0 V alone where the crossing also sets VDDD.
 
 .. list-table::
    :header-rows: 1

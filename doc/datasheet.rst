@@ -304,7 +304,7 @@ The router left no violations there. Synthesis gives 3,676 cells (53,911 um2), a
 Characteristics
 ---------------
 
-Every row as signoff judges it, from the sign-off run on b61e7f2: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on eight cores, which ended with '245 passed, 0 failed'. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25), and five rails rows miss (section Device voltages). All stand open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
+Every row as signoff judges it, from the sign-off run on db774a4: one run of .ci/run (``make check``) on a clean clone of that commit with an empty HOME, on six cores, which ended with '245 passed, 0 failed'. The From column says whether a row comes from extracted block 1 with the other blocks as schematics, from schematics alone, from the model fitted to those at the same corner, from the routed calibrator or from the routed dual logic. A range covers the mismatch samples of a row that has them, and a dash means that the row has no value at that corner. The margin is the distance inside the nearer limit at the worst value, negative where the row is missed. The table is the output of ``tclsh tools/results.tcl --rst`` on the run's values.csv. The flow rows are filed under tt, and each names the corner that it times. coupling_cross_term misses at slow (0.2598 against 0.25), and five rails rows miss (section Device voltages). All stand open in signoff/pending, so that run ended SIGNOFF OPEN. The three stretch rows with negative margins gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -367,26 +367,26 @@ Every row as signoff judges it, from the sign-off run on b61e7f2: one run of .ci
      - extracted block 1
    * - bits_both_values
      - min 1, max 63
-     - 44
-     - 28
-     - 31
-     - 19
+     - 27
+     - 42
+     - 37
+     - 21
      - 
      - extracted block 1
    * - function_typical
      - min 0.25, max 0.75
-     - 0.6875
+     - 0.4219
      - \-
      - \-
-     - 0.0625
+     - 0.1719
      - 
      - extracted block 1
    * - supply_current
      - max 200
-     - 78.08
+     - 78.63
      - \-
      - \-
-     - 121.9
+     - 121.4
      - uA
      - extracted block 1
    * - model_ones_fraction
@@ -615,31 +615,31 @@ Every row as signoff judges it, from the sign-off run on b61e7f2: one run of .ci
      - model, fitted to extracted block 1
    * - rails_over_vdda
      - max 300
-     - 32.99
-     - 44.03
-     - 19.21
-     - 256
+     - 32.32
+     - 44.64
+     - 19.42
+     - 255.4
      - mV
      - extracted block 1, schematic periphery
    * - rails_under_vss
      - max 300
-     - 434
-     - 485.4
-     - 358.8
-     - -185.4
+     - 428.8
+     - 483
+     - 358.9
+     - -183
      - mV
      - extracted block 1, schematic periphery
    * - rails_device_voltage
      - max 3.63
-     - 3.401
+     - 3.4
      - 3.087
      - 3.712
-     - -0.082
+     - -0.0819
      - V
      - extracted block 1, schematic periphery
    * - rails_clkgen_device_voltage
      - max 3.63
-     - 3.329
+     - 3.328
      - 3.027
      - 3.626
      - 0.0039
@@ -650,15 +650,15 @@ Every row as signoff judges it, from the sign-off run on b61e7f2: one run of .ci
      - 3.636
      - 3.275
      - 3.989
-     - -0.3589
+     - -0.3587
      - V
      - extracted block 1, schematic periphery
    * - rails_sampler_device_voltage
      - max 3.63
-     - 3.34
-     - 3.038
-     - 3.621
-     - 0.0086
+     - 3.334
+     - 3.032
+     - 3.618
+     - 0.0122
      - V
      - extracted block 1, schematic periphery
    * - rails_bias_device_voltage
@@ -666,31 +666,31 @@ Every row as signoff judges it, from the sign-off run on b61e7f2: one run of .ci
      - 3.33
      - 3.025
      - 3.643
-     - -0.013
+     - -0.0131
      - V
      - extracted block 1, schematic periphery
    * - rails_comparator_device_voltage
      - max 3.63
-     - 3.474
-     - 3.169
-     - 3.779
-     - -0.1493
+     - 3.481
+     - 3.167
+     - 3.786
+     - -0.1558
      - V
      - extracted block 1, schematic periphery
    * - rails_dac_device_voltage
      - max 3.63
-     - 3.325
+     - 3.324
      - 3.023
      - 3.624
-     - 0.0055
+     - 0.0057
      - V
      - extracted block 1, schematic periphery
    * - rails_level_down_device_voltage
      - max 3.63
      - 3.333
-     - 3.044
+     - 3.045
      - 3.627
-     - 0.0033
+     - 0.0031
      - V
      - extracted block 1, schematic periphery
    * - level_up_slow_high_vdda
@@ -809,7 +809,7 @@ Every row as signoff judges it, from the sign-off run on b61e7f2: one run of .ci
 Device voltages
 ---------------
 
-Every sg13_hv device is rated for 3.63 V across any two of its terminals. The rails bench runs the whole IP as the top level wires it, with extracted block 1, the other blocks as schematics and the calibrator co-simulated, trim code 7 and CLK through 500 ohm with 1 ns edges. EN rises at 1.5 us, falls at 4.5 and 7.93 us and rises again at 5.5 and 8.9 us. The bench's post script reads every device of every block from the netlists and takes the largest voltage across any two of its terminals, separately in the 500 ns after each rise of EN, after each fall, and in the running stretches between them. The figures come from the rails bench of the sign-off run on commit b61e7f2.
+Every sg13_hv device is rated for 3.63 V across any two of its terminals. The rails bench runs the whole IP as the top level wires it, with extracted block 1, the other blocks as schematics and the calibrator co-simulated, trim code 7 and CLK through 500 ohm with 1 ns edges. EN rises at 1.5 us, falls at 4.5 and 7.93 us and rises again at 5.5 and 8.9 us. The bench's post script reads every device of every block from the netlists and takes the largest voltage across any two of its terminals, separately in the 500 ns after each rise of EN, after each fall, and in the running stretches between them. The figures come from the rails bench of the sign-off run on commit db774a4.
 
 .. list-table::
    :header-rows: 1
@@ -819,37 +819,37 @@ Every sg13_hv device is rated for 3.63 V across any two of its terminals. The ra
      - slow
      - fast
    * - block 1 (extracted)
-     - 3.3322, 3.4005, 3.3324
-     - 3.0435, 3.0871, 3.0439
-     - 3.6192, 3.7120, 3.6182
+     - 3.3321, 3.4001, 3.3323
+     - 3.0429, 3.0868, 3.0446
+     - 3.6194, 3.7119, 3.6182
    * - bias
      - 3.3304, 3.3055, 3.3015
-     - 3.0248, 3.0060, 3.0013
-     - 3.6430, 3.6049, 3.6018
+     - 3.0246, 3.0059, 3.0013
+     - 3.6431, 3.6049, 3.6018
    * - clock generator
-     - 3.3278, 3.3278, 3.3285
-     - 3.0268, 3.0267, 3.0268
-     - 3.6261, 3.6261, 3.6261
+     - 3.3278, 3.3282, 3.3281
+     - 3.0270, 3.0270, 3.0271
+     - 3.6259, 3.6261, 3.6261
    * - sampler
-     - 3.3403, 3.3258, 3.3287
-     - 3.0380, 3.0314, 3.0250
-     - 3.6178, 3.6148, 3.6214
+     - 3.3338, 3.3131, 3.3165
+     - 3.0321, 3.0133, 3.0148
+     - 3.6178, 3.6107, 3.6165
    * - comparator
-     - 3.4735, 3.4619, 3.4671
-     - 3.1689, 3.1448, 3.1509
-     - 3.7749, 3.7793, 3.7783
+     - 3.4808, 3.4616, 3.4806
+     - 3.1667, 3.1449, 3.1646
+     - 3.7858, 3.7787, 3.7858
    * - DAC
-     - 3.3002, 3.3247, 3.3244
-     - 3.0002, 3.0230, 3.0229
-     - 3.6001, 3.6245, 3.6243
+     - 3.3002, 3.3240, 3.3243
+     - 3.0002, 3.0230, 3.0228
+     - 3.6001, 3.6241, 3.6243
    * - level_up (six)
-     - 3.6353, 3.6358, 3.6361
-     - 3.2735, 3.2729, 3.2747
-     - 3.9880, 3.9889, 3.9885
+     - 3.6355, 3.6358, 3.6356
+     - 3.2753, 3.2730, 3.2744
+     - 3.9880, 3.9887, 3.9884
    * - level_down (two)
-     - 3.3328, 3.3330, 3.3331
-     - 3.0435, 3.0440, 3.0441
-     - 3.6267, 3.6167, 3.6267
+     - 3.3329, 3.3315, 3.3331
+     - 3.0429, 3.0420, 3.0446
+     - 3.6266, 3.6175, 3.6269
 
 The largest excursion of any node of each block past VDDA and below VSS, over the whole run, is given below. Only block 1's excursions have rows (rails_over_vdda and rails_under_vss, 300 mV).
 
@@ -861,39 +861,39 @@ The largest excursion of any node of each block past VDDA and below VSS, over th
      - slow
      - fast
    * - block 1 (extracted)
-     - 33.0, 434.0
-     - 44.0, 485.4
-     - 19.2, 358.8
+     - 32.3, 428.8
+     - 44.6, 483.0
+     - 19.4, 358.9
    * - bias
      - 24.2, 741.5
      - 22.9, 767.5
-     - 23.7, 696.4
+     - 23.7, 696.5
    * - clock generator
-     - 22.8, 18.3
-     - 23.7, 15.3
+     - 21.7, 18.4
+     - 23.6, 15.3
      - 23.3, 22.8
    * - sampler
-     - 20.3, 500.6
-     - 22.2, 522.0
-     - 16.1, 245.3
+     - 20.3, 411.6
+     - 22.3, 513.5
+     - 15.8, 235.9
    * - comparator
-     - 164.2, 173.8
-     - 145.1, 169.3
-     - 179.3, 175.0
+     - 164.1, 180.9
+     - 145.4, 166.9
+     - 178.7, 185.9
    * - DAC
-     - 24.7, 32.0
-     - 23.0, 18.8
-     - 24.5, 47.4
+     - 24.3, 32.9
+     - 23.0, 18.7
+     - 24.3, 48.7
    * - level_up (six)
-     - 73.0, 336.1
-     - 70.1, 274.7
-     - 77.7, 388.9
+     - 73.1, 335.8
+     - 70.3, 275.3
+     - 77.3, 388.7
    * - level_down (two)
-     - 33.0, 287.2
-     - 44.0, 261.6
-     - 26.7, 285.9
+     - 33.1, 287.1
+     - 44.6, 262.2
+     - 26.9, 285.7
 
-The level shifters, the bias block's enable switches, block 1 at EN's fall and the comparator exceed the rating at fast, as section Known limitations describes. At ss, 3.6 V and 85 C, outside the rows' corners, the rails bench (``signoff sim`` on commit d5b54b5) reads 3.6295 V in the clock generator, 3.63 V in the sampler and 3.6301 V in the bias, and 3.6349 V in level_down, where OSC_H's own edge lifts the OSC shifter's node INA 35 mV above VDDA. The sampler's bottom plate BPB falls 0.50 V below VSS at EN's fall at tt and the bias block's NC3 up to 0.77 V, which stays within the device rating but forward-biases their junctions.
+The level shifters, the bias block's enable switches, block 1 at EN's fall and the comparator exceed the rating at fast, as section Known limitations describes. At ss, 3.6 V and 85 C, outside the rows' corners, the rails bench (``signoff sim`` on commit db774a4) reads 3.6295 V in the clock generator, 3.6213 V in the sampler and 3.6301 V in the bias, and 3.6344 V in level_down, where OSC_H's own edge lifts the OSC shifter's node INA 35 mV above VDDA. The sampler's bottom plate BPB falls 0.51 V below VSS at EN's fall at slow and the bias block's NC3 up to 0.77 V, which stays within the device rating but forward-biases their junctions.
 
 Area and current
 ----------------
@@ -923,7 +923,7 @@ Area and current
 
 Block 1 (10,811 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
-The mean current drawn from VDDA is 78.08 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench of the sign-off run on b61e7f2). Of the rise from 74.46 uA, about 3 uA is the clock generator's gate capacitors. Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
+The mean current drawn from VDDA is 78.63 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench of the sign-off run on db774a4), against 78.08 uA before the sampler's PHI2 switches were widened. Of the rise from 74.46 uA before that, about 3 uA is the clock generator's gate capacitors. Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
 
 Tanseed Dual
 ------------
@@ -1307,7 +1307,7 @@ The model's bits raise no alarm: 327,680 bits a corner (65,536 uncoupled and 262
 Known limitations
 -----------------
 
-* Four blocks put more than the 3.63 V allowed across a device (rails bench of the sign-off run on b61e7f2, extracted block 1 and schematic periphery). Level_up's nodes X and Y dip below VSS as the input falls (3.9889 V at fast, 3.6361 V at tt), and the EN shifter's edge takes EN_H below VSS, which puts 3.643 V across the bias block's enable switches at fast. At EN's fall block 1's node Y dips below VSS (3.712 V at fast) and MD floats 359 to 485 mV below VSS. The comparator's StrongARM nodes OP, OM, XP and XM rise 0.12 to 0.18 V above VDDA at each edge of CLKC (3.7793 V at fast). Mends of the level shifter and block 1 that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at tt and slow. At ss, 3.6 V and 85 C, level_down's OSC shifter also reads 3.6349 V (section Device voltages).
+* Four blocks put more than the 3.63 V allowed across a device (rails bench of the sign-off run on db774a4, extracted block 1 and schematic periphery). Level_up's nodes X and Y dip below VSS as the input falls (3.9887 V at fast, 3.6358 V at tt), and the EN shifter's edge takes EN_H below VSS, which puts 3.6431 V across the bias block's enable switches at fast. At EN's fall block 1's node Y dips below VSS (3.7119 V at fast) and MD floats 359 to 483 mV below VSS. The comparator's tail node falls 0.19 V below VSS as it resets (3.7858 V across an input device at fast), and its StrongARM nodes rise 0.12 to 0.18 V above VDDA at each edge of CLKC. Mends of the level shifter, of block 1 and of the bias block's enable that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at one or two corners. At ss, 3.6 V and 85 C, level_down's OSC shifter also reads 3.6344 V (section Device voltages).
 * The bias block's node NC3 falls 0.69 to 0.77 V below VSS at EN's fall, enough to forward-bias its junctions. No row judges it.
 * The raw bits are serially correlated (lag-1 from -0.18 at slow to +0.03 at tt over the 100-cycle segments of the model bench's records, and up to 0.14 in magnitude in the orbit records), so the stream must be conditioned before use as a nonce.
 * In Tanseed Dual the fitted cross term of 125 coupled cycles is too noisy to show the coupling row met at every corner (0.26 of 1 - e^-lambda against 0.25 at slow sample 1), although the capacitor's share is worth only 0.07 to 0.17 of it. The whole dual circuit runs outside the check.

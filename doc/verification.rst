@@ -1,7 +1,7 @@
 Verification
 ============
 
-Commit b61e7f2, with the clock generator, sampler and comparator mended for their device voltages and the rails bench on the whole IP, was run the same way on eight cores and ended with '245 passed, 0 failed'. Its rows are in the README and the datasheet, and its orbit and coupling figures match b340f60's figure for figure, since block 1 and its drivers are unchanged, while the model's differ in the fourth digit at most. In that run the top bench's search ended at codes 4, 6 and 11 at tt, slow and fast, with 44, 28 and 31 ones in the 64 bits after DONE; the end code is a random figure of each run, as below. The figures on this page come from the sign-off run of commit b340f60, one whole run of .ci/run (``make check``) on a clean clone with an empty HOME on six cores, which ended with '233 passed, 1 failed'. Every row and four planted faults passed, and the fifth fault was refused only because its patch did not yet say in its first lines that it is a deliberate test bug, which commit 02be4a6 mended. The circuits and benches of that run are those of 7a279be apart from the model's state noise, the model bench's two channels and the dual's health test, so the transistor figures are unchanged, unless a section names another run. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The table of every row as signoff judged it in that run is given under Results on the project's front page.
+Commit db774a4, with the clock generator, sampler and comparator mended for their device voltages and the rails bench on the whole IP, was run the same way on six cores and ended with '245 passed, 0 failed'. Its rows are in the README and the datasheet. Its orbit, coupling and model figures match those of b61e7f2 and b340f60 figure for figure, apart from the model's fourth digit against b340f60, since block 1 and its drivers are unchanged. In that run the top bench's search ended at codes 10, 3 and 10 at tt, slow and fast, with 27, 42 and 37 ones in the 64 bits after DONE; the end code is a random figure of each run, as below. The figures on this page come from the sign-off run of commit b340f60, one whole run of .ci/run (``make check``) on a clean clone with an empty HOME on six cores, which ended with '233 passed, 1 failed'. Every row and four planted faults passed, and the fifth fault was refused only because its patch did not yet say in its first lines that it is a deliberate test bug, which commit 02be4a6 mended. The circuits and benches of that run are those of 7a279be apart from the model's state noise, the model bench's two channels and the dual's health test, so the transistor figures are unchanged, unless a section names another run. Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The table of every row as signoff judged it in that run is given under Results on the project's front page.
 
 Sign-off run
 ------------
@@ -400,7 +400,7 @@ The dual's whole circuit (benches/dual.sp, spice/tanseed_dual.spice) runs every 
 Studies outside CI
 ------------------
 
-``make crossings`` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there, and of the rows that its benches carry only rails_under_vss, open at the corners, misses there too, as recorded in Crossings (commit b61e7f2).
+``make crossings`` runs each block's shortest bench at the crossings of the supply, temperature and passive ranges. Every block works there, and of the rows that its benches carry only rails_under_vss, open at the corners, misses there too, as recorded in Crossings (commit b61e7f2, before the sampler's PHI2 switches were widened in db774a4; not run since).
 
 ``make trim-study`` repeats the orbit bench's trim with four disjoint 50-cycle segments at each code, at the tt and fast processes with 3.3 V and 27 C (extracted block 1, commit 6322125, whose circuits and benches are those of the sign-off run of commit e397152). The table gives the exponent of each segment, taken over its recorded widths as the trim takes it.
 

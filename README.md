@@ -29,7 +29,7 @@ Tanseed Dual (spice/tanseed_dual.spice) is a second top level built from the sam
 
 ## Results
 
-Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit b61e7f2 with an empty HOME on eight cores, which ended with '245 passed, 0 failed' in 376.0 CPU-minutes and 82.5 minutes of wall time, beside `make dual-circuit` and `make crossings` ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrators' and the health test's RTL around the model, and the flow rows from the routed calibrator and the routed dual logic, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
+Every row as signoff judges it, from one whole run of .ci/run (`make check`) on a clean clone of commit db774a4 with an empty HOME on six cores, which ended with '245 passed, 0 failed' in 389.0 CPU-minutes and 86.6 minutes of wall time, while `make dual-circuit` ran on two other cores ([CPU time](doc/cpu_time.rst)). Block 1 is simulated as its extracted netlist (capacitance only) in every bench that includes it, and the other blocks as schematics with estimated wire loads. The model rows come from the real-number model, whose parameters the model bench fits at the same corner to extracted block 1 and to the schematic periphery. The logic rows come from the calibrators' and the health test's RTL around the model, and the flow rows from the routed calibrator and the routed dual logic, which signoff files under tt although each row names the corner that it times. The From column says which, since signoff's own values file labels every run of a models configuration as schematic.
 
 The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/values.csv`. A range covers the mismatch samples of a row that has them. The margin is the distance inside the nearer limit at the worst corner and sample, negative where the row is missed. Stretch rows (orbit_bit_lag1, model_lag1_stretch, model_ones_stretch, map_md_slope, map_contracting_zone, model_loop_share, model_bit_lag1_stretch) are printed and gate nothing. A dash means that the corner is not in the row. Every unmet row is listed in signoff/pending with its reason, so the verdict is SIGNOFF OPEN, not PASS. Block 1's own configuration, signoff/multivibrator.toml, ended with SIGNOFF PASS in the same run.
 
@@ -41,9 +41,9 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | startup_time | max 2 | 0.4346 | 0.4902 | 0.3849 | 1.51 | us | extracted block 1 |
 | calibration_time | max 40 | 37.98 | 37.98 | 37.98 | 2.019 | us | extracted block 1 |
 | calibration_decisions | max 0 | 0 | 0 | 0 | 0 |  | extracted block 1 |
-| bits_both_values | min 1, max 63 | 44 | 28 | 31 | 19 |  | extracted block 1 |
-| function_typical | min 0.25, max 0.75 | 0.6875 | - | - | 0.0625 |  | extracted block 1 |
-| supply_current | max 200 | 78.08 | - | - | 121.9 | uA | extracted block 1 |
+| bits_both_values | min 1, max 63 | 27 | 42 | 37 | 21 |  | extracted block 1 |
+| function_typical | min 0.25, max 0.75 | 0.4219 | - | - | 0.1719 |  | extracted block 1 |
+| supply_current | max 200 | 78.63 | - | - | 121.4 | uA | extracted block 1 |
 | model_ones_fraction | min 0.44, max 0.56 | 0.516 | 0.5181 | 0.5383 | 0.0217 |  | model, fitted to extracted block 1 |
 | model_rate_agreement | max 5 | 2.222 | 0.362 | 1.172 | 2.778 | % | model, fitted to extracted block 1 |
 | dac_step | max 3 | 2.725 | - | - | 0.275 | % | model, fitted to extracted block 1 |
@@ -72,16 +72,16 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 | model_bit_lag1_stretch | max 0.02 | 0.0027 | 0.0093 | 0.0062 | 0.0107 |  | model, fitted to extracted block 1 |
 | model_health_alarms | max 0 | 0 | 0 | 0 | 0 |  | model, fitted to extracted block 1 |
 | dac_window | min 0 | 144 | 195 | 77 | 77 | mV | model, fitted to extracted block 1 |
-| rails_over_vdda | max 300 | 32.99 | 44.03 | 19.21 | 256 | mV | extracted block 1, schematic periphery |
-| rails_under_vss | max 300 | 434 | 485.4 | 358.8 | -185.4 | mV | extracted block 1, schematic periphery |
-| rails_device_voltage | max 3.63 | 3.401 | 3.087 | 3.712 | -0.082 | V | extracted block 1, schematic periphery |
-| rails_clkgen_device_voltage | max 3.63 | 3.329 | 3.027 | 3.626 | 0.0039 | V | extracted block 1, schematic periphery |
-| rails_level_up_device_voltage | max 3.63 | 3.636 | 3.275 | 3.989 | -0.3589 | V | extracted block 1, schematic periphery |
-| rails_sampler_device_voltage | max 3.63 | 3.34 | 3.038 | 3.621 | 0.0086 | V | extracted block 1, schematic periphery |
-| rails_bias_device_voltage | max 3.63 | 3.33 | 3.025 | 3.643 | -0.013 | V | extracted block 1, schematic periphery |
-| rails_comparator_device_voltage | max 3.63 | 3.474 | 3.169 | 3.779 | -0.1493 | V | extracted block 1, schematic periphery |
-| rails_dac_device_voltage | max 3.63 | 3.325 | 3.023 | 3.624 | 0.0055 | V | extracted block 1, schematic periphery |
-| rails_level_down_device_voltage | max 3.63 | 3.333 | 3.044 | 3.627 | 0.0033 | V | extracted block 1, schematic periphery |
+| rails_over_vdda | max 300 | 32.32 | 44.64 | 19.42 | 255.4 | mV | extracted block 1, schematic periphery |
+| rails_under_vss | max 300 | 428.8 | 483 | 358.9 | -183 | mV | extracted block 1, schematic periphery |
+| rails_device_voltage | max 3.63 | 3.4 | 3.087 | 3.712 | -0.0819 | V | extracted block 1, schematic periphery |
+| rails_clkgen_device_voltage | max 3.63 | 3.328 | 3.027 | 3.626 | 0.0039 | V | extracted block 1, schematic periphery |
+| rails_level_up_device_voltage | max 3.63 | 3.636 | 3.275 | 3.989 | -0.3587 | V | extracted block 1, schematic periphery |
+| rails_sampler_device_voltage | max 3.63 | 3.334 | 3.032 | 3.618 | 0.0122 | V | extracted block 1, schematic periphery |
+| rails_bias_device_voltage | max 3.63 | 3.33 | 3.025 | 3.643 | -0.0131 | V | extracted block 1, schematic periphery |
+| rails_comparator_device_voltage | max 3.63 | 3.481 | 3.167 | 3.786 | -0.1558 | V | extracted block 1, schematic periphery |
+| rails_dac_device_voltage | max 3.63 | 3.324 | 3.023 | 3.624 | 0.0057 | V | extracted block 1, schematic periphery |
+| rails_level_down_device_voltage | max 3.63 | 3.333 | 3.045 | 3.627 | 0.0031 | V | extracted block 1, schematic periphery |
 | level_up_slow_high_vdda | max 3 | - | 1.689 | - | 1.311 | ns | schematic |
 | level_up_slow_high_vdda_rise | max 3 | - | 1.03 | - | 1.97 | ns | schematic |
 | level_up_fast_low_vdda | max 3 | - | - | 1.475 | 1.525 | ns | schematic |
@@ -99,7 +99,7 @@ The table is the output of `tclsh tools/results.tcl build/signoff/tanseed/spec/v
 
 Six binding rows are unmet. coupling_cross_term, Tanseed Dual's cross term of the two channels, misses at slow sample 1 (0.2598 against 0.25 of 1 - e^-lambda). The fitted k of 125 coupled cycles has a standard error of 0.06 to 0.1 of that ratio, and the diffusive k that the capacitor's measured share is worth stays within 0.07 to 0.17 of it, far from the 0.5 at which two channels synchronise ([Design failures](doc/failures.rst), section "Coupling cross term too noisy to judge").
 
-Five rows of the rails bench fail. The bench runs the whole IP as the top level wires it, raises, drops and raises EN twice, and reads every device of every block ([Datasheet](doc/datasheet.rst), section "Device voltages"). Each sg13_hv device is rated for 3.63 V across any two terminals. At fast, level_up puts 3.9889 V across its devices (3.6361 V at tt), as X and Y dip below VSS when the input falls, and the EN shifter's dip takes the bias block's enable switches to 3.643 V. Block 1 reads 3.712 V between Y and VDDA at EN's fall, and its node MD floats 434.03, 485.44 and 358.76 mV below VSS at tt, slow and fast, against the 300 mV of rails_under_vss. The comparator's StrongARM nodes rise 0.18 V above VDDA at each edge of CLKC (3.7793 V). Mends of the level shifter and of block 1 that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at tt and slow ([Design failures](doc/failures.rst), section "Device voltages across the IP"). The clock generator, which put 4.68 V across its devices at fast before its mend, reads 3.6261 V, the sampler 3.6214 V, the DAC 3.6245 V and level_down 3.6267 V.
+Five rows of the rails bench fail. The bench runs the whole IP as the top level wires it, raises, drops and raises EN twice, and reads every device of every block ([Datasheet](doc/datasheet.rst), section "Device voltages"). Each sg13_hv device is rated for 3.63 V across any two terminals. At fast, level_up puts 3.9887 V across its devices (3.6358 V at tt), as X and Y dip below VSS when the input falls, and the EN shifter's dip takes the bias block's enable switches to 3.6431 V. Block 1 reads 3.7119 V between Y and VDDA at EN's fall, and its node MD floats 428.83, 482.96 and 358.93 mV below VSS at tt, slow and fast, against the 300 mV of rails_under_vss. The comparator reads 3.7858 V across an input device as its tail node falls 0.19 V below VSS at reset, and its StrongARM nodes rise 0.18 V above VDDA at each edge of CLKC. Mends of the level shifter, of block 1 and of the bias block's enable that met the rating were left out, because they moved block 1's chaotic records and the model bench then stopped at one or two corners ([Design failures](doc/failures.rst), section "Device voltages across the IP"). The clock generator, which put 4.68 V across its devices at fast before its mend, reads 3.6261 V, the sampler 3.6178 V, the DAC 3.6243 V and level_down 3.6269 V.
 
 Every other binding row is met. BIT's lag-1 from the model's two channels is within 0.0093 at every corner with k = 0 and with k at the coupling row's limit, and the model's 327,680 bits a corner raise no alarm of the health test. Of the stretch rows, the bits' lag-1 of one channel is over 0.05 at slow in the model and at slow and fast in some orbit records, the model's ones fraction is 0.538 at fast after a search that ended a code low, and 1.2 to 3.4% of the model map's runs come within 5 mV of a short loop, against the 1% aimed at.
 
