@@ -134,9 +134,9 @@ Timing within one clock
    * - PHI1 opens the input switches
      - 1.99 ns after PHI1E
    * - PHI2 ties the bottom plates to their hold node
-     - 4.17 ns
+     - 4.29 ns
    * - CLKC starts the comparator
-     - 9.54 ns
+     - 9.77 ns
    * - the SR latch holds the decision
      - 1.46 ns after CLKC at 5 mV overdrive
    * - CLK falls, the logic registers the decision, CLKC falls and resets the comparator
@@ -144,7 +144,7 @@ Timing within one clock
    * - PHI2 falls once CLKC is low, then PHI1E and PHI1 rise and the sampler tracks again
      - from 251 ns
 
-The times come from the periphery bench at 3.3 V and 1.2 V (``signoff sim`` on commit d5b54b5). PHI2 falls only after CLKC, so the comparator's reset reaches the held sample while the bottom plates are still tied down.
+The times come from the periphery bench at 3.3 V and 1.2 V (``signoff sim`` on commit db774a4). PHI2 falls only after CLKC, so the comparator's reset reaches the held sample while the bottom plates are still tied down.
 
 Production trim of I_bias
 -------------------------

@@ -406,7 +406,7 @@ Level shifters. With 4 um pull-downs and 0.5/1 um cross-coupled loads, the node 
 
 Bias. At EN's rise the EN shifter's X falls within 0.2 ns, and its output inverter's gate-drain charge takes EN_H 45 mV below VSS for about 70 ps, 3.643 V across the gates of the clamps xpoff and xpboff at fast. Three attempts, each on the rails bench at fast and the model bench at tt, slow and fast. With 60 squares of rppd into the clamp gates, the gates followed the dip only to 18 mV, and the bias read 3.6355 V, now between IBS and PB: xnbioff's channel charge leaves IBS 23 mV below VSS as EN_HB falls, and VBN's ramp lifts the floating PB 13 mV above VDDA through xnb's gate. The same filter with a 6/6 um MIM on the clamp gates, a like filter with a 5/5 um MIM on the EN_HB clamps and an 8/8 um MIM from PB to VDDA gave 3.6211 V, and 3.6237 V without the PB capacitor. Each moved block 1's chaotic records, since the record decks start the bias with EN. With the first the model bench held at all three corners; with the other two it stopped at fast, where a channel of the coupled model pair left its fitted range (v_c 0.6758 and 0.6750 V, 0.01 and 0.14 mV below its lowest), and its sixteen rows had no value there. None was kept: the first leaves the row unmet, and the other two stop the model bench.
 
-Sampler. While PHI1E holds the bottom plates, B's reset edge reaches them through the follower, the closed input switch and Cs, and the 2 um switch held BPB only to 70 to 100 mV below VSS (3.69 V across xbeb at fast). The PHI1E switches were made 10 um and the PHI2 switches 4 um on both paths, which adds about 5 mV of common pedestal (kickback bench at tt) and left the offset at code 8 unchanged at tt. Under PHI2 the StrongARM's input devices then pull VS down about 0.15 V as CLKC rises, more for a higher sample, and the plate follows through the PHI2 switch. The rails bench read 3.6214 V at fast on b61e7f2, but 3.6295 and 3.6337 V with the bias attempts above, whose records put a sample at VS 2.31 V (BPB 37 mV below VSS). A deck of the clock generator, sampler and comparator at fast with B held at 2.0 V, the top of its range (VS 2.9 V), read 3.639 V across the PHI2 switch at 4 um, 3.619 V at 8 um and 3.614 V at 10 um, which the PHI2 switches now are; the wider switch leaves BPB 0.14 V below VSS when PHI2 opens, and no other device there sees more than 3.603 V. The rails bench (signoff sim on the change) reads 3.6178 V in the sampler at fast, at PHI1E's rise, the comparator's offset stays within -4.5 to 4.5 mV at all corners, and the comparator's own figure moved from 3.7793 to 3.7858 V, now across an input device between XP and the tail node T.
+Sampler. While PHI1E holds the bottom plates, B's reset edge reaches them through the follower, the closed input switch and Cs, and the 2 um switch held BPB only to 70 to 100 mV below VSS (3.69 V across xbeb at fast). The PHI1E switches were made 10 um and the PHI2 switches 4 um on both paths, which adds about 5 mV of common pedestal (kickback bench at tt) and left the offset at code 8 unchanged at tt. Under PHI2 the StrongARM's input devices then pull VS down about 0.15 V as CLKC rises, more for a higher sample, and the plate follows through the PHI2 switch. The rails bench read 3.6214 V at fast on b61e7f2, but 3.6295 and 3.6337 V with the bias attempts above, whose records put a sample at VS 2.31 V (BPB 37 mV below VSS). A deck of the clock generator, sampler and comparator at fast with B held at 2.0 V, the top of its range (VS 2.9 V), read 3.639 V across the PHI2 switch at 4 um, 3.619 V at 8 um and 3.614 V at 10 um, which the PHI2 switches now are; the wider switch leaves BPB 0.14 V below VSS when PHI2 opens, and no other device there sees more than 3.603 V. The rails bench (signoff sim on the change) reads 3.6178 V in the sampler at fast, at PHI1E's rise, the comparator's offset stays within -4.5 to 4.5 mV at all corners, and the comparator's own figure moved from 3.7793 to 3.7858 V, now across an input device between XP and the tail node T. The larger load delays PHI2 from 4.17 to 4.29 ns and CLKC from 9.54 to 9.77 ns after CLK (periphery bench at tt, 3.3 V).
 
 Block 1 at EN's fall. The bias lines collapse within about 1 ns, Md and its cascode turn off, and their gate charge leaves MD floating 0.34 to 0.46 V below VSS, while the disable switch pulls T down at 1.5 V/ns and couples Y 0.1 V below VSS (3.709 V between Y and VDDA at fast). Five attempts on the rails bench with EN dropped at seven phases of the oscillation. A switch from MD to VSS at the end of the transistor row ran EN_HB's track along MD and kicked it 0.31 V below VSS at each enable. Beside Md the same switch put 3.633 V across itself at the fall. Tying MD to C instead left PW floating when C fell ahead of T (0.39 V below VSS at slow). A hold from PW to C stretched the tracks of EN_HB or PW and lifted C to 3.634 V at the enable. The switches on T and C made 0.3/3 um, so that both fall over tens of nanoseconds as in a normal discharge, with MD tied to C beside Md, kept every node within the rails at fourteen falls a corner (3.624 V at fast). It grew the block to 11,587 um2 and was left out with the level shifters' change above, since together they stopped the model bench.
 
