@@ -59,7 +59,7 @@ demo-circuit: build
 # Tanseed Dual's whole circuit on two mismatch samples at tt, outside make check for its
 # CPU time (about 130 CPU-minutes); its figures stand in signoff/pending
 dual-circuit: build
-	@echo "dual-circuit: Tanseed Dual's whole circuit at tt on two mismatch samples, about 65 minutes on two cores"
+	@echo "dual-circuit: Tanseed Dual's whole circuit at tt on two mismatch samples, about 100 minutes on two cores"
 	signoff run signoff/dual/tanseed_dual.toml -j 2 > $(BUILD)/dual-circuit.log 2>&1; status=$$?; \
 	    tail -n 30 $(BUILD)/dual-circuit.log; \
 	    for sample in $(BUILD)/signoff/tanseed_dual/spec/dual/tt_sample_*; do cat $$sample/post.log; done; \

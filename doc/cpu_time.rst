@@ -14,6 +14,10 @@ The budget is 190 CPU-minutes for the whole check on a two-core machine, so that
      - 6
      - 389.0
      - 86.6
+   * - db774a4, make dual-circuit, outside the check, on two cores of its own beside the check of db774a4
+     - 2
+     - 193.0
+     - 103.2
    * - b61e7f2, the clock generator and comparator mended, eight runs at a time beside make dual-circuit and make crossings
      - 8
      - 376.0
@@ -71,7 +75,7 @@ Commit d062872 ran the rails bench on the whole IP with the calibrator co-simula
 
 Commit b61e7f2 added gate capacitors to the clock generator and the comparator and nodesets to the offset deck. Its run of .ci/run on a clean clone on eight cores ended with '245 passed, 0 failed' in 376.0 CPU-minutes and 82.5 minutes of wall time, while ``make dual-circuit`` (two runs) and ``make crossings`` (one run) shared the machine for the whole of it, eleven simulations on eight cores at the busiest. Every run took longer than in the run of d062872, the top bench 49.9 to 52.3 minutes a corner against 37.9 to 40.3, which leaves it 8 minutes inside the 60 that its bench allows. No two-core run of it was made.
 
-Commit db774a4 widened the sampler's PHI2 switches. Its run of .ci/run on a clean clone ran under ``taskset -c 0-5``, so signoff ran six simulations at a time, while ``make dual-circuit`` ran its two samples on the other two cores, with a rails bench and a periphery bench beside them for the first 30 minutes. It ended with '245 passed, 0 failed' in 389.0 CPU-minutes and 86.6 minutes of wall time. The top bench took 37.4 to 39.9 minutes a corner. The top bench at tt, run by ``signoff sim`` on clean clones of af956b9 (the circuits of b61e7f2) and of d062872, whose comparator had neither the gate capacitors nor the narrow drivers, side by side on one core each while other runs shared the machine, took 45.0 and 43.3 minutes. No two-core run was made.
+Commit db774a4 widened the sampler's PHI2 switches. Its run of .ci/run on a clean clone ran under ``taskset -c 0-5``, so signoff ran six simulations at a time, while ``make dual-circuit`` ran its two samples on the other two cores, with a rails bench and a periphery bench beside them for the first 30 minutes. It ended with '245 passed, 0 failed' in 389.0 CPU-minutes and 86.6 minutes of wall time. The dual's whole circuit took 193.0 CPU-minutes, its samples 103.0 and 100.2 minutes against 64.1 and 65.3 on 7a279be, from ``tclsh tools/runtimes.tcl build/signoff/tanseed_dual/spec``. The top bench took 37.4 to 39.9 minutes a corner. The top bench at tt, run by ``signoff sim`` on clean clones of af956b9 (the circuits of b61e7f2) and of d062872, whose comparator had neither the gate capacitors nor the narrow drivers, side by side on one core each while other runs shared the machine, took 45.0 and 43.3 minutes. No two-core run was made.
 
 Minutes per run
 ---------------

@@ -923,7 +923,7 @@ Area and current
 
 Block 1 (10,811 um2) exceeds its 6,000 um2 target, mostly because of the ring of 24 dummy MIM units and the plate risers beside the array.
 
-The mean current drawn from VDDA is 78.63 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench of the sign-off run on db774a4), against 78.08 uA before the sampler's PHI2 switches were widened. Of the rise from 74.46 uA before that, about 3 uA is the clock generator's gate capacitors. Tanseed Dual draws 141.0 and 142.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
+The mean current drawn from VDDA is 78.63 uA at tt over the 32 us after DONE, with the bench reference on IREF excluded (whole circuit, extracted block 1, top bench of the sign-off run on db774a4), against 78.08 uA before the sampler's PHI2 switches were widened. Of the rise from 74.46 uA before that, about 3 uA is the clock generator's gate capacitors. Tanseed Dual draws 145.7 and 148.3 uA on its two mismatch samples at tt, measured the same way (section Tanseed Dual). The calibrator's power, from the flow's report_power at its default switching activity in the flow bench of the sign-off run, is 6.5 uW at the slow and 9.7 uW at the fast Liberty corner, three quarters of it in the registers. It is an estimate which no transistor run checks.
 
 Tanseed Dual
 ------------
@@ -1020,22 +1020,22 @@ The dual's whole circuit at tt (every analog block as transistors with extracted
      - 37.98
      - 37.98
    * - end codes, channel A and B
-     - 12 and 7
-     - 1 and 7
+     - 8 and 9
+     - 6 and 7
    * - decision errors of both searches
      - 0
      - 0
    * - ones in BIT's 64 bits after DONE
-     - 35
-     - 35
+     - 29
+     - 30
    * - parting after EN, us
-     - 0.26
-     - 1.35
+     - 0.25
+     - 1.66
    * - mean VDDA current, uA
-     - 140.97
-     - 142.25
+     - 145.69
+     - 148.35
 
-The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. The 16-sample search decides on noise near B's median, which is how channel A of sample 2 came to end at code 1 after counts of 8, 7 and 8 ones. These figures come from ``make dual-circuit`` on a clean clone of commit b340f60, with the health test in the co-simulated logic (masked by the 16-sample searches) and HEALTH on a pin, which took 158.0 CPU-minutes for the two samples on two cores shared with other runs. The run on 7a279be, before the health test, gave the same figures. It was run again on a clean clone of b61e7f2, with the clock generator, sampler and comparator mended for their device voltages: beside that commit's check and crossings its two samples had not finished after the 120 minutes that the bench allows, and on two cores, beside one other run for its first 35 minutes, they had not finished after 100 minutes, when the run was stopped, against 64 to 65 minutes on 7a279be. It has no figures on the mended blocks.
+The mean VDDA current excludes the bench reference on IREF and is within the 200 uA allowed at tt. Both searches ended within the 38 us of Tanseed, and every logged count matched the raw bits of its own channel. These figures come from ``make dual-circuit`` on a clean clone of commit db774a4, with the clock generator, sampler and comparator mended for their device voltages, the health test in the co-simulated logic (masked by the 16-sample searches) and HEALTH on a pin. It ended with SIGNOFF PASS and took 193.0 CPU-minutes on two cores of its own, beside the check on six others; its samples ran 103.0 and 100.2 minutes, against 64 to 65 on 7a279be and the 120 that the bench allows. On b340f60, before those mends, the run gave 35 ones in each sample's 64 bits, partings of 0.26 and 1.35 us and 141.0 and 142.3 uA. The 16-sample search decides on noise near B's median, so the end codes differ from run to run (on b340f60 channel A of sample 2 ended at code 1 after counts of 8, 7 and 8 ones).
 
 Bits of the dual
 ~~~~~~~~~~~~~~~~

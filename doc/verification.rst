@@ -395,7 +395,7 @@ The dual logic bench (tb/calibrator_dual_tb.sv) runs rtl/calibrator_dual.sv arou
 
 flow/flow.tcl takes the dual's logic as well (``tclsh flow/flow.tcl dual``), from flow/config_dual.mk and flow/constraint_dual.sdc, with the same corners, derates and port delays as the calibrator.
 
-The dual's whole circuit (benches/dual.sp, spice/tanseed_dual.spice) runs every analog block of both channels as transistors, extracted block 1 for both multivibrators, with the dual calibrator co-simulated in Icarus and 16-sample searches. benches/dual_post.tcl audits both searches against their logged counts, counts the ones in BIT's 64 bits after DONE, and prints the parting time and the mean VDDA current. It takes about 65 CPU-minutes a sample, so it runs by ``make dual-circuit`` from signoff/dual/tanseed_dual.toml, outside the check, and its rows stand in signoff/pending. ``make dual-circuit`` on a clean clone of b340f60, with HEALTH on the dual's pins, ended with SIGNOFF PASS, with the same figures as on 7a279be: both searches of both samples ended 37.98 us after reset with every logged count matching its channel's raw bits, BIT held 35 ones in 64 on each sample, the channels parted 0.26 and 1.35 us after EN, and VDDA drew 141.0 and 142.3 uA. It took 158.0 CPU-minutes on two cores that it shared with other runs (129.4 on 7a279be).
+The dual's whole circuit (benches/dual.sp, spice/tanseed_dual.spice) runs every analog block of both channels as transistors, extracted block 1 for both multivibrators, with the dual calibrator co-simulated in Icarus and 16-sample searches. benches/dual_post.tcl audits both searches against their logged counts, counts the ones in BIT's 64 bits after DONE, and prints the parting time and the mean VDDA current. It takes about 100 CPU-minutes a sample, so it runs by ``make dual-circuit`` from signoff/dual/tanseed_dual.toml, outside the check, and its rows stand in signoff/pending. ``make dual-circuit`` on a clean clone of db774a4, with HEALTH on the dual's pins, ended with SIGNOFF PASS: both searches of both samples ended 37.98 us after reset with every logged count matching its channel's raw bits, BIT held 29 and 30 ones in 64, the channels parted 0.25 and 1.66 us after EN, and VDDA drew 145.7 and 148.3 uA. It took 193.0 CPU-minutes on two cores of its own, its samples 103.0 and 100.2 minutes against the 120 that the bench allows (129.4 CPU-minutes and 64 to 65 minutes on 7a279be, before the clock generator, sampler and comparator were mended for their device voltages).
 
 Studies outside CI
 ------------------

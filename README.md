@@ -105,7 +105,7 @@ Every other binding row is met. BIT's lag-1 from the model's two channels is wit
 
 The health test's cutoffs give 2^-40 a decision at the entropy point, about 0.35 false alarms a day at 2 Mbit/s with independent bits. The orbit records allow a lag-1 of up to +0.127, with which the repetition counts would alarm about 15 times a day ([Datasheet](doc/datasheet.rst), section "Health test").
 
-Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 130 CPU-minutes for its two mismatch samples). On a clean clone of b340f60, with HEALTH on its pins and the health test masked by its 16-sample searches, it ended with SIGNOFF PASS on its own configuration: both searches in 37.98 us with no decision error, 35 ones in BIT's 64 bits, the channels parted 0.26 and 1.35 us after EN, and 141.0 and 142.3 uA from VDDA, the same figures as on 7a279be before the health test. It was run again on a clean clone of b61e7f2, with the clock generator, sampler and comparator mended for their device voltages: beside that commit's check and crossings its two samples had not finished after the 120 minutes that the bench allows, and on two cores, beside one other run for its first 35 minutes, they had not finished after 100 minutes, when the run was stopped, against 64 to 65 minutes on 7a279be. It has no figures on the mended blocks.
+Tanseed Dual's whole circuit runs outside the check (`make dual-circuit`, about 190 CPU-minutes for its two mismatch samples). On a clean clone of db774a4, with HEALTH on its pins and the health test masked by its 16-sample searches, it ended with SIGNOFF PASS on its own configuration: both searches in 37.98 us with no decision error, 29 and 30 ones in BIT's 64 bits, the channels parted 0.25 and 1.66 us after EN, and 145.7 and 148.3 uA from VDDA. Its samples took 103.0 and 100.2 minutes on two cores of their own, against 64 to 65 minutes on 7a279be, before the clock generator, sampler and comparator were mended for their device voltages, and the 120 minutes that the bench allows.
 
 The open items of signoff/pending, with their reasons there:
 
@@ -138,7 +138,7 @@ Other targets:
     make demo-circuit # the whole circuit at tt with the calibrator co-simulated, about 20 minutes: search trace and 64 bits
     make test         # the build, then the Tcl tests alone
     make signoff      # signoff run on every configuration, without the tests
-    make dual-circuit # Tanseed Dual's whole circuit at tt on two mismatch samples, about 65 minutes on two cores
+    make dual-circuit # Tanseed Dual's whole circuit at tt on two mismatch samples, about 100 minutes on two cores
     make health-long  # the model bench at every corner with 1,048,576 bits of the coupled pair through the health test
     make flow         # the calibrator and the dual's logic through the stock OpenROAD flow, into build/flow and build/flow-dual
     make plots        # doc/plots/ from the spec folder of a sign-off run (RUN=folder RUN_NAME="text for the titles")
