@@ -57,7 +57,7 @@ demo-circuit: build
 	@cat $(BUILD)/demo-circuit/spec/top/tt/post.log
 
 # Tanseed Dual's whole circuit on two mismatch samples at tt, outside make check for its
-# CPU time (about 130 CPU-minutes); its figures stand in signoff/pending
+# CPU time (about 190 CPU-minutes); its figures stand in signoff/pending
 dual-circuit: build
 	@echo "dual-circuit: Tanseed Dual's whole circuit at tt on two mismatch samples, about 100 minutes on two cores"
 	signoff run signoff/dual/tanseed_dual.toml -j 2 > $(BUILD)/dual-circuit.log 2>&1; status=$$?; \
